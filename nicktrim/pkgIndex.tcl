@@ -1,5 +1,6 @@
 package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir sizes.tcl]
     source [file join $dir netlist.tcl]
+    source [file join $dir ngspice.tcl]
     package provide nicktrim 0.1
 }} $dir]

@@ -1,0 +1,46 @@
+# nicktrim: netlists, layouts and sign-off of the discriminator sub-path
+
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+PYTHON_EXE ?= python3
+CELLS := ota
+
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+LAYOUTS := $(CELLS:%=build/gds/%.gds)
+
+.PHONY: all netlists cells layouts test unit clean
+
+all: netlists layouts
+
+# netlists from the sizes; `make cells` copies them over the committed ones
+netlists: $(NETLISTS)
+
+build/cells/%.spice: design/sizes.tcl bin/nicktrim nicktrim/sizes.tcl nicktrim/netlist.tcl
+	@mkdir -p $(@D)
+	tclsh bin/nicktrim netlist $* -o $@
+
+cells: $(NETLISTS)
+	cp $(NETLISTS) cells/
+
+# layouts: Magic draws, KLayout adds what Magic leaves out
+layouts: $(LAYOUTS)
+
+build/layout/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl nicktrim/sizes.tcl
+	@mkdir -p $(@D)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+
+build/gds/%.gds: build/layout/%.gds layout/fixup.py
+	@mkdir -p $(@D)
+	$(PYTHON_EXE) layout/fixup.py $< $@
+
+# tests, then sign-off; the pending list is printed whatever the verdict
+test: all
+	tclsh tests/all.tcl
+	status=0; signoff run signoff/subpath.toml || status=$$?; \
+	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	exit $$status
+
+unit:
+	tclsh tests/all.tcl
+
+clean:
+	rm -rf build
