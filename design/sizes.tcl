@@ -19,8 +19,8 @@ ota {
     m7a  {device sg13_hv_nmos l 0.6 wf 2.0 nf 10 units 1}
     m7b  {device sg13_hv_nmos l 0.6 wf 2.0 nf 10 units 1}
     mc5  {device sg13_hv_pmos l 1.0 wf 4.0 nf 4 units 1}
-    mc1  {device sg13_hv_pmos l 1.0 wf 2.5 nf 4 units 1}
-    mc2  {device sg13_hv_pmos l 1.0 wf 2.5 nf 4 units 1}
+    mc1  {device sg13_hv_pmos l 1.0 wf 5.0 nf 4 units 1}
+    mc2  {device sg13_hv_pmos l 1.0 wf 5.0 nf 4 units 1}
     mc3  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
     mc4  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
     cca  {device cap_cmim w 11.0 l 11.0 units 1}
