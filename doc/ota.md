@@ -1,0 +1,77 @@
+# Integrator OTA
+
+The OTA is a fully differential two-stage Miller amplifier. A PMOS pair (m1a, m1b) with NMOS loads (m3a, m3b) forms the first stage, and NMOS common-source devices (m7a, m7b) with PMOS current-source loads (m6a, m6b) form the second. Each output is compensated by a cap_cmim Cc (cca, ccb) with an rppd nulling resistor Rz (rza, rzb) in series, from the output back to the gate of its second-stage device. The output common mode is sensed by two rppd strings (rsa, rsb) and compared with vcm in a small PMOS pair (mc1, mc2), whose diode loads (mc3, mc4) set the gates of the first-stage loads. All currents are mirrored from the one 20 uA input current at ibias.
+
+The sizes are in design/sizes.tcl and the netlist writer builds cells/ota.spice from them. nicktrim takes the sizing over in a later issue. This page gives the arithmetic behind the first sizes.
+
+## Ports
+
+| port | direction | use |
+| --- | --- | --- |
+| vdd, vss | supply | 3.3 V nominal, 3.0 V to 3.6 V over the corners |
+| ibias | input | 20 uA sunk into the cell from a source at vdd |
+| vcm | input | output common-mode reference, vdd/2 from outside |
+| inp, inn | input | differential input, common mode near vcm |
+| outp, outn | output | outp - outn = A (inp - inn) |
+
+## Bias
+
+ibias flows into the diode mb0. mb1 copies it into the PMOS diode mb2, whose gate (pbias) feeds every PMOS current source. Every PMOS source uses 4 um fingers at L = 1 um like mb2, so the mirror ratios are finger counts.
+
+| device | fingers of 4 um | current at tt | use |
+| --- | --- | --- | --- |
+| mb2 | 2 | 21.7 uA | reference diode |
+| m5 | 8 | 86 uA | input pair tail |
+| mc5 | 4 | 43 uA | CMFB pair tail |
+| m6a, m6b | 20 each | 218 uA each | second-stage loads |
+
+The supply current is 607 uA at tt, 588 uA at slow and 632 uA at fast. The reference is 8 % above 20 uA because mb1 sits at 2.2 V drain voltage against 0.9 V on mb0. That is left as it is, since every current scales together.
+
+## First stage
+
+The pair is sized for gain and input headroom at 3.0 V. With 43 uA a side at L = 0.6 um, W = 40 um gives gm/ID of 8.8 at tt (7.9 at slow), below the target of 12 that the plan started from. A pair twice as wide would reach about 11 but would double its gate area and the input capacitance that the feedback factor sees, so we keep 40 um and buy the bandwidth with a small Cc instead. Each half is drawn as four units of two 5 um fingers in a common-centroid row.
+
+    gm1 = 4 x 94.7 uS = 379 uS per side (four units, tt)
+    gds1 + gds3 = 1.5 uS + 3.1 uS = 4.6 uS
+    A1 = 379 / 4.6 = 83, which is 38.4 dB
+
+The NMOS loads m3a and m3b (4 um, L = 1 um) run at gm/ID near 4.5, so they add little noise and offset. Their gate is the CMFB node.
+
+## Second stage
+
+m7a and m7b are 20 um at L = 0.6 um and carry 218 uA each, which puts the second pole well above the loop unity (design review R1 asks for 150 uA a side or more). The load at DC is the two PMOS sources and the sense string.
+
+    gm7 = 1.35 mS, gds7 = 22 uS, gds6 = 1.6 uS
+    Rsense = 4 x 48 squares x 260 Ohm = 50 kOhm, so 20 uS
+    A2 = 1.35 mS / (22 + 1.6 + 20) uS = 31, which is 29.8 dB
+
+The sum is 68.2 dB at tt. tests/ota_hand.test takes the same terms from the operating point of the ota_ac bench and gives 68.1 dB, as does the bench. The second stage's NMOS and the sense string set most of the output conductance, so a longer m7 or a longer string is where more gain would come from.
+
+Each output swings 0.5 V either side of vcm. At 3.0 V (slow) the outputs sit at 1.48 V, so m7 keeps 0.5 V of drain voltage at the bottom of the swing against 0.29 V of saturation voltage, and m6 keeps 1.0 V at the top.
+
+## Compensation
+
+The loop is closed through Cf = 1 pF and Rin = 2.5 kOhm, so above 64 MHz each output drives about 2.5 kOhm. The second stage then gives a gain of only gm7 x 2.5 kOhm = 3.4, and the Miller unity drops by the factor a2 / (1 + a2).
+
+    Cc = 11 um x 11 um x 1.5 fF/um2 + 44 um x 0.04 fF/um = 183 fF
+    unity = gm1 / (2 pi Cc) x 3.4 / 4.4 = 254 MHz (hand), 228 MHz (ota_ac at tt)
+
+Rz is one rppd bar of 2 squares, about 520 Ohm, below 1/gm7 = 740 Ohm. It moves the right-half-plane zero of the Miller capacitor out, so the phase at unity is set by the second pole. The plan's 0.2 pF and the review's rule (about 70 degrees at the worst corner in the integrator loop, 55 degrees or less with Cc halved) set the plate size. The loop bench that measures this comes with the integrator.
+
+## Common-mode feedback
+
+The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. The first-stage loads mirror the diode mc3 on the vcms side at a ratio of 2. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
+
+mc1 and mc2 are 20 um wide so that their tail mc5 keeps 0.41 V of drain voltage at slow against 0.32 V of saturation voltage. The first sizing, with 10 um, left it at the edge of saturation.
+
+## Figures
+
+Open-loop figures of benches/ota_ac.sp on the schematic, from `signoff sim signoff/subpath.toml ota_ac --schematic`:
+
+| corner | dc_gain_db | unity_mhz | phase_deg |
+| --- | --- | --- | --- |
+| tt | 68.1 | 228 | 71.0 |
+| slow | 67.4 | 173 | 70.0 |
+| fast | 68.6 | 313 | 71.8 |
+
+The phase here is that of the open loop with the integrator's load, not the integrator's loop margin.
