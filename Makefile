@@ -3,9 +3,11 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CELLS := ota
+# cells with a layout generator in layout/
+DRAWN :=
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
-LAYOUTS := $(CELLS:%=build/gds/%.gds)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists cells layouts test unit clean
 
