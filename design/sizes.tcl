@@ -23,10 +23,12 @@ ota {
     mc2  {device sg13_hv_pmos l 1.0 wf 5.0 nf 4 units 1}
     mc3  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
     mc4  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
-    cca  {device cap_cmim w 11.0 l 11.0 units 1}
-    ccb  {device cap_cmim w 11.0 l 11.0 units 1}
-    rza  {device rppd w 0.5 l 1.0 units 1}
-    rzb  {device rppd w 0.5 l 1.0 units 1}
+    cca  {device cap_cmim w 8.0 l 8.0 units 1}
+    ccb  {device cap_cmim w 8.0 l 8.0 units 1}
+    rza  {device rppd w 0.5 l 4.0 units 1}
+    rzb  {device rppd w 0.5 l 4.0 units 1}
     rsa  {device rppd w 0.5 l 24.0 units 4}
     rsb  {device rppd w 0.5 l 24.0 units 4}
+    csa  {device cap_cmim w 8.0 l 8.0 units 1}
+    csb  {device cap_cmim w 8.0 l 8.0 units 1}
 }

@@ -15,8 +15,8 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R1
      - A flat feedback factor hides the lead of beta(s) in the integrator. With Cc = 0.4 pF the loop is too slow at the slow corner and so well damped that the halved-Cc fault still passes.
      - high
-     - Cc is the smallest plate that holds about 70 degrees at the worst corner in the loaded loop (183 fF in the first sizing, doc/ota.md), with the second stage at 218 uA a side.
-     - ota_ac bench (ota_dc_gain) at three corners, now. Planned: loop bench (loop_unity, phase_margin) at three corners, the halved_cc fault, and a nicktrim test of L(s) against the loop bench.
+     - Cc is an 8 um plate (97 fF) with an 8-square Rz, which gave 70.4 to 75.4 degrees in a schematic study of the loaded loop and 42 to 50 degrees with Cc halved (doc/ota.md). The second stage runs at 218 uA a side.
+     - ota_ac bench (ota_dc_gain) at three corners, now. The loop study behind the plate size is not committed. Planned: loop bench (loop_unity, phase_margin) at three corners, the halved_cc fault, and a nicktrim test of L(s) against the loop bench.
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high

@@ -28,6 +28,8 @@ namespace eval ::nicktrim::netlist {
             rzb {zb outn vss}
             rsa {outp vcms vss}
             rsb {outn vcms vss}
+            csa {outp vcms}
+            csb {outn vcms}
             mc5 {ctail pbias vdd vdd}
             mc1 {cmo vcms ctail vdd}
             mc2 {cmr vcm ctail vdd}

@@ -53,14 +53,22 @@ Each output swings 0.5 V either side of vcm. At 3.0 V (slow) the outputs sit at 
 
 The loop is closed through Cf = 1 pF and Rin = 2.5 kOhm, so above 64 MHz each output drives about 2.5 kOhm. The second stage then gives a gain of only gm7 x 2.5 kOhm = 3.4, and the Miller unity drops by the factor a2 / (1 + a2).
 
-    Cc = 11 um x 11 um x 1.5 fF/um2 + 44 um x 0.04 fF/um = 183 fF
-    unity = gm1 / (2 pi Cc) x 3.4 / 4.4 = 254 MHz (hand), 228 MHz (ota_ac at tt)
+    Cc = 8 um x 8 um x 1.5 fF/um2 + 32 um x 0.04 fF/um = 97 fF
+    unity = gm1 / (2 pi Cc) x 3.4 / 4.4 = 479 MHz (hand), 403 MHz (ota_ac at tt)
 
-Rz is one rppd bar of 2 squares, about 520 Ohm, below 1/gm7 = 740 Ohm. It moves the right-half-plane zero of the Miller capacitor out, so the phase at unity is set by the second pole. The plan's 0.2 pF and the review's rule (about 70 degrees at the worst corner in the integrator loop, 55 degrees or less with Cc halved) set the plate size. The loop bench that measures this comes with the integrator.
+The plate was chosen from a study of the integrator's loop gain with a differential Tian probe at the OTA outputs, Rin and Cf as in the integrator, reset open and the highest 0 dB crossing taken (design review R1 and R5). That study ran outside the repository on schematic netlists, and its decks are not committed. The loop bench that measures the same figures comes with the integrator. The first sizing, with an 11 um plate (183 fF) and a one-square-pair Rz, gave 84 to 86 degrees of loop margin, and 62 to 68 degrees with Cc halved, so the halved-Cc fault would not have been caught. With the plate at 8 um and Rz at 8 squares (about 2.1 kOhm) the study gave:
+
+| corner | loop unity MHz | phase margin deg | halved Cc: unity MHz | halved Cc: margin deg |
+| --- | --- | --- | --- | --- |
+| tt | 357 | 73.0 | 525 | 46.4 |
+| slow | 277 | 75.4 | 417 | 49.8 |
+| fast | 481 | 70.4 | 690 | 42.3 |
+
+Rz is above 1/gm7 (740 Ohm at tt), so the Miller zero lies in the left half-plane and adds lead near the loop unity.
 
 ## Common-mode feedback
 
-The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. The first-stage loads mirror the diode mc3 on the vcms side at a ratio of 2. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
+The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). An 8 um cap_cmim plate across each string (csa, csb) cancels the pole that the strings make with the CMFB pair's gate capacitance. Without them the same study gave 38 to 42 degrees of common-mode margin, and with them 54 to 55 degrees. The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. The first-stage loads mirror the diode mc3 on the vcms side at a ratio of 2. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
 
 mc1 and mc2 are 20 um wide so that their tail mc5 keeps 0.41 V of drain voltage at slow against 0.32 V of saturation voltage. The first sizing, with 10 um, left it at the edge of saturation.
 
@@ -70,8 +78,8 @@ Open-loop figures of benches/ota_ac.sp on the schematic, from `signoff sim signo
 
 | corner | dc_gain_db | unity_mhz | phase_deg |
 | --- | --- | --- | --- |
-| tt | 68.1 | 228 | 71.0 |
-| slow | 67.4 | 173 | 70.0 |
-| fast | 68.6 | 313 | 71.8 |
+| tt | 68.1 | 403 | 68.4 |
+| slow | 67.4 | 299 | 69.8 |
+| fast | 68.6 | 575 | 66.2 |
 
 The phase here is that of the open loop with the integrator's load, not the integrator's loop margin.
