@@ -26,7 +26,7 @@ cells: $(NETLISTS)
 # layouts: Magic draws, KLayout adds what Magic leaves out
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl layout/common.tcl design/sizes.tcl nicktrim/sizes.tcl
+build/layout/%.gds: layout/%.tcl design/sizes.tcl nicktrim/sizes.tcl
 	@mkdir -p $(@D)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
 
