@@ -22,7 +22,7 @@ set missed {}
 set broken {}
 foreach file [lsort [glob -directory $here *.test]] {
     # a suite that dies still shows what it printed
-    catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output
+    set died [catch {exec [info nameofexecutable] $file -verbose pe 2>@1} output]
     set suite [file tail $file]
     set counted 0
     foreach line [split $output \n] {
@@ -40,7 +40,11 @@ foreach file [lsort [glob -directory $here *.test]] {
             }
         }
     }
-    if {$counted == 0} {
+    if {$died && $counted > 0} {
+        puts "$suite: stopped with an error after $counted cases"
+        incr failed
+        lappend broken $suite
+    } elseif {$counted == 0} {
         puts "$suite: no test ran"
         puts $output
         incr failed
