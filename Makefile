@@ -4,12 +4,13 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CELLS := ota
 # cells with a layout generator in layout/
-DRAWN :=
+DRAWN := ota
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
 .PHONY: all netlists cells layouts test unit clean
+.SECONDARY:
 
 all: netlists layouts
 
@@ -26,9 +27,12 @@ cells: $(NETLISTS)
 # layouts: Magic draws, KLayout adds what Magic leaves out
 layouts: $(LAYOUTS)
 
-build/layout/%.gds: layout/%.tcl design/sizes.tcl nicktrim/sizes.tcl
-	@mkdir -p $(@D)
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null
+# Magic reads an old CELL.mag from its folder, so each cell starts in an empty one
+build/layout/%.gds: layout/%.tcl design/sizes.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
+	rm -rf build/layout/$*
+	@mkdir -p build/layout/$*
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
+	cp build/layout/$*/$*.gds $@
 
 build/gds/%.gds: build/layout/%.gds layout/fixup.py
 	@mkdir -p $(@D)
