@@ -72,9 +72,37 @@ The outputs' common mode is taken from the middle of the two 50 kOhm sense strin
 
 mc1 and mc2 are 20 um wide so that their tail mc5 keeps 0.41 V of drain voltage at slow against 0.32 V of saturation voltage. The first sizing, with 10 um, left it at the edge of saturation.
 
+## Layout
+
+layout/ota.tcl draws the cell in Magic from design/sizes.tcl and the netlist writer's topology, so a new sizing redraws it. Every device comes from the kit's generators. The cell is five rows, top to bottom:
+
+| row | contents | ring |
+| --- | --- | --- |
+| out | m6a, m5, m6b | n-tap, in one n-well |
+| input | mc1 and mc5, the pair, mb2 and mc2 | n-tap around each group, one n-well across the row |
+| nmos | m7a, m3a, mb0, mc3, mc4, mb1, m3b, m7b | p-tap |
+| res | rsa with rza, rsb with rzb, straight rppd bars joined on Metal1 | p-tap |
+| caps | cca, csa, csb, ccb | none |
+
+The input pair is one row of units in the order A B B A A B B A with a dummy at each end, so both halves share their centroid. The dummies have every terminal on vdd, and signoff drops them from the comparison. Each MOS has its sources joined on a Metal2 bar along the bottom of its diffusion and its drains on a bar along the top.
+
+Between rows lie routing channels with one horizontal Metal3 track a net. Each terminal rises or drops to its track on a vertical Metal4 stub, and a net found in more than one channel is joined by Metal4 risers. The router tries positions in 50 nm steps outward from the middle of a terminal and keeps 0.3 um from metal of other nets. A stub of the same net must share a column exactly, because two Metal4 stubs of one net a little apart leave a notch or two vias closer than 0.22 um. The ports are labelled on their Metal3 tracks.
+
+The ring diffusion is 0.36 um wide. With a 0.3 um ring, a group whose devices differ in width leaves a hole in ThickGateOx above the shorter device, and the strip between that hole and the ring's edge is 0.84 um, under the 0.86 um of TGO.f.
+
+Magic writes rppd without EXTBlock, so layout/fixup.py adds it to the GDS over the resistor poly and its heads, grown by 0.18 um, with gaps under 0.31 um closed (Magic's own output rule). `make` writes build/gds/ota.gds. The cell is 72.7 um by 65.6 um (4768 um2), and Magic extracts 272 fF of wiring capacitance.
+
 ## Figures
 
-Open-loop figures of benches/ota_ac.sp on the schematic, from `signoff sim signoff/subpath.toml ota_ac --schematic`:
+Open-loop figures of benches/ota_ac.sp on the extracted layout, from `signoff sim signoff/subpath.toml ota_ac --corner CORNER` on build/gds/ota.gds:
+
+| corner | dc_gain_db | unity_mhz | phase_deg |
+| --- | --- | --- | --- |
+| tt | 68.1 | 373 | 65.7 |
+| slow | 67.4 | 278 | 67.1 |
+| fast | 68.7 | 529 | 63.7 |
+
+The same bench on the schematic (`--schematic`):
 
 | corner | dc_gain_db | unity_mhz | phase_deg |
 | --- | --- | --- | --- |
@@ -82,4 +110,4 @@ Open-loop figures of benches/ota_ac.sp on the schematic, from `signoff sim signo
 | slow | 67.4 | 299 | 69.8 |
 | fast | 68.6 | 575 | 66.2 |
 
-The phase here is that of the open loop with the integrator's load, not the integrator's loop margin.
+The wiring lowers the unity by 7 to 8 % and the phase by 2.5 to 2.7 degrees. The phase here is that of the open loop with the integrator's load, not the integrator's loop margin.
