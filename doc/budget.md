@@ -13,6 +13,6 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `signoff run --only pex` | 1.1 s | 1.9 s |
 | `signoff run --only spec` (extraction, then ota_ac at three corners) | 2.0 s | 3.9 s |
 | `make test` on two cores | 13.4 s | 18.8 s |
-| `.ci/run` on a clean clone, with apt-get | 13.1 s | 23.9 s |
+| `.ci/run` on a clean clone, with apt-get | 14.7 s | 29.3 s |
 
 The whole run is well under a CPU-minute. The plan's figures for the steps still to come (tables 4, sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
