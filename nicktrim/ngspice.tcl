@@ -26,8 +26,8 @@ proc ::nicktrim::ngspice::header {kit corner} {
         ".param vdd=[dict get $corner vdd]"] \n]
 }
 
-# Runs a deck in its own folder with one thread; returns what ngspice printed
-proc ::nicktrim::ngspice::run {kit folder deck} {
+# Writes a deck and its .spiceinit into its own folder
+proc ::nicktrim::ngspice::prepare {kit folder deck} {
     file mkdir $folder
     set osdi [file join [models $kit] osdi]
     set init [open [file join $folder .spiceinit] w]
@@ -38,20 +38,18 @@ proc ::nicktrim::ngspice::run {kit folder deck} {
     puts $init "osdi [file join $osdi r3_cmc.osdi]"
     close $init
 
-    set path [file join $folder run.sp]
-    set channel [open $path w]
+    set channel [open [file join $folder run.sp] w]
     puts -nonewline $channel $deck
     close $channel
+}
 
-    set here [pwd]
-    cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
-    cd $here
+# Keeps the log of a finished run and fails on any sign of an error
+proc ::nicktrim::ngspice::finish {folder status output} {
     set channel [open [file join $folder run.log] w]
     puts $channel $output
     close $channel
     if {$status} {
-        fail "run in $folder failed: [lindex [split $output \n] end]"
+        fail "run in $folder failed: [lindex [split [string trim $output] \n] end]"
     }
     foreach line [split $output \n] {
         if {[regexp -nocase {^\s*error|simulation interrupted|no such vector} $line]} {
@@ -59,6 +57,88 @@ proc ::nicktrim::ngspice::run {kit folder deck} {
         }
     }
     return $output
+}
+
+# Runs a deck in its own folder with one thread; returns what ngspice printed
+proc ::nicktrim::ngspice::run {kit folder deck} {
+    prepare $kit $folder $deck
+    set here [pwd]
+    cd $folder
+    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    cd $here
+    return [finish $folder $status $output]
+}
+
+# Cores of this machine, for the number of workers
+proc ::nicktrim::ngspice::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
+        fail "cannot count the cores (nproc: $count)"
+    }
+    return $count
+}
+
+# Runs decks in parallel, each in its own folder, at most $workers at a
+# time. jobs is a list of folder and deck pairs. done is called with the
+# folder and ngspice's output of each run as it ends. The first failed
+# run stops the rest and is raised.
+proc ::nicktrim::ngspice::run_all {kit jobs workers done} {
+    variable pool
+    if {![string is integer -strict $workers] || $workers < 1} {
+        fail "workers must be a whole number of 1 or more, not '$workers'"
+    }
+    array unset pool
+    set pool(waiting) $jobs
+    set pool(running) 0
+    set pool(error) ""
+    set pool(kit) $kit
+    set pool(done) $done
+    while {$pool(running) < $workers && [llength $pool(waiting)] > 0} {
+        start_next
+    }
+    while {$pool(running) > 0} {
+        vwait ::nicktrim::ngspice::pool(running)
+        if {$pool(error) eq ""} {
+            while {$pool(running) < $workers && [llength $pool(waiting)] > 0} {
+                start_next
+            }
+        }
+    }
+    if {$pool(error) ne ""} {
+        return -code error -errorcode {NICKTRIM NGSPICE} $pool(error)
+    }
+}
+
+proc ::nicktrim::ngspice::start_next {} {
+    variable pool
+    set pool(waiting) [lassign $pool(waiting) job]
+    lassign $job folder deck
+    prepare $pool(kit) $folder $deck
+    set command [list sh -c {cd "$1" && exec ngspice -b run.sp 2>&1} sh $folder]
+    set channel [open |$command r]
+    fconfigure $channel -blocking 0
+    set pool(output,$channel) ""
+    fileevent $channel readable [list ::nicktrim::ngspice::collect $channel $folder]
+    incr pool(running)
+}
+
+proc ::nicktrim::ngspice::collect {channel folder} {
+    variable pool
+    append pool(output,$channel) [read $channel]
+    if {![eof $channel]} return
+    fconfigure $channel -blocking 1
+    set status [catch {close $channel}]
+    set output $pool(output,$channel)
+    unset pool(output,$channel)
+    if {$pool(error) eq ""} {
+        if {[catch {finish $folder $status $output} message]} {
+            set pool(error) $message
+            set pool(waiting) {}
+        } elseif {[catch {{*}$pool(done) $folder $output} message]} {
+            set pool(error) $message
+            set pool(waiting) {}
+        }
+    }
+    incr pool(running) -1
 }
 
 # Values printed as "name = number"; a name asked for and not printed is an error

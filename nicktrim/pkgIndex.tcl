@@ -2,5 +2,7 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir sizes.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir ngspice.tcl]
+    source [file join $dir limits.tcl]
+    source [file join $dir tables.tcl]
     package provide nicktrim 0.1
 }} $dir]

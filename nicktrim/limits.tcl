@@ -1,0 +1,102 @@
+# Corners of the specification, read from its limits file
+
+namespace eval ::nicktrim::limits {}
+
+proc ::nicktrim::limits::fail {message} {
+    return -code error -errorcode {NICKTRIM LIMITS} "limits: $message"
+}
+
+# TOML scalars that the limits file uses: strings and numbers
+proc ::nicktrim::limits::scalar {path number text} {
+    set text [string trim $text]
+    if {[regexp {^"([^"]*)"$} $text -> value]} {
+        return $value
+    }
+    if {[string is double -strict $text]} {
+        return $text
+    }
+    fail "$path line $number: cannot read value '$text'"
+}
+
+# The kit that the file names at its top
+proc ::nicktrim::limits::kit {path} {
+    if {![file readable $path]} {
+        fail "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    foreach line [split $text \n] {
+        if {[string match {\[*} [string trim $line]]} break
+        if {[regexp {^\s*kit\s*=\s*"([^"]+)"\s*$} $line -> kit]} {
+            return $kit
+        }
+    }
+    fail "'$path' names no kit"
+}
+
+# Returns the corners in file order as a list of dicts with the keys
+# name, process, vdd, temp, res and cap
+proc ::nicktrim::limits::corners {path} {
+    if {![file readable $path]} {
+        fail "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set lines [split [read $channel] \n]
+    close $channel
+
+    set corners {}
+    set current {}
+    set inside 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set line [string trim [regsub {\s+#.*$} $line {}]]
+        if {$line eq "" || [string match #* $line]} continue
+        if {[regexp {^\[\[?([A-Za-z_.]+)\]?\]$} $line -> section]} {
+            if {$inside} { lappend corners $current }
+            set inside [expr {$line eq {[[corner]]}}]
+            set current {}
+            continue
+        }
+        if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key text]} {
+            fail "$path line $number: cannot read '$line'"
+        }
+        if {$inside} {
+            if {[dict exists $current $key]} {
+                fail "$path line $number: '$key' given twice in one corner"
+            }
+            dict set current $key [scalar $path $number $text]
+        }
+    }
+    if {$inside} { lappend corners $current }
+
+    if {[llength $corners] == 0} {
+        fail "'$path' has no corner"
+    }
+    foreach corner $corners {
+        foreach key {name process vdd temp res cap} {
+            if {![dict exists $corner $key]} {
+                fail "'$path': a corner has no '$key'"
+            }
+        }
+        foreach key {vdd temp} {
+            if {![string is double -strict [dict get $corner $key]]} {
+                fail "'$path': corner [dict get $corner name] has '$key' that is not a number"
+            }
+        }
+    }
+    return $corners
+}
+
+# One corner by name
+proc ::nicktrim::limits::corner {path name} {
+    set names {}
+    foreach corner [corners $path] {
+        if {[dict get $corner name] eq $name} {
+            return $corner
+        }
+        lappend names [dict get $corner name]
+    }
+    fail "no corner '$name' in '$path' (it has [join $names {, }])"
+}
