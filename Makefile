@@ -9,10 +9,21 @@ DRAWN := ota
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all netlists cells layouts test unit clean
+.PHONY: all tables bench-tables netlists cells layouts test unit clean
 .SECONDARY:
 
-all: netlists layouts
+all: tables netlists layouts
+
+# gm/ID tables of the HV devices at every corner of the limits file
+tables: build/tables/done
+
+build/tables/done: bin/nicktrim nicktrim/tables.tcl nicktrim/limits.tcl nicktrim/ngspice.tcl signoff/subpath.limits.toml
+	tclsh bin/nicktrim tables
+	touch $@
+
+bench-tables:
+	rm -rf build/tables
+	/usr/bin/time -f "tables, all corners: %e s wall, %U s user and %S s system CPU" tclsh bin/nicktrim tables > /dev/null
 
 # netlists from the sizes; `make cells` copies them over the committed ones
 netlists: $(NETLISTS)

@@ -8,9 +8,12 @@ The first cell is the integrator's OTA, a fully differential two-stage Miller am
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the netlists (build/cells/) and layouts (build/gds/) from source on the default specification |
+| `make` | builds the gm/ID tables (build/tables/), the netlists (build/cells/) and layouts (build/gds/) from source on the default specification |
 | `make test` | runs the unit tests, then `signoff run signoff/subpath.toml`, then prints signoff/pending |
 | `make cells` | copies freshly written netlists over the committed cells/*.spice |
+| `make tables` | runs `nicktrim tables` for every corner of the specification (doc/tables.md) |
+| `make bench-tables` | rebuilds the tables of all corners and prints their wall and CPU time |
+| `tclsh bin/nicktrim tables --corner tt` | builds the tables of one corner |
 
 `make test` is what CI runs, through .ci/run.
 
@@ -22,7 +25,7 @@ The project needs Tcl 8.6 with tcllib, GNU make, ngspice 45, Magic 8.3, KLayout 
 
 | folder | contents |
 | --- | --- |
-| bin/, nicktrim/ | the tool: sizes reader, netlist writer, ngspice runner |
+| bin/, nicktrim/ | the tool: sizes reader, netlist writer, ngspice runner, gm/ID tables and their lookup |
 | design/ | sizes.tcl |
 | cells/ | generated SPICE netlists, compared by signoff with a fresh build |
 | layout/ | Magic Tcl generators and the KLayout fix-up |

@@ -1,0 +1,54 @@
+# gm/ID tables
+
+nicktrim sizes from gm/ID tables of the two HV devices, so that a sizing step asks for a current density or a gm/ID and gets back the gate voltage, gain, speed and capacitances that go with it. `nicktrim tables` builds them with ngspice from the kit's models at every corner of signoff/subpath.limits.toml, and `make` runs it through `make tables`.
+
+## Sweeps
+
+Each table holds one finger of 5 um (ng = 1), normalised to its width. For every length and body bias one ngspice run sweeps VGS inside VDS with a nested DC sweep and writes the operating-point values of the PSP model with `wrdata`.
+
+| axis | NMOS | PMOS |
+| --- | --- | --- |
+| L (um) | 0.45, 0.6, 0.8, 1, 2, 4 | 0.4, 0.6, 0.8, 1, 2, 4 |
+| VGS (V) | 0 to 3.3 by 0.025 | the same, as VSG |
+| VDS (V) | 0.2 to 3.0 by 0.4 | the same, as VSD |
+| VSB (V) | 0, 0.5, 1 | the same, as VBS |
+
+The PMOS is swept with its source at 0 V, its gate and drain negative and its bulk positive, so its table holds magnitudes and reads like the NMOS one. A corner is read from the limits file by name, and its process, temperature and supply set the deck's cornerMOShv section, `.temp` and `vdd`. Each run has its own folder under build/tables/CORNER/runs, with one thread, and up to one worker a core runs at a time. A line is printed as each sweep ends.
+
+## Files
+
+`build/tables/CORNER/DEVICE.csv` begins with comment lines that give the device, the corner, the kit (its path, the top heading of its changelog and an MD5 of the HV model files), the corner's settings, the sweep and the device's A_VT. Then come the columns:
+
+| column | unit | meaning |
+| --- | --- | --- |
+| l_um, vsb, vds, vgs | um, V | bias point |
+| id_w | A/um | drain current per width |
+| gm_id | 1/V | gm/ID |
+| gm_gds | | intrinsic gain |
+| ft | Hz | gm / (2 pi Cgg) |
+| cgg_w | F/um | gate capacitance with both overlaps (PSP's cgg plus cgsol and cgdol) |
+| cdd_w | F/um | drain capacitance with the gate overlap and the junction of one finger |
+| vth | V | threshold voltage |
+
+The fT column agrees with the PSP model's own fug, which divides gm by the same sum of capacitances. Note that PSP's cgg leaves the overlaps out. At L = 0.45 um and a gm/ID of 6.5 they are about 40 % of the total, and gm over the intrinsic cgg alone gives 12.5 GHz instead of 7.3 GHz (tests/tables.test, case tables-ft-1).
+
+Mismatch is not swept. `::nicktrim::tables::sigma_vth` reads the delvto mismatch parameter from the kit's sg13g2_moshv_mismatch.lib (7 mV um for the NMOS and 4.5 mV um for the PMOS) and returns A_VT / sqrt(W L) for the W and L asked. A 5 um by 0.6 um PMOS gives 2.6 mV.
+
+## Lookup
+
+`::nicktrim::tables::lookup ROOT DEVICE CORNER L VDS VSB BY VALUE` takes one of `vgs`, `id_w` or `gm_id` and returns every quantity at that point. The curves of the neighbouring grid points in L, VSB and VDS are mixed linearly into one curve over VGS, which is then read at the given VGS or searched for the given ID/W or gm/ID. gm/ID is searched above the gate voltage where it peaks, which is the side that sizing uses. A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its device and corner, and the lookup refuses a file whose header names another, so the NMOS table never answers for a PMOS.
+
+For example, at tt with VDS = 1.4 V and VSB = 0 and a gm/ID of 6.5:
+
+| device | L (um) | VGS (V) | ID/W (uA/um) | gm/gds | fT (GHz) |
+| --- | --- | --- | --- | --- | --- |
+| sg13_hv_nmos | 0.45 | 0.90 | 13.5 | 42 | 7.3 |
+| sg13_hv_pmos | 0.4 | 0.87 | 3.5 | 130 | 2.5 |
+| sg13_hv_nmos | 1 | 0.91 | 4.6 | 110 | 1.4 |
+| sg13_hv_pmos | 1 | 0.92 | 1.3 | 720 | 0.38 |
+
+These come from `tclsh bin/nicktrim tables --corner tt` followed by the lookups above in tclsh. The plan's quick sweep gave fT near 11 GHz for the NMOS at L = 0.45 um, which is close to the intrinsic figure above, so that sweep most likely left the overlaps out.
+
+## Time
+
+`make bench-tables` rebuilds all three corners and prints the wall and CPU time. doc/budget.md records it.
