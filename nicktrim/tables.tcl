@@ -32,6 +32,11 @@ proc ::nicktrim::tables::fail {message} {
     return -code error -errorcode {NICKTRIM TABLES} "tables: $message"
 }
 
+# A plain finite number; Tcl takes nan and inf for doubles too
+proc ::nicktrim::tables::number {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
 proc ::nicktrim::tables::check_device {device} {
     variable devices
     if {$device ni $devices} {
@@ -64,6 +69,9 @@ proc ::nicktrim::tables::vds_values {} {
 
 # Kit model file that sets a device's mismatch
 proc ::nicktrim::tables::mismatch_file {kit} {
+    if {![info exists ::env(PDK_ROOT)] || $::env(PDK_ROOT) eq ""} {
+        fail "PDK_ROOT is not set, so kit '$kit' cannot be found"
+    }
     return [file join $::env(PDK_ROOT) $kit libs.tech ngspice models sg13g2_moshv_mismatch.lib]
 }
 
@@ -79,7 +87,7 @@ proc ::nicktrim::tables::avt {kit device} {
     close $channel
     set model [string map {sg13_ sg13g2_} $device]
     set pattern "^\\.param\\s+${model}_delvto_mm\\s*=\\s*(\\S+)"
-    if {![regexp -line $pattern $text -> value] || ![string is double -strict $value]} {
+    if {![regexp -line $pattern $text -> value] || ![number $value]} {
         fail "no ${model}_delvto_mm in '$path'"
     }
     return $value
@@ -88,7 +96,7 @@ proc ::nicktrim::tables::avt {kit device} {
 # Sigma of VTH in V for one device of w by l um
 proc ::nicktrim::tables::sigma_vth {kit device w l} {
     foreach {name value} [list w $w l $l] {
-        if {![string is double -strict $value] || $value <= 0} {
+        if {![number $value] || $value <= 0} {
             fail "$name must be a positive number of um, not '$value'"
         }
     }
@@ -176,7 +184,7 @@ proc ::nicktrim::tables::rows {folder l vsb} {
                 fail "$path row $index cannot be read"
             }
             foreach field $fields {
-                if {![string is double -strict $field]} {
+                if {![number $field]} {
                     fail "$path row $index holds '$field'"
                 }
             }
@@ -313,9 +321,15 @@ proc ::nicktrim::tables::load {root corner device} {
             if {[regexp {^# (device|corner) (\S+)$} $line -> key value]} {
                 dict set header $key $value
             }
+            if {[regexp {^# sweep: .*\ml ([-0-9. ]+) um, .*\mvds ([-0-9. ]+) V, vsb ([-0-9. ]+) V} $line -> ls vdss vsbs]} {
+                dict set header sweep [list $ls $vsbs $vdss]
+            }
         } else {
             lappend body $line
         }
+    }
+    if {![dict exists $header sweep]} {
+        fail "$path has no sweep line"
     }
     foreach key {device corner} wanted [list $device $corner] {
         if {![dict exists $header $key]} {
@@ -337,7 +351,7 @@ proc ::nicktrim::tables::load {root corner device} {
             fail "$path: cannot read row '$line'"
         }
         foreach field $fields {
-            if {![string is double -strict $field]} {
+            if {![number $field]} {
                 fail "$path: cannot read row '$line'"
             }
         }
@@ -369,6 +383,12 @@ proc ::nicktrim::tables::load {root corner device} {
         lappend axes [lsort -real -unique [lmap key [dict keys $curves] {lindex $key $position}]]
     }
     lassign $axes ls vsbs vdss
+    foreach axis {l vsb vds} found $axes swept [dict get $header sweep] {
+        set swept [lsort -real -unique [lmap value $swept {expr {double($value)}}]]
+        if {$found ne $swept} {
+            fail "$path holds $axis $found, but its sweep line gives $swept"
+        }
+    }
     foreach l $ls {
         foreach vsb $vsbs {
             foreach vds $vdss {
@@ -410,39 +430,104 @@ proc ::nicktrim::tables::neighbours {grid value name} {
     fail "$name $value could not be placed on the grid"
 }
 
-# Quantity curves over vgs at one l, vds and vsb, linear between grid curves
+# Weight of the upper grid point along an axis. ID goes about as 1/L,
+# and VTH about as the square root of 2 phi + VSB, so those axes are
+# mixed in 1/L and in sqrt(0.8 V + VSB).
+proc ::nicktrim::tables::weight {axis low high value} {
+    if {$low == $high} {
+        return 0.0
+    }
+    switch -- $axis {
+        l {
+            return [expr {(1.0 / $value - 1.0 / $low) / (1.0 / $high - 1.0 / $low)}]
+        }
+        vsb {
+            return [expr {(sqrt(0.8 + $value) - sqrt(0.8 + $low)) / (sqrt(0.8 + $high) - sqrt(0.8 + $low))}]
+        }
+        default {
+            return [expr {($value - $low) / ($high - $low)}]
+        }
+    }
+}
+
+# A list read at a gate voltage on the grid, or "" outside it
+proc ::nicktrim::tables::read_at {vgs values gate} {
+    set first [lindex $vgs 0]
+    set step [expr {[lindex $vgs 1] - $first}]
+    set position [expr {($gate - $first) / $step}]
+    set last [expr {[llength $vgs] - 1}]
+    if {$position < -1e-9 || $position > $last + 1e-9} {
+        return ""
+    }
+    set low [expr {min($last - 1, max(0, int(floor($position))))}]
+    set fraction [expr {$position - $low}]
+    return [expr {(1 - $fraction) * [lindex $values $low] + $fraction * [lindex $values [expr {$low + 1}]]}]
+}
+
+# Quantity curves over vgs at one l, vds and vsb, mixed from the grid
+# curves around it at equal overdrive: the threshold is mixed first, and
+# each grid curve is read at the gate voltage that gives its own device
+# the same VGS - VTH. Points whose reading falls off a grid curve are
+# left out of the list valid.
 proc ::nicktrim::tables::curve {table l vds vsb} {
     variable quantities
     set corners {{}}
     foreach axis {l vsb vds} value [list $l $vsb $vds] {
-        lassign [neighbours [dict get $table $axis] $value $axis] low high weight
+        lassign [neighbours [dict get $table $axis] $value $axis] low high
+        set upper [weight $axis $low $high $value]
         set next {}
         foreach corner $corners {
-            lappend next [list {*}$corner [list $low [expr {1 - $weight}]]]
-            if {$weight > 0} {
-                lappend next [list {*}$corner [list $high $weight]]
+            lappend next [list {*}$corner [list $low [expr {1 - $upper}]]]
+            if {$upper > 0} {
+                lappend next [list {*}$corner [list $high $upper]]
             }
         }
         set corners $next
     }
-    set result {}
-    foreach quantity $quantities {
-        set sum {}
-        foreach corner $corners {
-            set key {}
-            set weight 1.0
-            foreach pair $corner {
-                lappend key [lindex $pair 0]
-                set weight [expr {$weight * [lindex $pair 1]}]
-            }
-            set values [dict get $table curves $key $quantity]
-            if {$sum eq {}} {
-                set sum [lmap value $values {expr {$weight * $value}}]
-            } else {
-                set sum [lmap total $sum value $values {expr {$total + $weight * $value}}]
-            }
+    set parts {}
+    foreach corner $corners {
+        set key {}
+        set share 1.0
+        foreach pair $corner {
+            lappend key [lindex $pair 0]
+            set share [expr {$share * [lindex $pair 1]}]
         }
-        dict set result $quantity $sum
+        lappend parts [dict get $table curves $key] $share
+    }
+
+    set vgs [dict get $table vgs]
+    set result [dict create valid {}]
+    foreach quantity $quantities {
+        dict set result $quantity {}
+    }
+    set index 0
+    foreach gate $vgs {
+        set threshold 0.0
+        foreach {part share} $parts {
+            set threshold [expr {$threshold + $share * [lindex [dict get $part vth] $index]}]
+        }
+        set sums [dict create]
+        foreach quantity $quantities {
+            dict set sums $quantity 0.0
+        }
+        set valid 1
+        foreach {part share} $parts {
+            set shifted [expr {$gate + [lindex [dict get $part vth] $index] - $threshold}]
+            foreach quantity $quantities {
+                set value [read_at $vgs [dict get $part $quantity] $shifted]
+                if {$value eq ""} {
+                    set valid 0
+                    break
+                }
+                dict set sums $quantity [expr {[dict get $sums $quantity] + $share * $value}]
+            }
+            if {!$valid} break
+        }
+        dict lappend result valid $valid
+        foreach quantity $quantities {
+            dict lappend result $quantity [expr {$valid ? [dict get $sums $quantity] : 0.0}]
+        }
+        incr index
     }
     return $result
 }
@@ -488,17 +573,31 @@ proc ::nicktrim::tables::crossing {values value from name sense} {
 proc ::nicktrim::tables::lookup {root device corner l vds vsb by value} {
     check_device $device
     foreach {name number} [list l $l vds $vds vsb $vsb $by $value] {
-        if {![string is double -strict $number]} {
+        if {![number $number]} {
             fail "$name must be a number, not '$number'"
         }
     }
     set table [load $root $corner $device]
     set curves [curve $table $l $vds $vsb]
     set vgs [dict get $table vgs]
+
+    # the gate range where every grid curve could be read
+    set valid [dict get $curves valid]
+    set first [lsearch -exact $valid 1]
+    set last [lsearch -exact -start $first $valid 0]
+    set last [expr {$last < 0 ? [llength $valid] - 1 : $last - 1}]
+    if {$first < 0 || $last <= $first} {
+        fail "no gate voltage of the table reaches l $l, vds $vds, vsb $vsb"
+    }
+    set range [lrange $vgs $first $last]
+    foreach quantity [dict keys $curves] {
+        dict set curves $quantity [lrange [dict get $curves $quantity] $first $last]
+    }
+
     switch -- $by {
         vgs {
-            lassign [neighbours $vgs $value vgs] low high weight
-            set index [lsearch -exact -real $vgs $low]
+            lassign [neighbours $range $value vgs] low high weight
+            set index [lsearch -exact -real $range $low]
         }
         id_w {
             lassign [crossing [dict get $curves id_w] $value 0 id_w 1] index weight
@@ -512,6 +611,7 @@ proc ::nicktrim::tables::lookup {root device corner l vds vsb by value} {
             fail "a lookup is by vgs, id_w or gm_id, not '$by'"
         }
     }
+    set vgs $range
     if {$weight > 0 && $index >= [llength $vgs] - 1} {
         fail "$by $value is outside the table"
     }

@@ -36,7 +36,11 @@ Mismatch is not swept. `::nicktrim::tables::sigma_vth` reads the delvto mismatch
 
 ## Lookup
 
-`::nicktrim::tables::lookup ROOT DEVICE CORNER L VDS VSB BY VALUE` takes one of `vgs`, `id_w` or `gm_id` and returns every quantity at that point. The curves of the neighbouring grid points in L, VSB and VDS are mixed linearly into one curve over VGS, which is then read at the given VGS or searched for the given ID/W or gm/ID. gm/ID is searched above the gate voltage where it peaks, which is the side that sizing uses. A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its device and corner, and the lookup refuses a file whose header names another, so the NMOS table never answers for a PMOS.
+`::nicktrim::tables::lookup ROOT DEVICE CORNER L VDS VSB BY VALUE` takes one of `vgs`, `id_w` or `gm_id` and returns every quantity at that point. The curves of the neighbouring grid points in L, VSB and VDS are mixed into one curve over VGS, which is then read at the given VGS or searched for the given ID/W or gm/ID. gm/ID is searched above the gate voltage where it peaks, which is the side that sizing uses.
+
+A plain linear mix at equal VGS was 3 % off at L = 0.7 um and up to 11 % off in gm for the PMOS at VSB = 0.25 V, because the current goes about as 1/L and the threshold moves with the square root of the body bias. So the lookup weights L in 1/L and VSB in sqrt(0.8 V + VSB), and mixes the curves at equal overdrive: the thresholds of the neighbours are mixed first, and each neighbour is read at the gate voltage that gives it the same VGS - VTH. Between grid points the lookup is then within 0.8 % of a direct operating point in ID and gm (tests/tables.test, the tables-between cases). Near the ends of the VGS range a neighbour may have to be read beyond its curve, and those gate voltages are left out.
+
+A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its device, corner and sweep, and the lookup refuses a file whose header names another device or corner or whose rows do not fill its sweep, so the NMOS table never answers for a PMOS.
 
 For example, at tt with VDS = 1.4 V and VSB = 0 and a gm/ID of 6.5:
 
