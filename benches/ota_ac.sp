@@ -17,7 +17,7 @@ vsn sn vcm dc 0 ac -0.5
 eip inp sp lpf 0 -0.5
 ein inn sn lpf 0 0.5
 
-xdut vdd vss ibias vcm inp inn outp outn ota
+xdut vdd vss ibias vcm inp inn outp outn outp outn ota
 
 * integrator load: Cf to a node tied to ground through Rin, and the comparator
 cfp outp lp 1p

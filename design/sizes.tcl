@@ -32,3 +32,14 @@ ota {
     csa  {device cap_cmim w 8.0 l 8.0 units 1}
     csb  {device cap_cmim w 8.0 l 8.0 units 1}
 }
+
+integrator_network {
+    rina {device rppd w 1.0 l 9.5 units 1}
+    rinb {device rppd w 1.0 l 9.5 units 1}
+    cfa  {device cap_cmim w 12.85 l 12.85 units 4}
+    cfb  {device cap_cmim w 12.85 l 12.85 units 4}
+    swna {device sg13_hv_nmos l 0.45 wf 3.0 nf 2 units 1}
+    swpa {device sg13_hv_pmos l 0.4 wf 6.0 nf 2 units 1}
+    swnb {device sg13_hv_nmos l 0.45 wf 3.0 nf 2 units 1}
+    swpb {device sg13_hv_pmos l 0.4 wf 6.0 nf 2 units 1}
+}

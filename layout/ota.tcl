@@ -3,8 +3,9 @@ source nicktrim/netlist.tcl
 
 set sizes [::nicktrim::sizes::read design/sizes.tcl]
 set parts [dict get $sizes ota]
-set wiring [dict get $::nicktrim::netlist::topology ota]
-set ports [dict get $::nicktrim::netlist::ports ota]
+set topology [::nicktrim::netlist::topology ota]
+set wiring [dict get $topology entries]
+set ports [dict get $topology ports]
 
 # Floorplan, top row first. Each row holds groups, and the pair is the
 # common-centroid input array.

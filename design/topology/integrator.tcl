@@ -1,0 +1,9 @@
+# Integrator: the OTA closed by its network. The OTA senses its output
+# common mode at the network side of the outputs.
+
+ports {vdd vss ibias vcm inp inn outp outn rst rstb}
+
+instances {
+    ota     {ota {vdd vss ibias vcm sump sumn outp outn outp outn}}
+    network {integrator_network {vdd vss inp inn sump sumn outp outn rst rstb}}
+}

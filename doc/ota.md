@@ -2,7 +2,7 @@
 
 The OTA is a fully differential two-stage Miller amplifier. A PMOS pair (m1a, m1b) with NMOS loads (m3a, m3b) forms the first stage, and NMOS common-source devices (m7a, m7b) with PMOS current-source loads (m6a, m6b) form the second. Each output is compensated by a cap_cmim Cc (cca, ccb) with an rppd nulling resistor Rz (rza, rzb) in series, from the output back to the gate of its second-stage device. The output common mode is sensed by two rppd strings (rsa, rsb) and compared with vcm in a small PMOS pair (mc1, mc2), whose diode loads (mc3, mc4) set the gates of the first-stage loads. All currents are mirrored from the one 20 uA input current at ibias.
 
-The sizes are in design/sizes.tcl and the netlist writer builds cells/ota.spice from them. nicktrim takes the sizing over in a later issue. This page gives the arithmetic behind the first sizes.
+The sizes are in design/sizes.tcl, the circuit is in design/topology/ota.tcl, and the netlist writer builds cells/ota.spice from the two. nicktrim takes the sizing over in a later issue. This page gives the arithmetic behind the first sizes.
 
 ## Ports
 
@@ -13,6 +13,9 @@ The sizes are in design/sizes.tcl and the netlist writer builds cells/ota.spice 
 | vcm | input | output common-mode reference, vdd/2 from outside |
 | inp, inn | input | differential input, common mode near vcm |
 | outp, outn | output | outp - outn = A (inp - inn) |
+| sensep, sensen | input | common-mode sense, tied to outp and outn at their load |
+
+The sense strings hang from sensep and sensen rather than from the outputs inside the cell. The integrator ties them to outp and outn on the network's side, so a probe placed between the OTA's outputs and their load breaks the common-mode loop as well as the differential one. The loop bench needs that to measure the common-mode margin (doc/integrator.md). The ota_ac bench ties them to the outputs directly.
 
 ## Bias
 
