@@ -1,7 +1,7 @@
 Design review findings
 ======================
 
-These are the findings of the review of the sub-path plan (the plan's design review, findings R1 to R7) as the project tracks them. Each row names the test or run that covers the finding. A test marked planned does not exist yet and is built with the part it guards.
+These are the findings of the review of the sub-path plan (the plan's design review, findings R1 to R14) as the project tracks them. Each row names the test or run that covers the finding. A test marked planned does not exist yet and is built with the part it guards.
 
 .. list-table::
    :header-rows: 1
@@ -15,8 +15,8 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R1
      - A flat feedback factor hides the lead of beta(s) in the integrator. With Cc = 0.4 pF the loop is too slow at the slow corner and so well damped that the halved-Cc fault still passes.
      - high
-     - Cc is an 8 um plate (97 fF) with an 8-square Rz, which gave 70.4 to 75.4 degrees in a schematic study of the loaded loop and 42 to 50 degrees with Cc halved (doc/ota.md). The second stage runs at 218 uA a side.
-     - ota_ac bench (ota_dc_gain) at three corners, now. The loop study behind the plate size is not committed. Planned: loop bench (loop_unity, phase_margin) at three corners, the halved_cc fault, and a nicktrim test of L(s) against the loop bench.
+     - Cc is an 8 um plate (97 fF) with an 8-square Rz. The loop bench gives 68.5 to 73.7 degrees on the schematic and 40.9 to 48.2 degrees with both plates halved (doc/integrator.md). The second stage runs at 218 uA a side.
+     - loop bench (loop_unity, phase_margin) at three corners, the halved_cc fault (fails phase_margin), and tests/loop_check.test (the probe's loop gain against the OTA's open-loop gain times beta). Planned: a nicktrim test of the predicted L(s) against the loop bench.
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high
@@ -31,12 +31,12 @@ These are the findings of the review of the sub-path plan (the plan's design rev
      - CI does not fit 60 minutes on two cores with the first plan's benches.
      - high
      - The budget is kept in CPU-minutes, DAC samples are DC points, trim samples run exactly nine windows from an operating point, and a two-core run is measured.
-     - doc/budget.md, measured at this landing with `make test` on two cores, and again at each landing that adds a bench.
+     - doc/budget.md, measured with `make test` on two cores at each landing that adds a bench.
    * - R5
      - With reset open the loop gain crosses 0 dB twice, and a plain measure returns the low crossing.
      - medium
-     - The loop bench takes the highest crossing. ota_ac already measures unity with cross=last.
-     - Planned: a test of the phase-margin extraction with a two-crossing case.
+     - The loop bench takes the highest crossing, read by nicktrim's margin extraction. ota_ac measures its unity with cross=last.
+     - tests/loop.test, a two-crossing case (loop-margin-2) and cases that never cross, stay above 0 dB or are garbled.
    * - R6
      - A swapped-weight fault on identical bars, or on one view only, misses the simulated netlist or fails LVS instead.
      - medium
@@ -47,3 +47,43 @@ These are the findings of the review of the sub-path plan (the plan's design rev
      - medium
      - The path bench scales its levels from a gain measured in its first window and prints no figure when the outputs do not span +/-1 V.
      - Planned: path bench (linearity) and a test that a short span gives no figure.
+   * - R8
+     - If one preamp pair takes the output (outp, outn) and the other the threshold (thp, thn), each pair carries the whole threshold. A pair with 0.2 V of overdrive is fully steered near 0.28 V, so at code +63 (315 mV) both pairs saturate and the latch decides on its own offset. A comparator bench run only at code +1 passes anyway. The second reading of the plan found this case again.
+     - high
+     - One pair compares outp with thp and the other outn with thn, and the floating reference sits with refn at vcm - 80 mV, so neither pair sees more than about 80 mV of differential input at any code (the architecture, Signal path). The comparator bench repeats its +/-5 mV decisions at codes +63 and -63.
+     - Planned: comparator bench at codes +1, +63 and -63 (comparator_5mv).
+   * - R9
+     - The search truncates, so a pedestal of +5.1 LSB should end at code 5, yet the trial at 5 has only 0.1 LSB of overdrive. With 1.7 mV (0.34 LSB) of output noise 11 % of trims end more than 1 LSB off, and 6 % with 0.8 mV, so trim_yield lands near 90 % against its 95 %. A noise-free trim bench always lands within 1 LSB and hides this. The second reading of the plan found this case again.
+     - high
+     - A seventh window compares at the found modulus plus half an LSB, from a half-LSB leg at the end of the ladder that only the trim uses, and rounds the code. In the same behavioural model of the search this leaves under 1 % of trims outside 1 LSB at 0.34 LSB of noise. The trim bench adds Gaussian noise at the comparator input once per window, with the rms that the noise bench measures (the architecture, Trim and threshold).
+     - Planned: trim bench with noise (trim_yield, trim_corners), and a test of the search model in which truncation fails and rounding passes at 0.34 LSB.
+   * - R10
+     - The trim was scored against a pedestal built from the integrator output and a preamp offset swept at DC. That leaves out the latch offset behind the preamp gain (0.2 to 0.4 LSB) and uneven kickback, and it adds the offset with the wrong sign. An unscored error of 0.3 LSB sigma fails trim_yield on a correct design for 26 % of seed sets.
+     - high
+     - The noise source is off for two check windows, and the trim passes when the comparator says above at c - 1 and below at c + 1. That is within_1lsb on the sample's own comparator and DAC. The DC figures are printed as diagnostics only.
+     - Planned: trim bench (trim_yield), and a test of the scoring on a sample with a planted latch offset.
+   * - R11
+     - On nominal matching the pedestal is near 0 at every corner. With the compare sense inverted the search sets all six modulus bits (63), rounding asks for 64, and a six-bit increment wraps to 0. The code ends at +/-0 and the inverted_search fault passes trim_corners.
+     - high
+     - The rounding increment saturates at 63, and the outer check at +/-63 uses the half-LSB leg. trim_corners runs with a fixed input offset that puts the pedestal near +20 LSB.
+     - Planned: trim FSM test (a pedestal of +63.7 LSB gives +63), trim_corners with the input offset, and the inverted_search fault.
+   * - R12
+     - Rounding the code up is wrong for a negative sign. A pedestal of -0.4 LSB ends at +1 or -1 instead of -0, and 13 to 25 % of trims fail at 0.34 LSB of noise.
+     - medium
+     - The rule works on the magnitude. m is incremented when the comparator says the pedestal lies beyond +/-(m + 1/2).
+     - Planned: trim FSM tests at -0.4, -5.3 and -5.7 LSB, which must end at -0, -5 and -6.
+   * - R13
+     - At codes +/-63 the output ramps at about 13.6 mV/ns, so 0.37 ns between the decision instant and the real sampling instant uses up the whole 5 mV. A preamp of gain 10 at 3.7 GHz GBW lags 0.43 ns and reads 320 mV as 314 mV. The two pairs also sit 315 mV apart in common mode there, so a shared tail fails and separate short tails add 2 to 6 mV of offset. The plan wrongly had thp and thn within 80 mV of vcm.
+     - medium
+     - Preamp lag and clock skew together are held to 0.15 ns or less at every corner, with the preamp's group delay predicted by nicktrim. Each pair has its own long-channel tail. The plan now has thp reaching vcm + 235 mV at code +63.
+     - Planned: comparator bench at codes +63 and -63 (comparator_5mv).
+   * - R14
+     - A trim sample of ten windows is 500 ns, and a 150-inverter chain took 81 s for that length. The 43 trim samples may then cost 58 CPU-minutes instead of 30, and the whole run about 109 CPU-minutes, which is 55 minutes on two cores before the faults.
+     - medium
+     - One sample of the schematic sub-path is timed as soon as the sub-path exists, and the budget is reset from that figure. Trim rows use capacitance-only extraction and start from an operating point.
+     - Planned: a timed sub-path sample before the trim bench lands, recorded in the time budget.
+
+Second reading of the plan
+--------------------------
+
+We checked the two cases of the second reading against the plan, and they match R8 and R9 (a comparator that goes blind at high thresholds when each preamp pair carries the whole threshold, and a truncating trim search that misses 95 % yield with the allowed noise while its bench is noise-free). The comparator, the trim FSM and its bench are not built yet. Their rules stand in the architecture (Signal path, and Trim and threshold), and comparator_5mv and trim_yield stay on the pending list until those parts exist.

@@ -59,19 +59,21 @@ The loop is closed through Cf = 1 pF and Rin = 2.5 kOhm, so above 64 MHz each ou
     Cc = 8 um x 8 um x 1.5 fF/um2 + 32 um x 0.04 fF/um = 97 fF
     unity = gm1 / (2 pi Cc) x 3.4 / 4.4 = 479 MHz (hand), 403 MHz (ota_ac at tt)
 
-The plate was chosen from a study of the integrator's loop gain with a differential Tian probe at the OTA outputs, Rin and Cf as in the integrator, reset open and the highest 0 dB crossing taken (design review R1 and R5). That study ran outside the repository on schematic netlists, and its decks are not committed. The loop bench that measures the same figures comes with the integrator. The first sizing, with an 11 um plate (183 fF) and a one-square-pair Rz, gave 84 to 86 degrees of loop margin, and 62 to 68 degrees with Cc halved, so the halved-Cc fault would not have been caught. With the plate at 8 um and Rz at 8 squares (about 2.1 kOhm) the study gave:
+The plate is the smallest that keeps about 70 degrees in the integrator's loop at every corner, with the halved plate well under 55 degrees (design review R1). The loop bench measures it with a Tian probe at the OTA outputs, Rin and Cf as in the integrator, reset open and the highest 0 dB crossing taken (design review R5). With the plate at 8 um and Rz at 8 squares (about 2.1 kOhm), `signoff sim signoff/subpath.toml loop --corner CORNER --schematic` gives:
 
 | corner | loop unity MHz | phase margin deg | halved Cc: unity MHz | halved Cc: margin deg |
 | --- | --- | --- | --- | --- |
-| tt | 357 | 73.0 | 525 | 46.4 |
-| slow | 277 | 75.4 | 417 | 49.8 |
-| fast | 481 | 70.4 | 690 | 42.3 |
+| tt | 356 | 71.2 | 518 | 44.9 |
+| slow | 277 | 73.7 | 412 | 48.2 |
+| fast | 479 | 68.5 | 680 | 40.9 |
+
+The halved columns are the same run with the halved_cc fault's patch applied to design/sizes.tcl and the cells rebuilt. doc/integrator.md has the common-mode figures and those after extraction.
 
 Rz is above 1/gm7 (740 Ohm at tt), so the Miller zero lies in the left half-plane and adds lead near the loop unity.
 
 ## Common-mode feedback
 
-The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). An 8 um cap_cmim plate across each string (csa, csb) cancels the pole that the strings make with the CMFB pair's gate capacitance. Without them the same study gave 38 to 42 degrees of common-mode margin, and with them 54 to 55 degrees. The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. The first-stage loads mirror the diode mc3 on the vcms side at a ratio of 2. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
+The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). An 8 um cap_cmim plate across each string (csa, csb) cancels the pole that the strings make with the CMFB pair's gate capacitance. With them the loop bench gives 49 to 52 degrees of common-mode margin on the schematic (doc/integrator.md). The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. The first-stage loads mirror the diode mc3 on the vcms side at a ratio of 2. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
 
 mc1 and mc2 are 20 um wide so that their tail mc5 keeps 0.41 V of drain voltage at slow against 0.32 V of saturation voltage. The first sizing, with 10 um, left it at the edge of saturation.
 
@@ -103,7 +105,7 @@ Open-loop figures of benches/ota_ac.sp on the extracted layout, from `signoff si
 | --- | --- | --- | --- |
 | tt | 68.1 | 373 | 65.7 |
 | slow | 67.4 | 278 | 67.1 |
-| fast | 68.7 | 529 | 63.7 |
+| fast | 68.7 | 530 | 63.8 |
 
 The same bench on the schematic (`--schematic`):
 
