@@ -18,4 +18,4 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make test` on two cores | 33.3 s | 50.8 s |
 | `.ci/run` on a clean clone, with apt-get | 27.4 s | 59.5 s |
 
-The tables take 0.34 CPU-minutes of their 4, and the whole run is under a CPU-minute. The lock, rebuilt, DRC, LVS and extraction rows were timed at the OTA layout's landing and have not changed since. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+The tables take 0.34 CPU-minutes of their 4, and the whole CI run takes about one CPU-minute. The lock, rebuilt, DRC, LVS and extraction rows were timed at the OTA layout's landing and have not changed since. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
