@@ -12,15 +12,17 @@ ota {
     m5   {device sg13_hv_pmos l 1.0 wf 4.0 nf 8 units 1}
     m1a  {device sg13_hv_pmos l 0.6 wf 5.0 nf 2 units 4}
     m1b  {device sg13_hv_pmos l 0.6 wf 5.0 nf 2 units 4}
-    m3a  {device sg13_hv_nmos l 1.0 wf 2.0 nf 2 units 1}
-    m3b  {device sg13_hv_nmos l 1.0 wf 2.0 nf 2 units 1}
+    m3a  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
+    m3b  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
+    m4a  {device sg13_hv_nmos l 1.0 wf 2.0 nf 2 units 1}
+    m4b  {device sg13_hv_nmos l 1.0 wf 2.0 nf 2 units 1}
     m6a  {device sg13_hv_pmos l 1.0 wf 4.0 nf 20 units 1}
     m6b  {device sg13_hv_pmos l 1.0 wf 4.0 nf 20 units 1}
     m7a  {device sg13_hv_nmos l 0.6 wf 2.0 nf 10 units 1}
     m7b  {device sg13_hv_nmos l 0.6 wf 2.0 nf 10 units 1}
     mc5  {device sg13_hv_pmos l 1.0 wf 4.0 nf 4 units 1}
-    mc1  {device sg13_hv_pmos l 1.0 wf 5.0 nf 4 units 1}
-    mc2  {device sg13_hv_pmos l 1.0 wf 5.0 nf 4 units 1}
+    mc1  {device sg13_hv_pmos l 0.5 wf 5.0 nf 2 units 1}
+    mc2  {device sg13_hv_pmos l 0.5 wf 5.0 nf 2 units 1}
     mc3  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
     mc4  {device sg13_hv_nmos l 1.0 wf 2.0 nf 1 units 1}
     cca  {device cap_cmim w 8.0 l 8.0 units 1}

@@ -12,7 +12,7 @@ set ports [dict get $topology ports]
 set floorplan {
     out   {{mos p {m6a m5 m6b}}}
     input {{mos p {mc1 mc5}} {pair p {m1a m1b}} {mos p {mb2 mc2}}}
-    nmos  {{mos n {m7a m3a mb0 mc3 mc4 mb1 m3b m7b}}}
+    nmos  {{mos n {m7a m3a m4a mb0 mc3 mc4 mb1 m4b m3b m7b}}}
     res   {{res a {rsa rza}} {res b {rsb rzb}}}
     caps  {{cap a {cca}} {cap a {csa}} {cap b {csb}} {cap b {ccb}}}
 }

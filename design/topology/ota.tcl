@@ -12,6 +12,8 @@ entries {
     m1b {x1b inn tail vdd}
     m3a {x1a cmo vss vss}
     m3b {x1b cmo vss vss}
+    m4a {x1a ibias vss vss}
+    m4b {x1b ibias vss vss}
     m6a {outp pbias vdd vdd}
     m6b {outn pbias vdd vdd}
     m7a {outp x1a vss vss}
