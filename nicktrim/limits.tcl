@@ -49,6 +49,7 @@ proc ::nicktrim::limits::corners {path} {
     set current {}
     set inside 0
     set number 0
+    set section ""
     foreach line $lines {
         incr number
         set line [string trim [regsub {\s+#.*$} $line {}]]
@@ -61,6 +62,13 @@ proc ::nicktrim::limits::corners {path} {
         }
         if {![regexp {^([A-Za-z_]+)\s*=\s*(.*)$} $line -> key text]} {
             fail "$path line $number: cannot read '$line'"
+        }
+        # an include at the top adds its corners first; its path is
+        # relative to the project's root, the folder above signoff/
+        if {$section eq "" && $key eq "include"} {
+            set root [file dirname [file dirname [file normalize $path]]]
+            lappend corners {*}[corners [file join $root [scalar $path $number $text]]]
+            continue
         }
         if {$inside} {
             if {[dict exists $current $key]} {

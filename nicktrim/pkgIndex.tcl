@@ -5,5 +5,6 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir limits.tcl]
     source [file join $dir tables.tcl]
     source [file join $dir loop.tcl]
+    source [file join $dir reset.tcl]
     package provide nicktrim 0.1
 }} $dir]

@@ -17,3 +17,14 @@ proc error_of {script} {
 proc sizes_file {name text} {
     return [makeFile $text $name]
 }
+
+# A bench deck as signoff lays it out: its title line, the corner's
+# models, the schematic netlists of the given cells, then the rest
+proc bench_deck {bench corner cells} {
+    set channel [open [file join $::root benches $bench.sp]]
+    set lines [split [read $channel] \n]
+    close $channel
+    set includes [lmap cell $cells {string cat ".include " [file join $::root cells $cell.spice]}]
+    return [join [list [lindex $lines 0] [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
+        {*}$includes {*}[lrange $lines 1 end]] \n]
+}

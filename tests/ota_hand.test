@@ -10,7 +10,7 @@ for {set unit 1} {$unit <= $units} {incr unit} {
         lappend probes "@n.xdut.xm1a_$unit.nsg13_hv_pmos\[$quantity\]"
     }
 }
-lappend probes {@n.xdut.xm3a.nsg13_hv_nmos[gds]} {@n.xdut.xm6a.nsg13_hv_pmos[gds]} \
+lappend probes {@n.xdut.xm3a.nsg13_hv_nmos[gds]} {@n.xdut.xm4a.nsg13_hv_nmos[gds]} {@n.xdut.xm6a.nsg13_hv_pmos[gds]} \
     {@n.xdut.xm7a.nsg13_hv_nmos[gm]} {@n.xdut.xm7a.nsg13_hv_nmos[gds]}
 
 set channel [open [file join $root benches ota_ac.sp]]
@@ -40,7 +40,7 @@ for {set unit 1} {$unit <= $units} {incr unit} {
     set gm1 [expr {$gm1 + [probe "@n.xdut.xm1a_$unit.nsg13_hv_pmos\[gm\]"]}]
     set gds1 [expr {$gds1 + [probe "@n.xdut.xm1a_$unit.nsg13_hv_pmos\[gds\]"]}]
 }
-set gds3 [probe {@n.xdut.xm3a.nsg13_hv_nmos[gds]}]
+set gds3 [expr {[probe {@n.xdut.xm3a.nsg13_hv_nmos[gds]}] + [probe {@n.xdut.xm4a.nsg13_hv_nmos[gds]}]}]
 set gds6 [probe {@n.xdut.xm6a.nsg13_hv_pmos[gds]}]
 set gm7 [probe {@n.xdut.xm7a.nsg13_hv_nmos[gm]}]
 set gds7 [probe {@n.xdut.xm7a.nsg13_hv_nmos[gds]}]

@@ -313,6 +313,19 @@ test limits-corner-2 {nicktrim tables on an absent corner exits non-zero and say
     list $status [lindex [dict get $options -errorcode] end] [lindex [split $message \n] 0]
 } -match glob -result {1 1 {nicktrim: limits: no corner 'nokit' in *}}
 
+test limits-include-1 {a configuration's corners follow those of the file it includes} -body {
+    lmap corner [::nicktrim::limits::corners [file join $root signoff subpath.toml]] {dict get $corner name}
+} -result {tt slow fast slow_bcs fast_hot}
+
+test limits-include-2 {an include that is not there fails} -body {
+    file mkdir [file join $folder signoff]
+    set path [file join $folder signoff broken.toml]
+    set channel [open $path w]
+    puts $channel "include = \"signoff/nokit.limits.toml\""
+    close $channel
+    error_of {::nicktrim::limits::corners $path}
+} -match glob -result {limits: cannot read '*signoff/nokit.limits.toml'}
+
 test limits-garbled-1 {a corner line with a unit after its number fails} -body {
     error_of {::nicktrim::limits::corners [file join $cases limits_garbled.toml]}
 } -match glob -result {limits: *limits_garbled.toml line 7: cannot read value '3.3 V'}

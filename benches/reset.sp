@@ -1,0 +1,62 @@
+* reset: charge left on Cf after an over-range window, and the step left by the opening switch
+
+* window timing: the reset opens td after each 50 ns cycle starts and closes a window later
+.param td = 1.5n
+.param window = 25n
+.param edge = 0.1n
+.csparam td = {td}
+.csparam window = {window}
+.csparam edge = {edge}
+
+* input levels: over-range clips the outputs, full scale ends near 1 V
+.param over = 0.4
+.param full = 0.13
+
+* supplies and bias
+vdd vdd 0 {vdd}
+vss vss 0 0
+ib vdd ibias 20u
+vcm vcm 0 {vdd/2}
+
+* reset closed from the start, open for a window in every cycle
+vrst rst 0 pulse({vdd} 0 {td} {edge} {edge} {window - edge} {2 * window})
+vrstb rstb 0 pulse(0 {vdd} {td} {edge} {edge} {window - edge} {2 * window})
+
+* Cycles of 50 ns from 0: 0 with no input, 1 and 2 over-range of each
+* sign during their windows, 3 with no input, 4 and 5 full scale of each
+* sign. The full-scale inputs start 8 ns before their windows, so the
+* switches open with current flowing. nicktrim reset reads the cycles in
+* this order.
+vd vd 0 pwl(0 0
++ {2 * window + td} 0 {2 * window + td + 0.5n} {over}
++ {3 * window + td} {over} {3 * window + td + 0.5n} 0
++ {4 * window + td} 0 {4 * window + td + 0.5n} {-over}
++ {5 * window + td} {-over} {5 * window + td + 0.5n} 0
++ {8 * window + td - 8n} 0 {8 * window + td - 7.5n} {full}
++ {9 * window + td} {full} {9 * window + td + 0.5n} 0
++ {10 * window + td - 8n} 0 {10 * window + td - 7.5n} {-full}
++ {11 * window + td} {-full} {11 * window + td + 0.5n} 0)
+einp inp_s vcm vd 0 0.5
+einn inn_s vcm vd 0 -0.5
+vip inp_s inp 0
+vin inn_s inn 0
+
+xdut vdd vss ibias vcm inp inn outp outn rst rstb integrator
+cop outp 0 50f
+con outn 0 50f
+
+.control
+let stop = 11 * window + td + 3e-9
+tran 20p $&stop
+let vcf = (v(xdut.sump) - v(outn)) - (v(xdut.sumn) - v(outp))
+let iin = i(vip) - i(vin)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata reset.txt vcf iin
+echo "td = $&td" > timing.txt
+echo "window = $&window" >> timing.txt
+echo "edge = $&edge" >> timing.txt
+echo "reset data written"
+.endc
+.end

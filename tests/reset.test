@@ -1,0 +1,136 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [file join $root build tests reset]
+file mkdir $folder
+set timing {td 1.5e-9 window 25e-9 edge 1e-10}
+
+# A made-up run of the bench's six cycles: the voltage on Cf is held at
+# the given levels at the ends of the reset halves of cycles 0, 1 and 2,
+# and in cycles 4 and 5 a current flows from 8 ns before the opening and
+# the voltage on Cf steps by the given amount at the opening, then ramps
+# with the charge that arrives after the switches' mid-edge.
+proc made_run {levels steps {current 50e-6} {cf 1e-12}} {
+    lassign {1.5e-9 25e-9 1e-10} td window edge
+    set times {}
+    set vcf {}
+    set iin {}
+    for {set index 0} {$index <= 5600} {incr index} {
+        set t [expr {$index * 0.05e-9}]
+        set v 0.0
+        set i 0.0
+        foreach cycle {0 1 2} level $levels {
+            set closing [expr {2 * $cycle * $window + $td + $window}]
+            if {$t > $closing + 10e-9 && $t <= $closing + $window} {
+                set v $level
+            }
+        }
+        foreach cycle {4 5} step $steps sign {1 -1} {
+            set opening [expr {2 * $cycle * $window + $td}]
+            set middle [expr {$opening + $edge / 2}]
+            if {$t >= $opening - 8e-9 && $t <= $opening + $window} {
+                set i [expr {$sign * $current}]
+            }
+            if {$t > $opening && $t <= $opening + $window} {
+                set v [expr {$step + $sign * $current * ($t - $middle) / $cf}]
+            }
+        }
+        lappend times $t
+        lappend vcf $v
+        lappend iin $i
+    }
+    return [dict create time $times vcf $vcf iin $iin]
+}
+
+proc rounded {figures} {
+    list [format %.3f [dict get $figures residual_mv]] [format %.3f [dict get $figures injection_mv]]
+}
+
+# figures from made-up runs, just inside and just past each row's limit
+test reset-figures-1 {residuals of 0.49 and 0.51 mV read as such} -body {
+    list [rounded [::nicktrim::reset::figures [made_run {0 0.49e-3 0} {0 0}] $timing]] \
+        [rounded [::nicktrim::reset::figures [made_run {0 0 -0.51e-3} {0 0}] $timing]]
+} -result {{0.490 0.000} {0.510 0.000}}
+
+test reset-figures-2 {the residual is taken against the reference cycle} -body {
+    rounded [::nicktrim::reset::figures [made_run {0.2e-3 0.7e-3 0.2e-3} {0 0}] $timing]
+} -result {0.500 0.000}
+
+test reset-figures-3 {steps of 0.99 and 1.01 mV read as such} -body {
+    list [rounded [::nicktrim::reset::figures [made_run {0 0 0} {0.99e-3 0}] $timing]] \
+        [rounded [::nicktrim::reset::figures [made_run {0 0 0} {0 -1.01e-3}] $timing]]
+} -result {{0.000 0.990} {0.000 1.010}}
+
+# the larger of two unequal values, in both orders
+test reset-figures-4 {the larger residual wins in either cycle} -body {
+    list [rounded [::nicktrim::reset::figures [made_run {0 0.3e-3 -0.1e-3} {0 0}] $timing]] \
+        [rounded [::nicktrim::reset::figures [made_run {0 0.1e-3 -0.3e-3} {0 0}] $timing]]
+} -result {{0.300 0.000} {0.300 0.000}}
+
+test reset-figures-5 {the larger step wins in either cycle} -body {
+    list [rounded [::nicktrim::reset::figures [made_run {0 0 0} {0.6e-3 0.2e-3}] $timing]] \
+        [rounded [::nicktrim::reset::figures [made_run {0 0 0} {0.2e-3 -0.6e-3}] $timing]]
+} -result {{0.000 0.600} {0.000 0.600}}
+
+test reset-figures-6 {Cf is measured from the input's charge, not assumed} -body {
+    set figures [::nicktrim::reset::figures [made_run {0 0 0} {0.5e-3 0} 50e-6 2e-12] $timing]
+    list [format %.3f [dict get $figures cf_pf_4]] [format %.3f [dict get $figures injection_mv]]
+} -result {2.000 0.500}
+
+# missing and garbled bench output fails
+proc run_folder {name data timing_text} {
+    set path [file join $::folder $name]
+    file delete -force $path
+    file mkdir $path
+    if {$data ne ""} {
+        set channel [open [file join $path reset.txt] w]
+        puts $channel $data
+        close $channel
+    }
+    if {$timing_text ne ""} {
+        set channel [open [file join $path timing.txt] w]
+        puts $channel $timing_text
+        close $channel
+    }
+    return $path
+}
+
+set good_timing "td = 1.5E-09\nwindow = 2.5E-08\nedge = 1E-10"
+
+test reset-files-1 {a folder without the data fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder no_data "" $good_timing]}
+} -match glob -result {reset: cannot read '*reset.txt'}
+
+test reset-files-2 {a folder without the timing fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder no_timing "time vcf iin\n0 0 0\n1e-9 0 0" ""]}
+} -match glob -result {reset: cannot read '*timing.txt'}
+
+test reset-files-3 {a garbled number fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder garbled "time vcf iin\n0 0 0\n1e-9 x 0" $good_timing]}
+} -match glob -result {reset: '*reset.txt' line 3 holds 'x'}
+
+test reset-files-4 {nan fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder nan "time vcf iin\n0 0 0\n1e-9 nan 0" $good_timing]}
+} -match glob -result {reset: '*reset.txt' line 3 holds 'nan'}
+
+test reset-files-5 {a timing without the edge fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder no_edge "time vcf iin\n0 0 0\n1e-9 0 0" "td = 1.5E-09\nwindow = 2.5E-08"]}
+} -match glob -result {reset: '*timing.txt' gives no edge}
+
+test reset-files-6 {a run cut short fails rather than reading zero} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder short "time vcf iin\n0 0 0\n100e-9 0 0" $good_timing]}
+} -match glob -result {reset: time * s is outside the run (0 s to 1e-07 s)}
+
+test reset-files-7 {other columns fail} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder columns "time iin vcf\n0 0 0\n1e-9 0 0" $good_timing]}
+} -match glob -result {reset: '*reset.txt' does not start with the columns time vcf iin}
+
+test reset-files-8 {time that runs backwards fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder backwards "time vcf iin\n0 0 0\n2e-9 0 0\n1e-9 0 0" $good_timing]}
+} -match glob -result {reset: '*reset.txt' line 4 goes back in time}
+
+test reset-front-1 {the front end fails on a garbled run} -body {
+    set path [run_folder front "time vcf iin\n0 0 0\n1e-9 x 0" $good_timing]
+    list [catch {exec tclsh [file join $root bin nicktrim] reset $path 2>@1} output] [string match {nicktrim: reset:*} $output]
+} -result {1 1}
+
+cleanupTests
