@@ -44,30 +44,84 @@ which is the loop's return ratio whatever the impedances on each side of the bre
 
 The deck writes T of both modes to loop.txt, and signoff's post step `tclsh bin/nicktrim margins` prints unity_mhz and phase_margin_deg of the differential loop and cm_unity_mhz and cm_phase_margin_deg of the common-mode loop. With the reset open there is no DC path through Cf, so |T| of the differential loop rises from zero, crosses 0 dB near a few kHz, and crosses again near the real unity. The margin is read at the highest crossing (design review R5), interpolated in log frequency and dB, with the phase unwrapped along the sweep.
 
-## Figures
+## Loop figures
 
 From `signoff sim signoff/subpath.toml loop --corner CORNER --schematic`, on the schematics of both cells:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 356 | 71.2 | 122 | 50.7 |
-| slow | 277 | 73.7 | 97 | 51.5 |
-| fast | 479 | 68.5 | 158 | 49.2 |
+| tt | 354 | 71.1 | 76.5 | 65.8 |
+| slow | 276 | 73.6 | 61.2 | 64.6 |
+| fast | 477 | 68.4 | 97.8 | 66.7 |
+| slow_bcs | 292 | 71.1 | 71.2 | 58.3 |
+| fast_hot | 314 | 69.5 | 74.2 | 59.9 |
+
+slow_bcs (ss devices with bcs passives, 3.0 V, 85 C) and fast_hot (ff devices with bcs passives, 3.0 V, 85 C) are crossings of the specification's ranges where the first OTA's common-mode margin fell to 41.8 and 42.7 degrees. They are corners of the project's configuration, so every row is judged there too. doc/ota.md says how the common-mode loop was mended.
 
 The same with both Miller plates halved in area (the halved_cc fault's patch applied to design/sizes.tcl and the cells rebuilt):
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 518 | 44.9 | 190 | 31.5 |
-| slow | 412 | 48.2 | 153 | 33.4 |
-| fast | 680 | 40.9 | 243 | 28.5 |
+| tt | 514 | 44.8 | 120 | 57.8 |
+| slow | 409 | 48.2 | 96.4 | 57.0 |
+| fast | 675 | 40.8 | 153 | 58.4 |
+| slow_bcs | 429 | 47.5 | 107 | 49.9 |
+| fast_hot | 455 | 45.4 | 111 | 52.0 |
 
-The halved plates leave 41 to 48 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out, and there the margins are about 2 degrees lower:
+The halved plates leave 41 to 48 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out, and there the margins are 1 to 5 degrees lower:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 331 | 69.8 | 116 | 47.3 |
-| slow | 258 | 72.1 | 93 | 48.1 |
-| fast | 446 | 67.3 | 151 | 46.0 |
+| tt | 329 | 69.6 | 72.7 | 61.9 |
+| slow | 257 | 71.9 | 58.2 | 60.7 |
+| fast | 443 | 67.0 | 92.8 | 62.9 |
+| slow_bcs | 268 | 70.4 | 67.5 | 53.7 |
+| fast_hot | 289 | 69.0 | 70.6 | 55.7 |
 
-The common-mode margin is the thinnest figure, 46 degrees at fast after extraction against the 45 degrees of cmfb_phase_margin. The reset issue mends the common-mode loop, which also falls short at two crossings of the corners.
+## Reset switches
+
+Each reset switch is a transmission gate across its Cf, closed while rst is high. It must empty Cf in the reset half that follows a window, including one in which the input was out of range and the outputs clipped, and it must leave little behind when it opens. The two pull in opposite directions: a wider switch discharges faster but carries more channel charge.
+
+With the reset closed, Cf is shunted by Ron between the summing node and the output, Rin still feeds the summing node, and the OTA moves the output to hold the summing node. The plan's bound on the time constant (design review R2) adds the two parts:
+
+    tau = Ron Cf + (1 + Ron/Rin) / (2 pi GBW)
+
+For example at slow, with the switch at vcm (Ron = 750 Ohm), Cf = 1.10 pF, Rin = 2.78 kOhm and the OTA's unity at 297 MHz:
+
+    tau = 0.82 ns + 1.27 x 0.54 ns = 1.50 ns
+
+After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. The chosen switch, 2 fingers of 3 um NMOS at L = 0.45 um with 2 fingers of 6 um PMOS at L = 0.4 um, has half that and leaves 8e-11 V in the bench. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.10 ns by hand and 0.90 ns in the bench (tests/reset_hand.test).
+
+The channel charge grows with the switch. At fast, where the overdrive is largest, the bench reads 0.87 mV of step against the 1.0 mV limit, so the switch should not grow. A smaller one would still meet the residual with margin, and the final trade comes with nicktrim's sizing of the switch.
+
+## Reset bench
+
+benches/reset.sp runs the integrator cell through six 50 ns cycles, with the reset opening td = 1.5 ns after each cycle starts and closing one 25 ns window later:
+
+| cycle | input |
+| --- | --- |
+| 0 | none, the reference |
+| 1, 2 | +0.4 V and -0.4 V during the window, which clips the outputs |
+| 3 | none |
+| 4, 5 | +0.13 V and -0.13 V, full scale, from 8 ns before the window to its end |
+
+The deck writes the differential voltage on Cf, (sump - outn) - (sumn - outp), and the differential input current, and signoff's post step `tclsh bin/nicktrim reset` prints:
+
+- residual_mv, the voltage on Cf at the end of the reset half (23.5 ns after the switch closes) after each over-range window, against the same after the reference window, the larger of the two.
+- injection_mv, the step that the opening switch leaves on Cf with a full-scale current flowing. It is the change of the voltage on Cf from 0.2 ns before the opening to 3 ns after it, less the input charge that arrives after the middle of the switch's edge divided by Cf, the larger of the two signs. Cf itself is measured later in the same window, from the input charge between 5 ns and 20 ns after the opening.
+
+With no input the step is the same on both sides of the symmetric schematic, so only the step with current flowing shows on the differential output. It holds both the charge that the channels release and the part of the edge during which the switch already conducts less than it would at the middle.
+
+| corner | residual_mv | injection_mv | Cf (pF) |
+| --- | --- | --- | --- |
+| tt | 2e-9 | 0.66 | 1.00 |
+| slow | 8e-8 | 0.47 | 1.10 |
+| fast | 7e-10 | 0.87 | 0.90 |
+| slow_bcs | 1e-8 | 0.72 | 0.90 |
+| fast_hot | 1e-9 | 0.59 | 0.90 |
+
+These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
+
+## Start-up
+
+The OTA alone, wired as a unity-gain follower, has a second DC state with both outputs at vdd, the input pair cut off and 85 uA drawn at tt. tests/startup.test shows that the integrator with its reset closed does not reach it at slow or fast: not from an operating point started with the outputs and summing nodes at vdd, nor from supply ramps of 10 ns and 1 us from 0 V, and with the reset open at power-up the outputs do not stick at a rail either. Rin loads each output, so the PMOS loads cannot lift the summing nodes far enough to cut the pair off. The margin is thin at slow. There the loop broken at the OTA's inputs comes within 67 mV of a second crossing, and during the 1 us ramp the outputs are released only when the supply reaches 2.85 V, 0.15 V under the specification's lowest supply. A keeper from the pair's tail to the first-stage outputs would remove the second state, but the integrator cannot reach it at the specified supplies, so none is added.
