@@ -17,6 +17,6 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `signoff sim ... reset --corner tt` (one 280 ns transient) | 8.2 s | 8.8 s |
 | `signoff run --only faults` (halved_cc: patch, rebuild, loop at five corners) | 15.7 s | 54.3 s |
 | `make test` on two cores | 64.5 s | 93.2 s |
-| `.ci/run` on a clean clone, with apt-get | 27.4 s | 59.5 s |
+| `.ci/run` on a clean clone, with apt-get | 56.6 s | 126.6 s |
 
-The tables take 0.34 CPU-minutes of their 4. The two crossing corners, slow_bcs and fast_hot, cost 28 CPU-seconds in the spec step (52.3 s against 24.6 s with the three corners of the specification alone) and 20 CPU-seconds in the faults step (54.3 s against 35.5 s), so about 0.8 CPU-minutes together. The lock, rebuilt, DRC, LVS and extraction rows were timed at the OTA layout's landing and have not changed since. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+The tables take 0.34 CPU-minutes of their 4. The two crossing corners, slow_bcs and fast_hot, cost 28 CPU-seconds in the spec step (52.3 s against 24.6 s with the three corners of the specification alone) and 20 CPU-seconds in the faults step (54.3 s against 35.5 s), so about 0.8 CPU-minutes together. The whole CI run takes about 2.1 CPU-minutes. The lock, rebuilt, DRC, LVS and extraction rows were timed at the OTA layout's landing and have not changed since. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
