@@ -1,0 +1,65 @@
+# Sizing targets of the OTA and the integrator network, read by
+# bin/nicktrim size. Currents in A, lengths and widths in um, resistances
+# in Ohm, capacitances in F. doc/sizing.md explains each step.
+
+kit ihp-sg13g2
+
+# corner of the gm/ID lookups, and the bias point they assume
+corner tt
+
+ota {
+    # bias families: a reference sized from gm/ID, and copies that take
+    # its finger and a whole number of fingers for their current
+    mb0  {reference sg13_hv_nmos l 1.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2}
+    mb1  {copy mb0 current 20e-6}
+    m4a  {copy mb0 current 20e-6}
+    m4b  {copy mb0 current 20e-6}
+    mb2  {reference sg13_hv_pmos l 1.0 current 20e-6 gm_id 4.6 vds 1.1 vsb 0 fingers 2}
+    m5   {copy mb2 current 80e-6}
+    mc5  {copy mb2 current 40e-6}
+    m6a  {copy mb2 current 200e-6}
+    m6b  {copy mb2 current 200e-6}
+
+    # input pair: four units a side in the common-centroid row
+    m1a  {pair sg13_hv_pmos l 0.6 current 40e-6 gm_id 8.8 vds 1.0 vsb 0.65 units 4 fingers 2}
+    m1b  {same m1a}
+
+    # second stage, at least 150 uA a side (design review R1)
+    m7a  {single sg13_hv_nmos l 0.6 current 200e-6 gm_id 6.0 vds 1.65 vsb 0 finger 2.0}
+    m7b  {same m7a}
+
+    # common-mode feedback: the pair, its diode loads, and the loads of
+    # the first stage that follow them at a ratio of 1
+    mc1  {single sg13_hv_pmos l 0.5 current 20e-6 gm_id 7.2 vds 1.0 vsb 0.5 finger 5.0}
+    mc2  {same mc1}
+    mc3  {reference sg13_hv_nmos l 1.0 current 20e-6 gm_id 4.5 vds 1.05 vsb 0 fingers 1}
+    mc4  {same mc3}
+    m3a  {copy mc3 current 20e-6}
+    m3b  {copy mc3 current 20e-6}
+
+    # passives: the sense strings, the plates across them, the nulling
+    # resistor as a multiple of 1/gm7, and the smallest Miller plate that
+    # holds the loop's margin at the worst corner
+    rsa  {resistor 50e3 w 0.5 units 4}
+    rsb  {same rsa}
+    csa  {capacitor 97e-15 units 1}
+    csb  {same csa}
+    rza  {nulling m7a times 2.8 w 0.5}
+    rzb  {same rza}
+    cca  {miller 68 from 5.0 to 12.0 step 0.25}
+    ccb  {same cca}
+}
+
+integrator_network {
+    rina {resistor 2.5e3 w 1.0 units 1}
+    rinb {same rina}
+    cfa  {capacitor 1e-12 units 4}
+    cfb  {same cfa}
+
+    # reset switches sized at slow so that the plan's time constant leaves
+    # under 0.5 mV of a clipped 2.8 V on Cf after 23.5 ns, with margin
+    swna {switch slow residual 0.5e-3 from 2.8 hold 23.5e-9 margin 2.0 nmos_l 0.45 pmos_l 0.4 ratio 2.0 fingers 2}
+    swpa {pmos_of swna}
+    swnb {same swna}
+    swpb {same swpa}
+}

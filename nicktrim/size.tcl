@@ -1,0 +1,453 @@
+# Sizing of the OTA and the integrator network from design/targets.tcl
+
+namespace eval ::nicktrim::size {
+    variable kinds {reference copy pair single same resistor capacitor nulling miller switch pmos_of}
+    # widths and lengths snap to this grid in um
+    variable grid 0.05
+}
+
+proc ::nicktrim::size::fail {message} {
+    return -code error -errorcode {NICKTRIM SIZE} "size: $message"
+}
+
+proc ::nicktrim::size::snap {value} {
+    variable grid
+    return [format %.2f [expr {max($grid, round($value / $grid) * $grid)}]]
+}
+
+proc ::nicktrim::size::number {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+}
+
+# Targets
+
+proc ::nicktrim::size::read_targets {path} {
+    if {![file readable $path]} {
+        fail "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [read $channel]
+    close $channel
+    set body {}
+    foreach line [split $text \n] {
+        if {[string match {#*} [string trimleft $line]]} continue
+        append body $line \n
+    }
+    if {[catch {dict size $body}]} {
+        fail "'$path' is not a Tcl dict"
+    }
+    foreach key {kit corner} {
+        if {![dict exists $body $key]} {
+            fail "'$path' names no $key"
+        }
+    }
+    ::nicktrim::sizes::check_kit [dict get $body kit]
+    variable kinds
+    dict for {cell entries} [dict remove $body kit corner] {
+        if {[catch {dict size $entries}]} {
+            fail "'$path': cell '$cell' is not a list of entries"
+        }
+        dict for {name entry} $entries {
+            set kind [lindex $entry 0]
+            if {$kind ni $kinds} {
+                fail "'$path': $cell $name has kind '$kind', not one of $kinds"
+            }
+            if {[llength $entry] % 2 != 0} {
+                fail "'$path': $cell $name is not a kind, a value and key-value pairs"
+            }
+        }
+    }
+    return $body
+}
+
+# A key of a target entry, which must be a number unless told
+proc ::nicktrim::size::field {cell name entry key {type number}} {
+    if {![dict exists [lrange $entry 2 end] $key]} {
+        fail "$cell $name: missing '$key'"
+    }
+    set value [dict get [lrange $entry 2 end] $key]
+    if {$type eq "number" && (![number $value] || $value <= 0)} {
+        fail "$cell $name: '$key' must be a positive number, not '$value'"
+    }
+    return $value
+}
+
+# Passives of the kit, measured with ngspice at a corner: an rppd bar is
+# a + b l Ohm for its width, a square cap_cmim plate of side s um is
+# c2 s^2 + c1 s F
+
+proc ::nicktrim::size::passives {kit corner folder width} {
+    set deck [join [list "* nicktrim size: passives at [dict get $corner name]" \
+        [::nicktrim::ngspice::header $kit $corner] \
+        "v1 a 0 1" "xr1 a 0 0 rppd w=${width}u l=5u" \
+        "v2 b 0 1" "xr2 b 0 0 rppd w=${width}u l=20u" \
+        "v3 c 0 dc 0 ac 1" "xc1 c 0 cap_cmim w=5u l=5u" \
+        "v4 d 0 dc 0 ac 1" "xc2 d 0 cap_cmim w=15u l=15u" \
+        ".control" "op" "let r5 = -1 / i(v1)" "let r20 = -1 / i(v2)" "print r5 r20" \
+        "ac lin 1 1meg 1meg" \
+        "let c5 = abs(imag(i(v3)) / (2 * pi * 1e6))" "let c15 = abs(imag(i(v4)) / (2 * pi * 1e6))" \
+        "print c5 c15" ".endc" ".end"] \n]
+    set values [::nicktrim::ngspice::values [::nicktrim::ngspice::run $kit $folder $deck] {r5 r20 c5 c15}]
+    set b [expr {([dict get $values r20] - [dict get $values r5]) / 15.0}]
+    set a [expr {[dict get $values r5] - 5 * $b}]
+    # c = c2 s^2 + c1 s through the two plates
+    set c5 [dict get $values c5]
+    set c15 [dict get $values c15]
+    set c2 [expr {($c15 / 15.0 - $c5 / 5.0) / 10.0}]
+    set c1 [expr {$c5 / 5.0 - 5 * $c2}]
+    return [dict create a $a b $b c2 $c2 c1 $c1]
+}
+
+proc ::nicktrim::size::bar_length {fit resistance units} {
+    set length [expr {($resistance / $units - [dict get $fit a]) / [dict get $fit b]}]
+    if {$length < 1.0} {
+        fail "a bar of [format %.0f [expr {$resistance / $units}]] Ohm would be shorter than 1 um"
+    }
+    return [snap $length]
+}
+
+proc ::nicktrim::size::plate_side {fit capacitance units} {
+    set c2 [dict get $fit c2]
+    set c1 [dict get $fit c1]
+    set share [expr {$capacitance / $units}]
+    set side [expr {(-$c1 + sqrt($c1 * $c1 + 4 * $c2 * $share)) / (2 * $c2)}]
+    if {$side < 2.0} {
+        fail "a plate of [format %.3g $share] F would be smaller than 2 um"
+    }
+    return [snap $side]
+}
+
+# MOS entries
+
+proc ::nicktrim::size::mos {device l wf nf units} {
+    return [dict create device $device l [snap $l] wf [snap $wf] nf $nf units $units]
+}
+
+# Width per um of a device at a gm/ID, from the tables
+proc ::nicktrim::size::density {tables corner cell name entry} {
+    set device [lindex $entry 1]
+    if {$device ni {sg13_hv_nmos sg13_hv_pmos}} {
+        fail "$cell $name: unknown device '$device'"
+    }
+    set point [::nicktrim::tables::lookup $tables $device $corner \
+        [field $cell $name $entry l] [field $cell $name $entry vds] \
+        [dict get [lrange $entry 2 end] vsb] gm_id [field $cell $name $entry gm_id]]
+    return [dict get $point id_w]
+}
+
+# Sizes of one cell's MOS and passive entries, except the Miller plates
+# and the switches
+proc ::nicktrim::size::cell_entries {targets cell context} {
+    set entries [dict get $targets $cell]
+    set corner [dict get $targets corner]
+    set tables [dict get $context tables]
+    set sizes {}
+    set finger_current {}
+    dict for {name entry} $entries {
+        set kind [lindex $entry 0]
+        switch -- $kind {
+            reference {
+                set current [field $cell $name $entry current]
+                set fingers [field $cell $name $entry fingers]
+                set width [expr {$current / [density $tables $corner $cell $name $entry]}]
+                dict set sizes $name [mos [lindex $entry 1] [field $cell $name $entry l] \
+                    [expr {$width / $fingers}] $fingers 1]
+                dict set finger_current $name [expr {$current / $fingers}]
+            }
+            pair - single {
+                set current [field $cell $name $entry current]
+                set width [expr {$current / [density $tables $corner $cell $name $entry]}]
+                if {$kind eq "pair"} {
+                    set units [field $cell $name $entry units]
+                    set fingers [field $cell $name $entry fingers]
+                } else {
+                    set units 1
+                    set fingers [expr {max(1, int(ceil($width / [field $cell $name $entry finger] - 1e-9)))}]
+                }
+                dict set sizes $name [mos [lindex $entry 1] [field $cell $name $entry l] \
+                    [expr {$width / ($units * $fingers)}] $fingers $units]
+            }
+        }
+    }
+    dict for {name entry} $entries {
+        set kind [lindex $entry 0]
+        switch -- $kind {
+            copy {
+                set reference [lindex $entry 1]
+                if {![dict exists $finger_current $reference]} {
+                    fail "$cell $name copies '$reference', which is no reference"
+                }
+                set fingers [expr {int(round([field $cell $name $entry current] / [dict get $finger_current $reference]))}]
+                if {$fingers < 1} {
+                    fail "$cell $name: its current is under half a finger of $reference"
+                }
+                set base [dict get $sizes $reference]
+                dict set sizes $name [dict replace $base nf $fingers]
+            }
+            resistor {
+                set fit [dict get $context passives [snap [field $cell $name $entry w]]]
+                set units [field $cell $name $entry units]
+                dict set sizes $name [dict create device rppd w [snap [field $cell $name $entry w]] \
+                    l [bar_length $fit [lindex $entry 1] $units] units $units]
+            }
+            capacitor {
+                set fit [dict get $context passives [snap 0.5]]
+                set units [field $cell $name $entry units]
+                set side [plate_side $fit [lindex $entry 1] $units]
+                dict set sizes $name [dict create device cap_cmim w $side l $side units $units]
+            }
+            nulling {
+                set device [lindex $entry 1]
+                set times [field $cell $name $entry times]
+                set width [field $cell $name $entry w]
+                set gm [dict get $context gm $device]
+                set fit [dict get $context passives [snap $width]]
+                dict set sizes $name [dict create device rppd w [snap $width] \
+                    l [bar_length $fit [expr {$times / $gm}] 1] units 1]
+            }
+        }
+    }
+    # the other side of each matched entry
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] eq "same"} {
+            set twin [lindex $entry 1]
+            if {[dict exists $sizes $twin]} {
+                dict set sizes $name [dict get $sizes $twin]
+            }
+        }
+    }
+    return $sizes
+}
+
+# Reset switches
+
+# Ron of a switch pair at vcm, both sides within a millivolt of it
+proc ::nicktrim::size::switch_ron {kit corner folder nmos pmos} {
+    set lines [list "* nicktrim size: switch at [dict get $corner name]" \
+        [::nicktrim::ngspice::header $kit $corner] \
+        "vdd vdd 0 {vdd}" "vs s 0 {vdd/2}" "va a 0 {vdd/2 + 1m}"]
+    foreach {label entry gate bulk} [list n $nmos vdd 0 p $pmos 0 vdd] {
+        lappend lines [format "x%s a %s s %s %s w=%gu l=%gu ng=%d" $label $gate $bulk \
+            [dict get $entry device] [expr {[dict get $entry wf] * [dict get $entry nf]}] \
+            [dict get $entry l] [dict get $entry nf]]
+    }
+    lappend lines ".control" "op" "let ron = -1m / i(va)" "print ron" ".endc" ".end"
+    set values [::nicktrim::ngspice::values [::nicktrim::ngspice::run $kit $folder [join $lines \n]] {ron}]
+    return [dict get $values ron]
+}
+
+# The largest Ron that the plan's time constant allows (design review R2):
+# tau = Ron Cf + (1 + Ron/Rin) / wu must bring from volts down to residual
+# within hold seconds
+proc ::nicktrim::size::ron_limit {cf rin wu from residual hold} {
+    set tau [expr {$hold / log($from / $residual)}]
+    set ron [expr {($tau - 1.0 / $wu) / ($cf + 1.0 / ($rin * $wu))}]
+    if {$ron <= 0} {
+        fail [format "no switch is fast enough: the OTA alone takes %.3g ns of the %.3g ns allowed" \
+            [expr {1e9 / $wu}] [expr {$tau * 1e9}]]
+    }
+    return $ron
+}
+
+proc ::nicktrim::size::switches {targets cell sizes context} {
+    set kit [dict get $targets kit]
+    set entries [dict get $targets $cell]
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] ne "switch"} continue
+        set pmos_name ""
+        dict for {other twin} $entries {
+            if {[lindex $twin 0] eq "pmos_of" && [lindex $twin 1] eq $name} {
+                set pmos_name $other
+            }
+        }
+        if {$pmos_name eq ""} {
+            fail "$cell $name: no pmos_of entry names it"
+        }
+        set corner [::nicktrim::limits::corner [dict get $context limits] [lindex $entry 1]]
+        set limit [ron_limit [dict get $context cf [dict get $corner name]] [dict get $context rin [dict get $corner name]] \
+            [dict get $context wu [dict get $corner name]] [field $cell $name $entry from] \
+            [field $cell $name $entry residual] [field $cell $name $entry hold]]
+        set target [expr {$limit / [field $cell $name $entry margin]}]
+        set fingers [field $cell $name $entry fingers]
+        set ratio [field $cell $name $entry ratio]
+
+        # Ron goes as 1/W: two rounds from a 4 um NMOS
+        set width 4.0
+        for {set round 1} {$round <= 2} {incr round} {
+            set nmos [mos sg13_hv_nmos [field $cell $name $entry nmos_l] [expr {$width / $fingers}] $fingers 1]
+            set pmos [mos sg13_hv_pmos [field $cell $name $entry pmos_l] [expr {$ratio * $width / $fingers}] $fingers 1]
+            set ron [switch_ron $kit $corner [file join [dict get $context folder] switch_$round] $nmos $pmos]
+            set width [expr {$width * $ron / $target}]
+        }
+        set nmos [mos sg13_hv_nmos [field $cell $name $entry nmos_l] [expr {$width / $fingers}] $fingers 1]
+        set pmos [mos sg13_hv_pmos [field $cell $name $entry pmos_l] [expr {$ratio * $width / $fingers}] $fingers 1]
+        dict set sizes $name $nmos
+        dict set sizes $pmos_name $pmos
+        dict set context notes $name [format "Ron limit %.0f Ohm at %s, aim %.0f Ohm" $limit [dict get $corner name] $target]
+    }
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] eq "same" && ![dict exists $sizes $name]} {
+            set twin [lindex $entry 1]
+            if {![dict exists $sizes $twin]} {
+                fail "$cell $name: '$twin' has no size"
+            }
+            dict set sizes $name [dict get $sizes $twin]
+        }
+    }
+    return $sizes
+}
+
+# Miller plates: the smallest square plate, on the step grid, whose worst
+# predicted loop margin over the corners holds the target. The margin
+# rises with the plate, so a bisection over the grid finds it.
+proc ::nicktrim::size::miller {targets sizes context} {
+    set entries [dict get $targets ota]
+    set found {}
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] ne "miller"} continue
+        set margin [lindex $entry 1]
+        set from [field ota $name $entry from]
+        set to [field ota $name $entry to]
+        set step [field ota $name $entry step]
+        set sides {}
+        for {set side $from} {$side <= $to + 1e-9} {set side [expr {$side + $step}]} {
+            lappend sides [snap $side]
+        }
+        set worst_of [list ::nicktrim::size::worst_margin $sizes $context $name $entries]
+        set low 0
+        set high [expr {[llength $sides] - 1}]
+        if {[{*}$worst_of [lindex $sides $high]] < $margin} {
+            fail "ota $name: no plate up to [lindex $sides $high] um holds $margin degrees"
+        }
+        while {$low < $high} {
+            set middle [expr {($low + $high) / 2}]
+            if {[{*}$worst_of [lindex $sides $middle]] >= $margin} {
+                set high $middle
+            } else {
+                set low [expr {$middle + 1}]
+            }
+        }
+        set side [lindex $sides $low]
+        dict set found $name [dict create device cap_cmim w $side l $side units 1]
+    }
+    dict for {name plate} $found {
+        dict set sizes $name $plate
+    }
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] eq "same" && [dict exists $found [lindex $entry 1]]} {
+            dict set sizes $name [dict get $found [lindex $entry 1]]
+        }
+    }
+    return $sizes
+}
+
+proc ::nicktrim::size::worst_margin {sizes context name entries side} {
+    set plate [dict create device cap_cmim w $side l $side units 1]
+    dict set sizes $name $plate
+    dict for {other entry} $entries {
+        if {[lindex $entry 0] eq "same" && [lindex $entry 1] eq $name} {
+            dict set sizes $other $plate
+        }
+    }
+    set full [dict replace [dict get $context all] ota $sizes]
+    set worst 1e9
+    foreach corner [dict get $context corners] {
+        set figures [::nicktrim::predict::corner $full [dict get $context tables] $corner]
+        set worst [expr {min($worst, [dict get $figures phase_margin_deg])}]
+    }
+    return $worst
+}
+
+# Whole runs
+
+proc ::nicktrim::size::format_entry {entry} {
+    set device [dict get $entry device]
+    set keys [expr {$device in {rppd cap_cmim} ? {w l units} : {l wf nf units}}]
+    set parts [list device $device]
+    foreach key $keys {
+        lappend parts $key [dict get $entry $key]
+    }
+    return "{$parts}"
+}
+
+proc ::nicktrim::size::text {sizes cells} {
+    set lines [list "# Generated by bin/nicktrim size from design/targets.tcl. Do not edit." \
+        "# Lengths and widths in um. MOS: wf is the width of one finger, nf the" \
+        "# fingers of one unit, units the drawn copies in parallel. rppd: w and l" \
+        "# of one bar, units the bars in series. cap_cmim: w and l of one plate," \
+        "# units the plates in parallel." \
+        "" "kit [dict get $sizes kit]"]
+    foreach cell $cells {
+        if {![dict exists $sizes $cell]} continue
+        lappend lines "" "$cell \{"
+        dict for {name entry} [dict get $sizes $cell] {
+            lappend lines [format "    %-4s %s" $name [format_entry $entry]]
+        }
+        lappend lines "\}"
+    }
+    return [join $lines \n]\n
+}
+
+# Sizes one cell (ota or integrator) into the sizes dict read from
+# sizes_path, and returns the new dict. folder holds the ngspice runs.
+proc ::nicktrim::size::run {cell targets_path sizes_path tables limits folder} {
+    set targets [read_targets $targets_path]
+    set kit [dict get $targets kit]
+    set sizes [::nicktrim::sizes::read $sizes_path]
+    set name [expr {$cell eq "integrator" ? "integrator_network" : $cell}]
+    if {$name ni {ota integrator_network} || ![dict exists $targets $name]} {
+        fail "nothing to size for cell '$cell' (ota or integrator)"
+    }
+    set corners [::nicktrim::limits::corners $limits]
+    set sizing [::nicktrim::limits::corner $limits [dict get $targets corner]]
+    set context [dict create tables $tables limits $limits folder $folder corners $corners all $sizes notes {}]
+
+    # passives of the kit at the sizing corner, for each bar width used
+    set widths [list [snap 0.5]]
+    dict for {entry_name entry} [dict get $targets $name] {
+        if {[lindex $entry 0] in {resistor nulling}} {
+            lappend widths [snap [field $name $entry_name $entry w]]
+        }
+    }
+    foreach width [lsort -unique -real $widths] {
+        dict set context passives $width [passives $kit $sizing [file join $folder passives_$width] $width]
+    }
+
+    # gm of the devices that a rule refers to, at their targets
+    dict for {entry_name entry} [dict get $targets $name] {
+        if {[lindex $entry 0] in {single pair}} {
+            dict set context gm $entry_name [expr {[field $name $entry_name $entry gm_id] * [field $name $entry_name $entry current]}]
+        }
+    }
+
+    set entries [cell_entries $targets $name $context]
+    if {$name eq "ota"} {
+        set entries [miller $targets $entries $context]
+    } else {
+        # Cf, Rin and the OTA's unity at each switch's corner
+        foreach corner $corners {
+            set corner_name [dict get $corner name]
+            set rin [dict get $entries rina]
+            set fits [passives $kit $corner [file join $folder passives_$corner_name] [dict get $rin w]]
+            set plate [dict get $entries cfa]
+            dict set context rin $corner_name [expr {[dict get $rin units] * ([dict get $fits a] + [dict get $fits b] * [dict get $rin l])}]
+            set side [dict get $plate w]
+            dict set context cf $corner_name [expr {[dict get $plate units] * ([dict get $fits c2] * $side * $side + [dict get $fits c1] * $side)}]
+            set figures [::nicktrim::predict::corner [dict replace $sizes integrator_network $entries] $tables $corner]
+            dict set context wu $corner_name [expr {2 * acos(-1) * [dict get $figures unity_mhz] * 1e6}]
+        }
+        set entries [switches $targets $name $entries $context]
+    }
+
+    # every entry of the topology needs a size, and keeps its order
+    set topology [::nicktrim::netlist::topology $name]
+    set ordered {}
+    dict for {entry_name nodes} [dict get $topology entries] {
+        if {![dict exists $entries $entry_name]} {
+            fail "$name: the targets give no size for '$entry_name'"
+        }
+        dict set ordered $entry_name [dict get $entries $entry_name]
+    }
+    dict set sizes $name $ordered
+    return $sizes
+}

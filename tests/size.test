@@ -1,0 +1,116 @@
+source [file join [file dirname [file normalize [info script]]] common.tcl]
+
+set folder [file join $root build tests size]
+file mkdir $folder
+set tables [file join $root build tables]
+set limits [file join $root signoff subpath.limits.toml]
+set targets_path [file join $root design targets.tcl]
+
+proc targets_file {name text} {
+    set path [file join $::folder $name]
+    set channel [open $path w]
+    puts -nonewline $channel $text
+    close $channel
+    return $path
+}
+
+# the real targets with one entry of the OTA replaced
+proc changed_targets {name entry text} {
+    set targets [::nicktrim::size::read_targets $::targets_path]
+    dict set targets ota $entry $text
+    return $targets
+}
+
+set context [dict create tables $tables passives {0.50 {a 100.0 b 260.0 c2 1.5e-15 c1 4e-17}} gm {m7a 1.2e-3}]
+
+# targets that cannot be read
+test size-targets-1 {a missing targets file fails} -body {
+    error_of {::nicktrim::size::read_targets [file join $folder missing.tcl]}
+} -match glob -result {size: cannot read '*missing.tcl'}
+
+test size-targets-2 {a garbled targets file fails} -body {
+    error_of {::nicktrim::size::read_targets [targets_file garbled.tcl "kit ihp-sg13g2\ncorner tt\nota \{mb0 \{reference\}\n"]}
+} -match glob -result {size: '*garbled.tcl' is not a Tcl dict}
+
+test size-targets-3 {a kit that is not on this machine fails} -body {
+    error_of {::nicktrim::size::read_targets [targets_file nokit.tcl "kit nokit\ncorner tt\nota {}\n"]}
+} -match glob -result {sizes: kit 'nokit' is not on this machine*}
+
+test size-targets-4 {an unknown kind of entry fails} -body {
+    error_of {::nicktrim::size::read_targets [targets_file kind.tcl "kit ihp-sg13g2\ncorner tt\nota {mb0 {guess sg13_hv_nmos}}\n"]}
+} -match glob -result {size: '*kind.tcl': ota mb0 has kind 'guess', not one of *}
+
+test size-targets-5 {a missing key fails} -body {
+    set targets [changed_targets missing mb0 {reference sg13_hv_nmos l 1.0 current 20e-6 vds 0.9 vsb 0 fingers 2}]
+    error_of {::nicktrim::size::cell_entries $targets ota $context}
+} -result {size: ota mb0: missing 'gm_id'}
+
+test size-targets-6 {an unknown device fails} -body {
+    set targets [changed_targets device mb0 {reference nokit l 1.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2}]
+    error_of {::nicktrim::size::cell_entries $targets ota $context}
+} -result {size: ota mb0: unknown device 'nokit'}
+
+# the tables' range bounds the targets
+test size-range-1 {a gm/ID above what the device reaches fails} -body {
+    set targets [changed_targets high mb0 {reference sg13_hv_nmos l 1.0 current 20e-6 gm_id 40 vds 0.9 vsb 0 fingers 2}]
+    error_of {::nicktrim::size::cell_entries $targets ota $context}
+} -match glob -result {tables: gm_id 40 is outside the table*}
+
+test size-range-2 {a length outside the tables fails} -body {
+    set targets [changed_targets length m7a {single sg13_hv_nmos l 0.3 current 200e-6 gm_id 6.0 vds 1.65 vsb 0 finger 2.0}]
+    error_of {::nicktrim::size::cell_entries $targets ota $context}
+} -match glob -result {tables: l 0.3 is outside the table (0.45 to 4.0)}
+
+# widths, copies and passives
+test size-mos-1 {a reference's width is its current over the tables' ID/W at its gm/ID} -body {
+    set targets [::nicktrim::size::read_targets $targets_path]
+    set sizes [::nicktrim::size::cell_entries $targets ota $context]
+    set point [::nicktrim::tables::lookup $tables sg13_hv_nmos tt 1.0 0.9 0 gm_id 6.3]
+    set width [expr {20e-6 / [dict get $point id_w]}]
+    set drawn [expr {[dict get $sizes mb0 wf] * [dict get $sizes mb0 nf]}]
+    expr {abs($drawn - $width) <= 0.1 ? "ok" : "drawn $drawn um against $width um"}
+} -result ok
+
+test size-mos-2 {copies take whole fingers of their reference} -body {
+    set targets [::nicktrim::size::read_targets $targets_path]
+    set sizes [::nicktrim::size::cell_entries $targets ota $context]
+    list [dict get $sizes m5 nf] [dict get $sizes mc5 nf] [dict get $sizes m6a nf] \
+        [expr {[dict get $sizes m5 wf] == [dict get $sizes mb2 wf]}]
+} -result {8 4 20 1}
+
+test size-mos-3 {a copy rounds to the nearer whole finger, up or down} -body {
+    set up [changed_targets up m5 {copy mb2 current 85.1e-6}]
+    set down [changed_targets down m5 {copy mb2 current 84.9e-6}]
+    list [dict get [::nicktrim::size::cell_entries $up ota $context] m5 nf] \
+        [dict get [::nicktrim::size::cell_entries $down ota $context] m5 nf]
+} -result {9 8}
+
+# (12500 - 100) / 260 = 47.69 um, on the 0.05 um grid
+test size-passive-1 {a bar's length inverts a + b l} -body {
+    ::nicktrim::size::bar_length {a 100.0 b 260.0} 50e3 4
+} -result 47.70
+
+test size-passive-2 {a plate's side inverts c2 s^2 + c1 s} -body {
+    # 1.5 fF/um2 and 0.04 fF/um: a 10 um plate is 150 fF + 0.4 fF
+    ::nicktrim::size::plate_side {c2 1.5e-15 c1 4e-17} 150.4e-15 1
+} -result 10.00
+
+test size-passive-3 {the nulling resistor is the rule's multiple of 1/gm7} -body {
+    set targets [::nicktrim::size::read_targets $targets_path]
+    set sizes [::nicktrim::size::cell_entries $targets ota $context]
+    # 2.8 / 1.2 mS = 2333 Ohm in one bar: (2333 - 100) / 260 = 8.59 um, on the grid
+    dict get $sizes rza l
+} -result 8.60
+
+# the reset switch's limit from the plan's time constant (R2)
+test size-switch-1 {the largest Ron leaves exactly the residual} -body {
+    set ron [::nicktrim::size::ron_limit 1.1e-12 2780 [expr {2 * acos(-1) * 297e6}] 2.8 0.5e-3 23.5e-9]
+    set tau [expr {$ron * 1.1e-12 + (1 + $ron / 2780) / (2 * acos(-1) * 297e6)}]
+    list [format %.0f $ron] [format %.3g [expr {2.8 * exp(-23.5e-9 / $tau)}]]
+} -result {1692 0.0005}
+
+test size-switch-2 {an OTA too slow for the window fails} -body {
+    error_of {::nicktrim::size::ron_limit 1.1e-12 2780 [expr {2 * acos(-1) * 50e6}] 2.8 0.5e-3 23.5e-9}
+} -match glob -result {size: no switch is fast enough*}
+
+cleanupTests
