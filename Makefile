@@ -9,10 +9,10 @@ DRAWN := ota
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables bench-tables netlists cells layouts test unit clean
+.PHONY: all tables bench-tables sizes update-sizes netlists cells layouts test unit clean
 .SECONDARY:
 
-all: tables netlists layouts
+all: tables sizes netlists layouts
 
 # gm/ID tables of the HV devices at every corner of the limits file
 tables: build/tables/done
@@ -49,9 +49,31 @@ build/gds/%.gds: build/layout/%.gds layout/fixup.py
 	@mkdir -p $(@D)
 	$(PYTHON_EXE) layout/fixup.py $< $@
 
+# predictions against the operating point, AC and loop gain of the netlists
+# that the same sizes give
+.PHONY: verify-op
+verify-op: tables $(NETLISTS)
+	status=0; tclsh bin/nicktrim predict || status=$$?; \
+	tclsh bin/nicktrim verify --cells build/cells || status=$$?; \
+	exit $$status
+
+# sizes from the targets, in build/; `make update-sizes` copies them over
+# the committed design/sizes.tcl, which the netlists and layouts read
+sizes: build/design/sizes.tcl
+
+build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl
+	@mkdir -p $(@D)
+	tclsh bin/nicktrim size ota -o $@.ota
+	tclsh bin/nicktrim size integrator --sizes $@.ota -o $@
+	rm $@.ota
+
+update-sizes: build/design/sizes.tcl
+	cp build/design/sizes.tcl design/sizes.tcl
+
 # tests, then sign-off; the pending list is printed whatever the verdict
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) verify-op
 	status=0; signoff run signoff/subpath.toml || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
 	exit $$status

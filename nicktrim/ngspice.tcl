@@ -43,8 +43,17 @@ proc ::nicktrim::ngspice::prepare {kit folder deck} {
     close $channel
 }
 
-# Keeps the log of a finished run and fails on any sign of an error
+# Keeps the log of a finished run and fails on any sign of an error.
+# ngspice's notes on stderr go to their own file, because merged into
+# stdout they can land inside a printed line; they join the output after
+# it.
 proc ::nicktrim::ngspice::finish {folder status output} {
+    set notes [file join $folder stderr.txt]
+    if {[file readable $notes]} {
+        set channel [open $notes r]
+        append output \n [read $channel]
+        close $channel
+    }
     set channel [open [file join $folder run.log] w]
     puts $channel $output
     close $channel
@@ -64,7 +73,7 @@ proc ::nicktrim::ngspice::run {kit folder deck} {
     prepare $kit $folder $deck
     set here [pwd]
     cd $folder
-    set status [catch {exec ngspice -b run.sp 2>@1} output]
+    set status [catch {exec ngspice -b run.sp 2>stderr.txt} output]
     cd $here
     return [finish $folder $status $output]
 }
@@ -113,7 +122,7 @@ proc ::nicktrim::ngspice::start_next {} {
     set pool(waiting) [lassign $pool(waiting) job]
     lassign $job folder deck
     prepare $pool(kit) $folder $deck
-    set command [list sh -c {cd "$1" && exec ngspice -b run.sp 2>&1} sh $folder]
+    set command [list sh -c {cd "$1" && exec ngspice -b run.sp 2>stderr.txt} sh $folder]
     set channel [open |$command r]
     fconfigure $channel -blocking 0
     set pool(output,$channel) ""
