@@ -1,6 +1,8 @@
 # Sizing of the OTA and the integrator network from design/targets.tcl
 
 namespace eval ::nicktrim::size {
+    # command that takes each line of the sizing's account
+    variable report {}
     variable kinds {reference copy pair single same resistor capacitor nulling miller switch pmos_of}
     # widths and lengths snap to this grid in um
     variable grid 0.05
@@ -8,6 +10,17 @@ namespace eval ::nicktrim::size {
 
 proc ::nicktrim::size::fail {message} {
     return -code error -errorcode {NICKTRIM SIZE} "size: $message"
+}
+
+proc ::nicktrim::size::say {text} {
+    variable report
+    if {$report ne {}} {
+        {*}$report "size: $text"
+    }
+}
+
+proc ::nicktrim::size::fingers {count} {
+    return [expr {$count == 1 ? "1 finger" : "$count fingers"}]
 }
 
 proc ::nicktrim::size::snap {value} {
@@ -149,10 +162,14 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
             reference {
                 set current [field $cell $name $entry current]
                 set fingers [field $cell $name $entry fingers]
-                set width [expr {$current / [density $tables $corner $cell $name $entry]}]
+                set id_w [density $tables $corner $cell $name $entry]
+                set width [expr {$current / $id_w}]
                 dict set sizes $name [mos [lindex $entry 1] [field $cell $name $entry l] \
                     [expr {$width / $fingers}] $fingers 1]
                 dict set finger_current $name [expr {$current / $fingers}]
+                say [format "%s: gm/ID %s at L %s um gives %.3g uA/um, so %.3g uA needs %.2f um, %s of %s um" \
+                    $name [field $cell $name $entry gm_id] [field $cell $name $entry l] [expr {$id_w * 1e6}] \
+                    [expr {$current * 1e6}] $width [fingers $fingers] [dict get $sizes $name wf]]
             }
             pair - single {
                 set current [field $cell $name $entry current]
@@ -166,6 +183,9 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
                 }
                 dict set sizes $name [mos [lindex $entry 1] [field $cell $name $entry l] \
                     [expr {$width / ($units * $fingers)}] $fingers $units]
+                say [format "%s: gm/ID %s at L %s um needs %.2f um for %.3g uA, %d x %d fingers of %s um" \
+                    $name [field $cell $name $entry gm_id] [field $cell $name $entry l] $width \
+                    [expr {$current * 1e6}] $units $fingers [dict get $sizes $name wf]]
             }
         }
     }
@@ -183,6 +203,8 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
                 }
                 set base [dict get $sizes $reference]
                 dict set sizes $name [dict replace $base nf $fingers]
+                say [format "%s: %s of %s for %.3g uA" $name [fingers $fingers] $reference \
+                    [expr {[field $cell $name $entry current] * 1e6}]]
             }
             resistor {
                 set fit [dict get $context passives [snap [field $cell $name $entry w]]]
@@ -204,6 +226,8 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
                 set fit [dict get $context passives [snap $width]]
                 dict set sizes $name [dict create device rppd w [snap $width] \
                     l [bar_length $fit [expr {$times / $gm}] 1] units 1]
+                say [format "%s: %s / gm of %s (%.3g mS) is %.0f Ohm, one bar %s um long" \
+                    $name $times $device [expr {$gm * 1e3}] [expr {$times / $gm}] [dict get $sizes $name l]]
             }
         }
     }
@@ -283,7 +307,9 @@ proc ::nicktrim::size::switches {targets cell sizes context} {
         set pmos [mos sg13_hv_pmos [field $cell $name $entry pmos_l] [expr {$ratio * $width / $fingers}] $fingers 1]
         dict set sizes $name $nmos
         dict set sizes $pmos_name $pmos
-        dict set context notes $name [format "Ron limit %.0f Ohm at %s, aim %.0f Ohm" $limit [dict get $corner name] $target]
+        say [format "%s: Ron may be %.0f Ohm at %s, aim at %.0f Ohm; %s um and %s um give %.0f Ohm" $name $limit \
+            [dict get $corner name] $target [expr {[dict get $nmos wf] * $fingers}] [expr {[dict get $pmos wf] * $fingers}] \
+            [switch_ron $kit $corner [file join [dict get $context folder] switch_check] $nmos $pmos]]
     }
     dict for {name entry} $entries {
         if {[lindex $entry 0] eq "same" && ![dict exists $sizes $name]} {
@@ -342,6 +368,7 @@ proc ::nicktrim::size::miller {targets sizes context} {
 }
 
 proc ::nicktrim::size::worst_margin {sizes context name entries side} {
+    set margins {}
     set plate [dict create device cap_cmim w $side l $side units 1]
     dict set sizes $name $plate
     dict for {other entry} $entries {
@@ -354,7 +381,9 @@ proc ::nicktrim::size::worst_margin {sizes context name entries side} {
     foreach corner [dict get $context corners] {
         set figures [::nicktrim::predict::corner $full [dict get $context tables] $corner]
         set worst [expr {min($worst, [dict get $figures phase_margin_deg])}]
+        lappend margins [format "%s %.1f" [dict get $corner name] [dict get $figures phase_margin_deg]]
     }
+    say [format "%s: a %s um plate gives %s degrees" $name $side [join $margins {, }]]
     return $worst
 }
 
@@ -410,7 +439,10 @@ proc ::nicktrim::size::run {cell targets_path sizes_path tables limits folder} {
         }
     }
     foreach width [lsort -unique -real $widths] {
-        dict set context passives $width [passives $kit $sizing [file join $folder passives_$width] $width]
+        set fit [passives $kit $sizing [file join $folder passives_$width] $width]
+        dict set context passives $width $fit
+        say [format "rppd %s um wide at %s: %.1f Ohm + %.2f Ohm/um; cap_cmim: %.4g fF/um2 x s^2 + %.4g fF/um x s" \
+            $width [dict get $sizing name] [dict get $fit a] [dict get $fit b] [expr {[dict get $fit c2] * 1e15}] [expr {[dict get $fit c1] * 1e15}]]
     }
 
     # gm of the devices that a rule refers to, at their targets

@@ -113,4 +113,18 @@ test size-switch-2 {an OTA too slow for the window fails} -body {
     error_of {::nicktrim::size::ron_limit 1.1e-12 2780 [expr {2 * acos(-1) * 50e6}] 2.8 0.5e-3 23.5e-9}
 } -match glob -result {size: no switch is fast enough*}
 
+# the committed sizes came from an earlier run of the same targets, so a
+# fresh run from them must give them back byte for byte
+test size-repeat-1 {sizing the network again gives the committed file unchanged} -body {
+    set again [file join $folder again.tcl]
+    exec sh -c {cd "$1" && tclsh bin/nicktrim size integrator -o "$2"} sh $root $again
+    set channel [open $again]
+    set fresh [read $channel]
+    close $channel
+    set channel [open [file join $root design sizes.tcl]]
+    set committed [read $channel]
+    close $channel
+    expr {$fresh eq $committed}
+} -result 1
+
 cleanupTests
