@@ -1,0 +1,92 @@
+# Sizing
+
+nicktrim sizes the OTA and the integrator's network from design/targets.tcl, which we write by hand, and the gm/ID tables (doc/tables.md). `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` each rewrite their cell in a sizes file, and `make sizes` runs both into build/design/sizes.tcl. `make update-sizes` copies that over design/sizes.tcl, from which the netlists and layouts are built. signoff's [[rebuilt]] holds the committed file equal to a fresh run. Both commands print an account of every step, and the examples below are lines of that account from `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` on the committed targets.
+
+`nicktrim predict` then gives the figures that the sizes should reach at each corner, and `nicktrim verify` (`make verify-op`) holds them against ngspice.
+
+## Targets
+
+Each entry of design/targets.tcl names a kind of step and its values:
+
+| kind | what it sizes | from |
+| --- | --- | --- |
+| reference | a mirror's reference device | its current, gm/ID, L, the bias point of the lookup and a finger count |
+| copy | a device of the same mirror family | its current, in whole fingers of the reference |
+| pair, single | a device of its own | its current, gm/ID, L and bias point; a pair in common-centroid units |
+| same | the matched twin of an entry | that entry |
+| resistor | an rppd string | its resistance, bar width and bar count |
+| capacitor | a cap_cmim array | its capacitance and plate count, square plates |
+| nulling | the Miller zero's resistor | a multiple of 1/gm of the second-stage device |
+| miller | the Miller plates | the loop margin to hold at the worst corner, and the plate sides to try |
+| switch, pmos_of | a reset transmission gate | the corner, the residual allowed after the reset half, a margin and the PMOS to NMOS width ratio |
+
+All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um.
+
+## Steps
+
+**Mirror references.** The reference's width is its current over the tables' ID/W at its gm/ID, split into its fingers:
+
+    mb0: gm/ID 6.3 at L 1.0 um gives 4.94 uA/um, so 20 uA needs 4.05 um, 2 fingers of 2.05 um
+    mb2: gm/ID 4.6 at L 1.0 um gives 2.68 uA/um, so 20 uA needs 7.45 um, 2 fingers of 3.70 um
+
+**Copies.** A copy takes its reference's finger and the nearest whole number of fingers for its current, so every mirror ratio is a finger count and matches in layout:
+
+    m5: 8 fingers of mb2 for 80 uA
+    m6a: 20 fingers of mb2 for 200 uA
+
+**Devices of their own.** The input pair, the second stage and the CMFB pair are sized the same way from their own gm/ID. The pair is split into four units of two fingers a side for its common-centroid row:
+
+    m1a: gm/ID 8.8 at L 0.6 um needs 37.09 um for 40 uA, 4 x 2 fingers of 4.65 um
+    m7a: gm/ID 6.0 at L 0.6 um needs 18.38 um for 200 uA, 1 x 10 fingers of 1.85 um
+
+The second stage runs at 200 uA a side, above the 150 uA of design review R1.
+
+**Passives.** Bars and plates are sized from the kit's own models. One small ngspice run at the sizing corner measures two rppd bars and two cap_cmim plates, and gives a bar as a + b l and a plate as c2 s^2 + c1 s:
+
+    rppd 0.50 um wide at tt: 140.1 Ohm + 507.81 Ohm/um; cap_cmim: 1.5 fF/um2 x s^2 + 0.16 fF/um x s
+
+So a 12.5 kOhm bar of a sense string is (12500 - 140) / 508 = 24.35 um long. The nulling resistor is 2.8 times 1/gm7, which puts the Miller zero in the left half-plane:
+
+    rza: 2.8 / gm of m7a (1.2 mS) is 2333 Ohm, one bar 4.30 um long
+
+**Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted loop margin over tt, slow and fast holds 68 degrees, about the 70 degrees that design review R1 asks for. The margin grows with the plate, so a bisection finds it:
+
+    cca: a 7.75 um plate gives tt 69.6, slow 73.3, fast 65.7 degrees
+    cca: a 8.00 um plate gives tt 72.4, slow 75.9, fast 68.6 degrees
+
+The search needs the network's sizes, which it takes from the sizes file, so `make sizes` sizes the OTA first and the network after it.
+
+**Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1665 Ohm. The switch aims at half of that, because the channel charge that a wider switch carries is bounded by reset_injection at fast. The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
+
+    swna: Ron may be 1665 Ohm at slow, aim at 833 Ohm; 5.4 um and 10.9 um give 831 Ohm
+
+## Against the hand sizing
+
+The first sizing was done by hand (doc/ota.md). The tool keeps its topology, lengths, finger counts and plate sizes, and differs in these points:
+
+- The hand sizing set its PMOS sources with 4 um fingers for the 21.7 uA that the bias mirror really carries. The tool sizes every family for its nominal current (20 uA into ibias), so its fingers are a few percent narrower: 3.70 um for the PMOS sources, 4.65 um for the pair and 1.85 um for m7. The currents scale together and the gm/ID of each device stays at its target.
+- The second stage runs at 200 uA a side nominal, against 218 uA.
+- Rz is 2.8 times 1/gm7 (4.30 um long) against the hand's 8 squares (4.0 um).
+- The reset switches are 5.4 um and 10.9 um against 6 um and 12 um, from the R2 rule with a margin of 2.
+- The Miller search arrives at the same 8 um plate.
+
+With these sizes ota_dc_gain, the loop rows and the reset rows hold at every corner of the configuration on the schematic (doc/integrator.md and doc/ota.md have the figures).
+
+## Predictions and their check
+
+`tclsh bin/nicktrim predict` writes build/predict/CORNER.csv for tt, slow and fast: the current, gm, gds and vdsat of every OTA device, the OTA's DC gain and unity in the ota_ac bench's load, the integrator's loop unity and margin and its common-mode margin, the reset time constant and the gain factor k. The operating point is settled by lookups (each mirror copy at its own drain voltage), and the AC figures come from small-signal half circuits of the OTA and the network, solved over frequency and read through an emulated Tian probe as the loop bench reads its own. Two constants of the model come from ngspice at tt, because the tables do not hold them: the gate-drain transcapacitance is taken as a third of Cgg, and fingers that share drains keep 0.4 (NMOS) and 0.58 (PMOS) of the table's drain capacitance.
+
+`make verify-op` runs the ota_ac and loop benches at each corner on the netlists of the same sizes and prints one table of predicted against simulated figures. It fails when a gm, the DC gain (as a linear gain), the OTA's unity or the loop unity is more than 20 % off, or a phase margin more than 5 degrees. At the landing of this tool, `make verify-op` gave 321 rows with none failed, and these worst rows of each kind:
+
+| figure | worst | where |
+| --- | --- | --- |
+| gm | 0.859 | mc5 at slow |
+| dc_gain_db (linear) | 1.135 | slow |
+| unity_mhz (OTA) | 0.974 | fast |
+| loop_unity_mhz | 1.031 | tt |
+| phase_margin_deg | -2.5 degrees | fast |
+| cm_phase_margin_deg | -1.7 degrees | fast |
+
+The gain and the gm of mc5 miss our aim of 10 %. The tables hold one 5 um finger, so the 2 um NMOS fingers read 10 to 20 % too little gds, and their drain-voltage grid of 0.4 V is coarse where mc5 sits near the edge of saturation at slow. The reset time constant and k are printed from the prediction only. The predicted reset time constant at slow is 1.24 ns, and the reset bench decays with 1.01 ns there (tests/reset_hand.test).
+
+The pmos_reads_nmos_table fault makes every PMOS lookup read the NMOS table. `make verify-op` then fails on the gm of every PMOS device (ratios near 1.77 at tt), and on the reset time constant, which the NMOS table cannot predict for the 0.4 um PMOS switch.
