@@ -15,8 +15,8 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R1
      - A flat feedback factor hides the lead of beta(s) in the integrator. With Cc = 0.4 pF the loop is too slow at the slow corner and so well damped that the halved-Cc fault still passes.
      - high
-     - Cc is an 8 um plate (97 fF) with an 8-square Rz. The loop bench gives 68.5 to 73.7 degrees on the schematic and 40.9 to 48.2 degrees with both plates halved (doc/integrator.md). The second stage runs at 218 uA a side.
-     - loop bench (loop_unity, phase_margin) at three corners, the halved_cc fault (fails phase_margin), and tests/loop_check.test (the probe's loop gain against the OTA's open-loop gain times beta). Planned: a nicktrim test of the predicted L(s) against the loop bench.
+     - Cc is the smallest plate whose predicted margin holds 68 degrees at the worst corner, now 8 um (97 fF), with Rz at 2.8 times 1/gm7 (doc/sizing.md). The loop bench's margins with and without the halved plates are in doc/integrator.md. The second stage runs at 218 uA a side.
+     - loop bench (loop_unity, phase_margin) at every corner, the halved_cc fault (fails phase_margin), and tests/loop_check.test (the probe's loop gain against the OTA's open-loop gain times beta). `make verify-op` (nicktrim's predicted loop unity and margin against the loop bench at tt, slow and fast).
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high
