@@ -20,7 +20,7 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high
-     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). It is about 750 Ohm at slow with the output at vcm, and 950 Ohm with the output 0.5 V above.
+     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). nicktrim size aims it at half the largest Ron that the bound allows at slow, and it is 831 Ohm there with the output at vcm and 1050 Ohm with the output 0.5 V above.
      - reset bench (the project's rows reset_residual and reset_injection) at every corner, tests/reset_hand.test (the decay against a hand model at slow) and tests/network.test (Ron at slow). Planned: comparator bench after a full-scale window of the other sign, path bench over-range window, nicktrim test of the reset time constant.
    * - R3
      - A 40-run Monte Carlo sigma has 11 % standard error, so an exact predictor fails a 20 % window too often, and the offset relation carried known biases.

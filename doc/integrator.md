@@ -25,12 +25,12 @@ integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb.
 
 | entry | device | size | value at tt |
 | --- | --- | --- | --- |
-| rina, rinb | rppd | one bar, 1 um by 9.5 um | 2.51 kOhm (2.78 kOhm at slow, 2.25 kOhm at fast) |
+| rina, rinb | rppd | one bar, 1 um by 9.45 um | 2.50 kOhm (2.77 kOhm at slow, 2.24 kOhm at fast) |
 | cfa, cfb | cap_cmim | four plates of 12.85 um square in parallel | 1.0 pF (1.1 pF at slow, 0.90 pF at fast) |
-| swna, swnb | sg13_hv_nmos | 2 fingers of 3 um, L 0.45 um | |
-| swpa, swpb | sg13_hv_pmos | 2 fingers of 6 um, L 0.4 um | |
+| swna, swnb | sg13_hv_nmos | 2 fingers of 2.70 um, L 0.45 um | |
+| swpa, swpb | sg13_hv_pmos | 2 fingers of 5.45 um, L 0.4 um | |
 
-With a summing node at vcm and the output 0.5 V away, the switch pair is 950 Ohm at slow with the output above vcm and 760 Ohm below it (560 and 480 Ohm at tt). Its final size, and the bench that proves the residual left on Cf, come with the reset issue. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and holds Rin and Cf to 2 % at tt.
+With a summing node at vcm and the output 0.5 V away, the switch pair is 1.05 kOhm at slow with the output above vcm and 850 Ohm below it (620 and 530 Ohm at tt). nicktrim size sets the switch width at slow (see Reset switches below), and the reset bench checks what it leaves on Cf. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and holds Rin and Cf to 2 % at tt.
 
 ## Loop bench
 
@@ -50,11 +50,11 @@ From `signoff sim signoff/subpath.toml loop --corner CORNER --schematic`, on the
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 354 | 71.1 | 76.5 | 65.8 |
-| slow | 276 | 73.6 | 61.2 | 64.6 |
-| fast | 477 | 68.4 | 97.8 | 66.7 |
-| slow_bcs | 292 | 71.1 | 71.2 | 58.3 |
-| fast_hot | 314 | 69.5 | 74.2 | 59.9 |
+| tt | 348 | 73.7 | 74.9 | 66.4 |
+| slow | 270 | 76.1 | 59.7 | 65.0 |
+| fast | 470 | 71.1 | 96.0 | 67.5 |
+| slow_bcs | 285 | 73.5 | 69.8 | 58.6 |
+| fast_hot | 307 | 71.9 | 72.8 | 60.5 |
 
 slow_bcs (ss devices with bcs passives, 3.0 V, 85 C) and fast_hot (ff devices with bcs passives, 3.0 V, 85 C) are crossings of the specification's ranges where the first OTA's common-mode margin fell to 41.8 and 42.7 degrees. They are corners of the project's configuration, so every row is judged there too. doc/ota.md says how the common-mode loop was mended.
 
@@ -62,21 +62,21 @@ The same with both Miller plates halved in area (the halved_cc fault's patch app
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 514 | 44.8 | 120 | 57.8 |
-| slow | 409 | 48.2 | 96.4 | 57.0 |
-| fast | 675 | 40.8 | 153 | 58.4 |
-| slow_bcs | 429 | 47.5 | 107 | 49.9 |
-| fast_hot | 455 | 45.4 | 111 | 52.0 |
+| tt | 510 | 47.3 | 118 | 58.9 |
+| slow | 405 | 50.6 | 94.1 | 57.8 |
+| fast | 670 | 43.4 | 151 | 59.6 |
+| slow_bcs | 424 | 49.8 | 104 | 50.5 |
+| fast_hot | 451 | 47.7 | 109 | 52.9 |
 
-The halved plates leave 41 to 48 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out, and there the margins are 1 to 5 degrees lower:
+The halved plates leave 43 to 51 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out, and there the margins are 1 to 5 degrees lower:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 329 | 69.6 | 72.7 | 61.9 |
-| slow | 257 | 71.9 | 58.2 | 60.7 |
-| fast | 443 | 67.0 | 92.8 | 62.9 |
-| slow_bcs | 268 | 70.4 | 67.5 | 53.7 |
-| fast_hot | 289 | 69.0 | 70.6 | 55.7 |
+| tt | 323 | 71.8 | 71.0 | 62.4 |
+| slow | 251 | 74.1 | 56.7 | 60.8 |
+| fast | 436 | 69.4 | 90.8 | 63.5 |
+| slow_bcs | 261 | 72.6 | 66.0 | 53.8 |
+| fast_hot | 283 | 71.2 | 69.1 | 56.0 |
 
 ## Reset switches
 
@@ -86,13 +86,13 @@ With the reset closed, Cf is shunted by Ron between the summing node and the out
 
     tau = Ron Cf + (1 + Ron/Rin) / (2 pi GBW)
 
-For example at slow, with the switch at vcm (Ron = 750 Ohm), Cf = 1.10 pF, Rin = 2.78 kOhm and the OTA's unity at 297 MHz:
+For example at slow, with the switch at vcm (Ron = 831 Ohm), Cf = 1.10 pF, Rin = 2.77 kOhm and the OTA's unity at 289 MHz:
 
-    tau = 0.82 ns + 1.27 x 0.54 ns = 1.50 ns
+    tau = 0.91 ns + 1.30 x 0.55 ns = 1.63 ns
 
-After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. The chosen switch, 2 fingers of 3 um NMOS at L = 0.45 um with 2 fingers of 6 um PMOS at L = 0.4 um, has half that and leaves 8e-11 V in the bench. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.10 ns by hand and 0.90 ns in the bench (tests/reset_hand.test).
+After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. `nicktrim size` works out the same limit with the OTA's predicted unity (1665 Ohm), aims the switch at half of it (833 Ohm) and draws 2 fingers of 2.70 um NMOS at L = 0.45 um with 2 fingers of 5.45 um PMOS at L = 0.4 um. That switch gives 831 Ohm at vcm and leaves 1e-9 V on Cf in the bench at slow. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.21 ns by hand and 1.01 ns in the bench (tests/reset_hand.test).
 
-The channel charge grows with the switch. At fast, where the overdrive is largest, the bench reads 0.87 mV of step against the 1.0 mV limit, so the switch should not grow. A smaller one would still meet the residual with margin, and the final trade comes with nicktrim's sizing of the switch.
+At fast, where the overdrive is largest, the bench reads 0.94 mV of step against the 1.0 mV limit, so little margin is left. nicktrim size aims only at the residual and does not weigh the step, so the reset bench must be run again after every new sizing of the switch.
 
 ## Reset bench
 
@@ -114,14 +114,14 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 
 | corner | residual_mv | injection_mv | Cf (pF) |
 | --- | --- | --- | --- |
-| tt | 2e-9 | 0.66 | 1.00 |
-| slow | 8e-8 | 0.47 | 1.10 |
-| fast | 7e-10 | 0.87 | 0.90 |
-| slow_bcs | 1e-8 | 0.72 | 0.90 |
-| fast_hot | 1e-9 | 0.59 | 0.90 |
+| tt | 8e-10 | 0.72 | 1.00 |
+| slow | 1e-6 | 0.53 | 1.10 |
+| fast | 1e-9 | 0.94 | 0.90 |
+| slow_bcs | 2e-7 | 0.80 | 0.90 |
+| fast_hot | 2e-9 | 0.67 | 0.90 |
 
 These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
 
 ## Start-up
 
-The OTA alone, wired as a unity-gain follower, has a second DC state with both outputs at vdd, the input pair cut off and 85 uA drawn at tt. tests/startup.test shows that the integrator with its reset closed does not reach it at slow or fast: not from an operating point started with the outputs and summing nodes at vdd, nor from supply ramps of 10 ns and 1 us from 0 V, and with the reset open at power-up the outputs do not stick at a rail either. Rin loads each output, so the PMOS loads cannot lift the summing nodes far enough to cut the pair off. The margin is thin at slow. There the loop broken at the OTA's inputs comes within 67 mV of a second crossing, and during the 1 us ramp the outputs are released only when the supply reaches 2.85 V, 0.15 V under the specification's lowest supply. A keeper from the pair's tail to the first-stage outputs would remove the second state, but the integrator cannot reach it at the specified supplies, so none is added.
+The OTA alone, wired as a unity-gain follower, has a second DC state with both outputs at vdd, the input pair cut off and 84.5 uA drawn at tt. tests/startup.test shows that the integrator with its reset closed does not reach it at slow or fast: not from an operating point started with the outputs and summing nodes at vdd, nor from supply ramps of 10 ns and 1 us from 0 V, and with the reset open at power-up the outputs do not stick at a rail either. Rin loads each output, so the PMOS loads cannot lift the summing nodes far enough to cut the pair off. The margin is thin at slow. There the loop broken at the OTA's inputs comes within 60 mV of a second crossing, and during the 1 us ramp the outputs are released only when the supply reaches 2.89 V, 0.11 V under the specification's lowest supply. A keeper from the pair's tail to the first-stage outputs would remove the second state, but the integrator cannot reach it at the specified supplies, so none is added.

@@ -56,7 +56,7 @@ So a 12.5 kOhm bar of a sense string is (12500 - 140) / 508 = 24.35 um long. The
 
 The search needs the network's sizes, which it takes from the sizes file, so `make sizes` sizes the OTA first and the network after it.
 
-**Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1665 Ohm. The switch aims at half of that, because the channel charge that a wider switch carries is bounded by reset_injection at fast. The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
+**Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1665 Ohm. The switch aims at half of that, for margin on the residual. The sizing does not weigh the step that the opening leaves, which the reset bench measures (reset_injection, 0.94 mV of 1.0 mV at fast on the schematic). The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
 
     swna: Ron may be 1665 Ohm at slow, aim at 833 Ohm; 5.4 um and 10.9 um give 831 Ohm
 

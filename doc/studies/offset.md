@@ -4,7 +4,7 @@ The OTA's input-referred offset comes from the input pair (m1a, m1b) and from th
 
     tclsh doc/studies/offset.tcl
 
-run from the project root. It takes about 20 s on one core and leaves each ngspice run in its own folder under build/studies/offset.
+run from the project root. It takes about 13 s on one core and leaves each ngspice run in its own folder under build/studies/offset.
 
 ## Bench
 
@@ -24,15 +24,15 @@ The sigma argument of each agauss is `(mm_ok != 1 ? 0 : 1)`, so an instance with
 
 ## Offset at tt
 
-Each set is 40 samples. The interval is the 90 % confidence interval of the sigma for 40 samples (chi-square with 39 degrees of freedom). The hand figures take A_VT / sqrt(W L) of each side times sqrt(2), with the loads referred to the input by gm / gm1 from the operating point (gm1 = 378.9 uS for four units, m3a 100.8 uS at 23.1 uA, m4a 127.7 uS at 20.0 uA).
+Each set is 40 samples. The interval is the 90 % confidence interval of the sigma for 40 samples (chi-square with 39 degrees of freedom). The hand figures take A_VT / sqrt(W L) of each side times sqrt(2), with the loads referred to the input by gm / gm1 from the operating point (gm1 = 367.9 uS for four units, m3a 97.1 uS at 23.0 uA, m4a 129.1 uS at 20.0 uA).
 
 | set | mismatched devices | seed | sigma of vos (mV) | 90 % interval (mV) | hand (mV) |
 | --- | --- | --- | --- | --- | --- |
-| all | every MOS | 4101 | 2.30 | 1.94 to 2.83 | 2.82 |
-| loads | m3a, m3b, m4a, m4b | 4102 | 2.64 | 2.23 to 3.26 | 2.50 |
-| pair | m1a_1 to m1b_4 | 4103 | 1.34 | 1.13 to 1.65 | 1.30 |
+| all | every MOS | 4101 | 2.37 | 2.01 to 2.92 | 2.91 |
+| loads | m3a, m3b, m4a, m4b | 4102 | 2.72 | 2.30 to 3.36 | 2.58 |
+| pair | m1a_1 to m1b_4 | 4103 | 1.38 | 1.17 to 1.70 | 1.35 |
 
-The loads remain the larger term, about twice the pair's in both the simulation and the hand figures, and the two intervals do not overlap. The full set comes out low. Its variance should be at least the sum of the other two, which in quadrature give 2.96 mV, just above its interval, while the hand figure of 2.82 mV lies just inside it. We take its 2.30 mV as a low draw of 40 samples rather than a cancellation. The sets draw independent samples and cannot share draws, because an instance with mm_ok=0 takes no number from the generator and every later instance then draws a different one.
+The loads remain the larger term, about twice the pair's in both the simulation and the hand figures, and the two intervals do not overlap. The full set comes out low. Its variance should be at least the sum of the other two, which in quadrature give 3.05 mV, just above its interval, while the hand figure of 2.91 mV lies just inside it. We take its 2.37 mV as a low draw of 40 samples rather than a cancellation. The sets draw independent samples and cannot share draws, because an instance with mm_ok=0 takes no number from the generator and every later instance then draws a different one.
 
 ## Headroom at slow
 
@@ -40,7 +40,7 @@ At slow (3.0 V, 85 C) the servo holds the outputs 1 V apart, each 0.5 V from the
 
 | device | output | voltage (V) | vdss (V) | above vdss (V) |
 | --- | --- | --- | --- | --- |
-| m7a, m7b | bottom | 0.985 drain to source | 0.293 | 0.692 |
-| m6a, m6b | top | 1.015 source to drain | 0.325 | 0.690 |
+| m7a, m7b | bottom | 0.986 drain to source | 0.302 | 0.684 |
+| m6a, m6b | top | 1.014 source to drain | 0.335 | 0.679 |
 
-The outputs' common mode sits at 1.485 V, so m7 keeps 0.985 V at the bottom of the swing and m6 keeps 1.015 V at the top.
+The outputs' common mode sits at 1.486 V, so m7 keeps 0.986 V at the bottom of the swing and m6 keeps 1.014 V at the top.
