@@ -22,21 +22,7 @@ proc ::nicktrim::netlist::topology {cell {folder ""}} {
         set folder $::nicktrim::netlist::folder
     }
     set path [file join $folder $cell.tcl]
-    if {![file readable $path]} {
-        fail "no topology for cell '$cell' ($path)"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        fail "'$path' is not a Tcl dict"
-    }
+    set body [::nicktrim::sizes::dict_file $path ::nicktrim::netlist::fail "no topology for cell '$cell' ($path)"]
     foreach key [dict keys $body] {
         if {$key ni {ports entries instances}} {
             fail "'$path': unknown key '$key'"

@@ -35,20 +35,7 @@ proc ::nicktrim::size::number {text} {
 # Targets
 
 proc ::nicktrim::size::read_targets {path} {
-    if {![file readable $path]} {
-        fail "cannot read '$path'"
-    }
-    set channel [open $path r]
-    set text [read $channel]
-    close $channel
-    set body {}
-    foreach line [split $text \n] {
-        if {[string match {#*} [string trimleft $line]]} continue
-        append body $line \n
-    }
-    if {[catch {dict size $body}]} {
-        fail "'$path' is not a Tcl dict"
-    }
+    set body [::nicktrim::sizes::dict_file $path ::nicktrim::size::fail "cannot read '$path'"]
     foreach key {kit corner} {
         if {![dict exists $body $key]} {
             fail "'$path' names no $key"

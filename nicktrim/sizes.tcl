@@ -62,24 +62,30 @@ proc ::nicktrim::sizes::check_entry {cell name entry} {
     }
 }
 
-# Returns the sizes as a dict: kit, then one dict of entries a cell
-proc ::nicktrim::sizes::read {path} {
+# A hand-written or generated Tcl dict file without its comment lines.
+# failure is the caller's own fail command, and unreadable its message
+# for a file that cannot be read.
+proc ::nicktrim::sizes::dict_file {path failure unreadable} {
     if {![file readable $path]} {
-        fail "cannot read '$path'"
+        {*}$failure $unreadable
     }
     set channel [open $path r]
     set text [::read $channel]
     close $channel
-
-    # comment lines out, then the rest must be a dict
     set body {}
     foreach line [split $text \n] {
         if {[string match {#*} [string trimleft $line]]} continue
         append body $line \n
     }
     if {[catch {dict size $body}]} {
-        fail "'$path' is not a Tcl dict"
+        {*}$failure "'$path' is not a Tcl dict"
     }
+    return $body
+}
+
+# Returns the sizes as a dict: kit, then one dict of entries a cell
+proc ::nicktrim::sizes::read {path} {
+    set body [dict_file $path ::nicktrim::sizes::fail "cannot read '$path'"]
     if {![dict exists $body kit]} {
         fail "'$path' names no kit"
     }
