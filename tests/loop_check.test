@@ -46,10 +46,7 @@ proc phase_check {loop estimate} {
 }
 
 # loop bench at tt, built as signoff builds it
-set channel [open [file join $root benches loop.sp]]
-set bench [split [read $channel] \n]
-close $channel
-set deck [join [list [lindex $bench 0] $header {*}$includes {*}[lrange $bench 1 end]] \n]
+set deck [bench_deck loop $corner {ota integrator_network}]
 set path [file join $folder probe loop.txt]
 file delete $path
 ::nicktrim::ngspice::run $kit [file join $folder probe] $deck
