@@ -18,15 +18,20 @@ proc ::nicktrim::limits::scalar {path number text} {
     fail "$path line $number: cannot read value '$text'"
 }
 
-# The kit that the file names at its top
-proc ::nicktrim::limits::kit {path} {
+# Lines of a limits file
+proc ::nicktrim::limits::lines {path} {
     if {![file readable $path]} {
         fail "cannot read '$path'"
     }
     set channel [open $path r]
-    set text [read $channel]
+    set lines [split [read $channel] \n]
     close $channel
-    foreach line [split $text \n] {
+    return $lines
+}
+
+# The kit that the file names at its top
+proc ::nicktrim::limits::kit {path} {
+    foreach line [lines $path] {
         if {[string match {\[*} [string trim $line]]} break
         if {[regexp {^\s*kit\s*=\s*"([^"]+)"\s*$} $line -> kit]} {
             return $kit
@@ -38,12 +43,7 @@ proc ::nicktrim::limits::kit {path} {
 # Returns the corners in file order as a list of dicts with the keys
 # name, process, vdd, temp, res and cap
 proc ::nicktrim::limits::corners {path} {
-    if {![file readable $path]} {
-        fail "cannot read '$path'"
-    }
-    set channel [open $path r]
-    set lines [split [read $channel] \n]
-    close $channel
+    set lines [lines $path]
 
     set corners {}
     set current {}

@@ -145,9 +145,8 @@ proc ::nicktrim::verify::vectors {prefix instances} {
 }
 
 # A bench deck as signoff lays it out, with a print of each vector after
-# its op line. The prints go to op.txt because the runner merges ngspice's
-# stderr into its stdout, and a note on stderr can land inside a long
-# printout and split a line.
+# its op line. The prints go to op.txt, a file of their own, so that no
+# other output of the run can fall between them.
 proc ::nicktrim::verify::deck {path header includes vectors} {
     if {![file readable $path]} {
         fail "cannot read bench '$path'"
