@@ -7,33 +7,33 @@
 kit ihp-sg13g2
 
 ota {
-    mb0  {device sg13_hv_nmos l 1.00 wf 2.05 nf 2 units 1}
-    mb1  {device sg13_hv_nmos l 1.00 wf 2.05 nf 2 units 1}
+    mb0  {device sg13_hv_nmos l 2.00 wf 4.55 nf 2 units 1}
+    mb1  {device sg13_hv_nmos l 2.00 wf 4.55 nf 2 units 1}
     mb2  {device sg13_hv_pmos l 1.00 wf 3.70 nf 2 units 1}
     m5   {device sg13_hv_pmos l 1.00 wf 3.70 nf 8 units 1}
-    m1a  {device sg13_hv_pmos l 0.60 wf 4.65 nf 2 units 4}
-    m1b  {device sg13_hv_pmos l 0.60 wf 4.65 nf 2 units 4}
-    m3a  {device sg13_hv_nmos l 1.00 wf 1.85 nf 1 units 1}
-    m3b  {device sg13_hv_nmos l 1.00 wf 1.85 nf 1 units 1}
-    m4a  {device sg13_hv_nmos l 1.00 wf 2.05 nf 2 units 1}
-    m4b  {device sg13_hv_nmos l 1.00 wf 2.05 nf 2 units 1}
+    m1a  {device sg13_hv_pmos l 0.60 wf 8.15 nf 2 units 4}
+    m1b  {device sg13_hv_pmos l 0.60 wf 8.15 nf 2 units 4}
+    m3a  {device sg13_hv_nmos l 1.50 wf 1.85 nf 3 units 1}
+    m3b  {device sg13_hv_nmos l 1.50 wf 1.85 nf 3 units 1}
+    m4a  {device sg13_hv_nmos l 2.00 wf 4.55 nf 1 units 1}
+    m4b  {device sg13_hv_nmos l 2.00 wf 4.55 nf 1 units 1}
     m6a  {device sg13_hv_pmos l 1.00 wf 3.70 nf 20 units 1}
     m6b  {device sg13_hv_pmos l 1.00 wf 3.70 nf 20 units 1}
     m7a  {device sg13_hv_nmos l 0.60 wf 1.85 nf 10 units 1}
     m7b  {device sg13_hv_nmos l 0.60 wf 1.85 nf 10 units 1}
-    cca  {device cap_cmim w 8.00 l 8.00 units 1}
+    cca  {device cap_cmim w 9.50 l 9.50 units 1}
     rza  {device rppd w 0.50 l 4.30 units 1}
-    ccb  {device cap_cmim w 8.00 l 8.00 units 1}
+    ccb  {device cap_cmim w 9.50 l 9.50 units 1}
     rzb  {device rppd w 0.50 l 4.30 units 1}
     rsa  {device rppd w 0.50 l 24.35 units 4}
     rsb  {device rppd w 0.50 l 24.35 units 4}
     csa  {device cap_cmim w 8.00 l 8.00 units 1}
     csb  {device cap_cmim w 8.00 l 8.00 units 1}
-    mc5  {device sg13_hv_pmos l 1.00 wf 3.70 nf 4 units 1}
-    mc1  {device sg13_hv_pmos l 0.50 wf 4.70 nf 2 units 1}
-    mc2  {device sg13_hv_pmos l 0.50 wf 4.70 nf 2 units 1}
-    mc3  {device sg13_hv_nmos l 1.00 wf 1.85 nf 1 units 1}
-    mc4  {device sg13_hv_nmos l 1.00 wf 1.85 nf 1 units 1}
+    mc5  {device sg13_hv_pmos l 1.00 wf 3.70 nf 8 units 1}
+    mc1  {device sg13_hv_pmos l 0.40 wf 4.30 nf 2 units 1}
+    mc2  {device sg13_hv_pmos l 0.40 wf 4.30 nf 2 units 1}
+    mc3  {device sg13_hv_nmos l 1.50 wf 1.85 nf 4 units 1}
+    mc4  {device sg13_hv_nmos l 1.50 wf 1.85 nf 4 units 1}
 }
 
 integrator_network {
@@ -41,8 +41,8 @@ integrator_network {
     rinb {device rppd w 1.00 l 9.45 units 1}
     cfa  {device cap_cmim w 12.85 l 12.85 units 4}
     cfb  {device cap_cmim w 12.85 l 12.85 units 4}
-    swna {device sg13_hv_nmos l 0.45 wf 2.70 nf 2 units 1}
-    swpa {device sg13_hv_pmos l 0.40 wf 5.45 nf 2 units 1}
-    swnb {device sg13_hv_nmos l 0.45 wf 2.70 nf 2 units 1}
-    swpb {device sg13_hv_pmos l 0.40 wf 5.45 nf 2 units 1}
+    swna {device sg13_hv_nmos l 0.45 wf 2.75 nf 2 units 1}
+    swpa {device sg13_hv_pmos l 0.40 wf 5.50 nf 2 units 1}
+    swnb {device sg13_hv_nmos l 0.45 wf 2.75 nf 2 units 1}
+    swpb {device sg13_hv_pmos l 0.40 wf 5.50 nf 2 units 1}
 }

@@ -10,32 +10,38 @@ corner tt
 ota {
     # bias families: a reference sized from gm/ID, and copies that take
     # its finger and a whole number of fingers for their current
-    mb0  {reference sg13_hv_nmos l 1.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2}
+    mb0  {reference sg13_hv_nmos l 2.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2}
     mb1  {copy mb0 current 20e-6}
-    m4a  {copy mb0 current 20e-6}
-    m4b  {copy mb0 current 20e-6}
     mb2  {reference sg13_hv_pmos l 1.0 current 20e-6 gm_id 4.6 vds 1.1 vsb 0 fingers 2}
     m5   {copy mb2 current 80e-6}
-    mc5  {copy mb2 current 40e-6}
+    mc5  {copy mb2 current 80e-6}
     m6a  {copy mb2 current 200e-6}
     m6b  {copy mb2 current 200e-6}
 
-    # input pair: four units a side in the common-centroid row
-    m1a  {pair sg13_hv_pmos l 0.6 current 40e-6 gm_id 8.8 vds 1.0 vsb 0.65 units 4 fingers 2}
+    # input pair: four units a side in the common-centroid row, wide
+    # enough that its gm holds the loads' share of the offset down
+    m1a  {pair sg13_hv_pmos l 0.6 current 40e-6 gm_id 11.0 vds 1.0 vsb 0.65 units 4 fingers 2}
     m1b  {same m1a}
 
     # second stage, at least 150 uA a side (design review R1)
     m7a  {single sg13_hv_nmos l 0.6 current 200e-6 gm_id 6.0 vds 1.65 vsb 0 finger 2.0}
     m7b  {same m7a}
 
-    # common-mode feedback: the pair, its diode loads, and the loads of
-    # the first stage that follow them at a ratio of 1
-    mc1  {single sg13_hv_pmos l 0.5 current 20e-6 gm_id 7.2 vds 1.0 vsb 0.5 finger 5.0}
-    mc2  {same mc1}
-    mc3  {reference sg13_hv_nmos l 1.0 current 20e-6 gm_id 4.5 vds 1.05 vsb 0 fingers 1}
+    # First-stage loads. The sinks on ibias take no part in the
+    # common-mode loop, so they may take only what the pair delivers when
+    # a power-up leaves it starved at slow_cold (design review R15), and
+    # the CMFB-driven loads m3a and m3b carry the rest. Both are long for
+    # matching.
+    m4a  {sink mb0 current 10e-6 share 0.8 corner slow_cold pair m1a}
+    m4b  {same m4a}
+    mc3  {reference sg13_hv_nmos l 1.5 current 40e-6 gm_id 5.0 vds 1.0 vsb 0 fingers 4}
     mc4  {same mc3}
-    m3a  {copy mc3 current 20e-6}
-    m3b  {copy mc3 current 20e-6}
+    m3a  {copy mc3 current 30e-6}
+    m3b  {copy mc3 current 30e-6}
+
+    # common-mode feedback pair, short for a small load on the sense node
+    mc1  {single sg13_hv_pmos l 0.4 current 40e-6 gm_id 5.7 vds 1.0 vsb 0.5 finger 5.0}
+    mc2  {same mc1}
 
     # passives: the sense strings, the plates across them, the nulling
     # resistor as a multiple of 1/gm7, and the smallest Miller plate that
@@ -48,6 +54,9 @@ ota {
     rzb  {same rza}
     cca  {miller 68 from 5.0 to 12.0 step 0.25}
     ccb  {same cca}
+
+    # input offset at tt from the kit's A_VT (design review R16)
+    vos  {offset 2e-3 pair m1a loads {m3a m4a}}
 }
 
 integrator_network {

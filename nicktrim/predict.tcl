@@ -643,8 +643,9 @@ proc ::nicktrim::predict::two_stage_gain {gm1 gds1 gm2 gds2} {
 
 # Half circuits
 
-# Elements of a MOS: gm and gds from drain to source, the gate and drain
-# capacitances to ground, and the drain's transcapacitance Cdg, which
+# Elements of a MOS: gm and gds from drain to source, the gate
+# capacitance to the source, the drain capacitance to ground, and the
+# drain's transcapacitance Cdg, which
 # gives the pair its excess phase. The tables hold no Cdg. A charge
 # partition of 40/60 gives 4/15 of W L Cox against 2/3 at the gate, and
 # with the overlaps ngspice reads Cdg = 0.33 Cgg for a unit of m1 and
@@ -660,7 +661,7 @@ proc ::nicktrim::predict::mos {device drain gate source {times 1} {control ""}} 
     return [list [list vccs $drain $source {*}$control $gm] \
         [list tc $drain $source {*}$control [expr {-$cgg / 3.0}]] \
         [list g $drain $source [expr {$times * [dict get $device gds]}]] \
-        [list c $gate 0 $cgg] \
+        [list c $gate $source $cgg] \
         [list c $drain 0 [expr {$times * [dict get $device cdd]}]]]
 }
 

@@ -3,7 +3,9 @@
 namespace eval ::nicktrim::size {
     # command that takes each line of the sizing's account
     variable report {}
-    variable kinds {reference copy pair single same resistor capacitor nulling miller switch pmos_of}
+    variable kinds {reference copy sink pair single same resistor capacitor nulling miller switch pmos_of offset}
+    # a first-stage output held here cuts m7 off, while a sink stays saturated
+    variable held 0.5
     # widths and lengths snap to this grid in um
     variable grid 0.05
 }
@@ -179,7 +181,7 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
     dict for {name entry} $entries {
         set kind [lindex $entry 0]
         switch -- $kind {
-            copy {
+            copy - sink {
                 set reference [lindex $entry 1]
                 if {![dict exists $finger_current $reference]} {
                     fail "$cell $name copies '$reference', which is no reference"
@@ -374,6 +376,140 @@ proc ::nicktrim::size::worst_margin {sizes context name entries side} {
     return $worst
 }
 
+# Power-up
+
+# With the reset closed, the integrator can rest with m7 off and the
+# outputs high, where the pair is starved by a tail out of saturation.
+# A first-stage sink that takes more than the starved pair delivers holds
+# it there (design review R15), so each sink keeps at most share of that
+# current. One run of the integrator at the entry's corner, with both
+# first-stage outputs held low, gives the pair's current and the sink's.
+proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
+    variable held
+    set netlists {}
+    foreach cell {ota integrator_network integrator} {
+        lappend netlists [string trimright [::nicktrim::netlist::cell $sizes $cell] \n]
+    }
+    set units [dict get $sizes ota $pair units]
+    set probes {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        set label [expr {$units > 1 ? "${pair}_$unit" : $pair}]
+        lappend probes "abs(@n.xdut.xota.x$label.n[dict get $sizes ota $pair device]\[ids\])"
+    }
+    set lines [list "* nicktrim size: starved pair at [dict get $corner name]" \
+        [::nicktrim::ngspice::header $kit $corner] {*}$netlists \
+        "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
+        "vrst rst 0 {vdd}" "vrstb rstb 0 0" \
+        "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
+        "vhelda xdut.xota.x1a 0 $held" "vheldb xdut.xota.x1b 0 $held" \
+        ".control" "op" \
+        "let pair = [join $probes { + }]" \
+        "let sink = abs(@n.xdut.xota.x$sink.n[dict get $sizes ota $sink device]\[ids\])" \
+        "let outputs = (v(outp) + v(outn)) / 2" \
+        "print pair sink outputs" ".endc" ".end"]
+    set output [::nicktrim::ngspice::run $kit $folder [join $lines \n]]
+    return [::nicktrim::ngspice::values $output {pair sink outputs}]
+}
+
+proc ::nicktrim::size::sinks {targets sizes context} {
+    set entries [dict get $targets ota]
+    set kit [dict get $targets kit]
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] ne "sink"} continue
+        set share [field ota $name $entry share]
+        set pair [field ota $name $entry pair text]
+        if {![dict exists $sizes $pair]} {
+            fail "ota $name: '$pair' has no size"
+        }
+        set corner [::nicktrim::limits::corner [dict get $context configuration] [field ota $name $entry corner text]]
+
+        # the Miller plates are not sized yet and do not matter at DC
+        set trial $sizes
+        dict for {other plate} $entries {
+            if {[lindex $plate 0] eq "miller" || ([lindex $plate 0] eq "same" && ![dict exists $trial $other])} {
+                dict set trial $other [dict create device cap_cmim w 5.0 l 5.0 units 1]
+            }
+        }
+        set all [dict replace [dict get $context all] ota $trial]
+        set fingers [dict get $sizes $name nf]
+        set folder [file join [dict get $context folder] starved_$name]
+        set found [starved $kit $corner $folder $all $pair $name]
+        set each [expr {[dict get $found sink] / $fingers}]
+        while {$fingers > 0 && $fingers * $each > $share * [dict get $found pair]} {
+            incr fingers -1
+        }
+        if {$fingers < 1} {
+            fail [format "ota %s: one finger sinks %.3g uA at %s, more than %s of the pair's starved %.3g uA" \
+                $name [expr {$each * 1e6}] [dict get $corner name] $share [expr {[dict get $found pair] * 1e6}]]
+        }
+        if {$fingers != [dict get $sizes $name nf]} {
+            dict set sizes $name nf $fingers
+            dict set all ota $name nf $fingers
+            set found [starved $kit $corner ${folder}_check $all $pair $name]
+        }
+        say [format "%s: %s sink %.3g uA at %s with the first-stage outputs held at %s V, %.2f of the pair's %.3g uA (at most %s)" \
+            $name [fingers $fingers] [expr {[dict get $found sink] * 1e6}] [dict get $corner name] $::nicktrim::size::held \
+            [expr {[dict get $found sink] / [dict get $found pair]}] [expr {[dict get $found pair] * 1e6}] $share]
+    }
+    dict for {name entry} $entries {
+        if {[lindex $entry 0] eq "same" && [lindex [dict get $entries [lindex $entry 1]] 0] eq "sink"} {
+            dict set sizes $name [dict get $sizes [lindex $entry 1]]
+        }
+    }
+    return $sizes
+}
+
+# Offset
+
+# Input-referred offset sigma at the sizing corner from the kit's A_VT:
+# each matched group is sqrt(2) times one side's sigma of VTH, the loads
+# referred to the input through gm / gm1 at the predicted operating point
+proc ::nicktrim::size::offset_groups {kit sizes point pair loads} {
+    set groups {}
+    set gm1 [dict get $point $pair gm]
+    foreach name [list $pair {*}$loads] {
+        set entry [dict get $sizes $name]
+        set width [expr {[dict get $entry wf] * [dict get $entry nf] * [dict get $entry units]}]
+        set sigma [::nicktrim::tables::sigma_vth $kit [dict get $entry device] $width [dict get $entry l]]
+        lappend groups $name [expr {sqrt(2) * $sigma * [dict get $point $name gm] / $gm1}]
+    }
+    return $groups
+}
+
+proc ::nicktrim::size::offset {targets sizes context} {
+    set kit [dict get $targets kit]
+    set corner [::nicktrim::limits::corner [dict get $context limits] [dict get $targets corner]]
+    dict for {name entry} [dict get $targets ota] {
+        if {[lindex $entry 0] ne "offset"} continue
+        set limit [lindex $entry 1]
+        if {![number $limit] || $limit <= 0} {
+            fail "ota $name: the offset limit must be a positive number of V, not '$limit'"
+        }
+        set pair [field ota $name $entry pair text]
+        set loads [field ota $name $entry loads text]
+        foreach device [list $pair {*}$loads] {
+            if {![dict exists $sizes $device]} {
+                fail "ota $name: '$device' has no size"
+            }
+        }
+        set all [dict replace [dict get $context all] ota $sizes]
+        set solved [::nicktrim::predict::operating_point $all [dict get $context tables] $corner \
+            [::nicktrim::netlist::topology ota]]
+        set groups [offset_groups $kit $sizes [dict get $solved devices] $pair $loads]
+        set total 0.0
+        set parts {}
+        dict for {device sigma} $groups {
+            set total [expr {hypot($total, $sigma)}]
+            lappend parts [format "%s %.2f mV" $device [expr {$sigma * 1e3}]]
+        }
+        say [format "%s: offset sigma at %s from A_VT: %s, together %.2f mV (at most %.2f mV)" \
+            $name [dict get $corner name] [join $parts {, }] [expr {$total * 1e3}] [expr {$limit * 1e3}]]
+        if {$total > $limit} {
+            fail [format "ota %s: offset sigma %.2f mV is above %.2f mV" $name [expr {$total * 1e3}] [expr {$limit * 1e3}]]
+        }
+    }
+}
+
 # Whole runs
 
 proc ::nicktrim::size::format_entry {entry} {
@@ -405,8 +541,10 @@ proc ::nicktrim::size::text {sizes cells} {
 }
 
 # Sizes one cell (ota or integrator) into the sizes dict read from
-# sizes_path, and returns the new dict. folder holds the ngspice runs.
-proc ::nicktrim::size::run {cell targets_path sizes_path tables limits folder} {
+# sizes_path, and returns the new dict. The corners of the tables come
+# from limits, and those that a rule names from the configuration.
+# folder holds the ngspice runs.
+proc ::nicktrim::size::run {cell targets_path sizes_path tables limits configuration folder} {
     set targets [read_targets $targets_path]
     set kit [dict get $targets kit]
     set sizes [::nicktrim::sizes::read $sizes_path]
@@ -416,7 +554,8 @@ proc ::nicktrim::size::run {cell targets_path sizes_path tables limits folder} {
     }
     set corners [::nicktrim::limits::corners $limits]
     set sizing [::nicktrim::limits::corner $limits [dict get $targets corner]]
-    set context [dict create tables $tables limits $limits folder $folder corners $corners all $sizes notes {}]
+    set context [dict create tables $tables limits $limits configuration $configuration folder $folder \
+        corners $corners all $sizes notes {}]
 
     # passives of the kit at the sizing corner, for each bar width used
     set widths [list [snap 0.5]]
@@ -441,7 +580,9 @@ proc ::nicktrim::size::run {cell targets_path sizes_path tables limits folder} {
 
     set entries [cell_entries $targets $name $context]
     if {$name eq "ota"} {
+        set entries [sinks $targets $entries $context]
         set entries [miller $targets $entries $context]
+        offset $targets $entries $context
     } else {
         # Cf, Rin and the OTA's unity at each switch's corner
         foreach corner $corners {

@@ -5,8 +5,8 @@ namespace eval ::nicktrim::tables {
 
     # channel lengths in um, each device from its own minimum
     variable lengths {
-        sg13_hv_nmos {0.45 0.6 0.8 1 2 4}
-        sg13_hv_pmos {0.4 0.6 0.8 1 2 4}
+        sg13_hv_nmos {0.45 0.6 0.8 1 1.5 2 4}
+        sg13_hv_pmos {0.4 0.6 0.8 1 1.5 2 4}
     }
 
     # one finger of this width in um stands for every table
