@@ -65,7 +65,7 @@ test size-range-2 {a length outside the tables fails} -body {
 test size-mos-1 {a reference's width is its current over the tables' ID/W at its gm/ID} -body {
     set targets [::nicktrim::size::read_targets $targets_path]
     set sizes [::nicktrim::size::cell_entries $targets ota $context]
-    set point [::nicktrim::tables::lookup $tables sg13_hv_nmos tt 1.0 0.9 0 gm_id 6.3]
+    set point [::nicktrim::tables::lookup $tables sg13_hv_nmos tt 2.0 0.9 0 gm_id 6.3]
     set width [expr {20e-6 / [dict get $point id_w]}]
     set drawn [expr {[dict get $sizes mb0 wf] * [dict get $sizes mb0 nf]}]
     expr {abs($drawn - $width) <= 0.1 ? "ok" : "drawn $drawn um against $width um"}
@@ -76,7 +76,7 @@ test size-mos-2 {copies take whole fingers of their reference} -body {
     set sizes [::nicktrim::size::cell_entries $targets ota $context]
     list [dict get $sizes m5 nf] [dict get $sizes mc5 nf] [dict get $sizes m6a nf] \
         [expr {[dict get $sizes m5 wf] == [dict get $sizes mb2 wf]}]
-} -result {8 4 20 1}
+} -result {8 8 20 1}
 
 test size-mos-3 {a copy rounds to the nearer whole finger, up or down} -body {
     set up [changed_targets up m5 {copy mb2 current 85.1e-6}]
@@ -126,5 +126,95 @@ test size-repeat-1 {sizing the network again gives the committed file unchanged}
     close $channel
     expr {$fresh eq $committed}
 } -result 1
+
+# the power-up bound on the first-stage sinks (design review R15)
+set configuration [file join $root signoff subpath.toml]
+set committed [::nicktrim::sizes::read [file join $root design sizes.tcl]]
+
+proc sink_run {name entry {nf 1}} {
+    set targets [changed_targets $name m4a $entry]
+    set sizes [dict get $::committed ota]
+    dict set sizes m4a nf $nf
+    dict set sizes m4b nf $nf
+    set context [dict create configuration $::configuration all $::committed \
+        folder [file join $::folder sink_$name]]
+    ::nicktrim::size::sinks $targets $sizes $context
+}
+
+test size-sink-1 {a sink at 0.45 of the starved pair keeps its finger under a share of 0.46} -body {
+    set sizes [sink_run keep {sink mb0 current 10e-6 share 0.46 corner slow_cold pair m1a}]
+    list [dict get $sizes m4a nf] [dict get $sizes m4b nf]
+} -result {1 1}
+
+test size-sink-2 {the same sink under a share of 0.44 has no finger left} -body {
+    error_of {sink_run past {sink mb0 current 10e-6 share 0.44 corner slow_cold pair m1a}}
+} -match glob -result {size: ota m4a: one finger sinks 9.* uA at slow_cold, more than 0.44 of the pair's starved 21.* uA}
+
+test size-sink-3 {two fingers above the share drop to one} -body {
+    set sizes [sink_run drop {sink mb0 current 20e-6 share 0.8 corner slow_cold pair m1a} 2]
+    list [dict get $sizes m4a nf] [dict get $sizes m4b nf]
+} -result {1 1}
+
+test size-sink-4 {a corner that the configuration lacks fails} -body {
+    error_of {sink_run corner {sink mb0 current 10e-6 share 0.8 corner nocorner pair m1a}}
+} -match glob -result {limits: no corner 'nocorner' in *}
+
+test size-sink-5 {a sink that names no pair fails} -body {
+    error_of {sink_run nopair {sink mb0 current 10e-6 share 0.8 corner slow_cold}}
+} -result {size: ota m4a: missing 'pair'}
+
+test size-sink-6 {a share that is no number fails} -body {
+    error_of {sink_run share {sink mb0 current 10e-6 share most corner slow_cold pair m1a}}
+} -result {size: ota m4a: 'share' must be a positive number, not 'most'}
+
+# The held outputs stand in for the second state itself. On the first
+# OTA, whose integrator rests there at slow_cold, the pair's current in
+# that state from a seeded operating point must agree within 10 %.
+test size-sink-7 {the starved pair with held outputs matches the seeded second state of the first OTA} -body {
+    set first [::nicktrim::sizes::read [file join $cases startup sizes_unrepaired.tcl]]
+    set corner [::nicktrim::limits::corner $configuration slow_cold]
+    set held [::nicktrim::size::starved ihp-sg13g2 $corner [file join $folder held_first] $first m1a m4a]
+    set netlists [lmap cell {ota integrator_network integrator} {::nicktrim::netlist::cell $first $cell}]
+    set probes [lmap unit {1 2 3 4} {string cat "abs(@n.xdut.xota.xm1a_$unit.nsg13_hv_pmos\[ids\])"}]
+    set deck [join [list "* size test: seeded second state" [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
+        {*}$netlists "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
+        "vrst rst 0 {vdd}" "vrstb rstb 0 0" "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
+        ".nodeset v(xdut.sump)=2.1 v(xdut.sumn)=2.1 v(outp)=2.25 v(outn)=2.25 v(xdut.xota.x1a)=0.2 v(xdut.xota.x1b)=0.2" \
+        ".control" "op" "let pair = [join $probes { + }]" "let outputs = v(outp)" "print pair outputs" ".endc" ".end"] \n]
+    set seeded [::nicktrim::ngspice::values [::nicktrim::ngspice::run ihp-sg13g2 [file join $folder seeded_first] $deck] {pair outputs}]
+    set ratio [expr {[dict get $held pair] / [dict get $seeded pair]}]
+    expr {[dict get $seeded outputs] > 2.0 && abs($ratio - 1) <= 0.1
+        ? "ok" : "held [dict get $held pair] A against seeded [dict get $seeded pair] A, outputs at [dict get $seeded outputs] V"}
+} -result ok
+
+# the offset of each matched group, against a hand calculation
+test size-offset-1 {each group is sqrt(2) sigma VTH times gm / gm1} -body {
+    # m1a: 4.5 mV um / sqrt(60 x 0.6) = 0.75 mV, times sqrt(2) = 1.061 mV
+    # m3a: 7 mV um / sqrt(4 x 1) = 3.5 mV, times 100/400 and sqrt(2) = 1.237 mV
+    set sizes {m1a {device sg13_hv_pmos l 0.6 wf 7.5 nf 2 units 4} m3a {device sg13_hv_nmos l 1.0 wf 2.0 nf 2 units 1}}
+    set point {m1a {gm 400e-6} m3a {gm 100e-6}}
+    lmap {name sigma} [::nicktrim::size::offset_groups ihp-sg13g2 $sizes $point m1a m3a] {
+        format "%s %.3f" $name [expr {$sigma * 1e3}]
+    }
+} -result {{m1a 1.061} {m3a 1.237}}
+
+proc offset_check {name limit} {
+    set targets [::nicktrim::size::read_targets $::targets_path]
+    dict set targets ota vos [list offset $limit pair m1a loads {m3a m4a}]
+    set context [dict create limits $::limits tables $::tables all $::committed]
+    ::nicktrim::size::offset $targets [dict get $::committed ota] $context
+}
+
+test size-offset-2 {the committed OTA passes a limit just above its predicted offset} -body {
+    offset_check above 1.62e-3
+} -result {}
+
+test size-offset-3 {and fails one just below it} -body {
+    error_of {offset_check below 1.60e-3}
+} -result {size: ota vos: offset sigma 1.61 mV is above 1.60 mV}
+
+test size-offset-4 {a limit that is no number fails} -body {
+    error_of {offset_check garbled 2mV}
+} -result {size: ota vos: the offset limit must be a positive number of V, not '2mV'}
 
 cleanupTests

@@ -166,8 +166,25 @@ test startup-follower-2 {the follower's normal state at tt} -body {
         ? "ok" : "common $common V from vcm, supply [microamps [dict get $values supply]]"}
 } -result ok
 
-# integrator at slow and fast
-foreach name {slow fast} {
+# An operating point from a nodeset at vcm on the outputs alone finds the
+# vdd state of the re-sized OTA, so the normal state is reached by a
+# step power-up instead.
+test startup-follower-3 {the follower powers up into its normal state at tt} -body {
+    set body [list "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
+        "xdut vdd vss ibias vcm outn outp outp outn outp outn ota"]
+    set control [list "tran 1n 2u 0 5n uic" "meas tran outp_end find v(outp) at=2u" \
+        "meas tran outn_end find v(outn) at=2u" "meas tran supply_end find i(vdd) at=2u"]
+    set values [::nicktrim::ngspice::values [run_deck follower_tt_step "follower powered up by a step" $tt $body $control] \
+        {outp_end outn_end supply_end}]
+    set common [expr {([dict get $values outp_end] + [dict get $values outn_end]) / 2 - $vdd / 2}]
+    set supply [expr {-[dict get $values supply_end]}]
+    record follower_tt_step [format "outp %.3f V, outn %.3f V, supply %s" \
+        [dict get $values outp_end] [dict get $values outn_end] [microamps $supply]]
+    expr {abs($common) < 0.1 && $supply > 500e-6 ? "ok" : "common $common V from vcm, supply [microamps $supply]"}
+} -result ok
+
+# integrator at slow, fast and the power-up crossing
+foreach name {slow fast slow_cold} {
     set corner [spec_corner $name]
     set level [dict get $corner vdd]
     set normal($name) [reset_op reset_op_${name}_vcm $corner [expr {$level / 2}]]
