@@ -9,7 +9,8 @@ set limits [file join $root signoff subpath.limits.toml]
 set kit [::nicktrim::limits::kit $limits]
 set sizes [::nicktrim::sizes::read [file join $root design sizes.tcl]]
 set build [file join $root build studies offset]
-set samples 40
+# draws a set, 40 unless given
+set samples [expr {$argc > 0 ? [lindex $argv 0] : 40}]
 
 # mismatched devices and seed of each set
 set sets {

@@ -23,22 +23,42 @@ ibias flows into the diode mb0. mb1 copies it into the PMOS diode mb2, whose gat
 
 | device | fingers of 3.70 um | current at tt | use |
 | --- | --- | --- | --- |
-| mb2 | 2 | 21.7 uA | reference diode |
-| m5 | 8 | 86 uA | input pair tail |
-| mc5 | 4 | 43 uA | CMFB pair tail |
-| m6a, m6b | 20 each | 218 uA each | second-stage loads |
+| mb2 | 2 | 20.8 uA | reference diode |
+| m5 | 8 | 82.6 uA | input pair tail |
+| mc5 | 8 | 82.3 uA | CMFB pair tail |
+| m6a, m6b | 20 each | 209 uA each | second-stage loads |
 
-m4a and m4b copy mb0 (two 2.05 um fingers at L = 1 um each, like mb0) and sink 20 uA each. The supply current is 607 uA at tt, 588 uA at slow and 632 uA at fast (tests/startup.test prints them). The reference is 8 % above 20 uA because mb1 sits at 2.2 V drain voltage against 0.9 V on mb0. That is left as it is, since every current scales together.
+The NMOS family of mb0, mb1, m4a and m4b has 4.55 um fingers at L = 2 um. mb0 and mb1 have two fingers each, and m4a and m4b one each, so the two first-stage sinks take 10.0 uA each. The reference in mb2 is 4 % above 20 uA because mb1 sits at 2.2 V of drain voltage against 0.9 V on mb0. That is left as it is, since every current scales together. The supply current is 624 uA at tt (the follower in tests/startup.test), 613 uA at slow and 635 uA at fast (the integrator in reset, same test).
 
 ## First stage
 
-The pair is sized for gain and input headroom at 3.0 V. nicktrim size draws it for a gm/ID of 8.8 at 40 uA a side and L = 0.6 um, which gives W = 37.2 um. With the 43 uA a side that the tail delivers, the operating point gives gm/ID of 8.55 at tt (7.70 at slow), below the target of 12 that the plan started from. The gm/ID tables give about 11 for a pair twice as wide, but that would double its gate area and the input capacitance that the feedback factor sees, so we keep the target at 8.8 and buy the bandwidth with a small Cc instead. Each half is drawn as four units of two 4.65 um fingers in a common-centroid row.
+The first stage is sized for three things at once: gain and input headroom at 3.0 V, an input offset sigma of 2 mV or less at tt (design review R16), and a power-up that never rests in a second state (R15). The last two both fall on the loads, which is why they are sized in one step.
 
-    gm1 = 4 x 92.0 uS = 368 uS per side (four units, tt)
-    gds1 + gds3 + gds4 = 1.47 uS + 1.64 uS + 1.62 uS = 4.74 uS
-    A1 = 368 / 4.74 = 78, which is 37.8 dB
+The pair has a gm/ID target of 11 at 40 uA a side and L = 0.6 um, which gives W = 65.2 um. Each half is drawn as four units of two 8.15 um fingers in the common-centroid row. With the 41.3 uA a side that the tail delivers, the pair runs at a gm/ID of 10.8 at tt. This is twice the width of the first OTA's pair, for two reasons. Its larger gm divides the loads' offset, and its lower source-gate voltage lets it draw more current when a power-up starves it (see Power-up below). The input capacitance that the feedback factor sees grows with it, which the Miller search pays for with a larger plate.
 
-The first-stage loads are split in two. m3a and m3b (1.85 um, L = 1 um) carry 23.0 uA at tt with their gates on the CMFB node, and m4a and m4b (two 2.05 um fingers, L = 1 um) copy ibias at 20.0 uA. The split halves the gain of the common-mode loop (see Common-mode feedback below). Referred to the input through gm / gm1, the loads give 2.6 mV of offset sigma against 1.3 mV for the pair. A 40-run Monte Carlo at tt gives 2.7 mV for the loads alone, 1.4 mV for the pair alone and 2.4 mV with every device mismatched (doc/studies/offset.md), so the loads set most of the offset.
+    gm1 = 4 x 111.4 uS = 445.6 uS per side (four units, tt)
+    gds1 + gds3 + gds4 = 1.71 uS + 1.58 uS + 0.40 uS = 3.69 uS
+    A1 = 445.6 / 3.69 = 121, which is 41.6 dB
+
+The first-stage loads are split in two. m3a and m3b (three 1.85 um fingers, L = 1.5 um) carry 31.3 uA at tt with their gates on the CMFB node, and m4a and m4b (one 4.55 um finger, L = 2 um) copy ibias at 10.0 uA. Both are long because a load's offset, referred to the input, goes as A_VT gm / (gm1 sqrt(W L)), and in strong inversion that falls as 1/L whatever the width. m4a and m4b can be as long as we like, because their gates sit on ibias. m3a and m3b are held at 1.5 um, because their gate capacitance sets a pole of the common-mode loop (see Common-mode feedback below).
+
+### Offset
+
+`nicktrim size` predicts the offset sigma of each matched group at tt from the kit's A_VT and the predicted gm, as sqrt(2) A_VT / sqrt(W L) times gm / gm1, and stops if the groups together exceed 2 mV:
+
+    vos: offset sigma at tt from A_VT: m1a 1.02 mV, m3a 1.16 mV, m4a 0.46 mV, together 1.61 mV (at most 2.00 mV)
+
+The offset study (doc/studies/offset.md) gives 1.69 mV with every MOS mismatched over 200 draws (seed 4101), and tests/offset.test gives 1.59 mV over 40 draws (seed 1729). The first OTA's loads gave 2.6 mV by the same hand figure, twice the pair's 1.3 mV, and 2.91 mV in all.
+
+### Power-up
+
+At ss, 3.0 V and -40 C, the first OTA's integrator with its reset closed had a second stable state. The outputs rested at 2.25 V, held up by m6 through the reset switch and Rin into vcm, which lifted the summing nodes to 2.08 V. The pair's tail then sat at 2.94 V, so m5 was out of saturation and the pair delivered only 16.4 uA a side. That was less than the 20 uA that the fixed sinks m4a and m4b took whatever the CMFB did, so the first-stage outputs fell to 0.17 V and m7 stayed off. The CMFB could not help, because with the outputs high it turns m3a and m3b off.
+
+A fixed sink therefore may never take more than the pair delivers in that state. `nicktrim size` measures both in one operating point of the integrator at slow_cold, with the reset closed and both first-stage outputs held at 0.5 V, where m7 is off and the sinks stay saturated, and keeps the sinks at 0.8 of the pair's current or less:
+
+    m4a: 1 finger sink 9.74 uA at slow_cold with the first-stage outputs held at 0.5 V, 0.45 of the pair's 21.7 uA (at most 0.8)
+
+The held outputs stand in for the state itself. On the first OTA they give a pair current within 10 % of that of the seeded second state (tests/size.test), and with the first OTA's 20 uA sinks the rule stops the sizing. The new sinks leave the pair 2.2 times what they take, and the integrator's start-up bench returns to vcm from the seeded state and from a supply ramp at every corner (doc/integrator.md).
 
 ## Second stage
 
