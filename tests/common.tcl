@@ -19,12 +19,19 @@ proc sizes_file {name text} {
 }
 
 # A bench deck as signoff lays it out: its title line, the corner's
-# models, the schematic netlists of the given cells, then the rest
-proc bench_deck {bench corner cells} {
+# models, the schematic netlists of the given cells, then the rest.
+# netlists maps a cell to a file that replaces its netlist in cells/.
+proc bench_deck {bench corner cells {netlists {}}} {
     set channel [open [file join $::root benches $bench.sp]]
     set lines [split [read $channel] \n]
     close $channel
-    set includes [lmap cell $cells {string cat ".include " [file join $::root cells $cell.spice]}]
+    set includes [lmap cell $cells {
+        if {[dict exists $netlists $cell]} {
+            string cat ".include " [dict get $netlists $cell]
+        } else {
+            string cat ".include " [file join $::root cells $cell.spice]
+        }
+    }]
     return [join [list [lindex $lines 0] [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
         {*}$includes {*}[lrange $lines 1 end]] \n]
 }
