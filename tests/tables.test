@@ -315,7 +315,7 @@ test limits-corner-2 {nicktrim tables on an absent corner exits non-zero and say
 
 test limits-include-1 {a configuration's corners follow those of the file it includes} -body {
     lmap corner [::nicktrim::limits::corners [file join $root signoff subpath.toml]] {dict get $corner name}
-} -result {tt slow fast slow_bcs fast_hot}
+} -result {tt slow fast slow_bcs fast_hot slow_cold}
 
 test limits-include-2 {an include that is not there fails} -body {
     file mkdir [file join $folder signoff]
