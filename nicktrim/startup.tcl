@@ -72,7 +72,7 @@ proc ::nicktrim::startup::figures {measured} {
     variable runs
     variable tolerance
     set ok 1
-    set result [dict create ok 0]
+    set result {}
     foreach run $runs {
         set vcm [dict get $measured ${run}_vcm]
         foreach output {outp outn} {
@@ -84,8 +84,7 @@ proc ::nicktrim::startup::figures {measured} {
         }
         dict set result ${run}_supply_ua [expr {1e6 * [dict get $measured ${run}_supply]}]
     }
-    dict set result ok $ok
-    return $result
+    return [dict merge [dict create ok $ok] $result]
 }
 
 # The figures that the bench prints, from the file in its run folder
