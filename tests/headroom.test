@@ -25,7 +25,7 @@ proc tails {name} {
     return $result
 }
 
-foreach name {slow slow_bcs fast_hot} {
+foreach name {slow slow_bcs fast_hot slow_cold} {
     set margins [tails $name]
     foreach device $devices {
         test headroom-$name-$device "$device stays 50 mV or more above vdss at $name" -body {

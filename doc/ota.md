@@ -62,47 +62,61 @@ The held outputs stand in for the state itself. On the first OTA they give a pai
 
 ## Second stage
 
-m7a and m7b are ten 1.85 um fingers (18.5 um) at L = 0.6 um and carry 218 uA each, which puts the second pole well above the loop unity (design review R1 asks for 150 uA a side or more). The load at DC is the two PMOS sources and the sense string.
+m7a and m7b are ten 1.85 um fingers (18.5 um) at L = 0.6 um and carry 209 uA each, which puts the second pole well above the loop unity (design review R1 asks for 150 uA a side or more). The load at DC is the two PMOS sources and the sense string.
 
-    gm7 = 1.30 mS, gds7 = 21.8 uS, gds6 = 1.56 uS
+    gm7 = 1.28 mS, gds7 = 21.2 uS, gds6 = 1.51 uS
     Rsense = 4 x 48.7 squares x 260 Ohm = 50.6 kOhm, so 19.7 uS
-    A2 = 1.30 mS / (21.8 + 1.56 + 19.7) uS = 30, which is 29.6 dB
+    A2 = 1.28 mS / (21.2 + 1.51 + 19.7) uS = 30, which is 29.6 dB
 
-The sum is 67.4 dB at tt. tests/ota_hand.test takes the same terms from the operating point of the ota_ac bench and gives 67.4 dB, as does the bench. The second stage's NMOS and the sense string set most of the output conductance, so a longer m7 or a longer string is where more gain would come from.
+The sum is 71.2 dB at tt, and the ota_ac bench gives 71.1 dB. tests/ota_hand.test takes the same terms from the operating point of the bench. The first stage's gain rose by 3.8 dB with the longer loads and the wider pair. The second stage's NMOS and the sense string set most of the output conductance, so a longer m7 or a longer string is where more gain would come from.
 
-Each output swings 0.5 V either side of vcm. At slow (3.0 V, 85 C) the outputs' common mode sits at 1.486 V, so at the bottom of the swing m7 keeps 0.986 V of drain voltage against 0.302 V of vdss, and at the top m6 keeps 1.014 V of source-drain voltage against 0.335 V (doc/studies/offset.md).
+Each output swings 0.5 V either side of vcm. At slow (3.0 V, 85 C) the outputs' common mode sits at 1.491 V, so at the bottom of the swing m7 keeps 0.991 V of drain voltage against 0.299 V of vdss, and at the top m6 keeps 1.009 V of source-drain voltage against 0.331 V (doc/studies/offset.md).
 
 ## Compensation
 
-The loop is closed through Cf = 1 pF and Rin = 2.5 kOhm, so above 64 MHz each output drives about 2.5 kOhm. The second stage then gives a gain of only gm7 x 2.5 kOhm = 3.26, and the Miller unity drops by the factor a2 / (1 + a2).
+The loop is closed through Cf = 1 pF and Rin = 2.5 kOhm, so above 64 MHz each output drives about 2.5 kOhm. The second stage then gives a gain of only gm7 x 2.5 kOhm = 3.19, and the Miller unity drops by the factor a2 / (1 + a2).
 
-    Cc = 8 um x 8 um x 1.5 fF/um2 + 32 um x 0.04 fF/um = 97 fF
-    unity = gm1 / (2 pi Cc) x 3.26 / 4.26 = 461 MHz (hand), 391 MHz (ota_ac at tt)
+    Cc = 9.5 um x 9.5 um x 1.5 fF/um2 + 38 um x 0.04 fF/um = 137 fF
+    unity = gm1 / (2 pi Cc) x 3.19 / 4.19 = 394 MHz (hand), 366 MHz (ota_ac at tt)
 
-nicktrim size takes the smallest plate, in 0.25 um steps, whose predicted margin in the integrator's loop is 68 degrees or more at tt, slow and fast. That is still 8 um, predicted at 68.6 degrees at fast, where 7.75 um gives 65.7 degrees. Rz is 2.8 / gm7 of the prediction, 2.3 kOhm in one bar of 8.6 squares. The halved plate must fall under 55 degrees (design review R1). The loop bench measures the margin with a Tian probe at the OTA outputs, Rin and Cf as in the integrator, reset open and the highest 0 dB crossing taken (design review R5). `signoff sim signoff/subpath.toml loop --corner CORNER --schematic` gives:
+nicktrim size takes the smallest plate, in 0.25 um steps, whose predicted margin in the integrator's loop is 68 degrees or more at tt, slow and fast. That is 9.5 um, predicted at 69.1 degrees at fast, where 9.25 um gives 66.4 degrees. The wider pair has more gm and more input capacitance than the first OTA's, which took an 8 um plate. Rz is 2.8 / gm7 of the prediction, 2.3 kOhm in one bar of 8.6 squares. The halved plate must fall under 55 degrees (design review R1). The loop bench measures the margin with a Tian probe at the OTA outputs, Rin and Cf as in the integrator, reset open and the highest 0 dB crossing taken (design review R5). `signoff sim signoff/subpath.toml loop --corner CORNER --schematic` gives:
 
 | corner | loop unity MHz | phase margin deg | halved Cc: unity MHz | halved Cc: margin deg |
 | --- | --- | --- | --- | --- |
-| tt | 348 | 73.7 | 510 | 47.3 |
-| slow | 270 | 76.1 | 405 | 50.6 |
-| fast | 470 | 71.1 | 670 | 43.4 |
-| slow_bcs | 285 | 73.5 | 424 | 49.8 |
-| fast_hot | 307 | 71.9 | 451 | 47.7 |
+| tt | 304 | 75.2 | 451 | 46.4 |
+| slow | 238 | 77.8 | 360 | 50.1 |
+| fast | 409 | 72.1 | 589 | 41.9 |
+| slow_bcs | 249 | 74.4 | 376 | 48.3 |
+| fast_hot | 266 | 72.9 | 398 | 46.3 |
+| slow_cold | 368 | 78.8 | 527 | 47.8 |
 
-The halved columns are the same run with the halved_cc fault's patch applied to design/sizes.tcl and the cells rebuilt. The bench gives 71 to 76 degrees with the plate and 43 to 51 degrees with it halved, so the prediction is a little pessimistic and the fault still falls under 55 degrees at every corner. doc/integrator.md has the common-mode figures and those after extraction.
+The halved columns are the same run with the halved_cc fault's patch applied to design/sizes.tcl (9.5 um to 6.72 um a side) and the cells rebuilt. The bench gives 72 to 79 degrees with the plate and 42 to 50 degrees with it halved, so the prediction is a little pessimistic and the fault still falls under 55 degrees at every corner. doc/integrator.md has the common-mode figures and those after extraction.
 
-Rz is above 1/gm7 (767 Ohm at tt), so the Miller zero lies in the left half-plane and adds lead near the loop unity.
+Rz is above 1/gm7 (783 Ohm at tt), so the Miller zero lies in the left half-plane and adds lead near the loop unity.
 
 ## Common-mode feedback
 
-The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). An 8 um cap_cmim plate across each string (csa, csb) passes the fast part of the output to vcms. The CMFB pair mc1 (vcms) and mc2 (vcm) shares 43 uA, and both of its loads are diodes. m3a and m3b mirror the diode mc3 on the vcms side at a ratio of 1. A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
+The outputs' common mode is taken from the middle of the two 50 kOhm sense strings (vcms). An 8 um cap_cmim plate across each string (csa, csb) passes the fast part of the output to vcms. The CMFB pair mc1 (vcms) and mc2 (vcm) shares 82 uA, and both of its loads are diodes. m3a and m3b mirror the diode mc3 on the vcms side at a ratio of 3 to 4 (three and four 1.85 um fingers at L = 1.5 um). A higher output common mode lowers the current in mc1 and mc3, so m3a and m3b sink less, the first-stage outputs rise, and m7 pulls the outputs back down. Both CMFB loads being diodes keeps that node at low impedance, so the common-mode loop has one high-impedance node fewer than the differential one.
 
 The first OTA had unsplit loads at a mirror ratio of 2 and a CMFB pair of 20 um at L = 1 um. Its common-mode margin was 49 to 51 degrees at tt, slow and fast, but 41.8 degrees at slow_bcs and 42.7 degrees at fast_hot (the loop bench on the schematic), below the 45 degrees of cmfb_phase_margin. Two things set it:
 
-- The sense strings and the gate capacitance of the CMFB pair (about 70 fF) make a pole near 24 MHz at vcms, which csa and csb only partly cancel. With the fast passives (bcs) the strings and plates are smaller and the cancellation is worse. mc1 and mc2 are now 9.4 um at L = 0.5 um, which keeps W/L close to the first pair's and the tail headroom but about halves the gate capacitance.
-- The common-mode loop crossed at 97 to 158 MHz, where the poles beyond the first add more lag. Splitting the loads lets only half of each first-stage load follow the CMFB node, which halves the common-mode gain and brings the crossing down to 60 to 96 MHz.
+- The sense strings and the gate capacitance of the CMFB pair (about 70 fF) make a pole near 24 MHz at vcms, which csa and csb only partly cancel. With the fast passives (bcs) the strings and plates are smaller and the cancellation is worse. The pair was made short to about halve its gate capacitance.
+- The common-mode loop crossed at 97 to 158 MHz, where the poles beyond the first add more lag. Splitting the loads lets only part of each first-stage load follow the CMFB node, which lowers the common-mode gain and brought the crossing down to 60 to 96 MHz.
 
-Each change alone gave about 50 degrees at the two crossings, and the two together give 59 to 67 degrees on the schematic and 53.8 degrees or more with the extracted OTA (doc/integrator.md). The differential loop moved by less than 0.2 degrees. At slow the tail mc5 keeps 0.432 V of drain voltage against 0.335 V of vdss (tests/headroom.test).
+The re-sizing for power-up and offset works against both (design review A6). The CMFB-driven loads now carry 31.3 uA of the 41.3 uA, against 23 uA before, and the common-mode loop's transconductance is that current times the gm/ID of the CMFB pair, halved, whatever the mirror ratio, so the crossing rises. The loads are also longer, and the gate capacitance of m3a, m3b and mc3 sets a pole at the CMFB node near fT / (1 + 2 I(m3) / I(mc3)). Three choices hold the margin:
+
+- The CMFB pair runs at 41 uA a side (mc5 of eight fingers), so mc3 carries more current than m3a and that pole moves up.
+- mc1 and mc2 run at a lower gm/ID (5.7, two 4.30 um fingers at L = 0.4 um), which lowers the common-mode gain. At L = 0.4 um their source-gate voltage stays low enough that mc5 keeps 0.388 V of drain voltage against 0.331 V of vdss at slow (tests/headroom.test).
+- m3a, m3b and mc3 stay at L = 1.5 um, while m4a and m4b, which take no part in the loop, go to 2 um.
+
+The loop bench's common-mode figures at the two crossings, before and after the re-sizing (`signoff sim signoff/subpath.toml loop --corner CORNER`, with --schematic for the schematic OTA):
+
+| corner | first OTA, schematic | first OTA, extracted | re-sized, schematic | re-sized, extracted |
+| --- | --- | --- | --- | --- |
+| slow_bcs | 58.6 | 53.8 | 57.7 | 53.6 |
+| fast_hot | 60.5 | 56.0 | 58.8 | 54.9 |
+
+The margin moved by less than 2 degrees at both, and the differential loop kept 72 degrees or more. doc/integrator.md has every corner.
 
 ## Layout
 
@@ -122,7 +136,7 @@ Between rows lie routing channels with one horizontal Metal3 track a net. Each t
 
 The ring diffusion is 0.36 um wide. With a 0.3 um ring, a group whose devices differ in width leaves a hole in ThickGateOx above the shorter device, and the strip between that hole and the ring's edge is 0.84 um, under the 0.86 um of TGO.f.
 
-Magic writes rppd without EXTBlock, so layout/fixup.py adds it to the GDS over the resistor poly and its heads, grown by 0.18 um, with gaps under 0.31 um closed (Magic's own output rule). `make` writes build/gds/ota.gds. The cell is 72.7 um by 65.0 um (4728 um2), and Magic extracts 266 fF of wiring capacitance.
+Magic writes rppd without EXTBlock, so layout/fixup.py adds it to the GDS over the resistor poly and its heads, grown by 0.18 um, with gaps under 0.31 um closed (Magic's own output rule). `make` writes build/gds/ota.gds. With the re-sized first stage the cell is 75.1 um by 72.5 um (5440 um2, against 4728 um2 before), and Magic extracts 308 fF of wiring capacitance. The pair's wider fingers make the input row taller. The loads m3a, m3b, m4a and m4b are still drawn one device a group, mirrored about the middle of the NMOS row, with no dummies. Drawing each load pair interdigitated with dummies (design review R16) is left to the layout library.
 
 ## Figures
 
@@ -130,20 +144,22 @@ Open-loop figures of benches/ota_ac.sp on the extracted layout, from `signoff si
 
 | corner | dc_gain_db | unity_mhz | phase_deg |
 | --- | --- | --- | --- |
-| tt | 67.4 | 362 | 67.2 |
-| slow | 66.8 | 269 | 68.4 |
-| fast | 67.8 | 516 | 65.4 |
-| slow_bcs | 66.0 | 302 | 62.1 |
-| fast_hot | 65.4 | 328 | 62.1 |
+| tt | 71.1 | 339 | 70.4 |
+| slow | 70.7 | 251 | 71.5 |
+| fast | 71.5 | 491 | 68.1 |
+| slow_bcs | 69.8 | 279 | 64.0 |
+| fast_hot | 69.4 | 302 | 64.3 |
+| slow_cold | 72.8 | 417 | 76.9 |
 
 The same bench on the schematic (`--schematic`):
 
 | corner | dc_gain_db | unity_mhz | phase_deg |
 | --- | --- | --- | --- |
-| tt | 67.4 | 391 | 70.3 |
-| slow | 66.8 | 289 | 71.5 |
-| fast | 67.8 | 560 | 68.5 |
-| slow_bcs | 66.0 | 329 | 64.6 |
-| fast_hot | 65.4 | 357 | 64.4 |
+| tt | 71.1 | 366 | 73.1 |
+| slow | 70.7 | 268 | 74.3 |
+| fast | 71.5 | 536 | 70.4 |
+| slow_bcs | 69.8 | 302 | 66.1 |
+| fast_hot | 69.4 | 327 | 66.0 |
+| slow_cold | 72.8 | 451 | 80.4 |
 
-The wiring lowers the unity by 7 to 8 % and the phase by 2.3 to 3.1 degrees. The phase here is that of the open loop with the integrator's load, not the integrator's loop margin. The lowest gain, 65.4 dB at fast_hot, is above our aim of 63 dB.
+The wiring lowers the unity by 6 to 9 % and the phase by 1.7 to 3.5 degrees. The phase here is that of the open loop with the integrator's load, not the integrator's loop margin. The lowest gain, 69.4 dB at fast_hot, is 4 dB above that of the first OTA (65.4 dB) and well above our aim of 63 dB.

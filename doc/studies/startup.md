@@ -81,4 +81,47 @@ Where the operating point converged only through ngspice's transient fallback (t
 
 ## OTA after the re-sizing
 
-The table of `tclsh doc/studies/startup.tcl` on the re-sized cells/ota.spice belongs here once the first stage lands. Every row must then read 1.
+The table below is `tclsh doc/studies/startup.tcl` on the re-sized cells/ota.spice, whose first-stage sinks take 0.45 of what the starved pair delivers at slow_cold (doc/ota.md). Every one of the 40 combinations reads 1, fs at 3.0 V and -40 C with wcs passives among them, so neither combination that stuck needs a corner beyond slow_cold. The outputs sit within 9 mV of vcm. The same study on the extracted OTA (`--ota build/extracted/ota.spice`, after `signoff extract signoff/subpath.toml ota`) also reads 1 in every row, and took 66.7 s on 8 workers.
+
+| process | vdd (V) | temp (C) | passives | op outp (V) | op outn (V) | op supply (uA) | ramp outp (V) | ramp outn (V) | ramp supply (uA) | ok |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 3.0 | -40 | wcs | 1.493 | 1.493 | 619 | 1.493 | 1.493 | 619 | 1 |
+| tt | 3.0 | -40 | bcs | 1.493 | 1.493 | 619 | 1.493 | 1.493 | 619 | 1 |
+| tt | 3.0 | 85 | wcs | 1.493 | 1.493 | 617 | 1.493 | 1.493 | 617 | 1 |
+| tt | 3.0 | 85 | bcs | 1.493 | 1.493 | 617 | 1.493 | 1.493 | 617 | 1 |
+| tt | 3.6 | -40 | wcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| tt | 3.6 | -40 | bcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| tt | 3.6 | 85 | wcs | 1.793 | 1.793 | 627 | 1.793 | 1.793 | 627 | 1 |
+| tt | 3.6 | 85 | bcs | 1.793 | 1.793 | 627 | 1.793 | 1.793 | 627 | 1 |
+| ss | 3.0 | -40 | wcs | 1.492 | 1.492 | 626 | 1.492 | 1.492 | 615 | 1 |
+| ss | 3.0 | -40 | bcs | 1.492 | 1.492 | 615 | 1.492 | 1.492 | 615 | 1 |
+| ss | 3.0 | 85 | wcs | 1.491 | 1.491 | 613 | 1.491 | 1.491 | 613 | 1 |
+| ss | 3.0 | 85 | bcs | 1.491 | 1.491 | 613 | 1.491 | 1.491 | 613 | 1 |
+| ss | 3.6 | -40 | wcs | 1.793 | 1.793 | 628 | 1.793 | 1.793 | 628 | 1 |
+| ss | 3.6 | -40 | bcs | 1.793 | 1.793 | 628 | 1.793 | 1.793 | 628 | 1 |
+| ss | 3.6 | 85 | wcs | 1.793 | 1.793 | 624 | 1.793 | 1.793 | 624 | 1 |
+| ss | 3.6 | 85 | bcs | 1.793 | 1.793 | 624 | 1.793 | 1.793 | 624 | 1 |
+| ff | 3.0 | -40 | wcs | 1.493 | 1.493 | 623 | 1.493 | 1.493 | 623 | 1 |
+| ff | 3.0 | -40 | bcs | 1.493 | 1.493 | 623 | 1.493 | 1.493 | 623 | 1 |
+| ff | 3.0 | 85 | wcs | 1.493 | 1.493 | 620 | 1.493 | 1.493 | 620 | 1 |
+| ff | 3.0 | 85 | bcs | 1.493 | 1.493 | 620 | 1.493 | 1.493 | 620 | 1 |
+| ff | 3.6 | -40 | wcs | 1.791 | 1.791 | 635 | 1.791 | 1.791 | 635 | 1 |
+| ff | 3.6 | -40 | bcs | 1.791 | 1.791 | 635 | 1.791 | 1.791 | 635 | 1 |
+| ff | 3.6 | 85 | wcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| ff | 3.6 | 85 | bcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| sf | 3.0 | -40 | wcs | 1.494 | 1.494 | 619 | 1.494 | 1.494 | 619 | 1 |
+| sf | 3.0 | -40 | bcs | 1.494 | 1.494 | 619 | 1.494 | 1.494 | 619 | 1 |
+| sf | 3.0 | 85 | wcs | 1.494 | 1.494 | 617 | 1.494 | 1.494 | 617 | 1 |
+| sf | 3.0 | 85 | bcs | 1.494 | 1.494 | 617 | 1.494 | 1.494 | 617 | 1 |
+| sf | 3.6 | -40 | wcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| sf | 3.6 | -40 | bcs | 1.792 | 1.792 | 631 | 1.792 | 1.792 | 631 | 1 |
+| sf | 3.6 | 85 | wcs | 1.793 | 1.793 | 627 | 1.793 | 1.793 | 627 | 1 |
+| sf | 3.6 | 85 | bcs | 1.793 | 1.793 | 627 | 1.793 | 1.793 | 627 | 1 |
+| fs | 3.0 | -40 | wcs | 1.492 | 1.492 | 619 | 1.492 | 1.492 | 619 | 1 |
+| fs | 3.0 | -40 | bcs | 1.492 | 1.492 | 619 | 1.492 | 1.492 | 619 | 1 |
+| fs | 3.0 | 85 | wcs | 1.491 | 1.491 | 617 | 1.491 | 1.491 | 617 | 1 |
+| fs | 3.0 | 85 | bcs | 1.491 | 1.491 | 617 | 1.491 | 1.491 | 617 | 1 |
+| fs | 3.6 | -40 | wcs | 1.792 | 1.792 | 632 | 1.792 | 1.792 | 632 | 1 |
+| fs | 3.6 | -40 | bcs | 1.792 | 1.792 | 632 | 1.792 | 1.792 | 632 | 1 |
+| fs | 3.6 | 85 | wcs | 1.792 | 1.792 | 627 | 1.792 | 1.792 | 627 | 1 |
+| fs | 3.6 | 85 | bcs | 1.792 | 1.792 | 627 | 1.792 | 1.792 | 627 | 1 |
