@@ -30,8 +30,8 @@ ota {
     csa  {device cap_cmim w 8.00 l 8.00 units 1}
     csb  {device cap_cmim w 8.00 l 8.00 units 1}
     mc5  {device sg13_hv_pmos l 1.00 wf 3.70 nf 8 units 1}
-    mc1  {device sg13_hv_pmos l 0.40 wf 4.30 nf 2 units 1}
-    mc2  {device sg13_hv_pmos l 0.40 wf 4.30 nf 2 units 1}
+    mc1  {device sg13_hv_pmos l 0.45 wf 3.95 nf 3 units 1}
+    mc2  {device sg13_hv_pmos l 0.45 wf 3.95 nf 3 units 1}
     mc3  {device sg13_hv_nmos l 1.50 wf 1.85 nf 4 units 1}
     mc4  {device sg13_hv_nmos l 1.50 wf 1.85 nf 4 units 1}
 }

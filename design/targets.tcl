@@ -40,7 +40,7 @@ ota {
     m3b  {copy mc3 current 30e-6}
 
     # common-mode feedback pair, short for a small load on the sense node
-    mc1  {single sg13_hv_pmos l 0.4 current 40e-6 gm_id 5.7 vds 1.0 vsb 0.5 finger 5.0}
+    mc1  {single sg13_hv_pmos l 0.45 current 40e-6 gm_id 6.2 vds 1.0 vsb 0.5 finger 5.0}
     mc2  {same mc1}
 
     # passives: the sense strings, the plates across them, the nulling

@@ -15,12 +15,12 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R1
      - A flat feedback factor hides the lead of beta(s) in the integrator. With Cc = 0.4 pF the loop is too slow at the slow corner and so well damped that the halved-Cc fault still passes.
      - high
-     - Cc is the smallest plate whose predicted margin holds 68 degrees at the worst corner, now 8 um (97 fF), with Rz at 2.8 times 1/gm7 (doc/sizing.md). The loop bench's margins with and without the halved plates are in doc/integrator.md. The second stage runs at 218 uA a side.
+     - Cc is the smallest plate whose predicted margin holds 68 degrees at the worst corner, now 9.5 um (137 fF), with Rz at 2.8 times 1/gm7 (doc/sizing.md). The loop bench's margins with and without the halved plates are in doc/integrator.md. The second stage runs at 209 uA a side.
      - loop bench (loop_unity, phase_margin) at every corner, the halved_cc fault (fails phase_margin), and tests/loop_check.test (the probe's loop gain against the OTA's open-loop gain times beta). `make verify-op` (nicktrim's predicted loop unity and margin against the loop bench at tt, slow and fast).
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high
-     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). nicktrim size aims it at half the largest Ron that the bound allows at slow, and it is 831 Ohm there with the output at vcm and 1050 Ohm with the output 0.5 V above.
+     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). nicktrim size aims it at half the largest Ron that the bound allows at slow, and it is 817 Ohm there with the output at vcm and 1040 Ohm with the output 0.5 V above.
      - reset bench (the project's rows reset_residual and reset_injection) at every corner, tests/reset_hand.test (the decay against a hand model at slow) and tests/network.test (Ron at slow). Planned: comparator bench after a full-scale window of the other sign, path bench over-range window, nicktrim test of the reset time constant.
    * - R3
      - A 40-run Monte Carlo sigma has 11 % standard error, so an exact predictor fails a 20 % window too often, and the offset relation carried known biases.
@@ -87,3 +87,48 @@ Second reading of the plan
 --------------------------
 
 We checked the two cases of the second reading against the plan, and they match R8 and R9 (a comparator that goes blind at high thresholds when each preamp pair carries the whole threshold, and a truncating trim search that misses 95 % yield with the allowed noise while its bench is noise-free). The comparator, the trim FSM and its bench are not built yet. Their rules stand in the architecture (Signal path, and Trim and threshold), and comparator_5mv and trim_yield stay on the pending list until those parts exist.
+
+Review after the first cells
+----------------------------
+
+The OTA and the integrator were measured again at seven corners, on the schematic and on the extracted OTA, and the plan was read once more after that (the plan's findings R15 to R19 and A1 to A7). The rows below are those that the first stage's re-sizing answers. R17 (the layout library), R18 and A7 (the gain factor k), R19 (the nodeset of operating-point decks), A3 (the trim bench's noise) and A4 (the DAC's extraction) are tracked with the parts they guard.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R15
+     - At ss, 3.0 V and -40 C with wcs passives the first OTA's integrator, with its reset closed, rests in a second state: outputs at 2.25 V, summing nodes at 2.08 V, the pair starved to 16.4 uA a side against the 20 uA of the fixed sinks m4a and m4b, m7 off. A plain operating point and a 1 us supply ramp both land there. The corner was not in the configuration.
+     - high
+     - The fixed sinks take 10 uA, and nicktrim size keeps them at 0.8 or less of what the pair delivers at slow_cold with the first-stage outputs held low (0.45 now). slow_cold is a corner of the configuration (doc/ota.md, Power-up).
+     - The start-up bench and the project's row startup at every corner. tests/startup_bench.test (the first OTA reads 0 at slow_cold, the committed one 1). tests/size.test (the sink rule just past its share, and the held outputs against the seeded second state). tests/startup.test at slow_cold.
+   * - R16
+     - The offset sigma is 1.7 times the plan's (3.4 to 3.5 mV against 2 mV), set mostly by short first-stage loads.
+     - medium
+     - The pair is twice as wide (gm/ID 11), m3a and m3b are 1.5 um long and m4a and m4b 2 um, and nicktrim size stops if the predicted sigma from A_VT exceeds 2 mV (1.61 mV now, printed for each group). Interdigitated loads with dummies come with the layout library.
+     - tests/size.test (the limit just above and just below the predicted sigma, and a hand calculation of the groups). tests/offset.test (the prediction against 40 draws, 1.59 mV with seed 1729). doc/studies/offset.md (1.69 mV over 200 draws).
+   * - A1
+     - Four crossing corners on every row would overrun the CI budget.
+     - high
+     - Only the crossings where a cell has failed are corners: slow_bcs, fast_hot and slow_cold. The other combinations are run in the studies.
+     - doc/budget.md, and doc/studies/startup.md for the start-up bench at all 40 combinations.
+   * - A2
+     - A start-up deck that takes the nodeset at vcm pulls the seeded nodes back to the normal state, and a row that reads 1 proves nothing. A seed on the summing nodes and outputs alone leaves the first-stage outputs free.
+     - medium
+     - The start-up deck takes no nodeset at vcm and seeds the summing nodes, the outputs and the first-stage outputs. It reads every seeded net after the operating point, because ngspice ignores a nodeset on a missing net. The first OTA stays as a case that must read 0.
+     - tests/startup_bench.test on tests/cases/startup/ota_unrepaired.spice at slow_cold, and tests/startup_figures.test.
+   * - A5
+     - An AC bench from a nodeset at vcm cannot see a second state, so the crossings study of the AC benches misses it. fs at 3.0 V and -40 C was in no corner.
+     - medium
+     - The start-up bench runs at every combination of process (sf and fs included), supply, temperature and passives. On the first OTA it found fs at 3.0 V and -40 C with wcs stuck as well as slow_cold. On the re-sized OTA all 40 read 1.
+     - doc/studies/startup.tcl and its note.
+   * - A6
+     - The offset sizing came after the power-up repair, although both change the first-stage loads, and moving load current from the fixed sinks to the CMFB-driven loads raises the common-mode loop's gain.
+     - low
+     - One sizing step sets the pair and the loads for both, with the sinks at 0.45 of the starved pair. The CMFB pair runs at twice its current and a lower gm/ID, which holds the common-mode margin at the crossings (doc/ota.md, Common-mode feedback).
+     - The loop bench at every corner (cmfb_phase_margin): 53.6 and 54.9 degrees at slow_bcs and fast_hot with the extracted OTA, against 53.8 and 56.0 before.

@@ -27,10 +27,10 @@ integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb.
 | --- | --- | --- | --- |
 | rina, rinb | rppd | one bar, 1 um by 9.45 um | 2.50 kOhm (2.77 kOhm at slow, 2.24 kOhm at fast) |
 | cfa, cfb | cap_cmim | four plates of 12.85 um square in parallel | 1.0 pF (1.1 pF at slow, 0.90 pF at fast) |
-| swna, swnb | sg13_hv_nmos | 2 fingers of 2.70 um, L 0.45 um | |
-| swpa, swpb | sg13_hv_pmos | 2 fingers of 5.45 um, L 0.4 um | |
+| swna, swnb | sg13_hv_nmos | 2 fingers of 2.75 um, L 0.45 um | |
+| swpa, swpb | sg13_hv_pmos | 2 fingers of 5.50 um, L 0.4 um | |
 
-With a summing node at vcm and the output 0.5 V away, the switch pair is 1.05 kOhm at slow with the output above vcm and 850 Ohm below it (620 and 530 Ohm at tt). nicktrim size sets the switch width at slow (see Reset switches below), and the reset bench checks what it leaves on Cf. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and holds Rin and Cf to 2 % at tt.
+With a summing node at vcm and the output 0.5 V away, the switch pair is 1.04 kOhm at slow with the output above vcm and 833 Ohm below it (608 and 520 Ohm at tt). nicktrim size sets the switch width at slow (see Reset switches below), and the reset bench checks what it leaves on Cf. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and holds Rin and Cf to 2 % at tt.
 
 ## Loop bench
 
@@ -46,37 +46,40 @@ The deck writes T of both modes to loop.txt, and signoff's post step `tclsh bin/
 
 ## Loop figures
 
-From `signoff sim signoff/subpath.toml loop --corner CORNER --schematic`, on the schematics of both cells:
+From `signoff sim signoff/subpath.toml loop --corner CORNER --schematic`, on the schematics of both cells, with the first stage re-sized for power-up and offset (doc/ota.md):
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 348 | 73.7 | 74.9 | 66.4 |
-| slow | 270 | 76.1 | 59.7 | 65.0 |
-| fast | 470 | 71.1 | 96.0 | 67.5 |
-| slow_bcs | 285 | 73.5 | 69.8 | 58.6 |
-| fast_hot | 307 | 71.9 | 72.8 | 60.5 |
+| tt | 304 | 75.2 | 67.2 | 65.3 |
+| slow | 238 | 77.8 | 55.3 | 64.8 |
+| fast | 409 | 72.1 | 83.9 | 65.6 |
+| slow_bcs | 249 | 74.4 | 64.9 | 57.7 |
+| fast_hot | 266 | 72.9 | 67.2 | 58.8 |
+| slow_cold | 368 | 78.8 | 68.3 | 70.7 |
 
-slow_bcs (ss devices with bcs passives, 3.0 V, 85 C) and fast_hot (ff devices with bcs passives, 3.0 V, 85 C) are crossings of the specification's ranges where the first OTA's common-mode margin fell to 41.8 and 42.7 degrees. They are corners of the project's configuration, so every row is judged there too. doc/ota.md says how the common-mode loop was mended.
+slow_bcs (ss devices with bcs passives, 3.0 V, 85 C) and fast_hot (ff devices with bcs passives, 3.0 V, 85 C) are crossings of the specification's ranges where the first OTA's common-mode margin fell to 41.8 and 42.7 degrees. slow_cold (ss devices with wcs passives, 3.0 V, -40 C) is the crossing where the first OTA's integrator rested in a second state (Start-up below). All three are corners of the project's configuration, so every row is judged there too. doc/ota.md says how the common-mode loop was mended and held through the re-sizing.
 
 The same with both Miller plates halved in area (the halved_cc fault's patch applied to design/sizes.tcl and the cells rebuilt):
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 510 | 47.3 | 118 | 58.9 |
-| slow | 405 | 50.6 | 94.1 | 57.8 |
-| fast | 670 | 43.4 | 151 | 59.6 |
-| slow_bcs | 424 | 49.8 | 104 | 50.5 |
-| fast_hot | 451 | 47.7 | 109 | 52.9 |
+| tt | 451 | 46.4 | 107 | 54.4 |
+| slow | 360 | 50.1 | 88.7 | 54.4 |
+| fast | 589 | 41.9 | 133 | 54.2 |
+| slow_bcs | 376 | 48.3 | 99.2 | 46.2 |
+| fast_hot | 398 | 46.3 | 103 | 47.7 |
+| slow_cold | 527 | 47.8 | 114 | 59.7 |
 
-The halved plates leave 43 to 51 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out, and there the margins are 1 to 5 degrees lower:
+The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out (`signoff sim signoff/subpath.toml loop --corner CORNER`), and there the margins are 1 to 4 degrees lower:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 323 | 71.8 | 71.0 | 62.4 |
-| slow | 251 | 74.1 | 56.7 | 60.8 |
-| fast | 436 | 69.4 | 90.8 | 63.5 |
-| slow_bcs | 261 | 72.6 | 66.0 | 53.8 |
-| fast_hot | 283 | 71.2 | 69.1 | 56.0 |
+| tt | 288 | 74.1 | 64.5 | 61.7 |
+| slow | 225 | 76.6 | 53.1 | 61.3 |
+| fast | 386 | 71.3 | 80.6 | 62.0 |
+| slow_bcs | 232 | 74.2 | 62.2 | 53.6 |
+| fast_hot | 250 | 72.9 | 64.7 | 54.9 |
+| slow_cold | 351 | 76.6 | 65.5 | 67.5 |
 
 ## Reset switches
 
@@ -86,13 +89,13 @@ With the reset closed, Cf is shunted by Ron between the summing node and the out
 
     tau = Ron Cf + (1 + Ron/Rin) / (2 pi GBW)
 
-For example at slow, with the switch at vcm (Ron = 831 Ohm), Cf = 1.10 pF, Rin = 2.77 kOhm and the OTA's unity at 289 MHz:
+For example at slow, with the switch at vcm (Ron = 817 Ohm), Cf = 1.10 pF, Rin = 2.77 kOhm and the OTA's unity at 268 MHz:
 
-    tau = 0.91 ns + 1.30 x 0.55 ns = 1.63 ns
+    tau = 0.90 ns + 1.30 x 0.59 ns = 1.67 ns
 
-After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. `nicktrim size` works out the same limit with the OTA's predicted unity (1665 Ohm), aims the switch at half of it (833 Ohm) and draws 2 fingers of 2.70 um NMOS at L = 0.45 um with 2 fingers of 5.45 um PMOS at L = 0.4 um. That switch gives 831 Ohm at vcm and leaves 1e-9 V on Cf in the bench at slow. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.21 ns by hand and 1.01 ns in the bench (tests/reset_hand.test).
+After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. `nicktrim size` works out the same limit with the OTA's predicted unity (1624 Ohm), aims the switch at half of it (812 Ohm) and draws 2 fingers of 2.75 um NMOS at L = 0.45 um with 2 fingers of 5.50 um PMOS at L = 0.4 um. That switch gives 817 Ohm at vcm and leaves 3e-9 V on Cf in the bench at slow. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.23 ns by hand and 1.01 ns in the bench (tests/reset_hand.test).
 
-At fast, where the overdrive is largest, the bench reads 0.94 mV of step against the 1.0 mV limit, so little margin is left. nicktrim size aims only at the residual and does not weigh the step, so the reset bench must be run again after every new sizing of the switch.
+nicktrim size aims only at the residual and does not weigh the step that the opening switch leaves, so the reset bench must be run again after every new sizing of the switch or of the OTA. With the first OTA the step was 0.94 mV at fast against the 1.0 mV limit. With the re-sized one it is 0.59 mV at fast_hot at most, and smaller at every corner. We have not separated the causes of the change.
 
 ## Reset bench
 
@@ -114,14 +117,42 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 
 | corner | residual_mv | injection_mv | Cf (pF) |
 | --- | --- | --- | --- |
-| tt | 8e-10 | 0.72 | 1.00 |
-| slow | 1e-6 | 0.53 | 1.10 |
-| fast | 1e-9 | 0.94 | 0.90 |
-| slow_bcs | 2e-7 | 0.80 | 0.90 |
-| fast_hot | 2e-9 | 0.67 | 0.90 |
+| tt | 2e-9 | 0.24 | 1.00 |
+| slow | 3e-6 | 0.33 | 1.10 |
+| fast | 5e-10 | 0.14 | 0.90 |
+| slow_bcs | 3e-6 | 0.44 | 0.90 |
+| fast_hot | 2e-9 | 0.59 | 0.90 |
+| slow_cold | 3e-9 | 0.04 | 1.10 |
 
 These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
 
 ## Start-up
 
-The OTA alone, wired as a unity-gain follower, has a second DC state with both outputs at vdd, the input pair cut off and 84.5 uA drawn at tt. tests/startup.test shows that the integrator with its reset closed does not reach it at slow or fast: not from an operating point started with the outputs and summing nodes at vdd, nor from supply ramps of 10 ns and 1 us from 0 V, and with the reset open at power-up the outputs do not stick at a rail either. Rin loads each output, so the PMOS loads cannot lift the summing nodes far enough to cut the pair off. The margin is thin at slow. There the loop broken at the OTA's inputs comes within 60 mV of a second crossing, and during the 1 us ramp the outputs are released only when the supply reaches 2.89 V, 0.11 V under the specification's lowest supply. A keeper from the pair's tail to the first-stage outputs would remove the second state, but the integrator cannot reach it at the specified supplies, so none is added.
+With its reset closed, the integrator has one normal operating point, with the outputs and summing nodes at vcm. The first OTA's integrator also had a second stable state at ss, 3.0 V and -40 C with wcs passives (design review R15). The outputs rested at 2.25 V, held up by the second-stage loads m6a and m6b through the reset switches and Rin into vcm, and the summing nodes followed them to 2.08 V. That left the input pair's tail at 2.94 V with m5 out of saturation, so the pair delivered 16.4 uA a side, less than the 20 uA that the fixed sinks m4a and m4b took. The first-stage outputs fell to 0.17 V, m7a and m7b stayed off, and the CMFB, which sees the outputs high, turned the other loads off as well. A plain operating point and a 1 us supply ramp both landed there.
+
+The re-sized first stage removes that state. Its fixed sinks take 10 uA each, and `nicktrim size` keeps them at 0.8 or less of what the starved pair delivers at slow_cold, which is now 0.45 (doc/ota.md). With the sinks below the pair's current, the first-stage outputs rise until m7 conducts, the outputs come down, and the pair leaves its starved state.
+
+### Start-up bench
+
+benches/startup.sp holds the reset closed, the inputs at vcm, 20 uA into ibias and 50 fF on each output, and runs two copies of the integrator. The first starts from an operating point seeded in the second state (summing nodes at vdd - 0.9 V, outputs at vdd - 0.75 V, first-stage outputs at 0.2 V). The second is powered up from 0 V by a 1 us ramp of vdd, ibias, vcm and rst together and run to 2 us. The deck takes no nodeset at vcm, because that would pull the seeded nodes back to the normal state (design review A2), and it reads every seeded net after the operating point, because ngspice ignores a nodeset on a net that does not exist with only a warning. signoff's post step `tclsh bin/nicktrim startup` prints ok, which is 1 only when both outputs end within 50 mV of vcm in both runs, and the outputs and supply current of each run. The project's own row startup asks for ok = 1 at every corner, and stays on the pending list until the integrator is laid out.
+
+From `signoff sim signoff/subpath.toml startup --corner CORNER`, which simulates the schematic of the whole integrator until it is laid out (outputs in V, supply in uA):
+
+| corner | ok | op outputs | op supply | ramp outputs | ramp supply |
+| --- | --- | --- | --- | --- | --- |
+| tt | 1 | 1.643 | 624 | 1.643 | 624 |
+| slow | 1 | 1.491 | 613 | 1.491 | 613 |
+| fast | 1 | 1.791 | 635 | 1.791 | 635 |
+| slow_bcs | 1 | 1.491 | 613 | 1.491 | 613 |
+| fast_hot | 1 | 1.493 | 620 | 1.493 | 620 |
+| slow_cold | 1 | 1.492 | 626 | 1.492 | 615 |
+
+With the first OTA the same bench read 0 at slow_cold, with both runs at 2.249 V and 539 uA. tests/startup_bench.test keeps that OTA (tests/cases/startup/ota_unrepaired.spice) as a case that must read 0 at slow_cold, so the bench is shown to see the state, and the committed OTA must read 1 there. At slow_cold the seeded operating point converges only through ngspice's transient fallback, whose charging current is still in its supply figure (11 uA more than the ramp's).
+
+doc/studies/startup.md runs the bench at all 40 combinations of process (tt, ss, ff, sf, fs), supply (3.0 and 3.6 V), temperature (-40 and 85 C) and passives (wcs, bcs). With the first OTA two of them stuck, slow_cold and fs at 3.0 V and -40 C with wcs passives. With the re-sized OTA every combination reads 1, on the schematic and on the extracted OTA.
+
+### Other start-up cases
+
+tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.73 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
+
+The OTA alone, wired as a unity-gain follower, still has a second DC state with both outputs at vdd and the input pair cut off (122 uA at tt). That wiring is not used in the sub-path. An operating point from a nodeset at vcm on the outputs alone now finds that state (the listed miss startup-follower-2), and a step power-up reaches the normal one (startup-follower-3).

@@ -12,6 +12,7 @@ Each entry of design/targets.tcl names a kind of step and its values:
 | --- | --- | --- |
 | reference | a mirror's reference device | its current, gm/ID, L, the bias point of the lookup and a finger count |
 | copy | a device of the same mirror family | its current, in whole fingers of the reference |
+| sink | a first-stage sink of a mirror family | as a copy, then bounded by the power-up rule: its current at a named corner at most a share of what the starved pair delivers |
 | pair, single | a device of its own | its current, gm/ID, L and bias point; a pair in common-centroid units |
 | same | the matched twin of an entry | that entry |
 | resistor | an rppd string | its resistance, bar width and bar count |
@@ -19,14 +20,15 @@ Each entry of design/targets.tcl names a kind of step and its values:
 | nulling | the Miller zero's resistor | a multiple of 1/gm of the second-stage device |
 | miller | the Miller plates | the loop margin to hold at the worst corner, and the plate sides to try |
 | switch, pmos_of | a reset transmission gate | the corner, the residual allowed after the reset half, a margin and the PMOS to NMOS width ratio |
+| offset | no device: a check of the input offset | the limit on its sigma at the sizing corner, the pair and the load entries |
 
-All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um.
+All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um. A corner that a rule names, such as slow_cold for the sinks, is read from signoff/subpath.toml, which holds the project's crossing corners beside those of the specification.
 
 ## Steps
 
 **Mirror references.** The reference's width is its current over the tables' ID/W at its gm/ID, split into its fingers:
 
-    mb0: gm/ID 6.3 at L 1.0 um gives 4.94 uA/um, so 20 uA needs 4.05 um, 2 fingers of 2.05 um
+    mb0: gm/ID 6.3 at L 2.0 um gives 2.2 uA/um, so 20 uA needs 9.08 um, 2 fingers of 4.55 um
     mb2: gm/ID 4.6 at L 1.0 um gives 2.68 uA/um, so 20 uA needs 7.45 um, 2 fingers of 3.70 um
 
 **Copies.** A copy takes its reference's finger and the nearest whole number of fingers for its current, so every mirror ratio is a finger count and matches in layout:
@@ -36,7 +38,7 @@ All lookups are at the sizing corner (tt), at the drain and body voltages that t
 
 **Devices of their own.** The input pair, the second stage and the CMFB pair are sized the same way from their own gm/ID. The pair is split into four units of two fingers a side for its common-centroid row:
 
-    m1a: gm/ID 8.8 at L 0.6 um needs 37.09 um for 40 uA, 4 x 2 fingers of 4.65 um
+    m1a: gm/ID 11.0 at L 0.6 um needs 65.05 um for 40 uA, 4 x 2 fingers of 8.15 um
     m7a: gm/ID 6.0 at L 0.6 um needs 18.38 um for 200 uA, 1 x 10 fingers of 1.85 um
 
 The second stage runs at 200 uA a side, above the 150 uA of design review R1.
@@ -49,16 +51,28 @@ So a 12.5 kOhm bar of a sense string is (12500 - 140) / 508 = 24.35 um long. The
 
     rza: 2.8 / gm of m7a (1.2 mS) is 2333 Ohm, one bar 4.30 um long
 
+**Power-up.** A first-stage sink whose gate sits on ibias takes its current whatever the CMFB does. When a power-up leaves the outputs high and the input pair starved, such a sink can hold the first-stage outputs low and keep the integrator there (design review R15). The sink entry is first sized as a copy. One operating point of the integrator at the entry's corner, with the reset closed and both first-stage outputs held at 0.5 V, where m7 is off and the sink is saturated, then gives the pair's current and the sink's. Fingers are taken off until the sink takes at most its share of the pair's current, and the sizing stops if no finger is left:
+
+    m4a: 1 finger sink 9.74 uA at slow_cold with the first-stage outputs held at 0.5 V, 0.45 of the pair's 21.7 uA (at most 0.8)
+
+The netlists of the run are written from the sizes as they stand, with the network from the sizes file, and the Miller plates, which do not matter at DC, at 5 um.
+
 **Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted loop margin over tt, slow and fast holds 68 degrees, about the 70 degrees that design review R1 asks for. The margin grows with the plate, so a bisection finds it:
 
-    cca: a 7.75 um plate gives tt 69.6, slow 73.3, fast 65.7 degrees
-    cca: a 8.00 um plate gives tt 72.4, slow 75.9, fast 68.6 degrees
+    cca: a 9.25 um plate gives tt 71.0, slow 74.9, fast 66.4 degrees
+    cca: a 9.50 um plate gives tt 73.5, slow 77.2, fast 69.1 degrees
 
 The search needs the network's sizes, which it takes from the sizes file, so `make sizes` sizes the OTA first and the network after it.
 
-**Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1665 Ohm. The switch aims at half of that, for margin on the residual. The sizing does not weigh the step that the opening leaves, which the reset bench measures (reset_injection, 0.94 mV of 1.0 mV at fast on the schematic). The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
+**Offset.** The offset entry checks the sized OTA against a limit on its input-referred offset sigma at the sizing corner (design review R16). Each matched group gives sqrt(2) times its sigma of VTH from the kit's A_VT (read from the kit's mismatch file), and a load is referred to the input through its gm over the pair's gm at the predicted operating point. The groups add in quadrature, and the sizing stops above the limit:
 
-    swna: Ron may be 1665 Ohm at slow, aim at 833 Ohm; 5.4 um and 10.9 um give 831 Ohm
+    vos: offset sigma at tt from A_VT: m1a 1.02 mV, m3a 1.16 mV, m4a 0.46 mV, together 1.61 mV (at most 2.00 mV)
+
+The check does not choose a size. The pair's gm/ID and the loads' lengths in design/targets.tcl were chosen to meet it, together with the power-up rule and the common-mode margin (doc/ota.md).
+
+**Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1624 Ohm. The switch aims at half of that, for margin on the residual. The sizing does not weigh the step that the opening leaves, which the reset bench measures (reset_injection, 0.59 mV of 1.0 mV at fast_hot on the schematic). The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
+
+    swna: Ron may be 1624 Ohm at slow, aim at 812 Ohm; 5.5 um and 11.0 um give 817 Ohm
 
 ## Against the hand sizing
 
