@@ -131,4 +131,4 @@ The OTA and the integrator were measured again at seven corners, on the schemati
      - The offset sizing came after the power-up repair, although both change the first-stage loads, and moving load current from the fixed sinks to the CMFB-driven loads raises the common-mode loop's gain.
      - low
      - One sizing step sets the pair and the loads for both, with the sinks at 0.45 of the starved pair. The CMFB pair runs at twice its current and a lower gm/ID, which holds the common-mode margin at the crossings (doc/ota.md, Common-mode feedback).
-     - The loop bench at every corner (cmfb_phase_margin): 53.6 and 54.9 degrees at slow_bcs and fast_hot with the extracted OTA, against 53.8 and 56.0 before.
+     - The loop bench at every corner (cmfb_phase_margin): 52.5 and 53.8 degrees at slow_bcs and fast_hot with the extracted OTA, against 53.8 and 56.0 before.

@@ -50,12 +50,12 @@ From `signoff sim signoff/subpath.toml loop --corner CORNER --schematic`, on the
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 304 | 75.2 | 67.2 | 65.3 |
-| slow | 238 | 77.8 | 55.3 | 64.8 |
-| fast | 409 | 72.1 | 83.9 | 65.6 |
-| slow_bcs | 249 | 74.4 | 64.9 | 57.7 |
-| fast_hot | 266 | 72.9 | 67.2 | 58.8 |
-| slow_cold | 368 | 78.8 | 68.3 | 70.7 |
+| tt | 304 | 75.2 | 70.6 | 63.9 |
+| slow | 238 | 77.8 | 57.7 | 63.6 |
+| fast | 409 | 72.1 | 88.6 | 64.1 |
+| slow_bcs | 249 | 74.4 | 67.5 | 56.1 |
+| fast_hot | 266 | 72.9 | 69.9 | 57.2 |
+| slow_cold | 368 | 78.8 | 72.5 | 69.7 |
 
 slow_bcs (ss devices with bcs passives, 3.0 V, 85 C) and fast_hot (ff devices with bcs passives, 3.0 V, 85 C) are crossings of the specification's ranges where the first OTA's common-mode margin fell to 41.8 and 42.7 degrees. slow_cold (ss devices with wcs passives, 3.0 V, -40 C) is the crossing where the first OTA's integrator rested in a second state (Start-up below). All three are corners of the project's configuration, so every row is judged there too. doc/ota.md says how the common-mode loop was mended and held through the re-sizing.
 
@@ -63,23 +63,23 @@ The same with both Miller plates halved in area (the halved_cc fault's patch app
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 451 | 46.4 | 107 | 54.4 |
-| slow | 360 | 50.1 | 88.7 | 54.4 |
-| fast | 589 | 41.9 | 133 | 54.2 |
-| slow_bcs | 376 | 48.3 | 99.2 | 46.2 |
-| fast_hot | 398 | 46.3 | 103 | 47.7 |
-| slow_cold | 527 | 47.8 | 114 | 59.7 |
+| tt | 451 | 46.4 | 113 | 52.5 |
+| slow | 360 | 50.1 | 92.5 | 52.7 |
+| fast | 589 | 41.9 | 140 | 52.0 |
+| slow_bcs | 376 | 48.3 | 103 | 44.3 |
+| fast_hot | 398 | 46.3 | 106 | 45.7 |
+| slow_cold | 527 | 47.8 | 120 | 57.9 |
 
 The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out (`signoff sim signoff/subpath.toml loop --corner CORNER`), and there the margins are 1 to 4 degrees lower:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 288 | 74.1 | 64.5 | 61.7 |
-| slow | 225 | 76.6 | 53.1 | 61.3 |
-| fast | 386 | 71.3 | 80.6 | 62.0 |
-| slow_bcs | 232 | 74.2 | 62.2 | 53.6 |
-| fast_hot | 250 | 72.9 | 64.7 | 54.9 |
-| slow_cold | 351 | 76.6 | 65.5 | 67.5 |
+| tt | 288 | 74.1 | 68.2 | 60.8 |
+| slow | 225 | 76.6 | 55.7 | 60.5 |
+| fast | 386 | 71.3 | 85.6 | 60.9 |
+| slow_bcs | 232 | 74.2 | 65.0 | 52.5 |
+| fast_hot | 250 | 72.9 | 67.6 | 53.8 |
+| slow_cold | 351 | 76.6 | 69.9 | 66.8 |
 
 ## Reset switches
 
@@ -117,12 +117,12 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 
 | corner | residual_mv | injection_mv | Cf (pF) |
 | --- | --- | --- | --- |
-| tt | 2e-9 | 0.24 | 1.00 |
+| tt | 1e-9 | 0.24 | 1.00 |
 | slow | 3e-6 | 0.33 | 1.10 |
-| fast | 5e-10 | 0.14 | 0.90 |
+| fast | 7e-10 | 0.14 | 0.90 |
 | slow_bcs | 3e-6 | 0.44 | 0.90 |
 | fast_hot | 2e-9 | 0.59 | 0.90 |
-| slow_cold | 3e-9 | 0.04 | 1.10 |
+| slow_cold | 6e-10 | 0.04 | 1.10 |
 
 These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
 
@@ -140,19 +140,19 @@ From `signoff sim signoff/subpath.toml startup --corner CORNER`, which simulates
 
 | corner | ok | op outputs | op supply | ramp outputs | ramp supply |
 | --- | --- | --- | --- | --- | --- |
-| tt | 1 | 1.643 | 624 | 1.643 | 624 |
-| slow | 1 | 1.491 | 613 | 1.491 | 613 |
-| fast | 1 | 1.791 | 635 | 1.791 | 635 |
-| slow_bcs | 1 | 1.491 | 613 | 1.491 | 613 |
-| fast_hot | 1 | 1.493 | 620 | 1.493 | 620 |
-| slow_cold | 1 | 1.492 | 626 | 1.492 | 615 |
+| tt | 1 | 1.644 | 624 | 1.644 | 624 |
+| slow | 1 | 1.493 | 613 | 1.493 | 613 |
+| fast | 1 | 1.792 | 635 | 1.792 | 635 |
+| slow_bcs | 1 | 1.493 | 613 | 1.493 | 613 |
+| fast_hot | 1 | 1.494 | 620 | 1.494 | 620 |
+| slow_cold | 1 | 1.494 | 615 | 1.494 | 615 |
 
-With the first OTA the same bench read 0 at slow_cold, with both runs at 2.249 V and 539 uA. tests/startup_bench.test keeps that OTA (tests/cases/startup/ota_unrepaired.spice) as a case that must read 0 at slow_cold, so the bench is shown to see the state, and the committed OTA must read 1 there. At slow_cold the seeded operating point converges only through ngspice's transient fallback, whose charging current is still in its supply figure (11 uA more than the ramp's).
+With the first OTA the same bench read 0 at slow_cold, with both runs at 2.249 V and 539 uA. tests/startup_bench.test keeps that OTA (tests/cases/startup/ota_unrepaired.spice) as a case that must read 0 at slow_cold, so the bench is shown to see the state, and the committed OTA must read 1 there.
 
 doc/studies/startup.md runs the bench at all 40 combinations of process (tt, ss, ff, sf, fs), supply (3.0 and 3.6 V), temperature (-40 and 85 C) and passives (wcs, bcs). With the first OTA two of them stuck, slow_cold and fs at 3.0 V and -40 C with wcs passives. With the re-sized OTA every combination reads 1, on the schematic and on the extracted OTA.
 
 ### Other start-up cases
 
-tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.73 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
+tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
 
 The OTA alone, wired as a unity-gain follower, still has a second DC state with both outputs at vdd and the input pair cut off (122 uA at tt). That wiring is not used in the sub-path. An operating point from a nodeset at vcm on the outputs alone now finds that state (the listed miss startup-follower-2), and a step power-up reaches the normal one (startup-follower-3).

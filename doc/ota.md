@@ -106,17 +106,17 @@ The first OTA had unsplit loads at a mirror ratio of 2 and a CMFB pair of 20 um 
 The re-sizing for power-up and offset works against both (design review A6). The CMFB-driven loads now carry 31.3 uA of the 41.3 uA, against 23 uA before, and the common-mode loop's transconductance is that current times the gm/ID of the CMFB pair, halved, whatever the mirror ratio, so the crossing rises. The loads are also longer, and the gate capacitance of m3a, m3b and mc3 sets a pole at the CMFB node near fT / (1 + 2 I(m3) / I(mc3)). Three choices hold the margin:
 
 - The CMFB pair runs at 41 uA a side (mc5 of eight fingers), so mc3 carries more current than m3a and that pole moves up.
-- mc1 and mc2 run at a lower gm/ID (5.7, two 4.30 um fingers at L = 0.4 um), which lowers the common-mode gain. At L = 0.4 um their source-gate voltage stays low enough that mc5 keeps 0.388 V of drain voltage against 0.331 V of vdss at slow (tests/headroom.test).
+- mc1 and mc2 run at a lower gm/ID (6.2, three 3.95 um fingers at L = 0.45 um), which lowers the common-mode gain. They are short, so their gate capacitance on the sense node stays small, and wide enough that mc5 keeps 0.401 V of drain voltage against 0.331 V of vdss at slow (tests/headroom.test). The length is 0.45 um rather than the PMOS minimum of 0.4 um, so that it lies inside the NMOS table too, which the pmos_reads_nmos_table fault reads.
 - m3a, m3b and mc3 stay at L = 1.5 um, while m4a and m4b, which take no part in the loop, go to 2 um.
 
 The loop bench's common-mode figures at the two crossings, before and after the re-sizing (`signoff sim signoff/subpath.toml loop --corner CORNER`, with --schematic for the schematic OTA):
 
 | corner | first OTA, schematic | first OTA, extracted | re-sized, schematic | re-sized, extracted |
 | --- | --- | --- | --- | --- |
-| slow_bcs | 58.6 | 53.8 | 57.7 | 53.6 |
-| fast_hot | 60.5 | 56.0 | 58.8 | 54.9 |
+| slow_bcs | 58.6 | 53.8 | 56.1 | 52.5 |
+| fast_hot | 60.5 | 56.0 | 57.2 | 53.8 |
 
-The margin moved by less than 2 degrees at both, and the differential loop kept 72 degrees or more. doc/integrator.md has every corner.
+The margin fell by 1.3 to 3.3 degrees and stays more than 7 degrees above the 45 degrees of cmfb_phase_margin, and the differential loop kept 71 degrees or more. doc/integrator.md has every corner.
 
 ## Layout
 

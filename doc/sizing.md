@@ -84,23 +84,33 @@ The first sizing was done by hand (doc/ota.md). The tool keeps its topology, len
 - The reset switches are 5.4 um and 10.9 um against 6 um and 12 um, from the R2 rule with a margin of 2.
 - The Miller search arrives at the same 8 um plate.
 
-With these sizes ota_dc_gain, the loop rows and the reset rows hold at every corner of the configuration on the schematic (doc/integrator.md and doc/ota.md have the figures).
+With these sizes ota_dc_gain, the loop rows and the reset rows held at every corner of the configuration on the schematic.
+
+The first stage was then re-sized for power-up and offset in one step (design review R15, R16 and A6), with the sink and offset rules above. Against the first tool sizing:
+
+- The pair's gm/ID target is 11 instead of 8.8, so it is 65 um wide a side instead of 37 um.
+- The NMOS bias family (mb0, mb1, m4a, m4b) is 2 um long instead of 1 um, and the sinks m4a and m4b have one finger (10 uA) instead of two.
+- mc3 and mc4 are references of their own at L = 1.5 um, four fingers for 40 uA, and m3a and m3b are three of those fingers (30 uA) instead of one 1 um finger.
+- The CMFB tail mc5 has eight fingers instead of four, and mc1 and mc2 are three 3.95 um fingers at L = 0.45 um for a gm/ID of 6.2, instead of two 4.70 um fingers at L = 0.5 um.
+- The Miller search arrives at a 9.5 um plate instead of 8 um.
+
+doc/ota.md gives the reasons and doc/integrator.md the figures.
 
 ## Predictions and their check
 
-`tclsh bin/nicktrim predict` writes build/predict/CORNER.csv for tt, slow and fast: the current, gm, gds and vdsat of every OTA device, the OTA's DC gain and unity in the ota_ac bench's load, the integrator's loop unity and margin and its common-mode margin, the reset time constant and the gain factor k. The operating point is settled by lookups (each mirror copy at its own drain voltage), and the AC figures come from small-signal half circuits of the OTA and the network, solved over frequency and read through an emulated Tian probe as the loop bench reads its own. Two constants of the model come from ngspice at tt, because the tables do not hold them: the gate-drain transcapacitance is taken as a third of Cgg, and fingers that share drains keep 0.4 (NMOS) and 0.58 (PMOS) of the table's drain capacitance.
+`tclsh bin/nicktrim predict` writes build/predict/CORNER.csv for tt, slow and fast: the current, gm, gds and vdsat of every OTA device, the OTA's DC gain and unity in the ota_ac bench's load, the integrator's loop unity and margin and its common-mode margin, the reset time constant and the gain factor k. The operating point is settled by lookups (each mirror copy at its own drain voltage), and the AC figures come from small-signal half circuits of the OTA and the network, solved over frequency and read through an emulated Tian probe as the loop bench reads its own. Two constants of the model come from ngspice at tt, because the tables do not hold them: the gate-drain transcapacitance is taken as a third of Cgg, and fingers that share drains keep 0.4 (NMOS) and 0.58 (PMOS) of the table's drain capacitance. The gate capacitance runs from gate to source. In the common-mode loop the sources of the input pair and of the CMFB pair follow their gates, so a gate capacitance to ground there loads the summing and sense nodes too much. With it to ground, the common-mode margin of the re-sized OTA is predicted 4.6 degrees low at fast, against 3.0 degrees with it to the source.
 
-`make verify-op` runs the ota_ac and loop benches at each corner on the netlists of the same sizes and prints one table of predicted against simulated figures. It fails when a gm, the DC gain (as a linear gain), the OTA's unity or the loop unity is more than 20 % off, or a phase margin more than 5 degrees. At the landing of this tool, `make verify-op` gave 321 rows with none failed, and these worst rows of each kind:
+`make verify-op` runs the ota_ac and loop benches at each corner on the netlists of the same sizes and prints one table of predicted against simulated figures. It fails when a gm, the DC gain (as a linear gain), the OTA's unity or the loop unity is more than 20 % off, or a phase margin more than 5 degrees. With the first stage re-sized, `make verify-op` gives 321 rows with none failed, and these worst rows of each kind (the first tool sizing's in brackets):
 
 | figure | worst | where |
 | --- | --- | --- |
-| gm | 0.859 | mc5 at slow |
-| dc_gain_db (linear) | 1.135 | slow |
-| unity_mhz (OTA) | 0.974 | fast |
-| loop_unity_mhz | 1.031 | tt |
-| phase_margin_deg | -2.5 degrees | fast |
-| cm_phase_margin_deg | -1.7 degrees | fast |
+| gm | 0.854 (0.859) | mc5 at slow |
+| dc_gain_db (linear) | 1.085 (1.135) | slow |
+| unity_mhz (OTA) | 1.018 (0.974) | tt (fast) |
+| loop_unity_mhz | 1.049 (1.031) | tt |
+| phase_margin_deg | -3.0 (-2.5) degrees | fast |
+| cm_phase_margin_deg | -3.0 (-1.7) degrees | fast |
 
-The gain and the gm of mc5 miss our aim of 10 %. The tables hold one 5 um finger, so the 2 um NMOS fingers read 10 to 20 % too little gds, and their drain-voltage grid of 0.4 V is coarse where mc5 sits near the edge of saturation at slow. The reset time constant and k are printed from the prediction only. The predicted reset time constant at slow is 1.24 ns, and the reset bench decays with 1.01 ns there (tests/reset_hand.test).
+The gm of mc5 misses our aim of 10 %. Its drain-voltage grid of 0.4 V is coarse where mc5 sits near the edge of saturation at slow. The DC gain now comes within 10 %. The reset time constant and k are printed from the prediction only. The predicted reset time constant at slow is 1.25 ns, and the reset bench decays with 1.01 ns there (tests/reset_hand.test).
 
-The pmos_reads_nmos_table fault makes every PMOS lookup read the NMOS table. `make verify-op` then fails on the gm of every PMOS device (ratios near 1.77 at tt), and on the reset time constant, which the NMOS table cannot predict for the 0.4 um PMOS switch.
+The pmos_reads_nmos_table fault makes every PMOS lookup read the NMOS table. `make verify-op` then fails on the gm of every PMOS device (1.72 for each unit of the pair at tt), and leaves the reset time constant out, because the NMOS table cannot predict the 0.4 um PMOS switch. Every PMOS length in the OTA must therefore lie inside the NMOS table as well, or the fault stops at the lookup instead of at the comparison, which is why mc1 and mc2 are 0.45 um long.

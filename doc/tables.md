@@ -8,10 +8,12 @@ Each table holds one finger of 5 um (ng = 1), normalised to its width. For every
 
 | axis | NMOS | PMOS |
 | --- | --- | --- |
-| L (um) | 0.45, 0.6, 0.8, 1, 2, 4 | 0.4, 0.6, 0.8, 1, 2, 4 |
+| L (um) | 0.45, 0.6, 0.8, 1, 1.5, 2, 4 | 0.4, 0.6, 0.8, 1, 1.5, 2, 4 |
 | VGS (V) | 0 to 3.3 by 0.025 | the same, as VSG |
 | VDS (V) | 0.2 to 3.0 by 0.4 | the same, as VSD |
 | VSB (V) | 0, 0.5, 1 | the same, as VBS |
+
+L = 1.5 um was added for the first-stage loads and the CMFB diodes, because the mix of the 1 um and 2 um curves put the gate capacitance of mc3 10 % above that of a 1.5 um curve at fast, and with it the common-mode margin that nicktrim predict gives.
 
 The PMOS is swept with its source at 0 V, its gate and drain negative and its bulk positive, so its table holds magnitudes and reads like the NMOS one. A corner is read from the limits file by name, and its process, temperature and supply set the deck's cornerMOShv section, `.temp` and `vdd`. Each run has its own folder under build/tables/CORNER/runs, with one thread, and up to one worker a core runs at a time. A line is printed as each sweep ends.
 
