@@ -211,6 +211,13 @@ foreach name {slow fast slow_cold} {
         set common [dict get [power_up open1u_$name $corner open 1u 2u 10n] common]
         expr {abs($common) <= 0.1 ? "ok" : "common $common V from vcm"}
     } -result ok
+
+    # With the reset open the common mode rings for some 50 ns when the
+    # CMFB takes over, near vdd = 1.5 V, which a 10 ns step can miss.
+    test startup-openfine-$name "power-up in 1 us with the reset open at $name, 1 ns steps" -body {
+        set common [dict get [power_up openfine_$name $corner open 1u 2u 1n] common]
+        expr {abs($common) <= 0.1 ? "ok" : "common $common V from vcm"}
+    } -result ok
 }
 
 puts [join $figures \n]

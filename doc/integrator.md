@@ -153,6 +153,6 @@ doc/studies/startup.md runs the bench at all 40 combinations of process (tt, ss,
 
 ### Other start-up cases
 
-tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
+tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The open-reset ramp at fast is the exception in one respect: with a 10 ns maximum step ngspice stops with "timestep too small" at 411 ns (the listed miss startup-open-fast). Run again with 1 ns steps (startup-openfine-fast), it shows the outputs' common mode ringing down to 0.53 V and back within about 50 ns as the CMFB takes over near vdd = 1.5 V, and it ends at vcm. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
 
 The OTA alone, wired as a unity-gain follower, still has a second DC state with both outputs at vdd and the input pair cut off (122 uA at tt). That wiring is not used in the sub-path. An operating point from a nodeset at vcm on the outputs alone now finds that state (the listed miss startup-follower-2), and a step power-up reaches the normal one (startup-follower-3).
