@@ -136,7 +136,7 @@ Between rows lie routing channels with one horizontal Metal3 track a net. Each t
 
 The ring diffusion is 0.36 um wide. With a 0.3 um ring, a group whose devices differ in width leaves a hole in ThickGateOx above the shorter device, and the strip between that hole and the ring's edge is 0.84 um, under the 0.86 um of TGO.f.
 
-Magic writes rppd without EXTBlock, so layout/fixup.py adds it to the GDS over the resistor poly and its heads, grown by 0.18 um, with gaps under 0.31 um closed (Magic's own output rule). `make` writes build/gds/ota.gds. With the re-sized first stage the cell is 75.1 um by 72.5 um (5440 um2, against 4728 um2 before), and Magic extracts 308 fF of wiring capacitance. The pair's wider fingers make the input row taller. The loads m3a, m3b, m4a and m4b are still drawn one device a group, mirrored about the middle of the NMOS row, with no dummies. Drawing each load pair interdigitated with dummies (design review R16) is left to the layout library.
+Magic writes rppd without EXTBlock, so layout/fixup.py adds it to the GDS over the resistor poly and its heads, grown by 0.18 um, with gaps under 0.31 um closed (Magic's own output rule). `make` writes build/gds/ota.gds. With the re-sized first stage the cell is 75.1 um by 72.5 um (5440 um2, against 4728 um2 before), and Magic extracts 309 fF of wiring capacitance. The pair's wider fingers make the input row taller. The loads m3a, m3b, m4a and m4b are still drawn one device a group, mirrored about the middle of the NMOS row, with no dummies. Drawing each load pair interdigitated with dummies (design review R16) is left to the layout library.
 
 ## Figures
 
