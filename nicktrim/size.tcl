@@ -426,7 +426,8 @@ proc ::nicktrim::size::sinks {targets sizes context} {
         # the Miller plates are not sized yet and do not matter at DC
         set trial $sizes
         dict for {other plate} $entries {
-            if {[lindex $plate 0] eq "miller" || ([lindex $plate 0] eq "same" && ![dict exists $trial $other])} {
+            set kind [lindex $plate 0]
+            if {$kind eq "miller" || ($kind eq "same" && [lindex [dict get $entries [lindex $plate 1]] 0] eq "miller")} {
                 dict set trial $other [dict create device cap_cmim w 5.0 l 5.0 units 1]
             }
         }
