@@ -98,7 +98,7 @@ doc/ota.md gives the reasons and doc/integrator.md the figures.
 
 ## Predictions and their check
 
-`tclsh bin/nicktrim predict` writes build/predict/CORNER.csv for tt, slow and fast: the current, gm, gds and vdsat of every OTA device, the OTA's DC gain and unity in the ota_ac bench's load, the integrator's loop unity and margin and its common-mode margin, the reset time constant and the gain factor k. The operating point is settled by lookups (each mirror copy at its own drain voltage), and the AC figures come from small-signal half circuits of the OTA and the network, solved over frequency and read through an emulated Tian probe as the loop bench reads its own. Two constants of the model come from ngspice at tt, because the tables do not hold them: the gate-drain transcapacitance is taken as a third of Cgg, and fingers that share drains keep 0.4 (NMOS) and 0.58 (PMOS) of the table's drain capacitance. The gate capacitance runs from gate to source. In the common-mode loop the sources of the input pair and of the CMFB pair follow their gates, so a gate capacitance to ground there loads the summing and sense nodes too much. With it to ground, the common-mode margin of the re-sized OTA is predicted 4.6 degrees low at fast, against 3.0 degrees with it to the source.
+`tclsh bin/nicktrim predict` writes build/predict/CORNER.csv for tt, slow and fast: the current, gm, gds and vdsat of every OTA device, the OTA's DC gain and unity in the ota_ac bench's load, the integrator's loop unity and margin and its common-mode margin, the reset time constant and the gain factor k. The operating point is settled by lookups (each mirror copy at its own drain voltage), and the AC figures come from small-signal half circuits of the OTA and the network, solved over frequency and read through an emulated Tian probe as the loop bench reads its own. Two constants of the model come from ngspice at tt, because the tables do not hold them: the gate-drain transcapacitance is taken as a third of Cgg, and fingers that share drains keep 0.4 (NMOS) and 0.58 (PMOS) of the table's drain capacitance. The gate capacitance runs from gate to source. In the common-mode loop the sources of the input pair and of the CMFB pair follow their gates, so a gate capacitance to ground there loads the summing and sense nodes too much. With it to the source, the re-sized OTA's common-mode margin is predicted 3.0 degrees low at fast (the worst row below).
 
 `make verify-op` runs the ota_ac and loop benches at each corner on the netlists of the same sizes and prints one table of predicted against simulated figures. It fails when a gm, the DC gain (as a linear gain), the OTA's unity or the loop unity is more than 20 % off, or a phase margin more than 5 degrees. With the first stage re-sized, `make verify-op` gives 321 rows with none failed, and these worst rows of each kind (the first tool sizing's in brackets):
 

@@ -13,7 +13,7 @@ Each table holds one finger of 5 um (ng = 1), normalised to its width. For every
 | VDS (V) | 0.2 to 3.0 by 0.4 | the same, as VSD |
 | VSB (V) | 0, 0.5, 1 | the same, as VBS |
 
-L = 1.5 um was added for the first-stage loads and the CMFB diodes, because the mix of the 1 um and 2 um curves put the gate capacitance of mc3 10 % above that of a 1.5 um curve at fast, and with it the common-mode margin that nicktrim predict gives.
+L = 1.5 um was added for the first-stage loads and the CMFB diodes, so that their lookups read a curve of their own rather than a mix of the 1 um and 2 um curves. Their gate capacitance sets a pole of the common-mode loop, and the margin that nicktrim predict gives depends on it.
 
 The PMOS is swept with its source at 0 V, its gate and drain negative and its bulk positive, so its table holds magnitudes and reads like the NMOS one. A corner is read from the limits file by name, and its process, temperature and supply set the deck's cornerMOShv section, `.temp` and `vdd`. Each run has its own folder under build/tables/CORNER/runs, with one thread, and up to one worker a core runs at a time. A line is printed as each sweep ends.
 
