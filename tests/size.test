@@ -187,6 +187,14 @@ test size-sink-7 {the starved pair with held outputs matches the seeded second s
         ? "ok" : "held [dict get $held pair] A against seeded [dict get $seeded pair] A, outputs at [dict get $seeded outputs] V"}
 } -result ok
 
+test size-sink-8 {on the first OTA the rule cuts the two-finger sinks to one} -body {
+    set first [::nicktrim::sizes::read [file join $cases startup sizes_unrepaired.tcl]]
+    set targets [changed_targets first m4a {sink mb0 current 20e-6 share 0.8 corner slow_cold pair m1a}]
+    set context [dict create configuration $configuration all $first folder [file join $folder sink_first]]
+    set sizes [::nicktrim::size::sinks $targets [dict get $first ota] $context]
+    list [dict get $first ota m4a nf] [dict get $sizes m4a nf] [dict get $sizes m4b nf]
+} -result {2 1 1}
+
 # the offset of each matched group, against a hand calculation
 test size-offset-1 {each group is sqrt(2) sigma VTH times gm / gm1} -body {
     # m1a: 4.5 mV um / sqrt(60 x 0.6) = 0.75 mV, times sqrt(2) = 1.061 mV

@@ -58,7 +58,7 @@ A fixed sink therefore may never take more than the pair delivers in that state.
 
     m4a: 1 finger sink 9.74 uA at slow_cold with the first-stage outputs held at 0.5 V, 0.45 of the pair's 21.7 uA (at most 0.8)
 
-The held outputs stand in for the state itself. On the first OTA they give a pair current within 10 % of that of the seeded second state (tests/size.test), and with the first OTA's 20 uA sinks the rule stops the sizing. The new sinks leave the pair 2.2 times what they take, and the integrator's start-up bench returns to vcm from the seeded state and from a supply ramp at every corner (doc/integrator.md).
+The held outputs stand in for the state itself. On the first OTA they give a pair current within 10 % of that of the seeded second state, and the rule cuts that OTA's two-finger sinks to one (tests/size.test). The new sinks leave the pair 2.2 times what they take, and the integrator's start-up bench returns to vcm from the seeded state and from a supply ramp at every corner (doc/integrator.md).
 
 ## Second stage
 
