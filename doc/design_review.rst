@@ -110,7 +110,7 @@ The OTA and the integrator were measured again at seven corners, on the schemati
    * - R16
      - The offset sigma is 1.7 times the plan's (3.4 to 3.5 mV against 2 mV), set mostly by short first-stage loads.
      - medium
-     - The pair is twice as wide (gm/ID 11), m3a and m3b are 1.5 um long and m4a and m4b 2 um, and nicktrim size stops if the predicted sigma from A_VT exceeds 2 mV (1.61 mV now, printed for each group). Interdigitated loads with dummies come with the layout library.
+     - The pair is 1.75 times as wide (gm/ID 11), m3a and m3b are 1.5 um long and m4a and m4b 2 um, and nicktrim size stops if the predicted sigma from A_VT exceeds 2 mV (1.61 mV now, printed for each group). Interdigitated loads with dummies come with the layout library.
      - tests/size.test (the limit just above and just below the predicted sigma, and a hand calculation of the groups). tests/offset.test (the prediction against 40 draws, 1.59 mV with seed 1729). doc/studies/offset.md (1.69 mV over 200 draws).
    * - A1
      - Four crossing corners on every row would overrun the CI budget.

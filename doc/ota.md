@@ -34,7 +34,7 @@ The NMOS family of mb0, mb1, m4a and m4b has 4.55 um fingers at L = 2 um. mb0 an
 
 The first stage is sized for three things at once: gain and input headroom at 3.0 V, an input offset sigma of 2 mV or less at tt (design review R16), and a power-up that never rests in a second state (R15). The last two both fall on the loads, which is why they are sized in one step.
 
-The pair has a gm/ID target of 11 at 40 uA a side and L = 0.6 um, which gives W = 65.2 um. Each half is drawn as four units of two 8.15 um fingers in the common-centroid row. With the 41.3 uA a side that the tail delivers, the pair runs at a gm/ID of 10.8 at tt. This is twice the width of the first OTA's pair, for two reasons. Its larger gm divides the loads' offset, and its lower source-gate voltage lets it draw more current when a power-up starves it (see Power-up below). The input capacitance that the feedback factor sees grows with it, which the Miller search pays for with a larger plate.
+The pair has a gm/ID target of 11 at 40 uA a side and L = 0.6 um, which gives W = 65.2 um. Each half is drawn as four units of two 8.15 um fingers in the common-centroid row. With the 41.3 uA a side that the tail delivers, the pair runs at a gm/ID of 10.8 at tt. This is 1.75 times the width of the first OTA's pair (37.2 um), for two reasons. Its larger gm divides the loads' offset, and its lower source-gate voltage lets it draw more current when a power-up starves it (see Power-up below). The input capacitance that the feedback factor sees grows with it, which the Miller search pays for with a larger plate.
 
     gm1 = 4 x 111.4 uS = 445.6 uS per side (four units, tt)
     gds1 + gds3 + gds4 = 1.71 uS + 1.58 uS + 0.40 uS = 3.69 uS

@@ -36,7 +36,7 @@ The interval is the 90 % confidence interval of the sigma for the number of draw
 | loads | m3a, m3b, m4a, m4b | 4102 | 200 | 1.335 | 1.234 to 1.456 | 1.261 |
 | pair | m1a_1 to m1b_4 | 4103 | 200 | 1.242 | 1.148 to 1.354 | 1.017 |
 
-The loads and the pair now give about the same share. The loads are long (L = 1.5 um for m3a and m3b, 2 um for m4a and m4b), and the pair is twice as wide as the first one's, so its gm holds both terms down. The first OTA gave 2.37 mV for every MOS (40 draws, seed 4101), with the loads at 2.72 mV and the pair at 1.38 mV.
+The loads and the pair now give about the same share. The loads are long (L = 1.5 um for m3a and m3b, 2 um for m4a and m4b), and the pair is 1.75 times as wide as the first one's, so its gm holds both terms down. The first OTA gave 2.37 mV for every MOS (40 draws, seed 4101), with the loads at 2.72 mV and the pair at 1.38 mV.
 
 With 200 draws every set lies within 6 % of its hand figure, except the pair, which reads 22 % above it because the kit also draws the current factor and the drawn width and length of each unit, which the hand figure leaves out. The 40-draw set with every MOS comes out low again, below the two other sets in quadrature (1.709 mV), while its 200-draw run gives 1.693 mV, 7 % under the other two 200-draw sets in quadrature (1.823 mV). We take the 40-draw figure as a low draw. The sets draw independent samples and cannot share draws, because an instance with mm_ok=0 takes no number from the generator and every later instance then draws a different one. tests/offset.test holds the sizing's figure against 40 draws with seed 1729, which gave 1.59 mV.
 
