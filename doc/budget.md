@@ -23,4 +23,4 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make test` on two cores | 256.8 s | 318.3 s |
 | `.ci/run` on a clean clone, with apt-get | 201.3 s | 298.8 s |
 
-The corner slow_cold costs 9.6 CPU-seconds in the spec step (65.2 s against 55.6 s without it) and 37 CPU-seconds in the faults step (139.8 s against 103.0 s), so about 0.8 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, 3.4 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+The corner slow_cold costs 8.2 CPU-seconds in the spec step (63.8 s against 55.6 s of user time without it) and 32 CPU-seconds in the faults step (135.1 s against 103.0 s), so about 0.7 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, and `make test` 4.3 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
