@@ -50,6 +50,12 @@ proc ::nicktrim::netlist::topology {cell {folder ""}} {
     return $result
 }
 
+# Name of one drawn unit of an entry: the entry's own name when it has
+# one unit, NAME_N otherwise
+proc ::nicktrim::netlist::label {name units unit} {
+    return [expr {$units > 1 ? "${name}_$unit" : $name}]
+}
+
 proc ::nicktrim::netlist::instances {name entry nodes} {
     set device [dict get $entry device]
     set units [dict get $entry units]
@@ -59,7 +65,7 @@ proc ::nicktrim::netlist::instances {name entry nodes} {
             set nf [dict get $entry nf]
             set w [expr {[dict get $entry wf] * $nf}]
             for {set unit 1} {$unit <= $units} {incr unit} {
-                set label [expr {$units > 1 ? "${name}_$unit" : $name}]
+                set label [label $name $units $unit]
                 lappend lines [format "X%s %s %s w=%s l=%s ng=%d" [string toupper $label] \
                     $nodes $device [um $w] [um [dict get $entry l]] $nf]
             }
@@ -70,7 +76,7 @@ proc ::nicktrim::netlist::instances {name entry nodes} {
             set from $first
             for {set unit 1} {$unit <= $units} {incr unit} {
                 set to [expr {$unit == $units ? $last : "${name}_$unit"}]
-                set label [expr {$units > 1 ? "${name}_$unit" : $name}]
+                set label [label $name $units $unit]
                 lappend lines [format "X%s %s %s %s rppd w=%s l=%s" [string toupper $label] \
                     $from $to $body [um [dict get $entry w]] [um [dict get $entry l]]]
                 set from $to
@@ -78,7 +84,7 @@ proc ::nicktrim::netlist::instances {name entry nodes} {
         }
         cap_cmim {
             for {set unit 1} {$unit <= $units} {incr unit} {
-                set label [expr {$units > 1 ? "${name}_$unit" : $name}]
+                set label [label $name $units $unit]
                 lappend lines [format "X%s %s cap_cmim w=%s l=%s" [string toupper $label] \
                     $nodes [um [dict get $entry w]] [um [dict get $entry l]]]
             }

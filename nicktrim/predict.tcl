@@ -789,7 +789,7 @@ proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
         set units [dict get $ota $entry units]
         set device [dict get $devices $entry]
         for {set unit 1} {$unit <= $units} {incr unit} {
-            set item [expr {$units > 1 ? "${entry}_$unit" : $entry}]
+            set item [::nicktrim::netlist::label $entry $units $unit]
             dict set rows $item [dict create id [expr {[dict get $device id] / $units}] \
                 gm [expr {[dict get $device gm] / $units}] gds [expr {[dict get $device gds] / $units}] \
                 vdsat [dict get $device vdsat]]

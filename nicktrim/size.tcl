@@ -393,7 +393,7 @@ proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     set units [dict get $sizes ota $pair units]
     set probes {}
     for {set unit 1} {$unit <= $units} {incr unit} {
-        set label [expr {$units > 1 ? "${pair}_$unit" : $pair}]
+        set label [::nicktrim::netlist::label $pair $units $unit]
         lappend probes "abs(@n.xdut.xota.x$label.n[dict get $sizes ota $pair device]\[ids\])"
     }
     set lines [list "* nicktrim size: starved pair at [dict get $corner name]" \

@@ -175,7 +175,11 @@ test size-sink-7 {the starved pair with held outputs matches the seeded second s
     set corner [::nicktrim::limits::corner $configuration slow_cold]
     set held [::nicktrim::size::starved ihp-sg13g2 $corner [file join $folder held_first] $first m1a m4a]
     set netlists [lmap cell {ota integrator_network integrator} {::nicktrim::netlist::cell $first $cell}]
-    set probes [lmap unit {1 2 3 4} {string cat "abs(@n.xdut.xota.xm1a_$unit.nsg13_hv_pmos\[ids\])"}]
+    set units [dict get $first ota m1a units]
+    set probes {}
+    for {set unit 1} {$unit <= $units} {incr unit} {
+        lappend probes "abs(@n.xdut.xota.x[::nicktrim::netlist::label m1a $units $unit].nsg13_hv_pmos\[ids\])"
+    }
     set deck [join [list "* size test: seeded second state" [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
         {*}$netlists "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
         "vrst rst 0 {vdd}" "vrstb rstb 0 0" "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
