@@ -26,6 +26,18 @@ proc ::nicktrim::ngspice::header {kit corner} {
         ".param vdd=[dict get $corner vdd]"] \n]
 }
 
+# A bench deck as signoff lays it out: its title line, the corner's
+# models, the given include lines, then the rest of the bench
+proc ::nicktrim::ngspice::bench_deck {kit path corner includes} {
+    if {![file readable $path]} {
+        fail "cannot read the bench '$path'"
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    return [join [list [lindex $lines 0] [header $kit $corner] {*}$includes {*}[lrange $lines 1 end]] \n]
+}
+
 # Writes a deck and its .spiceinit into its own folder
 proc ::nicktrim::ngspice::prepare {kit folder deck} {
     file mkdir $folder

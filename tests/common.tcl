@@ -18,13 +18,9 @@ proc sizes_file {name text} {
     return [makeFile $text $name]
 }
 
-# A bench deck as signoff lays it out: its title line, the corner's
-# models, the schematic netlists of the given cells, then the rest.
-# netlists maps a cell to a file that replaces its netlist in cells/.
+# A bench deck with the schematic netlists of the given cells. netlists
+# maps a cell to a file that replaces its netlist in cells/.
 proc bench_deck {bench corner cells {netlists {}}} {
-    set channel [open [file join $::root benches $bench.sp]]
-    set lines [split [read $channel] \n]
-    close $channel
     set includes [lmap cell $cells {
         if {[dict exists $netlists $cell]} {
             string cat ".include " [dict get $netlists $cell]
@@ -32,6 +28,5 @@ proc bench_deck {bench corner cells {netlists {}}} {
             string cat ".include " [file join $::root cells $cell.spice]
         }
     }]
-    return [join [list [lindex $lines 0] [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
-        {*}$includes {*}[lrange $lines 1 end]] \n]
+    return [::nicktrim::ngspice::bench_deck ihp-sg13g2 [file join $::root benches $bench.sp] $corner $includes]
 }

@@ -35,4 +35,15 @@ test ngspice-run-2 {a deck with an unknown model fails} -body {
         "* broken\nv1 a 0 2\nx1 a 0 nokit_device\n.control\nop\n.endc\n.end\n"}
 } -match glob -result {ngspice: run in *}
 
+test ngspice-bench-1 {a bench deck keeps its title line first, then the corner, the includes and the rest} -body {
+    set bench [makeFile "* title\nv1 a 0 1\n.end" bench.sp]
+    set corner {process tt res typ cap typ vdd 3.3 temp 27}
+    set lines [split [string trimright [::nicktrim::ngspice::bench_deck ihp-sg13g2 $bench $corner {".include one.spice"}] \n] \n]
+    list [lindex $lines 0] [string match ".lib *mos_tt" [lindex $lines 1]] [lrange $lines end-2 end]
+} -result {{* title} 1 {{.include one.spice} {v1 a 0 1} .end}}
+
+test ngspice-bench-2 {a missing bench fails} -body {
+    error_of {::nicktrim::ngspice::bench_deck ihp-sg13g2 [file join $folder nobench.sp] {} {}}
+} -match glob -result {ngspice: cannot read the bench '*nobench.sp'}
+
 cleanupTests

@@ -33,9 +33,7 @@ set temperatures {-40 85}
 set passives {wcs bcs}
 
 # the bench deck as signoff lays it out, with the OTA from $ota
-set channel [open [file join $root benches startup.sp]]
-set bench [split [read $channel] \n]
-close $channel
+set bench [file join $root benches startup.sp]
 set includes [list ".include $ota" \
     ".include [file join $root cells integrator_network.spice]" \
     ".include [file join $root cells integrator.spice]"]
@@ -48,8 +46,7 @@ foreach process $processes {
             foreach passive $passives {
                 set name ${process}_${vdd}V_${temp}C_$passive
                 set corner [dict create process $process vdd $vdd temp $temp res $passive cap $passive]
-                set deck [join [list [lindex $bench 0] [::nicktrim::ngspice::header $kit $corner] \
-                    {*}$includes {*}[lrange $bench 1 end]] \n]
+                set deck [::nicktrim::ngspice::bench_deck $kit $bench $corner $includes]
                 set folder [file join $build $name]
                 file delete -force $folder
                 lappend jobs [list $folder $deck]
