@@ -12,7 +12,7 @@ proc ::nicktrim::limits::scalar {path number text} {
     if {[regexp {^"([^"]*)"$} $text -> value]} {
         return $value
     }
-    if {[string is double -strict $text]} {
+    if {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]} {
         return $text
     }
     fail "$path line $number: cannot read value '$text'"
@@ -82,16 +82,25 @@ proc ::nicktrim::limits::corners {path} {
     if {[llength $corners] == 0} {
         fail "'$path' has no corner"
     }
+    set names {}
     foreach corner $corners {
         foreach key {name process vdd temp res cap} {
             if {![dict exists $corner $key]} {
                 fail "'$path': a corner has no '$key'"
             }
         }
+        set name [dict get $corner name]
+        if {$name in $names} {
+            fail "'$path': corner '$name' is given twice"
+        }
+        lappend names $name
         foreach key {vdd temp} {
             if {![string is double -strict [dict get $corner $key]]} {
-                fail "'$path': corner [dict get $corner name] has '$key' that is not a number"
+                fail "'$path': corner $name has '$key' that is not a number"
             }
+        }
+        if {[dict get $corner vdd] <= 0} {
+            fail "'$path': corner $name has a supply of [dict get $corner vdd] V"
         }
     }
     return $corners

@@ -19,8 +19,12 @@ proc ::nicktrim::loop::read_data {path} {
         fail "cannot read '$path'"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set text [string trim [read $channel]]
     close $channel
+    if {$text eq ""} {
+        fail "'$path' is empty"
+    }
+    set lines [split $text \n]
     set names [regexp -all -inline {\S+} [lindex $lines 0]]
     if {$names ne $columns} {
         fail "'$path' does not start with the columns $columns"
@@ -41,6 +45,9 @@ proc ::nicktrim::loop::read_data {path} {
                 fail "'$path' line $number holds '$field'"
             }
             dict lappend data $name $field
+        }
+        if {$number > 2 && [lindex $fields 0] <= [lindex [dict get $data frequency] end-1]} {
+            fail "'$path' line $number does not rise in frequency"
         }
     }
     if {[llength [dict get $data frequency]] < 2} {

@@ -30,9 +30,12 @@ proc ::nicktrim::reset::read_lines {path} {
         fail "cannot read '$path'"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set text [string trim [read $channel]]
     close $channel
-    return $lines
+    if {$text eq ""} {
+        fail "'$path' is empty"
+    }
+    return [split $text \n]
 }
 
 # The bench's wrdata file as a dict of column lists, in rising time
@@ -75,12 +78,22 @@ proc ::nicktrim::reset::read_timing {path} {
         if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![number $value]} {
             fail "'$path': cannot read '$line'"
         }
+        if {$name ni {td window edge}} {
+            fail "'$path' gives '$name', which the bench does not echo"
+        }
+        if {[dict exists $timing $name]} {
+            fail "'$path' gives $name twice"
+        }
         dict set timing $name $value
     }
     foreach name {td window edge} {
         if {![dict exists $timing $name]} {
             fail "'$path' gives no $name"
         }
+    }
+    set td [dict get $timing td]
+    if {$td <= 0 || $td >= [dict get $timing window]} {
+        fail "'$path': td must lie between 0 and the window, not $td s"
     }
     return $timing
 }

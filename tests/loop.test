@@ -109,6 +109,47 @@ test loop-margin-6 {a phase past -180 degrees is unwrapped, not read as positive
     format %.1f [dict get [::nicktrim::loop::margin $frequencies $re $im test] phase_margin_deg]
 } -result 0.0
 
+# points given as dB and degrees, for shapes that poles alone do not make
+proc polar_points {points} {
+    set frequencies {}
+    set re {}
+    set im {}
+    foreach {f db degrees} $points {
+        set size [expr {pow(10, $db / 20.0)}]
+        set radians [expr {$degrees * acos(-1) / 180}]
+        lappend frequencies $f
+        lappend re [expr {$size * cos($radians)}]
+        lappend im [expr {$size * sin($radians)}]
+    }
+    return [list $frequencies $re $im]
+}
+
+# |T| falls through 0 dB between 4 and 5 MHz, dips to -3 dB, rises above
+# 0 dB again and falls through it for good between 100 and 200 MHz. The
+# unity is the last falling crossing, at sqrt(100 MHz x 200 MHz), whichever
+# of the two crossings has the larger margin.
+test loop-margin-7 {of two falling crossings the highest is taken, whichever margin is larger} -body {
+    set first [polar_points {1e6 20 -120 4e6 2 -120 5e6 -2 -120 1e7 -3 -110 2e7 3 -100 1e8 2 -100 2e8 -2 -100 1e9 -20 -150}]
+    set second [polar_points {1e6 20 -100 4e6 2 -100 5e6 -2 -100 1e7 -3 -110 2e7 3 -140 1e8 2 -140 2e8 -2 -140 1e9 -20 -150}]
+    list [rounded [::nicktrim::loop::margin {*}$first test]] [rounded [::nicktrim::loop::margin {*}$second test]]
+} -result {{unity_hz 1.41e+08 phase_margin_deg 80} {unity_hz 1.41e+08 phase_margin_deg 40}}
+
+test loop-margin-8 {a point at exactly 0 dB counts as above, so the crossing starts there} -body {
+    rounded [::nicktrim::loop::margin {1e6 1e7 1e8} {10 1 0.1} {0 0 0} test]
+} -result {unity_hz 1e+07 phase_margin_deg 180}
+
+test loop-margin-9 {a loop gain at exactly 0 dB at the top of the sweep fails} -body {
+    error_of {::nicktrim::loop::margin {1e6 1e7} {10 1} {0 0} test}
+} -result {loop: test: the loop gain is still at or above 0 dB at the top of the sweep}
+
+test loop-margin-10 {a point where the loop gain is zero fails} -body {
+    error_of {::nicktrim::loop::margin {1e6 1e7 1e8} {10 0 0.1} {0 0 0} test}
+} -result {loop: test: the loop gain is zero at a point of the sweep}
+
+test loop-margin-11 {lists of unequal length fail} -body {
+    error_of {::nicktrim::loop::margin {1e6 1e7 1e8} {10 0.1} {0 0 0} test}
+} -result {loop: test: the sweep needs equal lists of two or more points}
+
 # the whole bench file; the common-mode response 1e4 / ((1 + j f / 1 kHz)
 # (1 + j f / 30 MHz)) crosses where x^2 (1 + x^2) = 1/9 with
 # x = f / 30 MHz, at 9.53 MHz with a margin of 90 - atan(0.318) = 72.4
@@ -145,6 +186,24 @@ test loop-figures-7 {nan from a failed run fails} -body {
     set path [data_file nan.txt {"frequency re_diff im_diff re_cm im_cm" "1e3 nan 0 1 0" "1e4 0.5 0 1 0"}]
     error_of {::nicktrim::loop::figures $path}
 } -match glob -result {loop: '*nan.txt' line 2 holds 'nan'}
+
+test loop-figures-8 {an empty file fails} -body {
+    error_of {::nicktrim::loop::figures [data_file empty.txt {""}]}
+} -match glob -result {loop: '*empty.txt' is empty}
+
+test loop-figures-9 {a file of the column line alone fails} -body {
+    error_of {::nicktrim::loop::figures [data_file header.txt {"frequency re_diff im_diff re_cm im_cm"}]}
+} -match glob -result {loop: '*header.txt' holds fewer than two frequencies}
+
+test loop-figures-10 {frequencies that do not rise fail} -body {
+    set path [data_file falling.txt {"frequency re_diff im_diff re_cm im_cm" "1e4 1 0 1 0" "1e3 0.5 0 1 0"}]
+    error_of {::nicktrim::loop::figures $path}
+} -match glob -result {loop: '*falling.txt' line 3 does not rise in frequency}
+
+test loop-figures-11 {inf from a failed run fails} -body {
+    set path [data_file inf.txt {"frequency re_diff im_diff re_cm im_cm" "1e3 1 0 1 0" "1e4 0.5 0 inf 0"}]
+    error_of {::nicktrim::loop::figures $path}
+} -match glob -result {loop: '*inf.txt' line 3 holds 'inf'}
 
 # front end as signoff's post step calls it
 test loop-front-1 {the front end prints every figure as name = number} -body {

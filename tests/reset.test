@@ -128,6 +128,63 @@ test reset-files-8 {time that runs backwards fails} -body {
     error_of {::nicktrim::reset::run_figures [run_folder backwards "time vcf iin\n0 0 0\n2e-9 0 0\n1e-9 0 0" $good_timing]}
 } -match glob -result {reset: '*reset.txt' line 4 goes back in time}
 
+# the timing file that the bench echoes
+set no_swing "time vcf iin\n0 0 0\n1e-9 0 0"
+
+test reset-timing-1 {a timing without td or without the window fails} -body {
+    list [error_of {::nicktrim::reset::run_figures [run_folder no_td $no_swing "window = 2.5E-08\nedge = 1E-10"]}] \
+        [error_of {::nicktrim::reset::run_figures [run_folder no_window $no_swing "td = 1.5E-09\nedge = 1E-10"]}]
+} -match glob -result {{reset: '*timing.txt' gives no td} {reset: '*timing.txt' gives no window}}
+
+test reset-timing-2 {a timing line without = fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder timing_line $no_swing "td 1.5E-09\nwindow = 2.5E-08\nedge = 1E-10"]}
+} -match glob -result {reset: '*timing.txt': cannot read 'td 1.5E-09'}
+
+test reset-timing-3 {a timing value that is a word or nan fails} -body {
+    list [error_of {::nicktrim::reset::run_figures [run_folder timing_word $no_swing "td = short\nwindow = 2.5E-08\nedge = 1E-10"]}] \
+        [error_of {::nicktrim::reset::run_figures [run_folder timing_nan $no_swing "td = 1.5E-09\nwindow = nan\nedge = 1E-10"]}]
+} -match glob -result {{reset: '*timing.txt': cannot read 'td = short'} {reset: '*timing.txt': cannot read 'window = nan'}}
+
+test reset-timing-4 {a timing name given twice fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder timing_twice $no_swing "$good_timing\ntd = 2E-09"]}
+} -match glob -result {reset: '*timing.txt' gives td twice}
+
+test reset-timing-5 {a name that the bench does not echo fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder timing_other $no_swing "$good_timing\ntdd = 2E-09"]}
+} -match glob -result {reset: '*timing.txt' gives 'tdd', which the bench does not echo}
+
+test reset-timing-6 {an empty timing file fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder timing_empty $no_swing " "]}
+} -match glob -result {reset: '*timing.txt' is empty}
+
+test reset-timing-7 {a td of zero, or one not inside the window, fails} -body {
+    list [error_of {::nicktrim::reset::run_figures [run_folder td_zero $no_swing "td = 0\nwindow = 2.5E-08\nedge = 1E-10"]}] \
+        [error_of {::nicktrim::reset::run_figures [run_folder td_long $no_swing "td = 2.5E-08\nwindow = 2.5E-08\nedge = 1E-10"]}]
+} -match glob -result {{reset: '*timing.txt': td must lie between 0 and the window, not 0 s} {reset: '*timing.txt': td must lie between 0 and the window, not 2.5E-08 s}}
+
+test reset-files-9 {a file of the header alone fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder header_only "time vcf iin" $good_timing]}
+} -match glob -result {reset: '*reset.txt' holds fewer than two points}
+
+test reset-files-10 {an empty data file fails} -body {
+    error_of {::nicktrim::reset::run_figures [run_folder data_empty " " $good_timing]}
+} -match glob -result {reset: '*reset.txt' is empty}
+
+# figures that cannot be formed
+test reset-figures-7 {a tie of two residuals reads their shared value} -body {
+    rounded [::nicktrim::reset::figures [made_run {0 0.3e-3 -0.3e-3} {0 0}] $timing]
+} -result {0.300 0.000}
+
+test reset-figures-8 {no input current leaves Cf unmeasured, which fails} -body {
+    error_of {::nicktrim::reset::figures [made_run {0 0 0} {0 0} 0] $timing}
+} -result {reset: the voltage on Cf does not move in the window of cycle 4}
+
+test reset-figures-9 {an input of the wrong sign gives a negative Cf, which fails} -body {
+    set run [made_run {0 0 0} {0 0}]
+    dict set run iin [lmap value [dict get $run iin] {expr {-$value}}]
+    error_of {::nicktrim::reset::figures $run $timing}
+} -result {reset: Cf comes out as -1e-12 F in cycle 4}
+
 test reset-front-1 {the front end fails on a garbled run} -body {
     set path [run_folder front "time vcf iin\n0 0 0\n1e-9 x 0" $good_timing]
     list [catch {exec tclsh [file join $root bin nicktrim] reset $path 2>@1} output] [string match {nicktrim: reset:*} $output]

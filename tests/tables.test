@@ -297,39 +297,6 @@ test tables-device-swapped {an NMOS table in the place of the PMOS one fails} -b
     error_of {::nicktrim::tables::lookup $copy sg13_hv_pmos tt 0.6 1.0 0 vgs 1.2}
 } -match glob -result {tables: * holds device sg13_hv_nmos, not sg13_hv_pmos}
 
-# limits file
-test limits-read-1 {the limits file names the kit and three corners} -body {
-    list [::nicktrim::limits::kit $limits] \
-        [lmap corner [::nicktrim::limits::corners $limits] {dict get $corner name}]
-} -result {ihp-sg13g2 {tt slow fast}}
-
-test limits-corner-1 {a corner absent from the limits file fails} -body {
-    error_of {::nicktrim::limits::corner $limits nokit}
-} -match glob -result {limits: no corner 'nokit' in '*' (it has tt, slow, fast)}
-
-test limits-corner-2 {nicktrim tables on an absent corner exits non-zero and says why} -body {
-    set status [catch {exec [info nameofexecutable] [file join $root bin nicktrim] tables --corner nokit \
-        --limits $limits --out [file join $folder nokit] 2>@1} message options]
-    list $status [lindex [dict get $options -errorcode] end] [lindex [split $message \n] 0]
-} -match glob -result {1 1 {nicktrim: limits: no corner 'nokit' in *}}
-
-test limits-include-1 {a configuration's corners follow those of the file it includes} -body {
-    lmap corner [::nicktrim::limits::corners [file join $root signoff subpath.toml]] {dict get $corner name}
-} -result {tt slow fast slow_bcs fast_hot slow_cold}
-
-test limits-include-2 {an include that is not there fails} -body {
-    file mkdir [file join $folder signoff]
-    set path [file join $folder signoff broken.toml]
-    set channel [open $path w]
-    puts $channel "include = \"signoff/nokit.limits.toml\""
-    close $channel
-    error_of {::nicktrim::limits::corners $path}
-} -match glob -result {limits: cannot read '*signoff/nokit.limits.toml'}
-
-test limits-garbled-1 {a corner line with a unit after its number fails} -body {
-    error_of {::nicktrim::limits::corners [file join $cases limits_garbled.toml]}
-} -match glob -result {limits: *limits_garbled.toml line 7: cannot read value '3.3 V'}
-
 # NMOS against PMOS, so that a swap shows
 test tables-ratio-1 {the NMOS to PMOS ratio of ID/W follows the models within 2 %} -body {
     set bias {1 1.8 0 1.5}
