@@ -31,11 +31,20 @@ proc ::nicktrim::netlist::topology {cell {folder ""}} {
     if {![dict exists $body ports] || [llength [dict get $body ports]] == 0} {
         fail "'$path' names no ports"
     }
-    set result [dict create ports [dict get $body ports] entries {} instances {}]
+    set ports [dict get $body ports]
+    set twice [::nicktrim::sizes::repeated [concat {*}[lmap port $ports {list $port -}]]]
+    if {$twice ne ""} {
+        fail "'$path' names port '$twice' twice"
+    }
+    set result [dict create ports $ports entries {} instances {}]
     foreach key {entries instances} {
         if {![dict exists $body $key]} continue
         if {[catch {dict size [dict get $body $key]}]} {
             fail "'$path': $key is not a list of names and nodes"
+        }
+        set twice [::nicktrim::sizes::repeated [dict get $body $key]]
+        if {$twice ne ""} {
+            fail "'$path': $key names '$twice' twice"
         }
         dict set result $key [dict get $body $key]
     }

@@ -56,7 +56,7 @@ proc ::nicktrim::sizes::check_entry {cell name entry} {
             if {![string is integer -strict $value] || $value < 1} {
                 fail "$where: '$key' must be a whole number of 1 or more, not '$value'"
             }
-        } elseif {![string is double -strict $value] || $value <= 0} {
+        } elseif {![string is double -strict $value] || [regexp -nocase {nan|inf} $value] || $value <= 0} {
             fail "$where: '$key' must be a positive number, not '$value'"
         }
     }
@@ -80,7 +80,23 @@ proc ::nicktrim::sizes::dict_file {path failure unreadable} {
     if {[catch {dict size $body}]} {
         {*}$failure "'$path' is not a Tcl dict"
     }
+    set twice [repeated $body]
+    if {$twice ne ""} {
+        {*}$failure "'$path' names '$twice' twice"
+    }
     return $body
+}
+
+# The first key that a key-value list gives twice, or ""
+proc ::nicktrim::sizes::repeated {list} {
+    set seen {}
+    foreach {key value} $list {
+        if {[dict exists $seen $key]} {
+            return $key
+        }
+        dict set seen $key 1
+    }
+    return ""
 }
 
 # Returns the sizes as a dict: kit, then one dict of entries a cell
@@ -98,6 +114,10 @@ proc ::nicktrim::sizes::read {path} {
     dict for {cell entries} $cells {
         if {[catch {dict size $entries}] || [dict size $entries] == 0} {
             fail "cell '$cell' has no entries"
+        }
+        set twice [repeated $entries]
+        if {$twice ne ""} {
+            fail "cell '$cell' names '$twice' twice"
         }
         dict for {name entry} $entries {
             check_entry $cell $name $entry

@@ -100,4 +100,27 @@ test sizes-value-6 {a word for a width fails} -body {
     error_of {::nicktrim::sizes::read $path}
 } -result {sizes: ota cca: 'w' must be a positive number, not 'wide'}
 
+test sizes-value-7 {inf and nan are no width or length} -body {
+    list [error_of {::nicktrim::sizes::check_entry ota m1 {device sg13_hv_nmos l 1 wf Inf nf 1 units 1}}] \
+        [error_of {::nicktrim::sizes::check_entry ota r1 {device rppd w 0.5 l NaN units 1}}]
+} -result {{sizes: ota m1: 'wf' must be a positive number, not 'Inf'} {sizes: ota r1: 'l' must be a positive number, not 'NaN'}}
+
+test sizes-value-8 {a negative width fails} -body {
+    error_of {::nicktrim::sizes::check_entry ota c1 {device cap_cmim w -5 l 5 units 1}}
+} -result {sizes: ota c1: 'w' must be a positive number, not '-5'}
+
+test sizes-value-9 {a unit count written as a real number fails} -body {
+    error_of {::nicktrim::sizes::check_entry ota m1 {device sg13_hv_nmos l 1 wf 2 nf 1 units 2.0}}
+} -result {sizes: ota m1: 'units' must be a whole number of 1 or more, not '2.0'}
+
+test sizes-value-10 {an entry named twice in one cell fails} -body {
+    set path [sizes_file twice.tcl "kit ihp-sg13g2\nota {\n m1 {device sg13_hv_nmos l 1 wf 2 nf 1 units 1}\n m1 {device sg13_hv_nmos l 2 wf 2 nf 1 units 1}\n}\n"]
+    error_of {::nicktrim::sizes::read $path}
+} -result {sizes: cell 'ota' names 'm1' twice}
+
+test sizes-value-11 {a cell named twice fails} -body {
+    set path [sizes_file cell_twice.tcl "kit ihp-sg13g2\nota {\n m1 {device sg13_hv_nmos l 1 wf 2 nf 1 units 1}\n}\nota {\n m2 {device sg13_hv_nmos l 1 wf 2 nf 1 units 1}\n}\n"]
+    error_of {::nicktrim::sizes::read $path}
+} -match glob -result {sizes: '*cell_twice.tcl' names 'ota' twice}
+
 cleanupTests
