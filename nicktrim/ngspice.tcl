@@ -166,10 +166,15 @@ proc ::nicktrim::ngspice::collect {channel folder} {
 proc ::nicktrim::ngspice::values {output names} {
     set found {}
     foreach line [split $output \n] {
-        if {[regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]
-                && [string is double -strict $value]} {
-            dict set found $name $value
+        if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
+        if {$name in $names} {
+            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+                fail "'$name' is printed as '$value'"
+            }
+        } elseif {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            continue
         }
+        dict set found $name $value
     }
     foreach name $names {
         if {![dict exists $found $name]} {

@@ -182,22 +182,17 @@ proc ::nicktrim::verify::read_vectors {folder map} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set values [finite [::nicktrim::ngspice::values $text [dict values $map]] [dict values $map] $folder]
+    set values [printed $text [dict values $map] $folder]
     return [dict map {key vector} $map {dict get $values $vector}]
 }
 
-# The named values, each a plain finite number; ngspice's values reader
-# takes nan and inf for numbers
-proc ::nicktrim::verify::finite {values names folder} {
-    set result [dict create]
-    foreach name $names {
-        set value [dict get $values $name]
-        if {![number $value]} {
-            fail "the run in $folder gives '$value' for $name"
-        }
-        dict set result $name $value
+# The named values that a run printed; a value that is missing or not a
+# finite number fails with the run's folder named
+proc ::nicktrim::verify::printed {text names folder} {
+    if {[catch {::nicktrim::ngspice::values $text $names} values]} {
+        fail "the run in $folder: [regsub {^ngspice: } $values {}]"
     }
-    return $result
+    return $values
 }
 
 # Simulation
@@ -238,7 +233,7 @@ proc ::nicktrim::verify::simulate {root limits corner_names cells build workers}
     foreach name $corner_names {
         set folder [file join $build $name ota_ac]
         set figures [read_vectors $folder $ota_vectors]
-        set values [finite [::nicktrim::ngspice::values $outputs($folder) $ota_figures] $ota_figures $folder]
+        set values [printed $outputs($folder) $ota_figures $folder]
         foreach figure $ota_figures {
             dict set figures [list $figure ota] [dict get $values $figure]
         }

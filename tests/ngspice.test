@@ -10,9 +10,21 @@ test ngspice-values-2 {a name that was not printed fails} -body {
     error_of {::nicktrim::ngspice::values "a = 1.5\n" {a b}}
 } -result {ngspice: no value printed for 'b'}
 
-test ngspice-values-3 {a garbled value is not read} -body {
+test ngspice-values-3 {a garbled value fails} -body {
     error_of {::nicktrim::ngspice::values "a = 1.5x\n" {a}}
-} -result {ngspice: no value printed for 'a'}
+} -result {ngspice: 'a' is printed as '1.5x'}
+
+test ngspice-values-4 {nan and inf fail} -body {
+    list [error_of {::nicktrim::ngspice::values "a = nan\n" {a}}] [error_of {::nicktrim::ngspice::values "a = -inf\n" {a}}]
+} -result {{ngspice: 'a' is printed as 'nan'} {ngspice: 'a' is printed as '-inf'}}
+
+test ngspice-values-5 {a value printed twice reads as the later one, whichever is larger} -body {
+    list [::nicktrim::ngspice::values "a = 1\na = 2\n" {a}] [::nicktrim::ngspice::values "a = 2\na = 1\n" {a}]
+} -result {{a 2} {a 1}}
+
+test ngspice-values-6 {lines that are not asked for do not stop the reading} -body {
+    ::nicktrim::ngspice::values "title = some deck\nb = nan\na = 1\n" {a}
+} -result {a 1}
 
 test ngspice-header-1 {a corner without a supply fails} -body {
     error_of {::nicktrim::ngspice::header ihp-sg13g2 {process tt res typ cap typ temp 27}}

@@ -193,7 +193,7 @@ test verify-vectors-1 {a simulated nan is not taken for a figure} -body {
     close $channel
     set message [error_of {::nicktrim::verify::read_vectors $run {{gm m7a} {@n.xdut.xm7a.nsg13_hv_nmos[gm]}}}]
     string map [list $folder FOLDER] $message
-} -result {verify: the run in FOLDER/nan_run gives 'nan' for @n.xdut.xm7a.nsg13_hv_nmos[gm]}
+} -result {verify: the run in FOLDER/nan_run: '@n.xdut.xm7a.nsg13_hv_nmos[gm]' is printed as 'nan'}
 
 # Whole runs
 
