@@ -150,6 +150,13 @@ test loop-margin-11 {lists of unequal length fail} -body {
     error_of {::nicktrim::loop::margin {1e6 1e7 1e8} {10 0.1} {0 0 0} test}
 } -result {loop: test: the sweep needs equal lists of two or more points}
 
+# 10 dB at 1 MHz and -30 dB at 10 MHz put the crossing a quarter of the
+# way, at 1.78 MHz, where the phase is a quarter of the way from -90 to
+# -170 degrees; weights swapped would read 5.62 MHz and 30 degrees
+test loop-margin-12 {the phase is interpolated with the same weight as the crossing} -body {
+    rounded [::nicktrim::loop::margin {*}[polar_points {1e6 10 -90 1e7 -30 -170}] test]
+} -result {unity_hz 1.78e+06 phase_margin_deg 70}
+
 # the whole bench file; the common-mode response 1e4 / ((1 + j f / 1 kHz)
 # (1 + j f / 30 MHz)) crosses where x^2 (1 + x^2) = 1/9 with
 # x = f / 30 MHz, at 9.53 MHz with a margin of 90 - atan(0.318) = 72.4
