@@ -27,7 +27,9 @@ proc ::nicktrim::size::fingers {count} {
 
 proc ::nicktrim::size::snap {value} {
     variable grid
-    return [format %.2f [expr {max($grid, round($value / $grid) * $grid)}]]
+    # a halfway value such as 1.025 divides to just under .5, so it is
+    # nudged up to round the same way as the others
+    return [format %.2f [expr {max($grid, round($value / $grid + 1e-9) * $grid)}]]
 }
 
 proc ::nicktrim::size::number {text} {
@@ -50,12 +52,18 @@ proc ::nicktrim::size::read_targets {path} {
             fail "'$path': cell '$cell' is not a list of entries"
         }
         dict for {name entry} $entries {
-            set kind [lindex $entry 0]
+            if {[catch {lindex $entry 0} kind]} {
+                fail "'$path': $cell $name is not a kind, a value and key-value pairs"
+            }
             if {$kind ni $kinds} {
                 fail "'$path': $cell $name has kind '$kind', not one of $kinds"
             }
             if {[llength $entry] % 2 != 0} {
                 fail "'$path': $cell $name is not a kind, a value and key-value pairs"
+            }
+            set value [lindex $entry 1]
+            if {$kind in {resistor capacitor miller offset} && (![number $value] || $value <= 0)} {
+                fail "'$path': $cell $name: the $kind value must be a positive number, not '$value'"
             }
         }
     }
@@ -133,7 +141,7 @@ proc ::nicktrim::size::density {tables corner cell name entry} {
     }
     set point [::nicktrim::tables::lookup $tables $device $corner \
         [field $cell $name $entry l] [field $cell $name $entry vds] \
-        [dict get [lrange $entry 2 end] vsb] gm_id [field $cell $name $entry gm_id]]
+        [field $cell $name $entry vsb text] gm_id [field $cell $name $entry gm_id]]
     return [dict get $point id_w]
 }
 
@@ -186,7 +194,8 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
                 if {![dict exists $finger_current $reference]} {
                     fail "$cell $name copies '$reference', which is no reference"
                 }
-                set fingers [expr {int(round([field $cell $name $entry current] / [dict get $finger_current $reference]))}]
+                # exactly half a finger rounds up, whichever way the division falls
+                set fingers [expr {int(round([field $cell $name $entry current] / [dict get $finger_current $reference] + 1e-9))}]
                 if {$fingers < 1} {
                     fail "$cell $name: its current is under half a finger of $reference"
                 }
@@ -211,6 +220,9 @@ proc ::nicktrim::size::cell_entries {targets cell context} {
                 set device [lindex $entry 1]
                 set times [field $cell $name $entry times]
                 set width [field $cell $name $entry w]
+                if {![dict exists $context gm $device]} {
+                    fail "$cell $name: '$device' is no single or pair entry"
+                }
                 set gm [dict get $context gm $device]
                 set fit [dict get $context passives [snap $width]]
                 dict set sizes $name [dict create device rppd w [snap $width] \
@@ -327,6 +339,9 @@ proc ::nicktrim::size::miller {targets sizes context} {
         set sides {}
         for {set side $from} {$side <= $to + 1e-9} {set side [expr {$side + $step}]} {
             lappend sides [snap $side]
+        }
+        if {![llength $sides]} {
+            fail "ota $name: no side from $from to $to um"
         }
         set worst_of [list ::nicktrim::size::worst_margin $sizes $context $name $entries]
         set low 0
