@@ -4,6 +4,24 @@ namespace eval ::nicktrim::size {
     # command that takes each line of the sizing's account
     variable report {}
     variable kinds {reference copy sink pair single same resistor capacitor nulling miller switch pmos_of offset}
+    # keys that each kind takes after its value
+    variable keys {
+        reference {l current gm_id vds vsb fingers}
+        copy {current}
+        sink {current share corner pair}
+        pair {l current gm_id vds vsb units fingers}
+        single {l current gm_id vds vsb finger}
+        same {}
+        resistor {w units}
+        capacitor {units}
+        nulling {times w}
+        miller {from to step}
+        switch {residual from hold margin nmos_l pmos_l ratio fingers}
+        pmos_of {}
+        offset {pair loads}
+    }
+    # kinds whose value names another entry of the same cell
+    variable naming {copy sink same nulling pmos_of}
     # a first-stage output held here cuts m7 off, while a sink stays saturated
     variable held 0.5
     # widths and lengths snap to this grid in um
@@ -64,6 +82,19 @@ proc ::nicktrim::size::read_targets {path} {
             set value [lindex $entry 1]
             if {$kind in {resistor capacitor miller offset} && (![number $value] || $value <= 0)} {
                 fail "'$path': $cell $name: the $kind value must be a positive number, not '$value'"
+            }
+            variable naming
+            if {$kind in $naming && ![dict exists $entries $value]} {
+                fail "'$path': $cell $name: '$value' is no entry of $cell"
+            }
+            variable keys
+            foreach {key field} [lrange $entry 2 end] {
+                if {$key ni [dict get $keys $kind]} {
+                    fail "'$path': $cell $name: a $kind entry takes no '$key'"
+                }
+                if {$key in {units fingers} && (![string is integer -strict $field] || $field < 1)} {
+                    fail "'$path': $cell $name: '$key' must be a whole number of 1 or more, not '$field'"
+                }
             }
         }
     }

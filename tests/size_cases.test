@@ -273,4 +273,19 @@ test size-targets-22 {targets without the cell to size fail} -body {
         [file join $root signoff subpath.limits.toml] [file join $root signoff subpath.toml] $folder}
 } -result {size: nothing to size for cell 'ota' (ota or integrator)}
 
+test size-targets-23 {a key that the kind does not take fails} -body {
+    error_of {::nicktrim::size::read_targets [targets_file stray_key.tcl "kit ihp-sg13g2\ncorner tt\nota {mb0 {reference sg13_hv_nmos l 2.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2 finger 3}}\n"]}
+} -match glob -result {size: '*stray_key.tcl': ota mb0: a reference entry takes no 'finger'}
+
+test size-targets-24 {a unit or finger count that is not a whole number fails} -body {
+    list [error_of {::nicktrim::size::read_targets [targets_file half_unit.tcl "kit ihp-sg13g2\ncorner tt\nota {m1a {pair sg13_hv_pmos l 0.6 current 40e-6 gm_id 11 vds 1 vsb 0.65 units 3.5 fingers 2}}\n"]}] \
+        [error_of {::nicktrim::size::read_targets [targets_file no_finger.tcl "kit ihp-sg13g2\ncorner tt\nota {mb0 {reference sg13_hv_nmos l 2.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 0}}\n"]}]
+} -match glob -result {{size: '*half_unit.tcl': ota m1a: 'units' must be a whole number of 1 or more, not '3.5'} {size: '*no_finger.tcl': ota mb0: 'fingers' must be a whole number of 1 or more, not '0'}}
+
+test size-targets-25 {a same, copy or pmos_of entry that names no entry of its cell fails} -body {
+    list [error_of {::nicktrim::size::read_targets [targets_file same_orphan.tcl "kit ihp-sg13g2\ncorner tt\nota {m1b {same m1a}}\n"]}] \
+        [error_of {::nicktrim::size::read_targets [targets_file copy_orphan.tcl "kit ihp-sg13g2\ncorner tt\nota {m5 {copy mb2 current 80e-6}}\n"]}] \
+        [error_of {::nicktrim::size::read_targets [targets_file pmos_orphan.tcl "kit ihp-sg13g2\ncorner tt\nintegrator_network {swpa {pmos_of swna}}\n"]}]
+} -match glob -result {{size: '*same_orphan.tcl': ota m1b: 'm1a' is no entry of ota} {size: '*copy_orphan.tcl': ota m5: 'mb2' is no entry of ota} {size: '*pmos_orphan.tcl': integrator_network swpa: 'swna' is no entry of integrator_network}}
+
 cleanupTests
