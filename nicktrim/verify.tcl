@@ -25,8 +25,10 @@ proc ::nicktrim::verify::fail {message} {
     return -code error -errorcode {NICKTRIM VERIFY} "verify: $message"
 }
 
+# Tcl reads a value past the range of a double, such as 1e400, as Inf
 proc ::nicktrim::verify::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}]
 }
 
 # Reading
@@ -52,7 +54,12 @@ proc ::nicktrim::verify::read_predictions {path corner} {
         set line [string trim $line]
         if {$line eq ""} continue
         if {[string match #* $line]} {
-            regexp {^#\s*corner\s+(\S+)\s*$} $line -> named
+            if {[regexp {^#\s*corner\s+(\S+)\s*$} $line -> name]} {
+                if {$named ne "" && $name ne $named} {
+                    fail "'$path' line $number: names corner $name after $named"
+                }
+                set named $name
+            }
             continue
         }
         if {!$header} {
@@ -104,6 +111,7 @@ proc ::nicktrim::verify::instances {path cell} {
     close $channel
     set inside 0
     set found 0
+    set ended 0
     set result {}
     foreach line $lines {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -113,7 +121,11 @@ proc ::nicktrim::verify::instances {path cell} {
             continue
         }
         if {!$inside} continue
-        if {[lindex $words 0] eq ".ends"} break
+        if {[lindex $words 0] eq ".subckt"} break
+        if {[lindex $words 0] eq ".ends"} {
+            set ended 1
+            break
+        }
         if {![string match x* [lindex $words 0]]} continue
         foreach device {sg13_hv_nmos sg13_hv_pmos} {
             if {$device in $words} {
@@ -123,6 +135,9 @@ proc ::nicktrim::verify::instances {path cell} {
     }
     if {!$found} {
         fail "'$path' has no subcircuit $cell"
+    }
+    if {!$ended} {
+        fail "'$path': subcircuit $cell has no .ends"
     }
     if {[llength $result] == 0} {
         fail "'$path': subcircuit $cell has no MOS device"
@@ -182,15 +197,18 @@ proc ::nicktrim::verify::read_vectors {folder map} {
     set channel [open $path r]
     set text [read $channel]
     close $channel
-    set values [finite [::nicktrim::ngspice::values $text [dict values $map]] [dict values $map] $folder]
+    set values [finite [::nicktrim::ngspice::values $text {}] [dict values $map] $folder]
     return [dict map {key vector} $map {dict get $values $vector}]
 }
 
 # The named values, each a plain finite number; ngspice's values reader
-# takes nan and inf for numbers
+# takes nan and inf for numbers and leaves out a value that is not one
 proc ::nicktrim::verify::finite {values names folder} {
     set result [dict create]
     foreach name $names {
+        if {![dict exists $values $name]} {
+            fail "the run in $folder gives no number for $name"
+        }
         set value [dict get $values $name]
         if {![number $value]} {
             fail "the run in $folder gives '$value' for $name"
@@ -238,7 +256,7 @@ proc ::nicktrim::verify::simulate {root limits corner_names cells build workers}
     foreach name $corner_names {
         set folder [file join $build $name ota_ac]
         set figures [read_vectors $folder $ota_vectors]
-        set values [finite [::nicktrim::ngspice::values $outputs($folder) $ota_figures] $ota_figures $folder]
+        set values [finite [::nicktrim::ngspice::values $outputs($folder) {}] $ota_figures $folder]
         foreach figure $ota_figures {
             dict set figures [list $figure ota] [dict get $values $figure]
         }
@@ -417,6 +435,7 @@ proc ::nicktrim::verify::summary {rows} {
 # prints the table through the command report. A check that cannot run
 # is printed and counted as one failed row. Returns the failed count.
 proc ::nicktrim::verify::run {root limits corner_names cells predictions build workers {report puts}} {
+    variable gated
     set errors {}
     set ready {}
     set predicted [dict create]
@@ -440,6 +459,17 @@ proc ::nicktrim::verify::run {root limits corner_names cells predictions build w
                 set wanted [dict get $predicted $name]
                 set figures [select [dict get $simulated figures $name] [dict get $simulated network] $wanted]
                 lappend rows {*}[compare $name $wanted $figures]
+            }
+        }
+    }
+
+    # A run in which nothing else failed must have compared every gated
+    # figure, or a run of no corner would pass.
+    if {[llength $errors] == 0} {
+        set picked [worst $rows]
+        foreach figure $gated {
+            if {![dict exists $picked $figure]} {
+                lappend errors "verify: no row compares $figure"
             }
         }
     }
