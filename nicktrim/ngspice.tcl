@@ -162,16 +162,17 @@ proc ::nicktrim::ngspice::collect {channel folder} {
     incr pool(running) -1
 }
 
-# Values printed as "name = number"; a name asked for and not printed is an error
+# Values printed as "name = number"; a name asked for must be printed as
+# a finite number, while other lines are kept as ngspice printed them
 proc ::nicktrim::ngspice::values {output names} {
     set found {}
     foreach line [split $output \n] {
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
         if {$name in $names} {
-            if {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+            if {![finite $value]} {
                 fail "'$name' is printed as '$value'"
             }
-        } elseif {![string is double -strict $value] || [regexp -nocase {nan|inf} $value]} {
+        } elseif {![string is double -strict $value]} {
             continue
         }
         dict set found $name $value
@@ -182,4 +183,10 @@ proc ::nicktrim::ngspice::values {output names} {
         }
     }
     return $found
+}
+
+# A number that is neither nan nor past the range of a double
+proc ::nicktrim::ngspice::finite {text} {
+    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]
+        && abs(double($text)) <= 1.7976931348623157e308}]
 }
