@@ -9,7 +9,7 @@ proc ::nicktrim::loop::fail {message} {
 }
 
 proc ::nicktrim::loop::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 # The bench's wrdata file as a dict of column lists

@@ -22,7 +22,7 @@ proc ::nicktrim::reset::fail {message} {
 }
 
 proc ::nicktrim::reset::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 proc ::nicktrim::reset::read_lines {path} {

@@ -51,7 +51,7 @@ proc ::nicktrim::size::snap {value} {
 }
 
 proc ::nicktrim::size::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 # Targets

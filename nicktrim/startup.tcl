@@ -14,7 +14,7 @@ proc ::nicktrim::startup::fail {message} {
 }
 
 proc ::nicktrim::startup::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 # What the bench measured, as a dict of names like op_outp to values.

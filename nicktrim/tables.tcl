@@ -34,7 +34,7 @@ proc ::nicktrim::tables::fail {message} {
 
 # A plain finite number; Tcl takes nan and inf for doubles too
 proc ::nicktrim::tables::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 proc ::nicktrim::tables::check_device {device} {

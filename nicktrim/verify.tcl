@@ -27,8 +27,7 @@ proc ::nicktrim::verify::fail {message} {
 
 # Tcl reads a value past the range of a double, such as 1e400, as Inf
 proc ::nicktrim::verify::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]
-        && abs(double($text)) <= 1.7976931348623157e308}]
+    return [::nicktrim::ngspice::finite $text]
 }
 
 # Reading

@@ -84,6 +84,11 @@ test limits-field-4 {nan and inf are no supply or temperature} -body {
         [error_of {::nicktrim::limits::corners [limits_file vdd_inf "$top[corner_text tt {vdd inf}]"]}]
 } -match glob -result {{limits: *temp_nan.toml line 7: cannot read value 'nan'} {limits: *vdd_inf.toml line 6: cannot read value 'inf'}}
 
+test limits-field-6 {a quoted inf or a number past the range of a double is no supply} -body {
+    list [error_of {::nicktrim::limits::corners [limits_file vdd_quoted "$top[corner_text tt {vdd {"inf"}}]"]}] \
+        [error_of {::nicktrim::limits::corners [limits_file vdd_huge "$top[corner_text tt {vdd 3e400}]"]}]
+} -match glob -result {{limits: '*vdd_quoted.toml': corner tt has 'vdd' that is not a number} {limits: *vdd_huge.toml line 6: cannot read value '3e400'}}
+
 test limits-field-5 {a supply of zero or below fails, one just above zero reads} -body {
     list [error_of {::nicktrim::limits::corners [limits_file vdd_zero "$top[corner_text tt {vdd 0}]"]}] \
         [dict get [lindex [::nicktrim::limits::corners [limits_file vdd_small "$top[corner_text tt {vdd 0.01}]"]] 0] vdd]

@@ -212,6 +212,11 @@ test loop-figures-11 {inf from a failed run fails} -body {
     error_of {::nicktrim::loop::figures $path}
 } -match glob -result {loop: '*inf.txt' line 3 holds 'inf'}
 
+test loop-figures-12 {a number past the range of a double fails} -body {
+    set path [data_file huge.txt {"frequency re_diff im_diff re_cm im_cm" "1e3 1 0 1 0" "1e4 1e400 0 1 0"}]
+    error_of {::nicktrim::loop::figures $path}
+} -match glob -result {loop: '*huge.txt' line 3 holds '1e400'}
+
 # front end as signoff's post step calls it
 test loop-front-1 {the front end prints every figure as name = number} -body {
     set path [bench_file front.txt [response 1e5 0 {1e3 1e8}] [response 1e4 0 {1e3 3e7}]]

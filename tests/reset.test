@@ -185,6 +185,11 @@ test reset-figures-9 {an input of the wrong sign gives a negative Cf, which fail
     error_of {::nicktrim::reset::figures $run $timing}
 } -result {reset: Cf comes out as -1e-12 F in cycle 4}
 
+test reset-files-11 {a number past the range of a double fails, in the data or the timing} -body {
+    list [error_of {::nicktrim::reset::run_figures [run_folder huge "time vcf iin\n0 0 0\n1e-9 1e400 0" $good_timing]}] \
+        [error_of {::nicktrim::reset::run_figures [run_folder huge_timing $no_swing "td = 1.5E-09\nwindow = 2.5E+400\nedge = 1E-10"]}]
+} -match glob -result {{reset: '*reset.txt' line 3 holds '1e400'} {reset: '*timing.txt': cannot read 'window = 2.5E+400'}}
+
 test reset-front-1 {the front end fails on a garbled run} -body {
     set path [run_folder front "time vcf iin\n0 0 0\n1e-9 x 0" $good_timing]
     list [catch {exec tclsh [file join $root bin nicktrim] reset $path 2>@1} output] [string match {nicktrim: reset:*} $output]

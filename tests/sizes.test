@@ -123,4 +123,8 @@ test sizes-value-11 {a cell named twice fails} -body {
     error_of {::nicktrim::sizes::read $path}
 } -match glob -result {sizes: '*cell_twice.tcl' names 'ota' twice}
 
+test sizes-value-12 {a width past the range of a double fails} -body {
+    error_of {::nicktrim::sizes::check_entry ota m1 {device sg13_hv_nmos l 1 wf 1e400 nf 1 units 1}}
+} -result {sizes: ota m1: 'wf' must be a positive number, not '1e400'}
+
 cleanupTests
