@@ -251,24 +251,31 @@ proc ::nicktrim::verify::simulate {root limits corner_names cells build workers}
     array unset outputs
     ::nicktrim::ngspice::run_all $kit $jobs $workers ::nicktrim::verify::keep
 
+    # a corner whose outputs do not read fails alone, and the others go on
     set result [dict create]
+    set errors [dict create]
     foreach name $corner_names {
-        set folder [file join $build $name ota_ac]
-        set figures [read_vectors $folder $ota_vectors]
-        set values [finite [::nicktrim::ngspice::values $outputs($folder) {}] $ota_figures $folder]
-        foreach figure $ota_figures {
-            dict set figures [list $figure ota] [dict get $values $figure]
-        }
+        if {[catch {
+            set folder [file join $build $name ota_ac]
+            set figures [read_vectors $folder $ota_vectors]
+            set values [finite [::nicktrim::ngspice::values $outputs($folder) {}] $ota_figures $folder]
+            foreach figure $ota_figures {
+                dict set figures [list $figure ota] [dict get $values $figure]
+            }
 
-        set folder [file join $build $name loop]
-        set figures [dict merge $figures [read_vectors $folder $network_vectors]]
-        set margins [::nicktrim::loop::figures [file join $folder loop.txt]]
-        foreach {figure source} $loop_figures {
-            dict set figures [list $figure integrator] [dict get $margins $source]
+            set folder [file join $build $name loop]
+            set figures [dict merge $figures [read_vectors $folder $network_vectors]]
+            set margins [::nicktrim::loop::figures [file join $folder loop.txt]]
+            foreach {figure source} $loop_figures {
+                dict set figures [list $figure integrator] [dict get $margins $source]
+            }
+        } message]} {
+            dict set errors $name $message
+        } else {
+            dict set result $name $figures
         }
-        dict set result $name $figures
     }
-    return [dict create figures $result network [dict keys $network]]
+    return [dict create figures $result network [dict keys $network] errors $errors]
 }
 
 proc ::nicktrim::verify::keep {folder output} {
@@ -454,7 +461,10 @@ proc ::nicktrim::verify::run {root limits corner_names cells predictions build w
         if {[catch {simulate $root $limits $ready $cells $build $workers} simulated]} {
             lappend errors $simulated
         } else {
-            foreach name $ready {
+            dict for {name message} [dict get $simulated errors] {
+                lappend errors $message
+            }
+            foreach name [dict keys [dict get $simulated figures]] {
                 set wanted [dict get $predicted $name]
                 set figures [select [dict get $simulated figures $name] [dict get $simulated network] $wanted]
                 lappend rows {*}[compare $name $wanted $figures]

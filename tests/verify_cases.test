@@ -341,6 +341,20 @@ test verify-cases-op-7 {a run whose loop bench garbles op.txt fails its corner} 
     verified garbledop {tt} $right $benches
 } -result {1 {{FAIL verify: the run in FOLDER/garbledop/build/tt/loop gives no number for @n.xnet.xswna.nsg13_hv_nmos[ids]}} {verify: 1 rows, 1 failed}}
 
+# A corner whose loop bench garbles op.txt fails alone; the bench calls a
+# script so that ngspice does not read the shell's $ as its own.
+test verify-cases-op-8 {a corner whose outputs do not read fails alone, and the other corner is still compared} -body {
+    set script [write [file join $folder onefast garble.sh] "case \"\$PWD\" in */fast/*) echo garbled > op.txt ;; esac\n"]
+    set benches [bench_root onefast [list loop [list "\nop\n" "\nop\nshell sh $script\n"]]]
+    set predictions [file join $folder onefast predictions]
+    file mkdir $predictions
+    file copy -force [file join $right tt.csv] [file join $predictions tt.csv]
+    write [file join $predictions fast.csv] [string map {"# corner tt" "# corner fast"} [text_of [file join $right tt.csv]]]
+    lassign [verified onefast {tt fast} $predictions $benches] failed failures last
+    set rows [lsearch -all -inline -regexp $::printed {^\s+\S+\s+\S+\s+(tt|fast)\s}]
+    list $failed $failures [llength [lsearch -all -regexp $rows {\stt\s}]] [llength [lsearch -all -regexp $rows {\sfast\s}]] $last
+} -match glob -result {1 {{FAIL verify: the run in FOLDER/onefast/build/fast/loop gives no number for *}} 107 0 {verify: 108 rows, 1 failed}}
+
 # The ota_ac bench's figures
 
 test verify-cases-ota-1 {a run whose ota_ac bench prints no unity fails its corner} -body {
