@@ -241,4 +241,114 @@ test predict-fail-9 {a corner without its supply fails} -body {
     error_of {::nicktrim::predict::corner $sizes [file join $root build tables] [dict remove $tt vdd] [file join $folder fail]}
 } -result {predict: the corner has no 'vdd'}
 
+# Loop margin
+
+# a response from its magnitudes and phases in degrees
+proc response {frequencies magnitudes phases} {
+    set re [lmap size $magnitudes phase $phases {expr {$size * cos($phase * $::pi / 180)}}]
+    set im [lmap size $magnitudes phase $phases {expr {$size * sin($phase * $::pi / 180)}}]
+    return [list $frequencies $re $im]
+}
+
+proc margin_of {response} {
+    set found [::nicktrim::predict::margin $response test]
+    list [format %.4g [dict get $found unity_hz]] [format %.1f [dict get $found phase_margin_deg]]
+}
+
+# |T| of 2, 0.5, 2, 0.5, 0.25 falls through 0 dB twice, each time halfway
+# in log f: at 3.16 MHz and at 316 MHz. The higher one is the unity,
+# whichever margin is the smaller.
+set decades {1e6 1e7 1e8 1e9 1e10}
+set twice {2 0.5 2 0.5 0.25}
+
+test predict-margin-1 {of two crossings the higher is taken when it has the smaller margin} -body {
+    margin_of [response $decades $twice {-100 -100 -150 -150 -150}]
+} -result {3.162e+08 30.0}
+
+test predict-margin-2 {of two crossings the higher is taken when it has the larger margin} -body {
+    margin_of [response $decades $twice {-150 -150 -100 -100 -100}]
+} -result {3.162e+08 80.0}
+
+test predict-margin-3 {of two crossings with equal margins the higher is taken} -body {
+    margin_of [response $decades $twice {-120 -120 -120 -120 -120}]
+} -result {3.162e+08 60.0}
+
+test predict-margin-4 {a point right at 0 dB is the crossing} -body {
+    margin_of [response {1e6 1e7 1e8} {2 1 0.5} {-90 -110 -130}]
+} -result {1e+07 70.0}
+
+test predict-margin-5 {a response that never reaches 0 dB fails with its name} -body {
+    error_of {::nicktrim::predict::margin [response $decades {0.9 0.5 0.3 0.2 0.1} {-90 -90 -90 -90 -90}] \
+        "the OTA's gain"}
+} -result {predict: loop: the OTA's gain: the loop gain never reaches 0 dB}
+
+test predict-margin-6 {a response with fewer phases than frequencies fails} -body {
+    error_of {::nicktrim::predict::margin {{1e6 1e7} {2 0.5} {0}} "the OTA's gain"}
+} -result {predict: loop: the OTA's gain: the sweep needs equal lists of two or more points}
+
+# Sizes that predict needs
+
+test predict-sizes-1 {sizes that name no kit fail} -body {
+    error_of {::nicktrim::predict::check_sizes [dict remove $sizes kit]}
+} -result {predict: the sizes name no kit}
+
+test predict-sizes-2 {sizes without the integrator network fail} -body {
+    error_of {::nicktrim::predict::check_sizes [dict remove $sizes integrator_network]}
+} -result {predict: the sizes have no cell 'integrator_network'}
+
+test predict-sizes-3 {a cell that is no list of entries fails} -body {
+    error_of {::nicktrim::predict::check_sizes [dict replace $sizes ota "m1a \{"]}
+} -result {predict: the sizes' cell 'ota' is not a list of names and entries}
+
+test predict-sizes-4 {a network without Cf fails} -body {
+    set wrong $sizes
+    dict unset wrong integrator_network cfa
+    error_of {::nicktrim::predict::check_sizes $wrong}
+} -result {predict: integrator_network has no size for 'cfa'}
+
+test predict-sizes-5 {Rin drawn as a plate fails} -body {
+    set wrong $sizes
+    dict set wrong integrator_network rina device cap_cmim
+    error_of {::nicktrim::predict::check_sizes $wrong}
+} -result {predict: integrator_network rina must be a rppd, not a cap_cmim}
+
+test predict-sizes-6 {a PMOS switch drawn as an NMOS fails} -body {
+    set wrong $sizes
+    dict set wrong integrator_network swpa device sg13_hv_nmos
+    error_of {::nicktrim::predict::check_sizes $wrong}
+} -result {predict: integrator_network swpa must be a sg13_hv_pmos, not a sg13_hv_nmos}
+
+# Prediction file from figures that are missing or garbled
+
+set device {id 4.3e-05 gm 9.5e-05 gds 3.8e-07 vdsat 0.15}
+
+test predict-write-2 {figures without devices fail and write no file} -body {
+    set target [file join $folder write_missing]
+    file delete -force $target
+    list [error_of {::nicktrim::predict::write $target tt {dc_gain_db 67.7}}] [file exists [file join $target tt.csv]]
+} -result {{predict: the figures of tt hold no devices} 0}
+
+test predict-write-3 {figures that are no dict fail} -body {
+    error_of {::nicktrim::predict::write [file join $folder write_garbled] tt "devices \{"}
+} -result {predict: the figures of tt are not a list of names and values}
+
+test predict-write-4 {a device without its vdsat fails} -body {
+    error_of {::nicktrim::predict::write [file join $folder write_garbled] tt \
+        [dict create devices [dict create m1a_1 [dict remove $device vdsat]]]}
+} -result {predict: at tt, m1a_1 has no vdsat}
+
+test predict-write-5 {a device quantity that is no number fails} -body {
+    error_of {::nicktrim::predict::write [file join $folder write_garbled] tt \
+        [dict create devices [dict create m1a_1 [dict replace $device gm x]]]}
+} -result {predict: at tt, the gm of m1a_1 is 'x', not a number}
+
+test predict-write-6 {a figure that is not a number fails} -body {
+    error_of {::nicktrim::predict::write [file join $folder write_garbled] slow \
+        [dict create devices [dict create m1a_1 $device] dc_gain_db NaN]}
+} -result {predict: at slow, dc_gain_db is 'NaN', not a number}
+
+test predict-write-7 {devices that are no dict fail} -body {
+    error_of {::nicktrim::predict::write [file join $folder write_garbled] tt {devices m1a_1}}
+} -result {predict: the devices of tt are not a list of items and figures}
+
 cleanupTests
