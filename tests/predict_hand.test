@@ -66,7 +66,6 @@ proc ota_nodes {entry} {
 proc drawn_passives {corner} {
     set lines [list "* predict_hand: passives as drawn at [dict get $corner name]" \
         [::nicktrim::ngspice::header ihp-sg13g2 $corner]]
-    set names {}
     foreach {cell name} {ota rsa ota rza integrator_network rina} {
         set entry [dict get $::sizes $cell $name]
         set units [dict get $entry units]
