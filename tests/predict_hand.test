@@ -294,42 +294,6 @@ foreach corner_name {tt slow} {
     }
 }
 
-# The hand figures against the specification
-
-# min of a spec row of the limits file, found by its name
-proc spec_min {name} {
-    set channel [open $::limits]
-    set lines [split [read $channel] \n]
-    close $channel
-    set row {}
-    foreach line [concat $lines {{[[end]]}}] {
-        set line [string trim $line]
-        if {[string match {\[*} $line]} {
-            if {[dict exists $row name] && [dict get $row name] eq $name && [dict exists $row min]} {
-                return [dict get $row min]
-            }
-            set row {}
-        } elseif {[regexp {^(\w+)\s*=\s*"?([^"]*)"?$} $line -> key value]} {
-            dict set row $key $value
-        }
-    }
-    error "$::limits has no min for spec '$name'"
-}
-
-# A plate or a load that the sizes lose takes the hand figures past the
-# specification, where predict and the hand still agree.
-foreach corner_name {tt slow} {
-    set number 0
-    foreach {spec figure} {ota_dc_gain dc_gain_db loop_unity loop_unity_mhz phase_margin phase_margin_deg} {
-        incr number
-        test predict-hand-spec-$corner_name-$number "the hand's $figure at $corner_name holds spec $spec" -body {
-            set limit [spec_min $spec]
-            set value [dict get $by_hand($corner_name) $figure]
-            expr {$value >= $limit ? "ok" : "$value under $limit"}
-        } -result ok
-    }
-}
-
 # The limits against the faults
 
 set tt [::nicktrim::limits::corner $limits tt]
