@@ -1,6 +1,8 @@
 # gm/ID tables of the HV devices: sweeps, CSV files and lookups
 
 namespace eval ::nicktrim::tables {
+    # the kit whose HV devices the tables hold
+    variable kit ihp-sg13g2
     variable devices {sg13_hv_nmos sg13_hv_pmos}
 
     # channel lengths in um, each device from its own minimum
@@ -32,9 +34,13 @@ proc ::nicktrim::tables::fail {message} {
     return -code error -errorcode {NICKTRIM TABLES} "tables: $message"
 }
 
-# A plain finite number; Tcl takes nan and inf for doubles too
+# A plain finite decimal number. Tcl also takes nan, inf, 0x10 and 1e999
+# for doubles, and reads 017 as octal.
 proc ::nicktrim::tables::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    if {![regexp {^[-+]?(0|[1-9][0-9]*|[0-9]*\.[0-9]+|[0-9]+\.)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }
 
 proc ::nicktrim::tables::check_device {device} {
@@ -86,9 +92,17 @@ proc ::nicktrim::tables::avt {kit device} {
     set text [read $channel]
     close $channel
     set model [string map {sg13_ sg13g2_} $device]
-    set pattern "^\\.param\\s+${model}_delvto_mm\\s*=\\s*(\\S+)"
-    if {![regexp -line $pattern $text -> value] || ![number $value]} {
+    set pattern "^\\.param\[ \t\]+${model}_delvto_mm\[ \t\]*=\[ \t\]*(\\S+)"
+    set values [lmap {line value} [regexp -all -line -inline $pattern $text] {set value}]
+    if {[llength $values] == 0} {
         fail "no ${model}_delvto_mm in '$path'"
+    }
+    if {[llength [lsort -unique $values]] > 1} {
+        fail "'$path' gives ${model}_delvto_mm more than once: [join $values {, }]"
+    }
+    set value [lindex $values 0]
+    if {![number $value] || $value <= 0} {
+        fail "'$path' gives ${model}_delvto_mm as '$value', not a positive number of V um"
     }
     return $value
 }
@@ -135,6 +149,8 @@ proc ::nicktrim::tables::deck {kit corner device l vsb} {
     set instance "n.xm.n$device"
     set names {ids gm gds cgg cgsol cgdol cdd cjd vth}
     set vectors [lmap name $names {format "@%s\[%s\]" $instance $name}]
+    # the drain voltage goes along, so that the reader can place each row
+    lappend vectors v(d)
     # the PMOS is swept with its source at 0 and negative gate and drain
     set sign [expr {$device eq "sg13_hv_pmos" ? -1 : 1}]
     set lines [list \
@@ -180,7 +196,7 @@ proc ::nicktrim::tables::rows {folder l vsb} {
         foreach gate $vgs {
             set fields [regexp -all -inline {\S+} [lindex $lines $index]]
             incr index
-            if {[llength $fields] != 10 || ![string is list $fields]} {
+            if {[llength $fields] != 11 || ![string is list $fields]} {
                 fail "$path row $index cannot be read"
             }
             foreach field $fields {
@@ -188,7 +204,14 @@ proc ::nicktrim::tables::rows {folder l vsb} {
                     fail "$path row $index holds '$field'"
                 }
             }
-            lassign $fields scale ids gm gds cgg cgsol cgdol cdd cjd vth
+            lassign $fields scale ids gm gds cgg cgsol cgdol cdd cjd vth vd
+
+            # the scale is the gate voltage, signed for the PMOS
+            foreach {axis found wanted} [list vgs $scale $gate vds $vd $drain] {
+                if {abs(abs($found) - $wanted) > 1e-6} {
+                    fail "$path row $index is at $axis [expr {abs($found)}], not $wanted"
+                }
+            }
             set ids [expr {abs($ids)}]
             set gm [expr {abs($gm)}]
             set gds [expr {abs($gds)}]
@@ -299,6 +322,7 @@ proc ::nicktrim::tables::load {root corner device} {
     variable loaded
     variable columns
     variable quantities
+    variable kit
     check_device $device
     set path [path $root $corner $device]
     if {[info exists loaded($path)]} {
@@ -311,18 +335,32 @@ proc ::nicktrim::tables::load {root corner device} {
         fail "no table '$path'"
     }
     set channel [open $path r]
-    set lines [split [string trim [read $channel]] \n]
+    set text [string trim [read $channel]]
     close $channel
+    if {$text eq ""} {
+        fail "$path is empty"
+    }
+    set lines [split $text \n]
 
+    # a header line given twice must say the same both times
     set header {}
     set body {}
     foreach line $lines {
         if {[string match #* $line]} {
-            if {[regexp {^# (device|corner) (\S+)$} $line -> key value]} {
-                dict set header $key $value
+            set found {}
+            if {[regexp {^# (device|corner) (\S+)$} $line -> key value]
+                    || [regexp {^# (kit) (\S+) at } $line -> key value]} {
+                set found [list $key $value]
             }
             if {[regexp {^# sweep: .*\ml ([-0-9. ]+) um, .*\mvds ([-0-9. ]+) V, vsb ([-0-9. ]+) V} $line -> ls vdss vsbs]} {
-                dict set header sweep [list $ls $vsbs $vdss]
+                set found [list sweep [list $ls $vsbs $vdss]]
+            }
+            if {$found ne ""} {
+                lassign $found key value
+                if {[dict exists $header $key] && [dict get $header $key] ne $value} {
+                    fail "$path gives its $key twice, as '[dict get $header $key]' and '$value'"
+                }
+                dict set header $key $value
             }
         } else {
             lappend body $line
@@ -331,7 +369,7 @@ proc ::nicktrim::tables::load {root corner device} {
     if {![dict exists $header sweep]} {
         fail "$path has no sweep line"
     }
-    foreach key {device corner} wanted [list $device $corner] {
+    foreach key {kit device corner} wanted [list $kit $device $corner] {
         if {![dict exists $header $key]} {
             fail "$path names no $key"
         }
@@ -371,7 +409,21 @@ proc ::nicktrim::tables::load {root corner device} {
         dict set curves $key $quantity $columns_of($name)
     }
 
-    # every curve on one gate grid, and every l, vsb and vds together
+    # every curve on one gate grid that rises in equal steps, as read_at
+    # takes it, and every l, vsb and vds together
+    dict for {key values} $grid {
+        set step [expr {[llength $values] > 1 ? [lindex $values 1] - [lindex $values 0] : 0}]
+        set index 0
+        foreach low [lrange $values 0 end-1] high [lrange $values 1 end] {
+            incr index
+            if {$step <= 0 || abs($high - $low - $step) > 1e-6 * $step} {
+                fail "$path: the gate voltages of the curve at l, vsb, vds = $key do not rise in equal steps"
+            }
+        }
+        if {$index == 0} {
+            fail "$path: the curve at l, vsb, vds = $key has fewer than two gate voltages"
+        }
+    }
     set vgs [dict get $grid [lindex [dict keys $grid] 0]]
     dict for {key values} $grid {
         if {$values ne $vgs} {
@@ -423,7 +475,7 @@ proc ::nicktrim::tables::neighbours {grid value name} {
         }
         if {$point > $value} {
             set low [lindex $grid [expr {$index - 1}]]
-            return [list $low $point [expr {($value - $low) / ($point - $low)}]]
+            return [list $low $point [expr {double($value - $low) / ($point - $low)}]]
         }
         incr index
     }
@@ -445,7 +497,7 @@ proc ::nicktrim::tables::weight {axis low high value} {
             return [expr {(sqrt(0.8 + $value) - sqrt(0.8 + $low)) / (sqrt(0.8 + $high) - sqrt(0.8 + $low))}]
         }
         default {
-            return [expr {($value - $low) / ($high - $low)}]
+            return [expr {double($value - $low) / ($high - $low)}]
         }
     }
 }
@@ -454,7 +506,7 @@ proc ::nicktrim::tables::weight {axis low high value} {
 proc ::nicktrim::tables::read_at {vgs values gate} {
     set first [lindex $vgs 0]
     set step [expr {[lindex $vgs 1] - $first}]
-    set position [expr {($gate - $first) / $step}]
+    set position [expr {double($gate - $first) / $step}]
     set last [expr {[llength $vgs] - 1}]
     if {$position < -1e-9 || $position > $last + 1e-9} {
         return ""
@@ -556,15 +608,20 @@ proc ::nicktrim::tables::crossing {values value from name sense} {
             return [list $index 0.0]
         }
         if {$target > $low && $target <= $high} {
-            return [list $index [expr {($target - $low) / ($high - $low)}]]
+            return [list $index [expr {double($target - $low) / ($high - $low)}]]
         }
     }
     if {$target == $sense * [lindex $values end]} {
         return [list [expr {$count - 1}] 0.0]
     }
     set part [lrange $values $from end]
-    fail [format "%s %s is outside the table (%.4g to %.4g)" $name $value \
-        [tcl::mathfunc::min {*}$part] [tcl::mathfunc::max {*}$part]]
+    set least [tcl::mathfunc::min {*}$part]
+    set most [tcl::mathfunc::max {*}$part]
+    if {$value >= $least && $value <= $most} {
+        fail [format "%s %s is on no %s part of the table (%.4g to %.4g)" $name $value \
+            [expr {$sense > 0 ? "rising" : "falling"}] $least $most]
+    }
+    fail [format "%s %s is outside the table (%.4g to %.4g)" $name $value $least $most]
 }
 
 # Every quantity of a device at l, vds and vsb, where one of vgs, id_w or

@@ -4,7 +4,7 @@ nicktrim sizes from gm/ID tables of the two HV devices, so that a sizing step as
 
 ## Sweeps
 
-Each table holds one finger of 5 um (ng = 1), normalised to its width. For every length and body bias one ngspice run sweeps VGS inside VDS with a nested DC sweep and writes the operating-point values of the PSP model with `wrdata`.
+Each table holds one finger of 5 um (ng = 1), normalised to its width. For every length and body bias one ngspice run sweeps VGS inside VDS with a nested DC sweep and writes the operating-point values of the PSP model with `wrdata`, together with the gate and drain voltage of each row. The reader checks those two against the grid, so a row out of place or given twice fails rather than landing on the wrong bias.
 
 | axis | NMOS | PMOS |
 | --- | --- | --- |
@@ -42,7 +42,7 @@ Mismatch is not swept. `::nicktrim::tables::sigma_vth` reads the delvto mismatch
 
 A plain linear mix at equal VGS was 3 % off at L = 0.7 um and up to 11 % off in gm for the PMOS at VSB = 0.25 V, because the current goes about as 1/L and the threshold moves with the square root of the body bias. So the lookup weights L in 1/L and VSB in sqrt(0.8 V + VSB), and mixes the curves at equal overdrive: the thresholds of the neighbours are mixed first, and each neighbour is read at the gate voltage that gives it the same VGS - VTH. Between grid points the lookup is then within 0.8 % of a direct operating point in ID and gm (tests/tables.test, the tables-between cases). Near the ends of the VGS range a neighbour may have to be read beyond its curve, and those gate voltages are left out.
 
-A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its device, corner and sweep, and the lookup refuses a file whose header names another device or corner or whose rows do not fill its sweep, so the NMOS table never answers for a PMOS.
+A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its kit, device, corner and sweep, and the lookup refuses a file whose header names another kit, device or corner, gives one of them twice with different values, or whose rows do not fill its sweep with gate voltages that rise in equal steps, so the NMOS table never answers for a PMOS.
 
 For example, at tt with VDS = 1.4 V and VSB = 0 and a gm/ID of 6.5:
 
