@@ -668,7 +668,7 @@ proc under {top script} {
     } else {
         set ::env(PDK_ROOT) $top
     }
-    set status [catch {uplevel 1 $script} message]
+    catch {uplevel 1 $script} message
     set ::env(PDK_ROOT) $saved
     return $message
 }
