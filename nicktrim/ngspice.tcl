@@ -185,8 +185,11 @@ proc ::nicktrim::ngspice::values {output names} {
     return $found
 }
 
-# A number that is neither nan nor past the range of a double
+# A plain finite decimal number. Tcl also takes nan, inf, 0x10 and 1e999
+# for doubles, and reads 017 as octal.
 proc ::nicktrim::ngspice::finite {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]
-        && abs(double($text)) <= 1.7976931348623157e308}]
+    if {![regexp {^[-+]?(0|[1-9][0-9]*|[0-9]*\.[0-9]+|[0-9]+\.)([eE][-+]?[0-9]+)?$} $text]} {
+        return 0
+    }
+    return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }
