@@ -158,6 +158,21 @@ foreach device {sg13_hv_nmos sg13_hv_pmos} {
     } -result 1
 }
 
+# Off the saturated strong-inversion biases the lookup follows the model
+# less closely. These two cases hold it to the same bounds at a low VDS
+# and between the two longest lengths. The low-VDS one is a listed miss.
+test tables-cases-reach-low-vds "nmos gm/gds at VDS 0.3 V is within 10 % of its operating point" -body {
+    set bias {0.7 0.3 0.25 1.2125}
+    set op [measured low_vds sg13_hv_nmos {*}$bias]
+    within 10 [dict get [looked_up sg13_hv_nmos {*}$bias] gm_gds] [expr {[dict get $op gm] / [dict get $op gds]}]
+} -result ok
+
+test tables-cases-reach-long "nmos ID at L 3 um, between the 2 and 4 um curves, is within 2 % of its operating point" -body {
+    set bias {3.0 1.2 0.25 1.2125}
+    set op [measured long_l sg13_hv_nmos {*}$bias]
+    within 2 [lindex [id_gm [looked_up sg13_hv_nmos {*}$bias]] 0] [dict get $op ids]
+} -result ok
+
 # A hand table of eight curves: l 1 and 2 um, vsb 0.2 and 1.45 V, vds 1
 # and 2 V, vgs 0 to 3 V by 0.5 V. Each curve has its own slope k in
 # uA/um/V, gain and threshold, with id_w = k (VGS - VTH + 1 V).
