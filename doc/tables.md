@@ -40,7 +40,7 @@ Mismatch is not swept. `::nicktrim::tables::sigma_vth` reads the delvto mismatch
 
 `::nicktrim::tables::lookup ROOT DEVICE CORNER L VDS VSB BY VALUE` takes one of `vgs`, `id_w` or `gm_id` and returns every quantity at that point. The curves of the neighbouring grid points in L, VSB and VDS are mixed into one curve over VGS, which is then read at the given VGS or searched for the given ID/W or gm/ID. gm/ID is searched above the gate voltage where it peaks, which is the side that sizing uses.
 
-A plain linear mix at equal VGS was 3 % off at L = 0.7 um and up to 11 % off in gm for the PMOS at VSB = 0.25 V, because the current goes about as 1/L and the threshold moves with the square root of the body bias. So the lookup weights L in 1/L and VSB in sqrt(0.8 V + VSB), and mixes the curves at equal overdrive: the thresholds of the neighbours are mixed first, and each neighbour is read at the gate voltage that gives it the same VGS - VTH. Between grid points in saturated strong inversion the lookup is then within 0.8 % of a direct operating point in ID and gm (tests/tables.test, the tables-between cases), and within 2 % at a point between grid values of L, VSB and VDS together (tests/tables_cases.test, the mixed cases). It follows the model less closely away from there. Near the edge of saturation, at VDS = 0.3 V, the gain gm/gds reads 90 % high (tables-cases-reach-low-vds, a listed miss), and a probe outside the suite found ID 6 to 10 % high in weak inversion, at L = 0.5 um and between the 2 and 4 um curves at some biases. The sizing targets ask for a VDS of 0.9 V or more and lengths on the grid. Near the ends of the VGS range a neighbour may have to be read beyond its curve, and those gate voltages are left out.
+A plain linear mix at equal VGS was 3 % off at L = 0.7 um and up to 11 % off in gm for the PMOS at VSB = 0.25 V, because the current goes about as 1/L and the threshold moves with the square root of the body bias. So the lookup weights L in 1/L and VSB in sqrt(0.8 V + VSB), and mixes the curves at equal overdrive: the thresholds of the neighbours are mixed first, and each neighbour is read at the gate voltage that gives it the same VGS - VTH. Between grid points in saturated strong inversion the lookup is then within 0.8 % of a direct operating point in ID and gm (tests/tables.test, the tables-between cases), and within 2 % at a point between grid values of L, VSB and VDS together (tests/tables_cases.test, the mixed cases). It follows the model less closely away from there. Near the edge of saturation, at VDS = 0.3 V, the gain gm/gds reads 90 % high (tables-cases-reach-low-vds, a listed miss), and a probe outside the suite found ID 6 to 10 % high in weak inversion, at L = 0.5 um and between the 2 and 4 um curves at some biases. The sizing targets ask for a VDS of 0.9 V or more. Near the ends of the VGS range a neighbour may have to be read beyond its curve, and those gate voltages are left out.
 
 A query outside the grid, or beyond the range that the curve reaches, is an error and is never extrapolated. Each table records its kit, device, corner and sweep, and the lookup refuses a file whose header names another kit, device or corner, gives one of them twice with different values, or whose rows do not fill its sweep with gate voltages that rise in equal steps, so the NMOS table never answers for a PMOS.
 
