@@ -35,4 +35,4 @@ The project needs Tcl 8.6 with tcllib, GNU make, ngspice 45, Magic 8.3, KLayout 
 | benches/ | ngspice decks that signoff runs on the extracted netlists (ota_ac, loop, reset, startup) |
 | signoff/ | subpath.toml, the locked specification subpath.limits.toml, pending |
 | tests/ | tcltest suites, tests/cases for our own inputs, tests/faults for the planted faults, tests/misses for known failing cases |
-| doc/ | design notes, design review table, time budget, and studies/ with scripts run outside CI (offset, start-up at the crossings) |
+| doc/ | design notes, design review table, time budget, the cases of our own checks (verification.md), and studies/ with scripts run outside CI (offset, start-up at the crossings) |
