@@ -1,3 +1,4 @@
+source nicktrim/number.tcl
 source nicktrim/sizes.tcl
 source nicktrim/netlist.tcl
 

@@ -12,7 +12,7 @@ proc ::nicktrim::limits::scalar {path number text} {
     if {[regexp {^"([^"]*)"$} $text -> value]} {
         return $value
     }
-    if {[::nicktrim::ngspice::finite $text]} {
+    if {[::nicktrim::finite $text]} {
         return $text
     }
     fail "$path line $number: cannot read value '$text'"
@@ -95,7 +95,7 @@ proc ::nicktrim::limits::corners {path} {
         }
         lappend names $name
         foreach key {vdd temp} {
-            if {![::nicktrim::ngspice::finite [dict get $corner $key]]} {
+            if {![::nicktrim::finite [dict get $corner $key]]} {
                 fail "'$path': corner $name has '$key' that is not a number"
             }
         }

@@ -9,7 +9,7 @@ proc ::nicktrim::loop::fail {message} {
 }
 
 proc ::nicktrim::loop::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 # The bench's wrdata file as a dict of column lists

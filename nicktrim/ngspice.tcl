@@ -169,7 +169,7 @@ proc ::nicktrim::ngspice::values {output names} {
     foreach line [split $output \n] {
         if {![regexp {^\s*(\S+)\s*=\s*(\S+)\s*$} $line -> name value]} continue
         if {$name in $names} {
-            if {![finite $value]} {
+            if {![::nicktrim::finite $value]} {
                 fail "'$name' is printed as '$value'"
             }
         } elseif {![string is double -strict $value]} {
@@ -183,13 +183,4 @@ proc ::nicktrim::ngspice::values {output names} {
         }
     }
     return $found
-}
-
-# A plain finite decimal number. Tcl also takes nan, inf, 0x10 and 1e999
-# for doubles, and reads 017 as octal.
-proc ::nicktrim::ngspice::finite {text} {
-    if {![regexp {^[-+]?(0|[1-9][0-9]*|[0-9]*\.[0-9]+|[0-9]+\.)([eE][-+]?[0-9]+)?$} $text]} {
-        return 0
-    }
-    return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }

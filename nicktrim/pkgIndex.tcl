@@ -1,4 +1,5 @@
 package ifneeded nicktrim 0.1 [list apply {{dir} {
+    source [file join $dir number.tcl]
     source [file join $dir sizes.tcl]
     source [file join $dir netlist.tcl]
     source [file join $dir ngspice.tcl]

@@ -805,9 +805,8 @@ proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
 
 # Prediction file
 
-# A finite number, as the file may hold it
 proc ::nicktrim::predict::number {text} {
-    return [expr {[string is double -strict $text] && ![regexp -nocase {nan|inf} $text]}]
+    return [::nicktrim::finite $text]
 }
 
 proc ::nicktrim::predict::write {folder corner figures} {

@@ -22,7 +22,7 @@ proc ::nicktrim::reset::fail {message} {
 }
 
 proc ::nicktrim::reset::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 proc ::nicktrim::reset::read_lines {path} {

@@ -51,7 +51,7 @@ proc ::nicktrim::size::snap {value} {
 }
 
 proc ::nicktrim::size::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 # Targets

@@ -56,7 +56,7 @@ proc ::nicktrim::sizes::check_entry {cell name entry} {
             if {![string is integer -strict $value] || $value < 1} {
                 fail "$where: '$key' must be a whole number of 1 or more, not '$value'"
             }
-        } elseif {![::nicktrim::ngspice::finite $value] || $value <= 0} {
+        } elseif {![::nicktrim::finite $value] || $value <= 0} {
             fail "$where: '$key' must be a positive number, not '$value'"
         }
     }

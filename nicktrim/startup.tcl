@@ -14,7 +14,7 @@ proc ::nicktrim::startup::fail {message} {
 }
 
 proc ::nicktrim::startup::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 # What the bench measured, as a dict of names like op_outp to values.

@@ -35,7 +35,7 @@ proc ::nicktrim::tables::fail {message} {
 }
 
 proc ::nicktrim::tables::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 proc ::nicktrim::tables::check_device {device} {

@@ -27,7 +27,7 @@ proc ::nicktrim::verify::fail {message} {
 
 # Tcl reads a value past the range of a double, such as 1e400, as Inf
 proc ::nicktrim::verify::number {text} {
-    return [::nicktrim::ngspice::finite $text]
+    return [::nicktrim::finite $text]
 }
 
 # Reading
