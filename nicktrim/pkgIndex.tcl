@@ -10,6 +10,7 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir startup.tcl]
     source [file join $dir predict.tcl]
     source [file join $dir verify.tcl]
+    source [file join $dir oze.tcl]
     source [file join $dir size.tcl]
     package provide nicktrim 0.1
 }} $dir]

@@ -32,9 +32,20 @@ namespace eval ::nicktrim::predict {
     variable resistors {rza rzb rsa rsb}
     variable capacitors {cca ccb csa csb}
 
+    # window timing: the reset opens td after the window starts, and the
+    # comparator decides at its end
+    variable window 25e-9
+    variable td 1.5e-9
+
+    # the integrating band, where the OTA's |A(f)| f sets the gain factor k
+    variable band_from 10e6
+    variable band_to 60e6
+    variable band_points 11
+
     # rows of the prediction file after the devices
     variable summary {dc_gain_db ota unity_mhz ota loop_unity_mhz integrator phase_margin_deg integrator
-        cm_phase_margin_deg integrator reset_tau_ns integrator gain_factor_k integrator}
+        cm_phase_margin_deg integrator reset_tau_ns integrator gain_factor_k integrator
+        tau_i_ns integrator oze_factor integrator vos_sigma_mv ota oze_sigma_mv integrator}
 
     # memos: lookups, and passives per kit and corner
     variable points
@@ -640,6 +651,92 @@ proc ::nicktrim::predict::gain_factor {gbw tau} {
     return [expr {1.0 / (1 + 1.0 / (2 * acos(-1) * $gbw * $tau))}]
 }
 
+# The OTA's GBW in the integrating band: the mean of |A(f)| f over points
+# spaced evenly in log f, with elements driven at in and read at out
+proc ::nicktrim::predict::band_gbw {elements input output} {
+    variable band_from
+    variable band_to
+    variable band_points
+    set circuit [system $elements]
+    set sum 0.0
+    for {set step 0} {$step < $band_points} {incr step} {
+        set f [expr {$band_from * pow($band_to / $band_from, double($step) / ($band_points - 1))}]
+        set values [response $circuit $f]
+        lassign [cdiv [dict get $values $output] [dict get $values $input]] real imaginary
+        set sum [expr {$sum + hypot($real, $imaginary) * $f}]
+    }
+    return [expr {$sum / $band_points}]
+}
+
+# Output zero error for an input offset vos: the offset stands amplified
+# by 1 + Ron/Rin when the reset opens, and the ramp adds k (25 ns - td) /
+# tau_i times it by the decision (A BiCMOS Synchronous Pulse Discriminator
+# for the LHCb Calorimeter System, Section IV.A, recomputed for CMOS)
+proc ::nicktrim::predict::oze_factor {ron rin k tau} {
+    variable window
+    variable td
+    return [expr {1.0 + $ron / $rin + $k * ($window - $td) / $tau}]
+}
+
+# The devices of the offset model, from the offset entry of the targets:
+# the pair and the first-stage loads, side a of each
+proc ::nicktrim::predict::offset_devices {{path ""}} {
+    variable root
+    if {$path eq ""} {
+        set path [file join $root design targets.tcl]
+    }
+    set targets [::nicktrim::size::read_targets $path]
+    dict for {name entry} [dict get $targets ota] {
+        if {[lindex $entry 0] eq "offset"} {
+            return [dict create pair [::nicktrim::size::field ota $name $entry pair text] \
+                loads [::nicktrim::size::field ota $name $entry loads text]]
+        }
+    }
+    fail "'$path' has no offset entry"
+}
+
+# Weights of the offset model: a threshold shift on side a of a group moves
+# the input offset by weight times the shift, and on side b by minus that.
+# delvto raises |VTH| of either polarity, so a slower pair device is
+# offset by lowering its own gate (-1), and a slower load by raising it
+# (gm of the load over gm of the pair). gm is a dict of each group's gm.
+proc ::nicktrim::predict::offset_weights {model gm} {
+    set pair [dict get $model pair]
+    set weights [dict create $pair -1.0]
+    foreach load [dict get $model loads] {
+        dict set weights $load [expr {double([dict get $gm $load]) / [dict get $gm $pair]}]
+    }
+    return $weights
+}
+
+# The input offset of one draw, from each unit's threshold shift; shifts
+# maps a unit's name (m1a_2, m3b) to its delvto in V. A side's shift is
+# the mean over its units, and side b is named with b for a.
+proc ::nicktrim::predict::draw_offset {weights shifts} {
+    set vos 0.0
+    dict for {group weight} $weights {
+        set twin [regsub {a$} $group b]
+        if {$twin eq $group} {
+            fail "offset group '$group' does not end in a"
+        }
+        set sides {}
+        foreach name [list $group $twin] {
+            set units [dict keys $shifts $name]
+            lappend units {*}[lsort -dictionary [dict keys $shifts ${name}_*]]
+            if {[llength $units] == 0} {
+                fail "the draw gives no threshold shift of $name"
+            }
+            set sum 0.0
+            foreach unit $units {
+                set sum [expr {$sum + [dict get $shifts $unit]}]
+            }
+            lappend sides [expr {$sum / [llength $units]}]
+        }
+        set vos [expr {$vos + $weight * ([lindex $sides 0] - [lindex $sides 1])}]
+    }
+    return $vos
+}
+
 proc ::nicktrim::predict::two_stage_gain {gm1 gds1 gm2 gds2} {
     return [expr {$gm1 / $gds1 * $gm2 / $gds2}]
 }
@@ -783,7 +880,33 @@ proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
             dict set values ron_ohm $ron
         }
     }
-    dict set figures gain_factor_k [gain_factor $loop_unity [expr {$rin * $cf}]]
+    # the gain factor from the OTA's gain in the integrating band, loaded
+    # by its Cf in series with Rin, not from the loop unity (R18)
+    set elements [half_ota $devices $parts in out 0]
+    lappend elements {v drive in 0 1.0} [list c out 0 $comparator] [list r out 0 $rsense] \
+        [list c out 0 [dict get $parts csa]] [list c out load $cf] [list r load 0 $rin]
+    set gbw [band_gbw $elements in out]
+    set tau [expr {$rin * $cf}]
+    set k [gain_factor $gbw $tau]
+    dict set figures gain_factor_k $k
+    dict set figures tau_i_ns [expr {$tau * 1e9}]
+    dict set values band_gbw_mhz [expr {$gbw / 1e6}]
+
+    # input offset sigma from the kit's A_VT, and the output zero error
+    set model [offset_devices]
+    set vos 0.0
+    foreach {group sigma} [::nicktrim::size::offset_groups [dict get $sizes kit] $ota $devices \
+            [dict get $model pair] [dict get $model loads]] {
+        set vos [expr {hypot($vos, $sigma)}]
+    }
+    dict set figures vos_sigma_mv [expr {$vos * 1e3}]
+    if {[dict exists $values ron_ohm]} {
+        set factor [oze_factor [dict get $values ron_ohm] $rin $k $tau]
+        dict set figures oze_factor $factor
+        dict set figures oze_sigma_mv [expr {$vos * $factor * 1e3}]
+    } else {
+        dict set figures unpredicted oze_sigma_mv "at $name, no Ron of the reset switches"
+    }
 
     # one row per drawn unit
     set rows [dict create]

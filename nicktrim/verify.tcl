@@ -10,7 +10,7 @@ namespace eval ::nicktrim::verify {
         cm_phase_margin_deg cm_phase_margin_deg}
 
     # figures that only the prediction gives; printed, never judged
-    variable predicted_only {reset_tau_ns gain_factor_k}
+    variable predicted_only {reset_tau_ns}
 
     # A row fails when |predicted / simulated - 1| is above ratio_limit,
     # or a phase margin is more than degree_limit off. The DC gain is
@@ -341,6 +341,10 @@ proc ::nicktrim::verify::select {figures network predicted} {
 # ones in a fixed order, then predictions that have no simulated twin
 proc ::nicktrim::verify::compare {corner predicted simulated} {
     variable predicted_only
+    # the gain factor and the output zero error are nicktrim oze's
+    set predicted [dict filter $predicted script {key value} {
+        expr {[lindex $key 0] ni $::nicktrim::oze::figures}
+    }]
     set rows {}
     set keys [dict keys $simulated]
     foreach figure $predicted_only {

@@ -150,21 +150,21 @@ proc compared {predicted simulated} {
     }
 }
 
-test verify-compare-1 {a complete prediction passes, with reset_tau_ns and gain_factor_k printed only} -body {
+test verify-compare-1 {a complete prediction passes, with reset_tau_ns printed only and gain_factor_k left to nicktrim oze} -body {
     compared $complete $simulated
-} -result {{gm m1a_1 0 {}} {gm m7a 0 {}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}} {gain_factor_k integrator 0 {prediction only}}}
+} -result {{gm m1a_1 0 {}} {gm m7a 0 {}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}}}
 
 test verify-compare-2 {a simulated figure without a prediction fails} -body {
     compared [dict remove $complete {gm m7a}] $simulated
-} -result {{gm m1a_1 0 {}} {gm m7a 1 {no prediction}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}} {gain_factor_k integrator 0 {prediction only}}}
+} -result {{gm m1a_1 0 {}} {gm m7a 1 {no prediction}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}}}
 
 test verify-compare-3 {a predicted figure without a simulated twin fails} -body {
     compared [dict replace $complete {gm m9} 1e-4] $simulated
-} -result {{gm m1a_1 0 {}} {gm m7a 0 {}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}} {gain_factor_k integrator 0 {prediction only}} {gm m9 1 {not simulated}}}
+} -result {{gm m1a_1 0 {}} {gm m7a 0 {}} {unity_mhz ota 0 {}} {reset_tau_ns integrator 0 {prediction only}} {gm m9 1 {not simulated}}}
 
-test verify-compare-4 {a prediction without gain_factor_k fails} -body {
-    lindex [compared [dict remove $complete {gain_factor_k integrator}] $simulated] end
-} -result {gain_factor_k integrator 1 {no prediction}}
+test verify-compare-4 {a prediction without reset_tau_ns fails} -body {
+    lindex [compared [dict remove $complete {reset_tau_ns integrator}] $simulated] end
+} -result {reset_tau_ns integrator 1 {no prediction}}
 
 test verify-select-1 {the network's devices are compared only when the prediction names one of them} -body {
     set figures {{gm m7a} 1e-3 {gm swna} 1e-12 {gds swna} 1e-15}
@@ -211,7 +211,7 @@ test verify-run-2 {a garbled prediction file fails its corner} -body {
 test verify-run-3 {the tt figures of the cells pass against a right prediction} -body {
     lassign [verified right {tt} [file join $hand right]] failed printed
     list $failed [lsearch -all -inline $printed FAIL*] [lindex $printed end]
-} -result {0 {} {verify: 107 rows, 0 failed}}
+} -result {0 {} {verify: 106 rows, 0 failed}}
 
 # the file's gm of m1a_1 is 30 % above the cells' as first made; the
 # ratio itself moves a little when the cells are resized
@@ -221,6 +221,6 @@ test verify-run-4 {a prediction 30 % high in one gm fails on that row alone} -bo
     list $failed [lrange $row 0 3] [expr {[lindex $row 6] > 1.2}] \
         [regexp {^worst gm +ratio [0-9.]+ \(m1a_1 at tt\)$} [lsearch -inline $printed {worst gm *}]] \
         [lindex $printed end]
-} -result {1 {FAIL gm m1a_1 tt} 1 1 {verify: 107 rows, 1 failed}}
+} -result {1 {FAIL gm m1a_1 tt} 1 1 {verify: 106 rows, 1 failed}}
 
 cleanupTests

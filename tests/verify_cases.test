@@ -240,7 +240,7 @@ test verify-cases-read-7 {of three corners, a garbled and a missing prediction f
     lassign [verified many {tt slow fast} $predictions] failed failures last
     list $failed $failures $last [file exists [file join $folder many build tt ota_ac op.txt]] \
         [file exists [file join $folder many build slow]]
-} -result {2 {{FAIL verify: 'FOLDER/many/predictions/slow.csv' line 4: gm of m7a is 'fast', not a number} {FAIL verify: no prediction file 'FOLDER/many/predictions/fast.csv' (run nicktrim predict)}} {verify: 109 rows, 2 failed} 1 0}
+} -result {2 {{FAIL verify: 'FOLDER/many/predictions/slow.csv' line 4: gm of m7a is 'fast', not a number} {FAIL verify: no prediction file 'FOLDER/many/predictions/fast.csv' (run nicktrim predict)}} {verify: 108 rows, 2 failed} 1 0}
 
 test verify-cases-read-8 {a corner that the limits file lacks fails before its prediction file is read} -body {
     lassign [verified nocorner {nocorner} $right] failed failures last
@@ -353,7 +353,7 @@ test verify-cases-op-8 {a corner whose outputs do not read fails alone, and the 
     lassign [verified onefast {tt fast} $predictions $benches] failed failures last
     set rows [lsearch -all -inline -regexp $::printed {^\s+\S+\s+\S+\s+(tt|fast)\s}]
     list $failed $failures [llength [lsearch -all -regexp $rows {\stt\s}]] [llength [lsearch -all -regexp $rows {\sfast\s}]] $last
-} -match glob -result {1 {{FAIL verify: the run in FOLDER/onefast/build/fast/loop gives no number for *}} 107 0 {verify: 108 rows, 1 failed}}
+} -match glob -result {1 {{FAIL verify: the run in FOLDER/onefast/build/fast/loop gives no number for *}} 106 0 {verify: 107 rows, 1 failed}}
 
 # The ota_ac bench's figures
 
