@@ -675,7 +675,7 @@ proc ::nicktrim::predict::band_gbw {elements input output} {
 proc ::nicktrim::predict::oze_factor {ron rin k tau} {
     variable window
     variable td
-    return [expr {1.0 + $ron / $rin + $k * ($window - $td) / $tau}]
+    return [expr {1.0 + double($ron) / $rin + $k * ($window - $td) / $tau}]
 }
 
 # The devices of the offset model, from the offset entry of the targets:
