@@ -126,6 +126,35 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 
 These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
 
+## Output zero error and gain factor
+
+With no input, the integrator's output at the decision instant is its output zero error (OZE), and the trim takes it out per path. An input offset vos of the OTA is already on the output when the reset opens, amplified by 1 + Ron/Rin because the closed switch and Rin make a non-inverting stage. The ramp then integrates it for 25 ns - td. The seed paper's relation (A BiCMOS Synchronous Pulse Discriminator for the LHCb Calorimeter System, Section IV.A) recomputed for our CMOS active-RC integrator is
+
+    OZE = -vos (1 + Ron/Rin) - vos k (25 ns - td) / tau_i
+
+where vos is the differential input that the OTA itself needs for zero output. The gain factor k = 1 / (1 + 1 / (2 pi GBW tau_i)) counts the finite loop gain during the ramp. Its GBW is the OTA's |A(f)| f in the integrating band, from 10 to 60 MHz, with the OTA loaded by its Cf in series with Rin. `nicktrim predict` takes it as the mean over eleven points spaced in log f. The loop unity would give a k 5 to 10 % low (design review R18 and A7).
+
+At tt, with Ron = 462 Ohm at vcm (predicted from the tables), Rin = 2.50 kOhm, Cf = 1.00 pF (tau_i = 2.50 ns) and k = 0.875, the factor is 1 + 0.185 + 0.875 x 23.5 ns / 2.50 ns = 9.43. So an input offset sigma of 1.61 mV from the kit's A_VT (doc/ota.md) gives an OZE sigma of 15.2 mV.
+
+`nicktrim verify` checks both parts against ngspice on the integrator's schematic. At tt, slow and fast the window gain of a 100 mV differential input is read from just before the opening to the decision, and k is that gain over (25 ns - td) / tau_i, with tau_i from the prediction. At tt, 40 draws of the kit's mismatch (four runs of ten draws, seeds 1729 to 1732) run the same window with zero input. Each draw prints the delvto of every unit that the offset model holds (the pair's eight units, m3a, m3b, m4a and m4b), and nicktrim evaluates its model on those shifts. The model is the pair's mean shift difference with weight -1, and each load's with weight gm / gm1, times the factor above. The sigma of the 40 modelled values is compared with the sigma of the 40 simulated ones within 20 % (design review R3). The closed-form sigma, the 90 % interval of the simulated one from chi-square with 39 degrees of freedom, and the correlation of the two sets are printed beside them.
+
+Each draw first takes its operating point with the reset closed and with a nodeset of vcm on the summing nodes and outputs. A draw whose outputs rest more than 50 mV from vcm there fails and runs no window (design review R19). None of the 40 draws did.
+
+From `make verify-op` at the commit that adds this section:
+
+| figure | corner | predicted | simulated | ratio |
+| --- | --- | --- | --- | --- |
+| k | tt | 0.875 | 0.867 | 1.010 |
+| k | slow | 0.866 | 0.860 | 1.006 |
+| k | fast | 0.883 | 0.874 | 1.011 |
+| OZE sigma (mV) | tt | 17.1 | 18.9 | 0.904 |
+
+The closed form gives 15.2 mV, and the 90 % interval of the simulated sigma is 16.0 to 23.3 mV. The modelled and simulated OZE of the 40 draws correlate at 0.930. The OZE study (doc/studies/oze.md) fits the simulated OZE of the same draws on the three groups' shift differences by least squares. It gives 9.33 for the pair and -3.35 and -1.50 for m3 and m4, where the model has 9.43, -3.20 and -1.32 (its weights of 0.339 and 0.140 times the factor). The fit leaves 6.9 mV, from draws that the A_VT model does not hold. The kit also draws each device's L and W by a fixed 3 nm and its current factor, and 3 nm of L is 0.5 % of the pair's 0.6 um. With mismatch on m1, m3 and m4 alone the fit leaves 7.6 mV, so that residual lies in the model's own devices rather than elsewhere in the OTA. The model therefore reads about 10 % low, inside the 20 % window.
+
+One draw takes 0.78 s (a 10-draw run in 7.8 s on one core), and one window-gain run 0.76 s. The whole `make verify-op` takes 40 s wall and 76 CPU-s on this machine.
+
+tests/oze.test holds the offset model, the factor, the band GBW, k, the statistics and the readers against hand values, and three short runs at tt on one seed. tests/oze_hand.test puts a known DC offset in series with the OTA's input and compares the OZE with the relation.
+
 ## Start-up
 
 With its reset closed, the integrator has one normal operating point, with the outputs and summing nodes at vcm. The first OTA's integrator also had a second stable state at ss, 3.0 V and -40 C with wcs passives (design review R15). The outputs rested at 2.25 V, held up by the second-stage loads m6a and m6b through the reset switches and Rin into vcm, and the summing nodes followed them to 2.08 V. That left the input pair's tail at 2.94 V with m5 out of saturation, so the pair delivered 16.4 uA a side, less than the 20 uA that the fixed sinks m4a and m4b took. The first-stage outputs fell to 0.17 V, m7a and m7b stayed off, and the CMFB, which sees the outputs high, turned the other loads off as well. A plain operating point and a 1 us supply ramp both landed there.
