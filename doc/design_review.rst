@@ -25,8 +25,8 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R3
      - A 40-run Monte Carlo sigma has 11 % standard error, so an exact predictor fails a 20 % window too often, and the offset relation carried known biases.
      - high
-     - The offset relation is recomputed for the active-RC integrator, and verify compares the predicted and simulated sigma on the same 40 draws.
-     - Planned: nicktrim verify (OZE comparison) with a test of the relation against a hand calculation.
+     - The relation is recomputed for the active-RC integrator as OZE = -vos (1 + Ron/Rin) - vos k (25 ns - td) / tau_i, with vos from A_VT, the pair at sqrt(2) times a device's sigma and the CMFB pair left out. nicktrim verify evaluates the offset model on the delvto of each of the same 40 draws at tt and compares the two sigmas, with the closed form and the simulated sigma's 90 % interval printed beside them (doc/integrator.md, Output zero error and gain factor). The modelled sigma is 0.904 of the simulated one.
+     - `make verify-op` (the OZE row). tests/oze_hand.test (a known offset in series with the OTA's input against the relation). tests/oze.test (the model, the factor, the statistics and the readers by hand, and short runs). doc/studies/oze.md (what the A_VT model leaves out).
    * - R4
      - CI does not fit 60 minutes on two cores with the first plan's benches.
      - high
@@ -91,7 +91,7 @@ We checked the two cases of the second reading against the plan, and they match 
 Review after the first cells
 ----------------------------
 
-The OTA and the integrator were measured again at seven corners, on the schematic and on the extracted OTA, and the plan was read once more after that (the plan's findings R15 to R19 and A1 to A7). The rows below are those that the first stage's re-sizing answers. R17 (the layout library), R18 and A7 (the gain factor k), R19 (the nodeset of operating-point decks), A3 (the trim bench's noise) and A4 (the DAC's extraction) are tracked with the parts they guard.
+The OTA and the integrator were measured again at seven corners, on the schematic and on the extracted OTA, and the plan was read once more after that (the plan's findings R15 to R19 and A1 to A7). The rows below are those that the first stage's re-sizing answers. R17 (the layout library), A3 (the trim bench's noise) and A4 (the DAC's extraction) are tracked with the parts they guard.
 
 .. list-table::
    :header-rows: 1
@@ -132,3 +132,33 @@ The OTA and the integrator were measured again at seven corners, on the schemati
      - low
      - One sizing step sets the pair and the loads for both, with the sinks at 0.45 of the starved pair. The CMFB pair runs at twice its current and a lower gm/ID, which holds the common-mode margin at the crossings (doc/ota.md, Common-mode feedback).
      - The loop bench at every corner (cmfb_phase_margin): 52.5 and 53.8 degrees at slow_bcs and fast_hot with the extracted OTA, against 53.8 and 56.0 before.
+
+Output zero error and gain factor
+---------------------------------
+
+These rows come with the OZE comparison and the gain factor k in nicktrim predict and nicktrim verify.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R18
+     - k computed with the loop unity as GBW reads 5 to 10 % below the window gain, so the path bench's input levels and the OZE relation start from a pessimistic gain.
+     - low
+     - nicktrim predict takes the GBW of k as the mean of the OTA's |A(f)| f from 10 to 60 MHz, loaded by its Cf in series with Rin. It gives 0.875, 0.866 and 0.883 at tt, slow and fast, within 1.1 % of the window gain.
+     - `make verify-op` (the gain_factor_k rows at tt, slow and fast against the window gain). tests/oze.test (the band GBW of a gm into a capacitor, and of a pole inside the band, by hand).
+   * - R19
+     - With the extracted OTA an operating point of a Monte Carlo draw was found only by ngspice's transient fallback, and a draw that lands in the second state of R15 would run its window and be scored.
+     - medium
+     - The OZE decks give the summing nodes and outputs a nodeset at vcm, take the operating point with the reset closed first, and run the window only when both outputs rest within 50 mV of vcm. A draw outside fails the row. None of the 40 did. The start-up deck stays without the nodeset (A2).
+     - tests/oze.test (a draw 49.9 mV from vcm is read and one 50.1 mV either way fails, and a run with the limit at 1 uV fails without running its windows).
+   * - A7
+     - The plan defined the GBW of k twice, once as the loop unity.
+     - low
+     - One definition, the OTA's gain in the integrating band, in nicktrim predict, and verify's table no longer prints k as a figure of its own.
+     - `make verify-op` (the gain_factor_k rows), and tests/verify.test (verify's own rows leave k to the OZE check).

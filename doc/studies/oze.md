@@ -11,4 +11,4 @@ run from the project root after `make tables` and `tclsh bin/nicktrim predict`. 
 | every device mismatched | 18.91 mV | 17.09 mV | 0.904 | 0.930 | 9.33, -3.35, -1.50 | 6.91 mV |
 | m1, m3 and m4 alone | 15.68 mV | 13.92 mV | 0.888 | 0.873 | 9.40, -3.13, -1.26 | 7.64 mV |
 
-The model's coefficients are 9.43, -3.20 and -1.32, the OZE factor times the weights -1, 0.339 and 0.140. The fitted ones agree within the scatter of 40 draws, so the model's weights and signs hold. The residual is no smaller when only the model's devices are mismatched, so it comes from those devices. The A_VT model takes only their delvto, while the kit also draws their L and W by a fixed 3 nm and their current factor. A 3 nm change is 0.5 % of the pair's 0.6 um length, which moves a pair unit's current by about as much as 0.4 mV of gate voltage at a gm/ID of 11.
+The model's coefficients are 9.43, -3.20 and -1.32, the OZE factor times the weights -1, 0.339 and 0.140. The fitted ones agree within the scatter of 40 draws, so the model's weights and signs hold. The residual is no smaller when only the model's devices are mismatched, so it comes from those devices. The A_VT model takes only their delvto, while the kit also draws their L and W by a fixed 3 nm and their current factor. A 3 nm change is 0.5 % of the pair's 0.6 um length, which moves a pair unit's current by about as much as 0.45 mV of gate voltage at a gm/ID of 11.
