@@ -14,7 +14,7 @@ The first cells are the integrator's OTA, a fully differential two-stage Miller 
 | `make tables` | runs `nicktrim tables` for every corner of the specification (doc/tables.md) |
 | `make sizes` | sizes the OTA and the integrator's network from design/targets.tcl into build/design/sizes.tcl (doc/sizing.md) |
 | `make update-sizes` | copies the fresh sizes over the committed design/sizes.tcl |
-| `make verify-op` | `nicktrim predict`, then `nicktrim verify` of the predictions against ngspice at every corner |
+| `make verify-op` | `nicktrim predict`, then `nicktrim verify` of the predictions against ngspice at every corner: operating point, AC, loop gain and window gain, and the output zero error over 40 mismatch draws at tt |
 | `make bench-tables` | rebuilds the tables of all corners and prints their wall and CPU time |
 | `tclsh bin/nicktrim tables --corner tt` | builds the tables of one corner |
 

@@ -18,6 +18,7 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | predict's figures (predict::corner) | - | - | - | - | predict-hand-tt-1 to 7, predict-hand-slow-1 to 7 (DC gain, OTA unity and margin, loop unity and margin, Rin and Cf), predict-hand-swap-1 (another corner's tables), predict-hand-reach-1, 2, predict-miller-1, 2, predict-loop-1, 2, predict-reset-1, 2 |
 | predict's margin pick (predict::margin) | predict-margin-4 | predict-margin-1 to 3 | predict-margin-5 | predict-margin-6 | predict-circuit-1 |
 | predict's inputs and writer | - | - | predict-sizes-1, 2, 4, predict-fail-1, 5, predict-write-2 | predict-sizes-3, 5, 6, predict-fail-2 to 4, 6 to 9, predict-write-3 to 7 | - |
+| OZE and k check (oze.tcl) | oze-row-1 (a sigma ratio 0.01 % past 20 % either way), oze-read-4 (a draw resting 49.9 mV and 50.1 mV either way from vcm), oze-hand-9 | - | oze-read-2, 5 to 7, oze-row-2, oze-run-4 | oze-read-2, 6, oze-k-2, oze-run-3, oze-hand-10, 11 | oze-model-1 to 3, oze-factor-1, oze-band-1, 2, oze-k-1, oze-sigma-1, 3, 4, oze-hand-1 to 8 (a known offset in series with the OTA's input), oze-run-1, 2, and the window gain against predict's k in `make verify-op` |
 | size's worst margin and Miller search (size.tcl) | size-miller-1, 3 to 8 | size-worst-1 to 4, size-miller-1, 2 | - | - | every case against hand values through a stand-in for predict |
 | size's rules: bars, plates, switches, grid, copies, sinks, offset | size-passive-4 to 7, size-switch-3, 4, size-snap-1, 2, size-copy-1 to 3, size-mos-3, size-sink-1 to 3, size-offset-2, 3 | size-sink-1, 2 | size-sink-4, 5 | size-sink-6, size-offset-4 | size-passive-1 to 3, size-switch-1, size-mos-1, size-offset-1, size-sink-7 |
 | targets reader (size::read_targets, field) | size-targets-13 to 15 (zero, below and just above it) | - | size-targets-1, 5, 7, 8, 20, 22 | size-targets-2 to 4, 6, 9 to 12, 16 to 19, 21, 23 to 25 | - |
