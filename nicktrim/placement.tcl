@@ -1,0 +1,191 @@
+# Checks of the placement report that layout/library.tcl writes for a cell
+
+namespace eval ::nicktrim::placement {
+    variable device_fields {group label kind x y w drain gate source bulk}
+    variable track_fields {channel net y class}
+    variable classes {quiet noisy shield plain}
+
+    # Sums of decimals in doubles can land a few ulps past an exact grid
+    # step, so a centroid offset may exceed the step by this much, in um.
+    variable rounding 1e-9
+}
+
+proc ::nicktrim::placement::fail {message} {
+    return -code error -errorcode {NICKTRIM PLACEMENT} "placement: $message"
+}
+
+# The report as {devices LIST tracks LIST}, each element a dict of fields
+proc ::nicktrim::placement::read {path} {
+    variable device_fields
+    variable track_fields
+    variable classes
+    if {![file isfile $path] || ![file readable $path]} {
+        fail "cannot read '$path'"
+    }
+    set channel [open $path r]
+    set text [::read $channel]
+    close $channel
+
+    set devices {}
+    set tracks {}
+    set places [dict create]
+    set number 0
+    foreach line [split $text \n] {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {$fields eq {} || [string match #* [lindex $fields 0]]} continue
+        set where "'$path' line $number"
+        set kind [lindex $fields 0]
+        switch -- $kind {
+            device { set names $device_fields }
+            track { set names $track_fields }
+            default { fail "$where is neither a device nor a track line: '$kind'" }
+        }
+        set count [llength [lrange $fields 1 end]]
+        if {$count != [llength $names]} {
+            fail "$where: a $kind line has [llength $names] fields after '$kind', this one has $count"
+        }
+        set entry [dict create]
+        foreach name $names field [lrange $fields 1 end] {
+            dict set entry $name $field
+        }
+
+        if {$kind eq "device"} {
+            foreach name {x y w} {
+                if {![::nicktrim::finite [dict get $entry $name]]} {
+                    fail "$where: [string toupper $name] '[dict get $entry $name]' is not a finite number"
+                }
+            }
+            if {[dict get $entry w] <= 0} {
+                fail "$where: W '[dict get $entry w]' is not positive"
+            }
+            if {[dict get $entry kind] ni {n p}} {
+                fail "$where: kind '[dict get $entry kind]' is not n or p"
+            }
+            lappend devices $entry
+            continue
+        }
+
+        set lane [dict get $entry channel]
+        set y [dict get $entry y]
+        if {![regexp {^(0|[1-9][0-9]*)$} $lane]} {
+            fail "$where: channel '$lane' is not a whole number"
+        }
+        if {![::nicktrim::finite $y]} {
+            fail "$where: Y '$y' is not a finite number"
+        }
+        if {[dict get $entry class] ni $classes} {
+            fail "$where: class '[dict get $entry class]' is not one of [join $classes {, }]"
+        }
+        if {[dict exists $places $lane]} {
+            foreach {other line_other} [dict get $places $lane] {
+                if {[dict get $other y] == $y} {
+                    fail "$where: track [dict get $entry net] has the Y $y of track [dict get $other net] on line $line_other in channel $lane"
+                }
+            }
+        }
+        dict lappend places $lane $entry $number
+        lappend tracks $entry
+    }
+
+    if {$devices eq {} && $tracks eq {}} {
+        fail "'$path' is empty"
+    }
+    if {$devices eq {}} {
+        fail "'$path' holds no device"
+    }
+    return [dict create devices $devices tracks $tracks]
+}
+
+# Width-weighted centroids of every a/b pair of labels within a group
+proc ::nicktrim::placement::centroids {report} {
+    set sums [dict create]
+    foreach device [dict get $report devices] {
+        if {![regexp {^(.+)([ab])$} [dict get $device label] -> stem side]} continue
+        set key [list [dict get $device group] $stem $side]
+        if {![dict exists $sums $key]} {
+            dict set sums $key {0.0 0.0 0.0}
+        }
+        lassign [dict get $sums $key] width moment_x moment_y
+        set w [dict get $device w]
+        dict set sums $key [list [expr {$width + $w}] \
+            [expr {$moment_x + $w * [dict get $device x]}] [expr {$moment_y + $w * [dict get $device y]}]]
+    }
+
+    set result {}
+    foreach key [lsort -dictionary [dict keys $sums]] {
+        lassign $key group stem side
+        set twin [list $group $stem b]
+        if {$side ne "a" || ![dict exists $sums $twin]} continue
+        lassign [dict get $sums $key] width_a moment_xa moment_ya
+        lassign [dict get $sums $twin] width_b moment_xb moment_yb
+        lappend result [dict create group $group a ${stem}a b ${stem}b \
+            dx [expr {$moment_xa / $width_a - $moment_xb / $width_b}] \
+            dy [expr {$moment_ya / $width_a - $moment_yb / $width_b}]]
+    }
+    return $result
+}
+
+proc ::nicktrim::placement::check_centroids {report {step 0.005}} {
+    variable rounding
+    if {![::nicktrim::finite $step] || $step <= 0} {
+        fail "centroid step '$step' is not a positive number"
+    }
+    foreach pair [centroids $report] {
+        dict with pair {
+            if {abs($dx) - $step > $rounding || abs($dy) - $step > $rounding} {
+                fail [format "group %s: the centroids of %s and %s are dx %.4g dy %.4g um apart, past the %g um step" \
+                    $group $a $b $dx $dy $step]
+            }
+        }
+    }
+}
+
+# Every dummy has its four terminals on the rail of its kind
+proc ::nicktrim::placement::check_dummies {report} {
+    foreach device [dict get $report devices] {
+        if {[dict get $device label] ne "dummy"} continue
+        set rail [dict get {n vss p vdd} [dict get $device kind]]
+        set nets [lmap name {drain gate source bulk} {dict get $device $name}]
+        if {[lsort -unique $nets] ne $rail} {
+            fail [format "group %s: the %s dummy at (%s, %s) has the nets %s, not all %s" \
+                [dict get $device group] [dict get $device kind] [dict get $device x] [dict get $device y] $nets $rail]
+        }
+    }
+}
+
+# A noisy track must not lie directly beside a quiet one in a channel
+proc ::nicktrim::placement::check_tracks {report} {
+    set channels [dict create]
+    foreach track [dict get $report tracks] {
+        dict lappend channels [dict get $track channel] $track
+    }
+    foreach lane [lsort -integer [dict keys $channels]] {
+        set sorted [lmap entry [lsort -real -index 0 [lmap track [dict get $channels $lane] {
+            list [dict get $track y] $track
+        }]] {lindex $entry 1}]
+        foreach lower [lrange $sorted 0 end-1] upper [lrange $sorted 1 end] {
+            set low [dict get $lower net]
+            set high [dict get $upper net]
+            if {[dict get $lower y] == [dict get $upper y]} {
+                fail "channel $lane: tracks $low and $high share the Y [dict get $lower y]"
+            }
+            set pair [list [dict get $lower class] [dict get $upper class]]
+            if {$pair eq {noisy quiet}} {
+                fail "channel $lane: noisy track $low lies directly beside quiet track $high"
+            }
+            if {$pair eq {quiet noisy}} {
+                fail "channel $lane: noisy track $high lies directly beside quiet track $low"
+            }
+        }
+    }
+}
+
+proc ::nicktrim::placement::check {path} {
+    set report [read $path]
+    check_centroids $report
+    check_dummies $report
+    check_tracks $report
+    return [format "placement: %d devices, %d pairs, %d tracks, no fault" \
+        [llength [dict get $report devices]] [llength [centroids $report]] [llength [dict get $report tracks]]]
+}
