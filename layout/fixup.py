@@ -34,10 +34,18 @@ def fix(source, target):
     block = (body + heads).merged().sized(GROW_NM)
     block = block.sized(CLOSE_NM).sized(-CLOSE_NM)
 
-    if not block.is_empty():
-        top.shapes(layout.layer(*EXT_BLOCK)).insert(block)
+    # A child read as GDS brings its own EXTBlock. Only the rest is added,
+    # so that the child's block is not stacked with a copy.
+    present = shapes(layout, top, EXT_BLOCK).merged()
+    missing = block - present
+
+    if not missing.is_empty():
+        top.shapes(layout.layer(*EXT_BLOCK)).insert(missing)
     layout.write(target)
-    print(f"fixup: {target}: {block.count()} EXTBlock shapes over rppd")
+    line = f"fixup: {target}: {missing.count()} EXTBlock shapes over rppd"
+    if not present.is_empty():
+        line += f", {present.count()} in place"
+    print(line)
 
 
 if __name__ == "__main__":

@@ -56,6 +56,26 @@ if index is not None:
     }]
 }
 
+# EXTBlock boxes held by the top cell itself, unmerged
+proc own_blocks {path} {
+    set script {
+import sys, klayout.db as db
+layout = db.Layout()
+layout.read(sys.argv[1])
+top = layout.top_cells()[0]
+index = layout.find_layer(111, 0)
+if index is not None:
+    for shape in top.shapes(index).each():
+        box = shape.bbox()
+        print(box.left, box.bottom, box.right, box.top)
+}
+    set lines [exec $::python -c $script $path]
+    return [lmap line [split [string trim $lines] \n] {
+        if {$line eq ""} continue
+        set line
+    }]
+}
+
 proc fix {source} {
     set target [file rootname $source].fixed.gds
     exec $::python $::fixup $source $target
@@ -102,5 +122,29 @@ test fixup-6 {a garbled GDS exits with an error} -body {
     close $channel
     catch {fix $path}
 } -result 1
+
+# the block that fixup-1 gives, drawn in a child
+set bar_block {111 0 -0.43 -2.61 0.43 2.61}
+
+test fixup-7 {a child with its own EXTBlock gets no second one} -body {
+    set fixed [fix [gds blocked.gds [list [list top {}] [list bar [concat $bar [list $bar_block]]]]]]
+    list [own_blocks $fixed] [blocks $fixed]
+} -result {{} {{-430 -2610 430 2610}}}
+
+test fixup-8 {a child block that covers half the bar is completed} -body {
+    set half {111 0 -0.43 -2.61 0.43 0}
+    set fixed [fix [gds half.gds [list [list top {}] [list bar [concat $bar [list $half]]]]]]
+    list [own_blocks $fixed] [blocks $fixed]
+} -result {{{-430 0 430 2610}} {{-430 -2610 430 2610}}}
+
+test fixup-9 {a second pass over a fixed GDS adds nothing} -body {
+    set again [fix [fix [gds twice.gds [list [list top {}] [list bar $bar]]]]]
+    list [own_blocks $again] [blocks $again]
+} -result {{{-430 -2610 430 2610}} {{-430 -2610 430 2610}}}
+
+test fixup-10 {the output line counts the blocks added and those in place} -body {
+    set source [gds line.gds [list [list top [shifted $bar 3]] [list bar [concat $bar [list $bar_block]]]]]
+    exec $python $fixup $source [file rootname $source].fixed.gds
+} -match glob -result {*: 1 EXTBlock shapes over rppd, 1 in place}
 
 cleanupTests
