@@ -39,10 +39,11 @@ cells: $(NETLISTS)
 layouts: $(LAYOUTS)
 
 # Magic reads an old CELL.mag from its folder, so each cell starts in an empty one
-build/layout/%.gds: layout/%.tcl layout/library.tcl design/sizes.tcl design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
+build/layout/%.gds: layout/%.tcl layout/library.tcl layout/child.tcl nicktrim/placement.tcl design/sizes.tcl design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
 	rm -rf build/layout/$*
 	@mkdir -p build/layout/$*
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
+	tclsh bin/nicktrim placement build/layout/$*/placement.txt
 	cp build/layout/$*/$*.gds $@
 
 build/gds/%.gds: build/layout/%.gds layout/fixup.py

@@ -5,6 +5,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim number.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim sizes.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim netlist.tcl]
+source [file join [file dirname [file normalize [info script]]] child.tcl]
 
 namespace eval ::layout {
     # spacings in um
@@ -969,6 +970,7 @@ proc ::layout::finish {} {
             incr number
             lassign $shift dx dy
             set dy [expr {$dy + $row_y}]
+            lappend placements [format "group %s %s" $name.$number [lindex [dict get $info groups] $number-1 0]]
             foreach item [dict get $plan items] {
                 draw_[lindex $item 0] $index $name.$number $item $dx $dy
             }

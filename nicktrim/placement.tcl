@@ -4,6 +4,7 @@ namespace eval ::nicktrim::placement {
     variable device_fields {group label kind x y w drain gate source bulk}
     variable track_fields {channel net y class}
     variable classes {quiet noisy shield plain}
+    variable types {mos centroid tgate res resarray cap}
 
     # Sums of decimals in doubles can land a few ulps past an exact grid
     # step, so a centroid offset may exceed the step by this much, in um.
@@ -19,6 +20,7 @@ proc ::nicktrim::placement::read {path} {
     variable device_fields
     variable track_fields
     variable classes
+    variable types
     if {![file isfile $path] || ![file readable $path]} {
         fail "cannot read '$path'"
     }
@@ -28,6 +30,7 @@ proc ::nicktrim::placement::read {path} {
 
     set devices {}
     set tracks {}
+    set groups [dict create]
     set places [dict create]
     set number 0
     foreach line [split $text \n] {
@@ -39,7 +42,8 @@ proc ::nicktrim::placement::read {path} {
         switch -- $kind {
             device { set names $device_fields }
             track { set names $track_fields }
-            default { fail "$where is neither a device nor a track line: '$kind'" }
+            group { set names {group type} }
+            default { fail "$where is neither a group, a device nor a track line: '$kind'" }
         }
         set count [llength [lrange $fields 1 end]]
         if {$count != [llength $names]} {
@@ -48,6 +52,18 @@ proc ::nicktrim::placement::read {path} {
         set entry [dict create]
         foreach name $names field [lrange $fields 1 end] {
             dict set entry $name $field
+        }
+
+        if {$kind eq "group"} {
+            set group [dict get $entry group]
+            if {[dict get $entry type] ni $types} {
+                fail "$where: group type '[dict get $entry type]' is not one of [join $types {, }]"
+            }
+            if {[dict exists $groups $group]} {
+                fail "$where: group $group is declared twice"
+            }
+            dict set groups $group [dict get $entry type]
+            continue
         }
 
         if {$kind eq "device"} {
@@ -94,13 +110,18 @@ proc ::nicktrim::placement::read {path} {
     if {$devices eq {}} {
         fail "'$path' holds no device"
     }
-    return [dict create devices $devices tracks $tracks]
+    return [dict create devices $devices tracks $tracks groups $groups]
 }
 
-# Width-weighted centroids of every a/b pair of labels within a group
+# Width-weighted centroids of every a/b pair of labels within a group. A
+# group declared of a type other than centroid holds mirrored twins and is
+# passed over; an undeclared group is checked.
 proc ::nicktrim::placement::centroids {report} {
+    set types [expr {[dict exists $report groups] ? [dict get $report groups] : {}}]
     set sums [dict create]
     foreach device [dict get $report devices] {
+        set group [dict get $device group]
+        if {[dict exists $types $group] && [dict get $types $group] ne "centroid"} continue
         if {![regexp {^(.+)([ab])$} [dict get $device label] -> stem side]} continue
         set key [list [dict get $device group] $stem $side]
         if {![dict exists $sums $key]} {
