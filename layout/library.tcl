@@ -26,8 +26,8 @@ namespace eval ::layout {
     # how far a blocked metal2 terminal may jog along its level
     variable jog 1.5
 
-    # bars of a device this wide or wider span all its fingers
-    variable spanning 1.2
+    # the source bar of a device this wide or wider spans all its fingers
+    variable spanning 1.4
 
     # a pair of cuts on heavy nets sits this far either side of the centre
     variable cut_offset 0.21
@@ -94,9 +94,14 @@ proc ::layout::sequence {counts} {
     return [concat $half [lreverse $half]]
 }
 
-# Rail of a dummy: its own type's bulk
+# Rail of a ring: its own type's bulk
 proc ::layout::rail {kind} {
     return [expr {$kind eq "p" ? "vdd" : "vss"}]
+}
+
+# A dummy sits on the rail of its own type
+proc ::layout::dummy_rail {kind} {
+    return [rail $kind]
 }
 
 proc ::layout::class_of {net} {
@@ -113,17 +118,28 @@ proc ::layout::class_of {net} {
 # the other nets, then the quiet nets, each group in name order. When a
 # channel holds both noisy and quiet nets and no shield, the shield net
 # is added, so that a grounded track always stands between them.
-proc ::layout::track_order {nets} {
+#
+# Within a class, a net with the larger share of its terminals above the
+# channel takes the higher track (shares maps a net to that share, 0.5 if
+# not given), so that fewer stubs cross.
+proc ::layout::track_order {nets {shares {}}} {
     variable shield
     set groups [dict create noisy {} shield {} plain {} quiet {}]
     foreach net [lsort -unique $nets] {
-        dict lappend groups [class_of $net] $net
+        set share [expr {[dict exists $shares $net] ? [dict get $shares $net] : 0.5}]
+        dict lappend groups [class_of $net] [list $net $share]
     }
     if {[llength [dict get $groups noisy]] && [llength [dict get $groups quiet]]
             && ![llength [dict get $groups shield]]} {
-        dict set groups shield [list $shield]
+        dict set groups shield [list [list $shield 0.5]]
     }
-    return [concat {*}[dict values $groups]]
+    set order {}
+    dict for {class members} $groups {
+        foreach member [lsort -real -decreasing -index 1 $members] {
+            lappend order [lindex $member 0]
+        }
+    }
+    return $order
 }
 
 proc ::layout::cuts_for {net} {
@@ -327,7 +343,7 @@ proc ::layout::centroid_devices {names} {
     }
     foreach end {0 end} {
         lassign [lindex $devices $end] - cell kind wf fingers
-        set net [rail $kind]
+        set net [dummy_rail $kind]
         set dummy [list dummy $cell $kind $wf $fingers [list $net $net $net $net] $unit_gap]
         if {$end eq "0"} {
             set devices [linsert $devices 0 $dummy]
@@ -404,8 +420,8 @@ proc ::layout::plan_res {side names} {
 }
 
 # A unit-resistor array: one bar a unit of each entry in the given order,
-# a tap on every junction, and a dummy bar at each end with both heads on
-# vss
+# joined in a snake with a tap on every junction, and a dummy bar at each
+# end whose heads join the ring (vss)
 proc ::layout::plan_resarray {names} {
     variable bar_pitch
     variable bar_reach
@@ -414,7 +430,8 @@ proc ::layout::plan_resarray {names} {
     set first [entry [lindex $names 0]]
     set cell [make rppd w [dict get $first w] l [dict get $first l] guard 0 bar 0 vias 0]
     set half [lindex [bounds $cell] 3]
-    set bars [list [list dummy vss vss]]
+    set bars {}
+    set nets {}
     foreach name $names {
         set entry [entry $name]
         if {[dict get $entry w] != [dict get $first w] || [dict get $entry l] != [dict get $first l]} {
@@ -426,24 +443,73 @@ proc ::layout::plan_resarray {names} {
             set low [expr {$unit == 1 ? $from : "${name}_[expr {$unit - 1}]"}]
             set high [expr {$unit == $units ? $to : "${name}_$unit"}]
             lappend bars [list $name $low $high]
+            lappend nets $low $high
         }
     }
-    lappend bars [list dummy vss vss]
-    set items {}
-    set nets {}
-    set y 0
-    foreach bar $bars {
-        lassign $bar name low high
-        lappend items [list bar $name $cell $half $y $half $low $high]
-        lappend nets $low $high
-        set y [expr {$y - $bar_pitch}]
-    }
-    set bottom [expr {$y + $bar_pitch - 0.45}]
+    set count [expr {[llength $bars] + 2}]
+    set bottom [expr {-($count - 1) * $bar_pitch - 0.45}]
     set content [list [expr {-$bar_reach - 0.3}] $bottom [expr {2 * $half + $bar_reach + 0.3}] 0.45]
     set outer [grow [grow $content $ring_side] $ring_width]
     lappend nets vss
+    set items [list [list resarray [lindex $names 0] $cell $half 0 $half $bars $outer]]
     return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
         nets [lsort -unique $nets]]
+}
+
+proc ::layout::draw_resarray {index group item dx dy} {
+    variable bar_pitch
+    variable bar_reach
+    variable ring_width
+    lassign $item type label cell cx cy half bars outer
+    set x [expr {$dx + $cx}]
+    set left [expr {$x - $half + 0.15}]
+    set right [expr {$x + $half - 0.15}]
+    set count [expr {[llength $bars] + 2}]
+    set ys {}
+    for {set bar 0} {$bar < $count} {incr bar} {
+        set y [expr {$dy + $cy - $bar * $bar_pitch}]
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell 90 child 0 0 parent [um $x] [um $y]
+        lappend ys $y
+    }
+
+    # dummies: both heads up or down into the ring
+    lassign [shift $outer $dx $dy] - ring_bottom - ring_top
+    foreach y [list [lindex $ys 0] [lindex $ys end]] edge [list [expr {$ring_top - $ring_width / 2}] [expr {$ring_bottom + $ring_width / 2}]] {
+        foreach head [list $left $right] {
+            paint_box m1 [expr {$head - 0.13}] [expr {min($y, $edge) - 0.21}] [expr {$head + 0.13}] [expr {max($y, $edge) + 0.21}]
+        }
+    }
+
+    # the snake: bar k runs left to right when k is even, and each
+    # junction is a joint on its side with a tap reaching out
+    set last [expr {[llength $bars] - 1}]
+    set k -1
+    foreach bar $bars y [lrange $ys 1 end-1] position [lrange $ys 2 end] {
+        incr k
+        lassign $bar name low high
+        set from [expr {$k % 2 == 0 ? $left : $right}]
+        set to [expr {$k % 2 == 0 ? $right : $left}]
+        if {$k == 0} {
+            reach_out $index $low $from $y [expr {$from == $left ? -1 : 1}]
+        }
+        if {$k == $last} {
+            reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
+        } else {
+            paint_box m1 [expr {$to - 0.13}] [expr {$position - 0.23}] [expr {$to + 0.13}] [expr {$y + 0.23}]
+            reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
+        }
+    }
+}
+
+# A metal1 strip from a bar's head outwards by the reach, as a terminal
+proc ::layout::reach_out {index net head y sign} {
+    variable bar_reach
+    set far [expr {$head + $sign * $bar_reach}]
+    paint_box m1 [expr {min($head, $far) - 0.13}] [expr {$y - 0.21}] [expr {max($head, $far) + 0.13}] [expr {$y + 0.21}]
+    set near [expr {$head + $sign * 0.4}]
+    set end [expr {$far - $sign * 0.2}]
+    terminal $index $net m1 [expr {min($near, $end)}] [expr {max($near, $end)}] $y
 }
 
 proc ::layout::plan_cap {side names} {
@@ -484,7 +550,10 @@ proc ::layout::plan_group {group} {
 
 # Floorplan
 
-proc ::layout::begin {cell} {
+# Starts a cell. Options: -sizes FILE (design/sizes.tcl), -topology
+# FOLDER (design/topology) and -output FOLDER (build/layout/CELL), where
+# the GDS and the placement report go.
+proc ::layout::begin {cell args} {
     variable parts
     variable wiring
     variable ports
@@ -496,8 +565,16 @@ proc ::layout::begin {cell} {
     variable made
     array unset made
     variable cell_name $cell
-    set sizes [::nicktrim::sizes::read design/sizes.tcl]
-    set topology [::nicktrim::netlist::topology $cell]
+    variable output
+    set options [dict merge [dict create -sizes design/sizes.tcl -topology "" -output [file join build layout $cell]] $args]
+    foreach key [dict keys $options] {
+        if {$key ni {-sizes -topology -output}} {
+            return -code error "layout: unknown option '$key'"
+        }
+    }
+    set output [file normalize [dict get $options -output]]
+    set sizes [::nicktrim::sizes::read [dict get $options -sizes]]
+    set topology [::nicktrim::netlist::topology $cell [dict get $options -topology]]
     set parts [expr {[dict exists $sizes $cell] ? [dict get $sizes $cell] : {}}]
     set wiring [dict get $topology entries]
     set ports [dict get $topology ports]
@@ -638,9 +715,10 @@ proc ::layout::draw_mos {index group item dx dy} {
     set pitch [dict get $frame pitch]
     lappend placements [format "device %s %s %s %.3f %.3f %.3f %s %s %s %s" $group $label $kind \
         [expr {($left + $right) / 2.0}] [expr {($top + $bottom) / 2.0}] [expr {$wf * $nf}] $drain $gate $source $bulk]
+    # the drain bar keeps 0.36 um below the gate contact's pads
     set low [expr {$bottom + 0.07}]
-    set high [expr {$top - 0.07}]
-    foreach {net level} [list $source $low $drain [expr {$high - 0.38}]] parity {0 1} {
+    set high [expr {$top - 0.6}]
+    foreach {net level} [list $source $low $drain $high] parity {0 1} {
         set centers {}
         for {set finger $parity} {$finger <= $nf} {incr finger 2} {
             lappend centers [expr {$left + 0.15 + $finger * $pitch}]
@@ -698,24 +776,6 @@ proc ::layout::draw_res {index group item dx dy} {
         paint_box m1 [expr {$right - 0.13}] [expr {$y - 0.21}] [expr {$right + $bar_reach}] [expr {$y + 0.21}]
         terminal $index $last m1 [expr {$right + 0.4}] [expr {$right + $bar_reach - 0.2}] $y
     }
-}
-
-# One bar of a unit-resistor array: its left head reaches out to the
-# left and its right head to the right, each a terminal of its own, so
-# that every junction is joined and tapped in the channel.
-proc ::layout::draw_bar {index group item dx dy} {
-    variable bar_reach
-    lassign $item type label cell cx cy half low high
-    set x [expr {$dx + $cx}]
-    set y [expr {$dy + $cy}]
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell 90 child 0 0 parent [um $x] [um $y]
-    set left [expr {$x - $half + 0.15}]
-    set right [expr {$x + $half - 0.15}]
-    paint_box m1 [expr {$left - $bar_reach}] [expr {$y - 0.21}] [expr {$left + 0.13}] [expr {$y + 0.21}]
-    terminal $index $low m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y
-    paint_box m1 [expr {$right - 0.13}] [expr {$y - 0.21}] [expr {$right + $bar_reach}] [expr {$y + 0.21}]
-    terminal $index $high m1 [expr {$right + 0.4}] [expr {$right + $bar_reach - 0.2}] $y
 }
 
 # Unit plates in a row share one metal5 bottom plate. Their TopMetal1
@@ -899,6 +959,7 @@ proc ::layout::finish {} {
     variable cuts
     variable ports
     variable cell_name
+    variable output
 
     # plans and the rows that hold each net
     set net_rows {}
@@ -929,7 +990,13 @@ proc ::layout::finish {} {
         }
     }
     for {set channel 0} {$channel < $row_count - 1} {incr channel} {
-        dict set channel_nets $channel [track_order [dict get $channel_nets $channel]]
+        set shares {}
+        foreach net [lsort -unique [dict get $channel_nets $channel]] {
+            set rows_of [dict get $net_rows $net]
+            set above [llength [lmap row $rows_of {if {$row <= $channel} {set row} else continue}]]
+            dict set shares $net [expr {double($above) / [llength $rows_of]}]
+        }
+        dict set channel_nets $channel [track_order [dict get $channel_nets $channel] $shares]
     }
 
     # rows and channels upwards from y = 0
@@ -1166,7 +1233,8 @@ proc ::layout::finish {} {
     lassign [box values] x0 y0 x1 y1
     puts [format "%s: %.2f x %.2f um, %.0f um2" $cell_name [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
         [expr {($x1 - $x0) * ($y1 - $y0)}]]
-    set folder [file join build layout $cell_name]
+    set folder $output
+    file mkdir $folder
     set channel [open [file join $folder placement.txt] w]
     puts $channel "# Generated by layout/library.tcl for $cell_name. Do not edit."
     puts $channel [join [concat $placements $report] \n]
