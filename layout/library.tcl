@@ -46,28 +46,26 @@ namespace eval ::layout {
 
 # Pure planning: no Magic command is called here
 
-# Units of each entry of a common-centroid array, as name, count and the
-# width factor of one element. An entry of several units is arrayed by
-# unit, a single unit by finger. An odd count is drawn as twice as many
-# elements of half the width, so that every name can be mirrored about
-# the array's centre.
+# Elements of each entry of a common-centroid array, as name, count,
+# fingers and width of one element (in um). An entry of several units is
+# arrayed by unit, and an odd count of units is drawn as twice as many of
+# half the width, so that every name can be mirrored about the array's
+# centre. A single unit is drawn as two one-finger halves of its whole
+# width, which keeps the array short and its wiring light.
 proc ::layout::elements {entries} {
     set result {}
     dict for {name entry} $entries {
         set units [dict get $entry units]
-        if {$units > 1} {
-            set count $units
-            set fingers [dict get $entry nf]
+        set nf [dict get $entry nf]
+        set wf [dict get $entry wf]
+        if {$units == 1} {
+            set element [dict create name $name count 2 fingers 1 width [grid [expr {$nf * $wf / 2.0}]]]
+        } elseif {$units % 2} {
+            set element [dict create name $name count [expr {2 * $units}] fingers $nf width [grid [expr {$wf / 2.0}]]]
         } else {
-            set count [dict get $entry nf]
-            set fingers 1
+            set element [dict create name $name count $units fingers $nf width [expr {double($wf)}]]
         }
-        set width 1.0
-        if {$count % 2} {
-            set count [expr {2 * $count}]
-            set width 0.5
-        }
-        lappend result [dict create name $name count $count fingers $fingers width $width]
+        lappend result $element
     }
     return $result
 }
@@ -331,7 +329,7 @@ proc ::layout::centroid_devices {names} {
     foreach element [elements $entries] {
         set name [dict get $element name]
         set entry [dict get $entries $name]
-        set wf [expr {[dict get $entry wf] * [dict get $element width]}]
+        set wf [dict get $element width]
         set fingers [dict get $element fingers]
         dict set cells $name [list [mos_cell [dict get $entry device] $wf [dict get $entry l] $fingers] $wf $fingers]
         dict set counts $name [dict get $element count]

@@ -8,8 +8,8 @@ set ::layout::heavy {vdd vss outp outn}
 ::layout::row out {{mos p {m6a m5 m6b}}}
 ::layout::row input {{mos p {mc1 mc5}} {centroid p {m1a m1b}} {mos p {mb2 mc2}}}
 ::layout::row loads {{mos n {m7a}} {centroid n {m3a m3b m4a m4b}} {mos n {m7b}}}
-::layout::row bias {{cap a {csa}} {mos n {mb0 mc3 mc4 mb1}} {cap b {csb}}}
-::layout::row passives {{res a {rsa rza}} {cap a {cca}} {cap b {ccb}} {res b {rsb rzb}}}
+::layout::row bias {{cap a {csa cca}} {mos n {mb0 mc3 mc4 mb1}} {cap b {ccb csb}}}
+::layout::row strings {{res a {rsa rza}} {res b {rsb rzb}}}
 
 ::layout::finish
 quit -noprompt

@@ -19,14 +19,14 @@ proc centres {order} {
 
 # Planning
 
-test layout-elements-1 {units are arrayed by unit, a single unit by finger, and odd counts by halves} -body {
+test layout-elements-1 {units are arrayed by unit, an odd count by halves, and a single unit as two one-finger halves} -body {
     ::layout::elements {
         m1a {device sg13_hv_pmos l 0.6 wf 8.15 nf 2 units 4}
         m3a {device sg13_hv_nmos l 1.5 wf 1.85 nf 3 units 1}
         m4a {device sg13_hv_nmos l 2.0 wf 4.55 nf 1 units 1}
         mx  {device sg13_hv_nmos l 1.0 wf 2.00 nf 2 units 3}
     }
-} -result {{name m1a count 4 fingers 2 width 1.0} {name m3a count 6 fingers 1 width 0.5} {name m4a count 2 fingers 1 width 0.5} {name mx count 6 fingers 2 width 0.5}}
+} -result {{name m1a count 4 fingers 2 width 8.15} {name m3a count 2 fingers 1 width 2.775} {name m4a count 2 fingers 1 width 2.275} {name mx count 6 fingers 2 width 1.0}}
 
 test layout-sequence-1 {two names of two units each make ABBA} -body {
     ::layout::sequence {a 2 b 2}
