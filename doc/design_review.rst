@@ -131,7 +131,7 @@ The OTA and the integrator were measured again at seven corners, on the schemati
      - The offset sizing came after the power-up repair, although both change the first-stage loads, and moving load current from the fixed sinks to the CMFB-driven loads raises the common-mode loop's gain.
      - low
      - One sizing step sets the pair and the loads for both, with the sinks at 0.45 of the starved pair. The CMFB pair runs at twice its current and a lower gm/ID, which holds the common-mode margin at the crossings (doc/ota.md, Common-mode feedback).
-     - The loop bench at every corner (cmfb_phase_margin): 52.5 and 53.8 degrees at slow_bcs and fast_hot with the extracted OTA, against 53.8 and 56.0 before.
+     - The loop bench at every corner (cmfb_phase_margin): 52.5 and 53.8 degrees at slow_bcs and fast_hot with the extracted OTA as re-sized, against 53.8 and 56.0 before, and 50.9 and 52.3 degrees with the OTA drawn on the layout library (R17).
 
 Output zero error and gain factor
 ---------------------------------
@@ -162,3 +162,21 @@ These rows come with the OZE comparison and the gain factor k in nicktrim predic
      - low
      - One definition, the OTA's gain in the integrating band, in nicktrim predict, and verify's table no longer prints k as a figure of its own.
      - `make verify-op` (the gain_factor_k rows), and tests/verify.test (verify's own rows leave k to the OZE check).
+
+Layout library
+--------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R17
+     - The OTA's placer and router would not carry the next cells. Tracks went in name order, so rst and rstb would run beside sump and sumn. Cf plates would lie in a line, a transmission gate's halves in different rows, the pair array was common-centroid for even counts only with its dummies on vdd, resistor chains had taps at their ends only, EXTBlock was added to the final GDS only, 218 uA paths used single vias, and the first-stage loads were mirrored far apart with no dummies.
+     - medium
+     - One library, layout/library.tcl, draws every cell from its floorplan (doc/layout.md). Tracks go in class order with a vss shield between clocks and quiet nets. Common-centroid arrays take any count, with dummies on their own rail. A transmission gate is one NMOS and PMOS pair with rings side by side. Resistor arrays tap every junction and have a dummy bar at each end. Heavy nets take two cuts a via. Each cell's GDS gets its EXTBlock, and a parent reads the child's GDS read-only. The OTA's loads m3a, m3b, m4a and m4b are one common-centroid array with dummies. The interleaved Cf plates come with the integrator's layout.
+     - tests/layout.test (planted floorplans drawn in Magic: an odd-count pair, dummies on the wrong rail and unshielded clocks each fail), tests/placement.test, tests/child.test and tests/fixup.test. `make` checks every cell's placement report. signoff's DRC, LVS and extraction of the OTA, and ota_dc_gain after extraction at every corner.

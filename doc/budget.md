@@ -10,7 +10,8 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make verify-op` (predict, then ota_ac, loop and the window gain at three corners, and 40 OZE draws at tt) | 39.8 s | 76.2 s |
 | one OZE draw at tt (a 10-draw run of `nicktrim verify` in 7.8 s) | 0.78 s | 0.77 s |
 | one window-gain run of `nicktrim verify` | 0.76 s | 0.73 s |
-| unit tests (`tclsh tests/all.tcl`, 684 cases) | 117.4 s | 122.7 s |
+| unit tests (`tclsh tests/all.tcl`, 778 cases) | 108.5 s | 112.9 s |
+| the OTA's layout on the library (`make build/gds/ota.gds`: Magic, the placement check, the fix-up) | 1.6 s | 1.6 s |
 | `signoff run --only lock` | 0.7 s | 1.5 s |
 | `signoff run --only rebuilt` | 0.5 s | 1.4 s |
 | `signoff run --only drc` (KLayout deck on ota) | 7.3 s | 16.6 s |
@@ -25,4 +26,4 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make test` on two cores | 256.8 s | 318.3 s |
 | `.ci/run` on a clean clone, with apt-get | 385.6 s | 518.7 s |
 
-`make verify-op` and the OZE draws were timed with `time` when the OZE comparison was added (doc/integrator.md), the draws as one ngspice run of ten. The unit tests and `.ci/run` were timed again, with `time`, once the own checks had gained their cases (doc/verification.md). Those cases add 348 unit tests and 22 CPU-seconds, most of it in the second simulations of the table quantities and the hand figures of predict. The OZE cases add 40 more and 32 CPU-seconds. In the same CI run the faults step took 124 s against 56 s before, because the pmos_reads_nmos_table fault runs `make verify-op`, which now holds the 40 OZE draws. The other rows are from the earlier commit. The corner slow_cold costs 8.2 CPU-seconds in the spec step (63.8 s against 55.6 s of user time without it) and 32 CPU-seconds in the faults step (135.1 s against 103.0 s), so about 0.7 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, and `make test` 4.3 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+`make verify-op` and the OZE draws were timed with `time` when the OZE comparison was added (doc/integrator.md), the draws as one ngspice run of ten. The unit tests and `.ci/run` were timed again, with `time`, once the own checks had gained their cases (doc/verification.md). Those cases add 348 unit tests and 22 CPU-seconds, most of it in the second simulations of the table quantities and the hand figures of predict. The OZE cases add 40 more and 32 CPU-seconds. The layout library's cases (tests/layout.test, five small cells drawn in Magic) take 3 s and the placement and child cases 4 s more. A whole `signoff run` on the OTA drawn with the library took 110 s wall and 180 CPU-seconds. In the CI run before the library the faults step took 124 s against 56 s before, because the pmos_reads_nmos_table fault runs `make verify-op`, which now holds the 40 OZE draws. The other rows are from the earlier commit. The corner slow_cold costs 8.2 CPU-seconds in the spec step (63.8 s against 55.6 s of user time without it) and 32 CPU-seconds in the faults step (135.1 s against 103.0 s), so about 0.7 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, and `make test` 4.3 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.

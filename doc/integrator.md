@@ -70,16 +70,16 @@ The same with both Miller plates halved in area (the halved_cc fault's patch app
 | fast_hot | 398 | 46.3 | 106 | 45.7 |
 | slow_cold | 527 | 47.8 | 120 | 57.9 |
 
-The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out (`signoff sim signoff/subpath.toml loop --corner CORNER`), and there the margins are 1 to 4 degrees lower:
+The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out (`signoff sim signoff/subpath.toml loop --corner CORNER`, on the OTA drawn with the layout library, doc/ota.md), and there the margins are 2 to 6 degrees lower:
 
 | corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
 | --- | --- | --- | --- | --- |
-| tt | 288 | 74.1 | 68.2 | 60.8 |
-| slow | 225 | 76.6 | 55.7 | 60.5 |
-| fast | 386 | 71.3 | 85.6 | 60.9 |
-| slow_bcs | 232 | 74.2 | 65.0 | 52.5 |
-| fast_hot | 250 | 72.9 | 67.6 | 53.8 |
-| slow_cold | 351 | 76.6 | 69.9 | 66.8 |
+| tt | 276 | 71.6 | 64.4 | 59.6 |
+| slow | 216 | 74.2 | 53.3 | 59.1 |
+| fast | 369 | 68.6 | 78.9 | 60.1 |
+| slow_bcs | 222 | 72.4 | 62.0 | 50.9 |
+| fast_hot | 239 | 71.1 | 64.4 | 52.3 |
+| slow_cold | 336 | 73.3 | 64.6 | 65.9 |
 
 ## Reset switches
 

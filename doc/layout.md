@@ -1,0 +1,48 @@
+# Layout library
+
+Every cell is drawn in Magic by a script under layout/ that sources layout/library.tcl. The script names the cell's net classes and its rows of device groups, top to bottom, and calls `::layout::finish`. The library plans each group, places the rows, routes the channels between them, labels the ports on their tracks, and writes the GDS and a placement report into build/layout/CELL/. The OTA's whole script is its floorplan:
+
+    ::layout::begin ota
+    set ::layout::quiet {inp inn}
+    set ::layout::heavy {vdd vss outp outn}
+    ::layout::row out {{mos p {m6a m5 m6b}}}
+    ::layout::row input {{mos p {mc1 mc5}} {centroid p {m1a m1b}} {mos p {mb2 mc2}}}
+    ...
+    ::layout::finish
+
+Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL.tcl, so a new sizing redraws the cell. `::layout::begin` takes `-sizes`, `-topology` and `-output` for the test cells in tests/cases/layout.
+
+## Groups
+
+| group | drawing |
+| --- | --- |
+| `mos KIND NAMES` | every unit of each entry in turn, in one p-tap (NMOS) or n-tap ring (PMOS, inside its n-well) |
+| `centroid KIND NAMES` | a common-centroid array of the entries in one ring, with a dummy at each end |
+| `tgate {NMOS PMOS}` | a transmission gate: the NMOS in its p-tap ring and the PMOS in its n-tap ring and n-well, side by side |
+| `res SIDE NAMES` | each entry's bars stacked and joined end to end in a p-tap ring |
+| `resarray NAMES` | unit bars of equal size in a snake, with a tap on every junction and a dummy bar at each end |
+| `cap SIDE NAMES` | each entry's plates side by side, joined on Metal5 and TopMetal1 |
+
+A common-centroid array takes an entry of several units unit by unit. An odd count of units is drawn as twice as many units of half the width, and a single unit as two one-finger halves of its whole width, so every entry has an even count. The order is mirror-symmetric: the first half takes the entries in turn and the second half is the first reversed. For m3a, m3b, m4a and m4b that gives m3a m3b m4a m4b m4b m4a m3b m3a, and every entry's centroid lies at the array's centre. The dummies copy the end element and have all four terminals on the rail of their own type (vss for NMOS, vdd for PMOS), so signoff drops them from LVS. Devices in an array are centred on the row's centre line, so elements of different widths keep a common centroid in y as well. LVS adds the widths of parallel devices of one length, so a split unit compares with the schematic's single device.
+
+The dummy bars of a resistor array have both heads joined to the ring on Metal1, and every junction of the snake reaches out on Metal1 as a terminal of its own. The DAC's ladder needs these taps.
+
+## Routing
+
+A channel lies between two rows, with one horizontal Metal3 track a net. Terminals rise or drop to their track on vertical Metal4 stubs, and a net found in more than one channel is joined by Metal4 risers. Within a channel the tracks go in class order from the top: noisy nets (clocks and switch gates), the supplies, the other nets, then the quiet nets (summing nodes, amplifier and comparator inputs). When a channel holds a noisy and a quiet net but no supply, a vss shield is added between them, spanning the channel. Within a class, a net with more of its groups above the channel takes a higher track, so that fewer stubs cross.
+
+The source and drain bars of a drawn device on a heavy net (one that carries more than 100 uA) take two cuts at every via to the track, and the heavy net's tracks are 0.72 um wide. Gates, rings and dummies carry no current and take one cut. A stub that finds no room on its terminal may jog along its Metal2 bar by up to 1.5 um. A failed stub names the routed shapes around it.
+
+## Placement report and checks
+
+build/layout/CELL/placement.txt lists each group with its type, each MOS with its group, label, kind, diffusion centre, width and nets, and each track with its channel, net, height and class. `make` runs `tclsh bin/nicktrim placement` on it after Magic. It checks that the width-weighted centroids of every a/b pair in a centroid group agree within the 5 nm grid, that every dummy is on its own rail, and that no noisy track lies directly beside a quiet one. tests/layout.test draws small planted floorplans from tests/cases/layout in Magic and checks them with Magic's DRC and these checks:
+
+- An NMOS pair of three units a side, drawn as six halves.
+- The same pair in an unmirrored order, which must fail its centroid.
+- The same pair with its dummies on vdd, which must fail.
+- A transmission gate over a tapped resistor string, with the clocks rst and rstb and the summing node sum in one channel.
+- The same cell with the quiet tracks put straight after the noisy ones, which must fail.
+
+## Cells inside cells
+
+Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell reads a finished child with `::layout::child CELL PATH`, which reads the child's GDS read-only. Magic then copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test).
