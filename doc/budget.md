@@ -24,6 +24,6 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `signoff sim ... startup --corner slow_cold` | 2.6 s | 3.3 s |
 | `signoff run --only faults` (halved_cc, and pmos_reads_nmos_table through make verify-op) | 62.8 s | 139.8 s |
 | `make test` on two cores | 256.8 s | 318.3 s |
-| `.ci/run` on a clean clone, with apt-get | 385.6 s | 518.7 s |
+| `.ci/run` on a clean clone, with apt-get | 282.1 s | 379.7 s |
 
-`make verify-op` and the OZE draws were timed with `time` when the OZE comparison was added (doc/integrator.md), the draws as one ngspice run of ten. The unit tests and `.ci/run` were timed again, with `time`, once the own checks had gained their cases (doc/verification.md). Those cases add 348 unit tests and 22 CPU-seconds, most of it in the second simulations of the table quantities and the hand figures of predict. The OZE cases add 40 more and 32 CPU-seconds. The layout library's cases (tests/layout.test, five small cells drawn in Magic) take 3 s and the placement and child cases 4 s more. A whole `signoff run` on the OTA drawn with the library took 110 s wall and 180 CPU-seconds. In the CI run before the library the faults step took 124 s against 56 s before, because the pmos_reads_nmos_table fault runs `make verify-op`, which now holds the 40 OZE draws. The other rows are from the earlier commit. The corner slow_cold costs 8.2 CPU-seconds in the spec step (63.8 s against 55.6 s of user time without it) and 32 CPU-seconds in the faults step (135.1 s against 103.0 s), so about 0.7 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, and `make test` 4.3 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+Some rows were timed again, with `time`, after the first stage's re-sizing. `make verify-op` and the OZE draws were timed when the OZE comparison was added (doc/integrator.md), the draws as one ngspice run of ten. The unit tests, the OTA's layout and `.ci/run` were timed once the OTA was drawn on the layout library (doc/layout.md). The own checks' cases (doc/verification.md) added 348 unit tests and 22 CPU-seconds, most of it in the second simulations of the table quantities and the hand figures of predict. The OZE cases added 40 more and 32 CPU-seconds, and the layout library's cases 7 s (five small cells drawn in Magic, and the placement and child cases). The faults step now runs `make verify-op` with its 40 OZE draws for the pmos_reads_nmos_table fault, which took it from 56 s to 92 s in the last CI run. The other rows are from the earlier commit. The corner slow_cold costs 8.2 CPU-seconds in the spec step (63.8 s against 55.6 s of user time without it) and 32 CPU-seconds in the faults step (135.1 s against 103.0 s), so about 0.7 CPU-minutes together. The start-up bench runs in 2 to 3 CPU-seconds a corner. The sizing takes 20 CPU-seconds more than before, for the power-up rule's operating points and the larger tables, and the unit tests 30 more, for the sizing rules, the offset Monte Carlo and the start-up cases at slow_cold. The whole CI run takes about 5 CPU-minutes, and `make test` 4.3 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other four cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
