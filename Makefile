@@ -3,8 +3,8 @@
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CELLS := ota integrator_network integrator
-# cells with a layout generator in layout/
-DRAWN := ota
+# cells with a layout generator in layout/, children before parents
+DRAWN := ota integrator_network integrator
 
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
@@ -45,6 +45,9 @@ build/layout/%.gds: layout/%.tcl layout/library.tcl layout/child.tcl nicktrim/pl
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
 	tclsh bin/nicktrim placement build/layout/$*/placement.txt
 	cp build/layout/$*/$*.gds $@
+
+# the integrator places the finished OTA and network
+build/layout/integrator.gds: build/gds/ota.gds build/gds/integrator_network.gds
 
 build/gds/%.gds: build/layout/%.gds layout/fixup.py
 	@mkdir -p $(@D)

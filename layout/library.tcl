@@ -5,6 +5,7 @@
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim number.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim sizes.tcl]
 source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim netlist.tcl]
+source [file join [file dirname [file dirname [file normalize [info script]]]] nicktrim placement.tcl]
 source [file join [file dirname [file normalize [info script]]] child.tcl]
 
 namespace eval ::layout {
@@ -19,6 +20,8 @@ namespace eval ::layout {
     variable bar_pitch 1.6
     variable bar_reach 2.5
     variable plate_gap 1.2
+    # room beside a row of plates for risers
+    variable plate_side 4.0
     variable track_pitch 0.7
     variable channel_margin 0.6
     variable clearance 0.3
@@ -42,6 +45,9 @@ namespace eval ::layout {
 
     variable cell ""
     variable rows {}
+    # nets labelled on a channel along the top or bottom edge, for a
+    # parent cell to reach
+    variable pins {}
 }
 
 # Pure planning: no Magic command is called here
@@ -353,15 +359,16 @@ proc ::layout::centroid_devices {names} {
 }
 
 # A transmission gate: the NMOS in its p-tap ring and the PMOS in its
-# n-tap ring and n-well, side by side
+# n-tap ring and n-well, side by side in the order given
 proc ::layout::plan_tgate {names} {
     variable group_gap
-    lassign $names nmos pmos
-    if {[kind_of $nmos] ne "n" || [kind_of $pmos] ne "p"} {
-        return -code error "layout: a transmission gate is an NMOS then a PMOS, not $nmos and $pmos"
+    lassign $names first second
+    set kinds [list [kind_of $first] [kind_of $second]]
+    if {[lsort $kinds] ne {n p}} {
+        return -code error "layout: a transmission gate is an NMOS and a PMOS, not $first and $second"
     }
-    set left [plan_mos n [mos_devices [list $nmos]]]
-    set right [plan_mos p [mos_devices [list $pmos]]]
+    set left [plan_mos [lindex $kinds 0] [mos_devices [list $first]]]
+    set right [plan_mos [lindex $kinds 1] [mos_devices [list $second]]]
     lassign [dict get $left outline] lx0 ly0 lx1 ly1
     lassign [dict get $right outline] rx0 ry0 rx1 ry1
     set dx [expr {$lx1 + $group_gap - $rx0}]
@@ -377,7 +384,10 @@ proc ::layout::plan_tgate {names} {
         lset ring 2 [shift [lindex $ring 2] $dx $dy]
         lappend rings $ring
     }
-    set wells [lmap well [dict get $right wells] {shift $well $dx $dy}]
+    set wells [dict get $left wells]
+    foreach well [dict get $right wells] {
+        lappend wells [shift $well $dx $dy]
+    }
     lassign [shift [dict get $right outline] $dx $dy] x0 y0 x1 y1
     set outline [list $lx0 [expr {min($ly0, $y0)}] $x1 [expr {max($ly1, $y1)}]]
     return [dict create items $items rings $rings wells $wells outline $outline \
@@ -418,8 +428,9 @@ proc ::layout::plan_res {side names} {
 }
 
 # A unit-resistor array: one bar a unit of each entry in the given order,
-# joined in a snake with a tap on every junction, and a dummy bar at each
-# end whose heads join the ring (vss)
+# joined in a snake with a tap on every junction where one bar's end is the
+# next one's start, and a dummy bar at each end whose heads join the ring
+# (vss)
 proc ::layout::plan_resarray {names} {
     variable bar_pitch
     variable bar_reach
@@ -480,7 +491,8 @@ proc ::layout::draw_resarray {index group item dx dy} {
     }
 
     # the snake: bar k runs left to right when k is even, and each
-    # junction is a joint on its side with a tap reaching out
+    # junction is a joint on its side with a tap reaching out; a bar that
+    # does not continue its neighbour's chain has terminals at both heads
     set last [expr {[llength $bars] - 1}]
     set k -1
     foreach bar $bars y [lrange $ys 1 end-1] position [lrange $ys 2 end] {
@@ -491,8 +503,13 @@ proc ::layout::draw_resarray {index group item dx dy} {
         if {$k == 0} {
             reach_out $index $low $from $y [expr {$from == $left ? -1 : 1}]
         }
-        if {$k == $last} {
+        if {$k == $last || [lindex $bars $k+1 1] ne $high} {
+            # the next bar starts a chain of its own
             reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
+            if {$k < $last} {
+                set start [lindex $bars $k+1 1]
+                reach_out $index $start $to $position [expr {$to == $left ? -1 : 1}]
+            }
         } else {
             paint_box m1 [expr {$to - 0.13}] [expr {$position - 0.23}] [expr {$to + 0.13}] [expr {$y + 0.23}]
             reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
@@ -533,6 +550,142 @@ proc ::layout::plan_cap {side names} {
     return [dict create items $items rings {} wells {} outline [list 0 0 $x $height] nets [lsort -unique $nets]]
 }
 
+# A row of plates of the entries in the order given, one plate a name,
+# with a dummy plate at each end. Each plate's top and bottom rise to
+# pads above the row; a dummy's are joined there and go to vss. Side
+# margins leave room for risers beside the plates, because metal4 is kept
+# out from under them.
+proc ::layout::plan_caprow {names} {
+    variable plate_gap
+    variable plate_side
+    variable plates_used
+    set first [entry [lindex $names 0]]
+    set cell [make cap_cmim w [dict get $first w] l [dict get $first l]]
+    lassign [bounds $cell] x0 y0 x1 y1
+    set half_x [expr {($x1 - $x0) / 2.0}]
+    set half_y [expr {($y1 - $y0) / 2.0}]
+    set plates [list {dummy vss vss}]
+    set nets {vss}
+    foreach name $names {
+        set entry [entry $name]
+        if {[dict get $entry w] != [dict get $first w] || [dict get $entry l] != [dict get $first l]} {
+            return -code error "layout: $name is not the plate of [lindex $names 0]"
+        }
+        dict incr plates_used $name
+        lassign [nodes $name] top bottom
+        lappend plates [list $name $top $bottom]
+        lappend nets $top $bottom
+    }
+    lappend plates {dummy vss vss}
+    set width [expr {2 * $plate_side + [llength $plates] * 2 * $half_x + ([llength $plates] - 1) * $plate_gap}]
+    set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates]]
+    return [dict create items $items rings {} wells {} outline [list 0 0 $width [expr {2 * $half_y + 2.92}]] \
+        nets [lsort -unique $nets]]
+}
+
+proc ::layout::draw_caprow {index group item dx dy} {
+    variable plate_gap
+    variable plate_side
+    variable shapes
+    lassign $item type label cell half_x half_y plates
+    set pitch [expr {2 * $half_x + $plate_gap}]
+    set edge [expr {$dy + 2 * $half_y}]
+    set pad [expr {$edge + 2.1}]
+    set rise [expr {$edge + 0.6}]
+    set number 0
+    foreach plate $plates {
+        lassign $plate name top bottom
+        set x [expr {$dx + $plate_side + $half_x + $number * $pitch}]
+        set y [expr {$dy + $half_y}]
+        incr number
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        lappend shapes(m4) [list plate [expr {$x - $half_x}] $dy [expr {$x + $half_x}] [expr {$edge - 0.5}]]
+
+        # top plate: a TopMetal1 tab up to a pad, down to metal4
+        set tab [expr {$x - ($half_x - 0.8 - 0.82)}]
+        paint_box m6 [expr {$tab - 0.82}] [expr {$edge - 1.0}] [expr {$tab + 0.82}] [expr {$pad + 0.82}]
+        paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$tab + 0.5}] [expr {$pad + 0.5}]
+        wire m4 $top [expr {$tab - 0.3}] [expr {$pad - 0.3}] [expr {$tab + 0.3}] [expr {$pad + 0.3}]
+        cut via5 $tab $pad
+        cut via4 $tab $pad
+
+        # bottom plate: a metal5 foot up to metal4
+        set foot [expr {$x + ($half_x - 1.1)}]
+        if {$name eq "dummy"} {
+            paint_box m5 [expr {$foot - 0.5}] [expr {$edge - 0.5}] [expr {$foot + 0.5}] [expr {$pad + 0.5}]
+            paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$foot + 0.5}] [expr {$pad + 0.5}]
+            terminal $index $top m4 $tab $tab $pad 0 up
+            continue
+        }
+        paint_box m5 [expr {$foot - 0.5}] [expr {$edge - 0.5}] [expr {$foot + 0.5}] [expr {$rise + 0.4}]
+        wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
+        cut via4 $foot $rise
+        terminal $index $top m4 $tab $tab $pad 0 up
+        terminal $index $bottom m4 $foot $foot $rise 1 up
+    }
+}
+
+# A finished child cell: its GDS read-only, its routed shapes as
+# obstacles and its pins as terminals. map renames a child's net to the
+# parent's; the child's other inner nets keep to themselves.
+proc ::layout::plan_cell {name map} {
+    set report [::nicktrim::placement::read [file join build layout $name placement.txt]]
+    if {[dict get $report bounds] eq ""} {
+        return -code error "layout: the placement report of $name has no bounds"
+    }
+    if {[dict get $report pins] eq ""} {
+        return -code error "layout: $name has no pins for its parent"
+    }
+    ::layout::child $name [file normalize [file join build gds $name.gds]]
+    # a pin takes two cuts only where the child drew its track wide enough
+    set pins [lmap pin [dict get $report pins] {
+        set wide 0
+        foreach shape [dict get $report shapes] {
+            if {[dict get $shape layer] eq "m3" && [dict get $shape net] eq [dict get $pin net]
+                    && [dict get $shape y0] <= [dict get $pin y] && [dict get $shape y1] >= [dict get $pin y]
+                    && [dict get $shape y1] - [dict get $shape y0] >= 0.7} {
+                set wide 1
+            }
+        }
+        dict set pin wide $wide
+        dict set pin net [expr {[dict exists $map [dict get $pin net]] ? [dict get $map [dict get $pin net]] : [dict get $pin net]}]
+    }]
+    set pin_nets [lmap pin [dict get $report pins] {dict get $pin net}]
+    set shapes [lmap shape [dict get $report shapes] {
+        set net [dict get $shape net]
+        if {[dict exists $map $net]} {
+            dict set shape net [dict get $map $net]
+        } elseif {$net ni $pin_nets} {
+            dict set shape net $name/$net
+        } else {
+            set shape
+        }
+    }]
+    set bounds [dict get $report bounds]
+    set outline [list [dict get $bounds x0] [dict get $bounds y0] [dict get $bounds x1] [dict get $bounds y1]]
+    return [dict create items [list [list child $name $pins $shapes]] rings {} wells {} outline $outline \
+        nets [lsort -unique [lmap pin $pins {dict get $pin net}]]]
+}
+
+proc ::layout::draw_child {index group item dx dy} {
+    variable shapes
+    lassign $item type name pins child_shapes
+    box [um $dx] [um $dy] [um $dx] [um $dy]
+    getcell $name child 0 0
+    foreach shape $child_shapes {
+        dict with shape {
+            lappend shapes($layer) [list $net [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        }
+    }
+    foreach pin $pins {
+        dict with pin {
+            terminal $index $net m3 [expr {$x0 + $dx + 0.5}] [expr {$x1 + $dx - 0.5}] [expr {$y + $dy}] $wide \
+                [expr {$side eq "top" ? "up" : "down"}]
+        }
+    }
+}
+
 proc ::layout::plan_group {group} {
     set names [lassign $group type]
     switch -- $type {
@@ -542,6 +695,8 @@ proc ::layout::plan_group {group} {
         res      { return [plan_res [lindex $names 0] [lindex $names 1]] }
         resarray { return [plan_resarray [lindex $names 0]] }
         cap      { return [plan_cap [lindex $names 0] [lindex $names 1]] }
+        caprow   { return [plan_caprow [lindex $names 0]] }
+        cell     { return [plan_cell [lindex $names 0] [lindex $names 1]] }
     }
     return -code error "layout: unknown group type '$type'"
 }
@@ -577,6 +732,8 @@ proc ::layout::begin {cell args} {
     set wiring [dict get $topology entries]
     set ports [dict get $topology ports]
     set rows {}
+    variable pins {}
+    variable plates_used {}
     array unset shapes
     array set shapes {m2 {} m3 {} m4 {}}
     set cuts {}
@@ -589,6 +746,16 @@ proc ::layout::begin {cell args} {
 proc ::layout::row {name groups} {
     variable rows
     dict set rows $name groups $groups
+}
+
+# Nets that get a track in a channel along the top or bottom edge, where
+# their ports are labelled
+proc ::layout::pins {side nets} {
+    variable pins
+    if {$side ni {top bottom}} {
+        return -code error "layout: pins go on the top or bottom edge, not '$side'"
+    }
+    dict set pins $side $nets
 }
 
 # Rows side by side across x, the middle group centred on x = 0
@@ -658,10 +825,24 @@ proc ::layout::channel_for {index net} {
 # A terminal of a net on layer, from x0 to x1 at y. Only the source and
 # drain bars of a drawn device carry current, so only they take the
 # heavy net's pairs of cuts.
-proc ::layout::terminal {index net layer x0 x1 y {carries 0}} {
+#
+# toward (up or down) sends the terminal to the channel on that side of
+# its row, where the net's rows would send it elsewhere.
+proc ::layout::terminal {index net layer x0 x1 y {carries 0} {toward ""}} {
     variable terminals
     set cuts [expr {$carries ? [cuts_for $net] : 1}]
-    lappend terminals [list $index $net $layer $x0 $x1 $y $cuts]
+    lappend terminals [list $index $net $layer $x0 $x1 $y $cuts $toward]
+}
+
+proc ::layout::terminal_channel {index net toward} {
+    variable row_count
+    if {$toward eq "up" && $index > 0} {
+        return [expr {$index - 1}]
+    }
+    if {$toward eq "down" && $index < $row_count - 1} {
+        return $index
+    }
+    return [channel_for $index $net]
 }
 
 proc ::layout::ring {index kind net x0 y0 x1 y1} {
@@ -916,11 +1097,16 @@ proc ::layout::stack {net cuts layer x y} {
     if {$layer eq "m2" && $cuts > 1} {
         wire m2 $net {*}$pad
     }
-    if {$layer ne "m4"} {
+    if {$layer in {m1 m2}} {
         wire m3 $net {*}$pad
         foreach cx [cut_xs $cuts $x] {
             cut via2 $cx $y
         }
+    }
+    if {$layer eq "m3"} {
+        wire m3 $net {*}$pad
+    }
+    if {$layer ne "m4"} {
         foreach cy [cut_ys $cuts $y] {
             cut via3 $x $cy
         }
@@ -974,6 +1160,12 @@ proc ::layout::finish {} {
         incr index
     }
     set row_count $index
+    variable plates_used
+    dict for {name count} $plates_used {
+        if {$count != [dict get [entry $name] units]} {
+            return -code error "layout: $name has [dict get [entry $name] units] plates, and the rows of plates draw $count"
+        }
+    }
     cellname create $cell_name
     load $cell_name
 
@@ -987,9 +1179,23 @@ proc ::layout::finish {} {
             }
         }
     }
-    for {set channel 0} {$channel < $row_count - 1} {incr channel} {
+    # the edge channels: -1 above the top row, row_count - 1 below the last
+    variable pins
+    set edges {}
+    if {[dict exists $pins top]} {
+        dict set channel_nets -1 [dict get $pins top]
+        dict set edges -1 top
+    }
+    if {[dict exists $pins bottom]} {
+        dict set channel_nets [expr {$row_count - 1}] [dict get $pins bottom]
+        dict set edges [expr {$row_count - 1}] bottom
+    }
+    foreach channel [dict keys $channel_nets] {
         set shares {}
         foreach net [lsort -unique [dict get $channel_nets $channel]] {
+            if {![dict exists $net_rows $net]} {
+                return -code error "layout: pin $net is in no group"
+            }
             set rows_of [dict get $net_rows $net]
             set above [llength [lmap row $rows_of {if {$row <= $channel} {set row} else continue}]]
             dict set shares $net [expr {double($above) / [llength $rows_of]}]
@@ -1001,28 +1207,39 @@ proc ::layout::finish {} {
     set tracks {}
     set y 0
     set names [dict keys $rows]
+    set stack {}
+    if {[dict exists $edges [expr {$row_count - 1}]]} {
+        lappend stack [list channel [expr {$row_count - 1}]]
+    }
     for {set index [expr {$row_count - 1}]} {$index >= 0} {incr index -1} {
-        set name [lindex $names $index]
-        lassign [place_row [dict get $rows $name plans]] shifts height
-        dict set rows $name shifts $shifts
-        dict set rows $name y $y
-        set y [expr {$y + $height}]
-        if {$index > 0} {
-            set channel [expr {$index - 1}]
-            set y [expr {$y + $channel_margin}]
-            set previous ""
-            foreach net [lreverse [dict get $channel_nets $channel]] {
-                set half [track_half $net]
-                if {$previous ne ""} {
-                    set y [expr {$y + max($track_pitch, $previous + $half + 0.4)}]
-                } else {
-                    set y [expr {$y + $half}]
-                }
-                dict set tracks $channel $net $y
-                set previous $half
-            }
-            set y [expr {$y + $previous + $channel_margin}]
+        lappend stack [list row $index]
+        if {$index > 0 || [dict exists $edges -1]} {
+            lappend stack [list channel [expr {$index - 1}]]
         }
+    }
+    foreach part $stack {
+        lassign $part kind index
+        if {$kind eq "row"} {
+            set name [lindex $names $index]
+            lassign [place_row [dict get $rows $name plans]] shifts height
+            dict set rows $name shifts $shifts
+            dict set rows $name y $y
+            set y [expr {$y + $height}]
+            continue
+        }
+        set y [expr {$y + $channel_margin}]
+        set previous ""
+        foreach net [lreverse [dict get $channel_nets $index]] {
+            set half [track_half $net]
+            if {$previous ne ""} {
+                set y [expr {$y + max($track_pitch, $previous + $half + 0.4)}]
+            } else {
+                set y [expr {$y + $half}]
+            }
+            dict set tracks $index $net $y
+            set previous $half
+        }
+        set y [expr {$y + $previous + $channel_margin}]
     }
 
     # groups, rings and wells
@@ -1047,13 +1264,11 @@ proc ::layout::finish {} {
                 lappend wells [shift $well $dx $dy]
             }
         }
-        # one n-well across the row
-        if {$wells ne {}} {
-            set x0 [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 0}]]
-            set y0 [tcl::mathfunc::min {*}[lmap well $wells {lindex $well 1}]]
-            set x1 [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 2}]]
-            set y1 [tcl::mathfunc::max {*}[lmap well $wells {lindex $well 3}]]
-            paint_box nwell $x0 $y0 $x1 $y1
+        # Each group has a well of its own. Groups stand 2 um apart, past
+        # the 0.62 um that separate wells need, and a row-wide well would
+        # take in the NMOS groups of a row that mixes both.
+        foreach well $wells {
+            paint_box nwell {*}$well
         }
     }
 
@@ -1064,8 +1279,8 @@ proc ::layout::finish {} {
         list [expr {[lindex $terminal 4] - [lindex $terminal 3]}] $terminal
     }]]
     foreach pair $order {
-        lassign [lindex $pair 1] index net layer low high y count
-        set channel [channel_for $index $net]
+        lassign [lindex $pair 1] index net layer low high y count toward
+        set channel [terminal_channel $index $net $toward]
         set track [dict get $tracks $channel $net]
         set placed 0
         foreach x [candidates $low $high [expr {($low + $high) / 2.0}]] {
@@ -1078,15 +1293,17 @@ proc ::layout::finish {} {
             set placed 1
             break
         }
-        # a metal2 terminal may jog sideways along its own level
-        if {!$placed && $layer eq "m2"} {
+        # a metal2 or metal4 terminal may jog sideways along its own level
+        if {!$placed && $layer in {m2 m4}} {
+            set half [expr {$layer eq "m2" ? 0.19 : 0.3}]
+            set margin [expr {$layer eq "m2" ? 0.2 : 0.3}]
             foreach x [candidates [expr {$low - $jog}] [expr {$high + $jog}] [expr {($low + $high) / 2.0}]] {
                 if {$x >= $low && $x <= $high} continue
-                set strip [list [expr {min($x, $low) - 0.2}] [expr {$y - 0.19}] [expr {max($x, $high) + 0.2}] [expr {$y + 0.19}]]
-                if {![clear m2 $net {*}$strip]} continue
+                set strip [list [expr {min($x, $low) - $margin}] [expr {$y - $half}] [expr {max($x, $high) + $margin}] [expr {$y + $half}]]
+                if {![clear $layer $net {*}$strip]} continue
                 if {![stack_fits $net $count $layer $x $y]} continue
                 if {![clear m4 $net {*}[stub_box $count $x $y $track]]} continue
-                wire m2 $net {*}$strip
+                wire $layer $net {*}$strip
                 stack $net $count $layer $x $y
                 wire m4 $net {*}[stub_box $count $x $y $track]
                 landing $count $x $track
@@ -1159,6 +1376,11 @@ proc ::layout::finish {} {
             dict set extent $channel $net [list $x0 $x1]
         }
     }
+    foreach channel [dict keys $edges] {
+        dict for {net y} [dict get $tracks $channel] {
+            dict set extent $channel $net [list [expr {$cell_x0 + 0.5}] [expr {$cell_x1 - 0.5}]]
+        }
+    }
     set report {}
     dict for {channel nets} $tracks {
         set spans [dict values [dict get $extent $channel]]
@@ -1177,10 +1399,14 @@ proc ::layout::finish {} {
             }
             set half [track_half $net]
             wire m3 $net $x0 [expr {$y - $half}] $x1 [expr {$y + $half}]
-            if {![info exists label_at($net)]} {
+            if {[dict exists $edges $channel]} {
+                set label_at($net) [list [expr {($x0 + $x1) / 2.0}] $y]
+                lappend report [format "pin %s %s %.3f %.3f %.3f" $net [dict get $edges $channel] $x0 $x1 $y]
+            } elseif {![info exists label_at($net)]} {
                 set label_at($net) [list [expr {($x0 + $x1) / 2.0}] $y]
             }
-            lappend report [format "track %d %s %.3f %s" $channel $net $y $class]
+            # the report numbers the top edge's channel after the bottom edge's
+            lappend report [format "track %d %s %.3f %s" [expr {$channel < 0 ? $row_count : $channel}] $net $y $class]
         }
     }
 
@@ -1231,6 +1457,14 @@ proc ::layout::finish {} {
     lassign [box values] x0 y0 x1 y1
     puts [format "%s: %.2f x %.2f um, %.0f um2" $cell_name [expr {$x1 - $x0}] [expr {$y1 - $y0}] \
         [expr {($x1 - $x0) * ($y1 - $y0)}]]
+    lappend report [format "bounds %.3f %.3f %.3f %.3f" $x0 $y0 $x1 $y1]
+    variable shapes
+    foreach layer {m2 m3 m4} {
+        foreach shape $shapes($layer) {
+            lassign $shape net a b c d
+            lappend report [format "shape %s %s %.3f %.3f %.3f %.3f" $layer $net $a $b $c $d]
+        }
+    }
     set folder $output
     file mkdir $folder
     set channel [open [file join $folder placement.txt] w]

@@ -4,6 +4,7 @@ source layout/library.tcl
 ::layout::begin ota
 set ::layout::quiet {inp inn}
 set ::layout::heavy {vdd vss outp outn}
+::layout::pins bottom {vdd vss ibias vcm inp inn outp outn sensep sensen}
 
 ::layout::row out {{mos p {m6a m5 m6b}}}
 ::layout::row input {{mos p {mc1 mc5}} {centroid p {m1a m1b}} {mos p {mb2 mc2}}}

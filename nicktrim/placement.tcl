@@ -4,7 +4,7 @@ namespace eval ::nicktrim::placement {
     variable device_fields {group label kind x y w drain gate source bulk}
     variable track_fields {channel net y class}
     variable classes {quiet noisy shield plain}
-    variable types {mos centroid tgate res resarray cap}
+    variable types {mos centroid tgate res resarray cap caprow cell}
 
     # Sums of decimals in doubles can land a few ulps past an exact grid
     # step, so a centroid offset may exceed the step by this much, in um.
@@ -30,6 +30,9 @@ proc ::nicktrim::placement::read {path} {
 
     set devices {}
     set tracks {}
+    set pins {}
+    set shapes {}
+    set bounds ""
     set groups [dict create]
     set places [dict create]
     set number 0
@@ -43,7 +46,10 @@ proc ::nicktrim::placement::read {path} {
             device { set names $device_fields }
             track { set names $track_fields }
             group { set names {group type} }
-            default { fail "$where is neither a group, a device nor a track line: '$kind'" }
+            bounds { set names {x0 y0 x1 y1} }
+            pin { set names {net side x0 x1 y} }
+            shape { set names {layer net x0 y0 x1 y1} }
+            default { fail "$where is not a group, device, track, pin, shape or bounds line: '$kind'" }
         }
         set count [llength [lrange $fields 1 end]]
         if {$count != [llength $names]} {
@@ -52,6 +58,31 @@ proc ::nicktrim::placement::read {path} {
         set entry [dict create]
         foreach name $names field [lrange $fields 1 end] {
             dict set entry $name $field
+        }
+
+        if {$kind in {bounds pin shape}} {
+            foreach name [lsearch -all -inline -regexp $names {^(x0|x1|y0|y1|y)$}] {
+                if {![::nicktrim::finite [dict get $entry $name]]} {
+                    fail "$where: [string toupper $name] '[dict get $entry $name]' is not a finite number"
+                }
+            }
+            if {$kind eq "bounds"} {
+                if {$bounds ne ""} {
+                    fail "$where: a second bounds line"
+                }
+                set bounds $entry
+            } elseif {$kind eq "pin"} {
+                if {[dict get $entry side] ni {top bottom}} {
+                    fail "$where: pin side '[dict get $entry side]' is not top or bottom"
+                }
+                lappend pins $entry
+            } else {
+                if {[dict get $entry layer] ni {m2 m3 m4}} {
+                    fail "$where: shape layer '[dict get $entry layer]' is not m2, m3 or m4"
+                }
+                lappend shapes $entry
+            }
+            continue
         }
 
         if {$kind eq "group"} {
@@ -107,10 +138,10 @@ proc ::nicktrim::placement::read {path} {
     if {$devices eq {} && $tracks eq {}} {
         fail "'$path' is empty"
     }
-    if {$devices eq {}} {
-        fail "'$path' holds no device"
+    if {$devices eq {} && [dict size $groups] == 0} {
+        fail "'$path' holds no device and no group"
     }
-    return [dict create devices $devices tracks $tracks groups $groups]
+    return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds]
 }
 
 # Width-weighted centroids of every a/b pair of labels within a group. A
