@@ -7,10 +7,11 @@ set ::layout::quiet {sump sumn inp inn}
 set ::layout::noisy {rst rstb}
 set ::layout::heavy {vdd vss outp outn}
 ::layout::pins top {vdd vss inp inn sump sumn outp outn rst rstb}
+::layout::toward up {rst rstb}
 
 ::layout::row switches {{tgate {swna swpa}} {resarray {rina rinb}} {tgate {swpb swnb}}}
-::layout::row upper {{caprow {cfa cfb cfa cfb}}}
-::layout::row lower {{caprow {cfb cfa cfb cfa}}}
+::layout::row upper {{caprow {cfa cfa cfb cfb}}}
+::layout::row lower {{caprow {cfb cfb cfa cfa}}}
 
 ::layout::finish
 quit -noprompt

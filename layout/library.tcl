@@ -25,9 +25,13 @@ namespace eval ::layout {
     variable track_pitch 0.7
     variable channel_margin 0.6
     variable clearance 0.3
+    # between a noisy and a quiet net's metal
+    variable class_gap 2.0
     variable step 0.05
     # how far a blocked metal2 terminal may jog along its level
     variable jog 1.5
+    # how far a pin's track runs past its risers
+    variable pin_reach 4.0
 
     # the source bar of a device this wide or wider spans all its fingers
     variable spanning 1.4
@@ -46,8 +50,9 @@ namespace eval ::layout {
     variable cell ""
     variable rows {}
     # nets labelled on a channel along the top or bottom edge, for a
-    # parent cell to reach
+    # parent cell to reach, and nets sent up or down from their rows
     variable pins {}
+    variable towards {}
 }
 
 # Pure planning: no Magic command is called here
@@ -126,7 +131,10 @@ proc ::layout::class_of {net} {
 # Within a class, a net with the larger share of its terminals above the
 # channel takes the higher track (shares maps a net to that share, 0.5 if
 # not given), so that fewer stubs cross.
-proc ::layout::track_order {nets {shares {}}} {
+#
+# A channel along the cell's top or bottom edge (edge) puts a supply on
+# its outer side as well, because a parent's tracks will lie beside it.
+proc ::layout::track_order {nets {shares {}} {edge ""}} {
     variable shield
     set groups [dict create noisy {} shield {} plain {} quiet {}]
     foreach net [lsort -unique $nets] {
@@ -143,7 +151,26 @@ proc ::layout::track_order {nets {shares {}}} {
             lappend order [lindex $member 0]
         }
     }
-    return $order
+    if {$edge eq ""} {
+        return $order
+    }
+
+    # from the outer side: one supply, the noisy nets, the other supplies,
+    # then the rest, with the quiet nets innermost
+    set supplies [lsort [lmap member [dict get $groups shield] {lindex $member 0}]]
+    set outer [lindex [lsort -decreasing $supplies] 0]
+    set inward [concat [lrange [lsort -decreasing $supplies] 0 0] \
+        [lmap member [dict get $groups noisy] {lindex $member 0}] \
+        [lrange [lsort -decreasing $supplies] 1 end] \
+        [lmap member [dict get $groups plain] {lindex $member 0}] \
+        [lmap member [dict get $groups quiet] {lindex $member 0}]]
+    if {[llength [dict get $groups noisy]] && [llength $supplies] == 1} {
+        # one supply stands between the noisy and the quiet nets instead
+        set inward [concat [lmap member [dict get $groups noisy] {lindex $member 0}] $supplies \
+            [lmap member [dict get $groups plain] {lindex $member 0}] \
+            [lmap member [dict get $groups quiet] {lindex $member 0}]]
+    }
+    return [expr {$edge eq "top" ? $inward : [lreverse $inward]}]
 }
 
 proc ::layout::cuts_for {net} {
@@ -183,13 +210,22 @@ proc ::layout::cut {layer x y} {
 # A shape of the same net may only share a column, one inside the other
 # and touching it, because a near miss leaves a notch or two vias too
 # close together.
+#
+# A noisy and a quiet net side by side on metal4 keep class_gap apart, so
+# that a clock's stub never runs beside a summing node's. Their short pads at a
+# device's own terminals keep the plain clearance.
 proc ::layout::clear {layer net x0 y0 x1 y1} {
     variable shapes
     variable clearance
+    variable class_gap
+    set class [class_of $net]
     foreach shape $shapes($layer) {
         lassign $shape other a b c d
         if {$other eq $net && (($a <= $x0 && $c >= $x1) || ($x0 <= $a && $x1 >= $c)) && $b <= $y1 && $d >= $y0} continue
         set gap [expr {$clearance - 1e-6}]
+        if {$layer eq "m4" && $b < $y1 && $d > $y0 && [lsort [list $class [class_of $other]]] eq {noisy quiet}} {
+            set gap [expr {$class_gap - 1e-6}]
+        }
         if {$x0 < $c + $gap && $x1 > $a - $gap && $y0 < $d + $gap && $y1 > $b - $gap} {
             return 0
         }
@@ -580,7 +616,7 @@ proc ::layout::plan_caprow {names} {
     set width [expr {2 * $plate_side + [llength $plates] * 2 * $half_x + ([llength $plates] - 1) * $plate_gap}]
     set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates]]
     return [dict create items $items rings {} wells {} outline [list 0 0 $width [expr {2 * $half_y + 2.92}]] \
-        nets [lsort -unique $nets]]
+        nets [lsort -unique $nets] toward up]
 }
 
 proc ::layout::draw_caprow {index group item dx dy} {
@@ -733,6 +769,7 @@ proc ::layout::begin {cell args} {
     set ports [dict get $topology ports]
     set rows {}
     variable pins {}
+    variable towards {}
     variable plates_used {}
     array unset shapes
     array set shapes {m2 {} m3 {} m4 {}}
@@ -834,15 +871,45 @@ proc ::layout::terminal {index net layer x0 x1 y {carries 0} {toward ""}} {
     lappend terminals [list $index $net $layer $x0 $x1 $y $cuts $toward]
 }
 
+# The channel of a net's terminals in a row. A net given a direction by
+# ::layout::toward, or else a terminal's own, goes to the channel on that
+# side, the top edge's included; otherwise the net's rows decide.
 proc ::layout::terminal_channel {index net toward} {
     variable row_count
-    if {$toward eq "up" && $index > 0} {
-        return [expr {$index - 1}]
+    variable towards
+    variable pins
+    if {[dict exists $towards $net]} {
+        set toward [dict get $towards $net]
     }
-    if {$toward eq "down" && $index < $row_count - 1} {
-        return $index
+    if {$toward eq "up"} {
+        if {$index > 0} {
+            return [expr {$index - 1}]
+        }
+        if {[dict exists $pins top] && $net in [dict get $pins top]} {
+            return -1
+        }
+    }
+    if {$toward eq "down"} {
+        if {$index < $row_count - 1} {
+            return $index
+        }
+        if {[dict exists $pins bottom] && $net in [dict get $pins bottom]} {
+            return $index
+        }
     }
     return [channel_for $index $net]
+}
+
+# Nets whose terminals go up or down from their rows, such as clocks that
+# should reach their edge pins without running down beside a summing node
+proc ::layout::toward {direction nets} {
+    variable towards
+    if {$direction ni {up down}} {
+        return -code error "layout: a net goes up or down, not '$direction'"
+    }
+    foreach net $nets {
+        dict set towards $net $direction
+    }
 }
 
 proc ::layout::ring {index kind net x0 y0 x1 y1} {
@@ -1169,26 +1236,29 @@ proc ::layout::finish {} {
     cellname create $cell_name
     load $cell_name
 
-    # nets of each channel, in track order
-    set channel_nets {}
-    dict for {name info} $rows {
-        set index [dict get $info index]
-        foreach plan [dict get $info plans] {
-            foreach net [dict get $plan nets] {
-                dict lappend channel_nets [channel_for $index $net] $net
-            }
-        }
-    }
     # the edge channels: -1 above the top row, row_count - 1 below the last
     variable pins
+    set channel_nets {}
     set edges {}
     if {[dict exists $pins top]} {
-        dict set channel_nets -1 [dict get $pins top]
+        dict lappend channel_nets -1 {*}[dict get $pins top]
         dict set edges -1 top
     }
     if {[dict exists $pins bottom]} {
-        dict set channel_nets [expr {$row_count - 1}] [dict get $pins bottom]
+        dict lappend channel_nets [expr {$row_count - 1}] {*}[dict get $pins bottom]
         dict set edges [expr {$row_count - 1}] bottom
+    }
+
+    # nets of each channel, in track order; a group whose terminals all
+    # face one way says so in its plan
+    dict for {name info} $rows {
+        set index [dict get $info index]
+        foreach plan [dict get $info plans] {
+            set toward [expr {[dict exists $plan toward] ? [dict get $plan toward] : ""}]
+            foreach net [dict get $plan nets] {
+                dict lappend channel_nets [terminal_channel $index $net $toward] $net
+            }
+        }
     }
     foreach channel [dict keys $channel_nets] {
         set shares {}
@@ -1200,7 +1270,8 @@ proc ::layout::finish {} {
             set above [llength [lmap row $rows_of {if {$row <= $channel} {set row} else continue}]]
             dict set shares $net [expr {double($above) / [llength $rows_of]}]
         }
-        dict set channel_nets $channel [track_order [dict get $channel_nets $channel] $shares]
+        set edge [expr {[dict exists $edges $channel] ? [dict get $edges $channel] : ""}]
+        dict set channel_nets $channel [track_order [dict get $channel_nets $channel] $shares $edge]
     }
 
     # rows and channels upwards from y = 0
@@ -1376,9 +1447,14 @@ proc ::layout::finish {} {
             dict set extent $channel $net [list $x0 $x1]
         }
     }
+    # a pin's track reaches pin_reach past its risers on either side, so
+    # that the parent has room, and no further, to keep it light
+    variable pin_reach
     foreach channel [dict keys $edges] {
         dict for {net y} [dict get $tracks $channel] {
-            dict set extent $channel $net [list [expr {$cell_x0 + 0.5}] [expr {$cell_x1 - 0.5}]]
+            lassign [dict get $extent $channel $net] x0 x1
+            dict set extent $channel $net [list [expr {max($cell_x0 + 0.5, $x0 - $pin_reach)}] \
+                [expr {min($cell_x1 - 0.5, $x1 + $pin_reach)}]]
         }
     }
     set report {}
