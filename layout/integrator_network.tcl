@@ -1,17 +1,23 @@
 # Integrator network floorplan: the reset switches and input resistors,
-# then the feedback plates of both halves interleaved over two rows
+# then the feedback plates of both halves interleaved over two rows. The
+# inputs and clocks leave at the top, and the summing nodes and outputs at
+# the bottom, towards the OTA.
 source layout/library.tcl
 
 ::layout::begin integrator_network
 set ::layout::quiet {sump sumn inp inn}
 set ::layout::noisy {rst rstb}
 set ::layout::heavy {vdd vss outp outn}
-::layout::pins top {vdd vss inp inn sump sumn outp outn rst rstb}
-::layout::toward up {rst rstb}
+::layout::pins top {vss inp inn rst rstb}
+::layout::pins bottom {vdd vss sump sumn outp outn}
+::layout::toward up {rst rstb inp inn}
+
+# room beside the plates for the risers of the summing nodes, outputs and supplies
+set ::layout::plate_side 8.0
 
 ::layout::row switches {{tgate {swna swpa}} {resarray {rina rinb}} {tgate {swpb swnb}}}
-::layout::row upper {{caprow {cfa cfa cfb cfb}}}
-::layout::row lower {{caprow {cfb cfb cfa cfa}}}
+::layout::row upper {{caprow {cfa cfa cfb cfb} {outn outp}}}
+::layout::row lower {{caprow {cfb cfb cfa cfa} {outp outn}}}
 
 ::layout::finish
 quit -noprompt

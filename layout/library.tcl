@@ -23,6 +23,7 @@ namespace eval ::layout {
     # room beside a row of plates for risers
     variable plate_side 4.0
     variable track_pitch 0.7
+    variable quiet_pitch 1.6
     variable channel_margin 0.6
     variable clearance 0.3
     # between a noisy and a quiet net's metal
@@ -155,21 +156,19 @@ proc ::layout::track_order {nets {shares {}} {edge ""}} {
         return $order
     }
 
-    # from the outer side: one supply, the noisy nets, the other supplies,
-    # then the rest, with the quiet nets innermost
+    # From the outer side: one supply, the noisy nets, the other supplies,
+    # then the rest, with the quiet nets innermost. With noisy nets on the
+    # edge both supplies are needed, so the missing one is added.
     set supplies [lsort [lmap member [dict get $groups shield] {lindex $member 0}]]
+    if {[llength [dict get $groups noisy]] && [llength $supplies] == 1} {
+        lappend supplies [expr {$supplies eq "vss" ? "vdd" : "vss"}]
+    }
     set outer [lindex [lsort -decreasing $supplies] 0]
     set inward [concat [lrange [lsort -decreasing $supplies] 0 0] \
         [lmap member [dict get $groups noisy] {lindex $member 0}] \
         [lrange [lsort -decreasing $supplies] 1 end] \
         [lmap member [dict get $groups plain] {lindex $member 0}] \
         [lmap member [dict get $groups quiet] {lindex $member 0}]]
-    if {[llength [dict get $groups noisy]] && [llength $supplies] == 1} {
-        # one supply stands between the noisy and the quiet nets instead
-        set inward [concat [lmap member [dict get $groups noisy] {lindex $member 0}] $supplies \
-            [lmap member [dict get $groups plain] {lindex $member 0}] \
-            [lmap member [dict get $groups quiet] {lindex $member 0}]]
-    }
     return [expr {$edge eq "top" ? $inward : [lreverse $inward]}]
 }
 
@@ -588,10 +587,11 @@ proc ::layout::plan_cap {side names} {
 
 # A row of plates of the entries in the order given, one plate a name,
 # with a dummy plate at each end. Each plate's top and bottom rise to
-# pads above the row; a dummy's are joined there and go to vss. Side
+# pads above the row; a dummy's are joined there and go to its net in
+# dummies (left and right, vss unless given). Side
 # margins leave room for risers beside the plates, because metal4 is kept
 # out from under them.
-proc ::layout::plan_caprow {names} {
+proc ::layout::plan_caprow {names {dummies {vss vss}}} {
     variable plate_gap
     variable plate_side
     variable plates_used
@@ -600,8 +600,9 @@ proc ::layout::plan_caprow {names} {
     lassign [bounds $cell] x0 y0 x1 y1
     set half_x [expr {($x1 - $x0) / 2.0}]
     set half_y [expr {($y1 - $y0) / 2.0}]
-    set plates [list {dummy vss vss}]
-    set nets {vss}
+    lassign $dummies left right
+    set plates [list [list dummy $left $left]]
+    set nets [list $left $right]
     foreach name $names {
         set entry [entry $name]
         if {[dict get $entry w] != [dict get $first w] || [dict get $entry l] != [dict get $first l]} {
@@ -612,7 +613,7 @@ proc ::layout::plan_caprow {names} {
         lappend plates [list $name $top $bottom]
         lappend nets $top $bottom
     }
-    lappend plates {dummy vss vss}
+    lappend plates [list dummy $right $right]
     set width [expr {2 * $plate_side + [llength $plates] * 2 * $half_x + ([llength $plates] - 1) * $plate_gap}]
     set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates]]
     return [dict create items $items rings {} wells {} outline [list 0 0 $width [expr {2 * $half_y + 2.92}]] \
@@ -700,8 +701,21 @@ proc ::layout::plan_cell {name map} {
     }]
     set bounds [dict get $report bounds]
     set outline [list [dict get $bounds x0] [dict get $bounds y0] [dict get $bounds x1] [dict get $bounds y1]]
+    set sides {}
+    foreach pin $pins {
+        dict lappend sides [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
+    }
     return [dict create items [list [list child $name $pins $shapes]] rings {} wells {} outline $outline \
-        nets [lsort -unique [lmap pin $pins {dict get $pin net}]]]
+        nets [lsort -unique [lmap pin $pins {dict get $pin net}]] sides $sides]
+}
+
+# Whether a terminal of net in row index going toward can reach a track:
+# one that faces an edge of the cell with no track of its net cannot.
+proc ::layout::reaches {index net toward} {
+    variable row_count
+    set channel [terminal_channel $index $net $toward]
+    return [expr {!(($toward eq "up" && $index == 0 && $channel != -1)
+        || ($toward eq "down" && $index == $row_count - 1 && $channel != $index))}]
 }
 
 proc ::layout::draw_child {index group item dx dy} {
@@ -714,7 +728,20 @@ proc ::layout::draw_child {index group item dx dy} {
             lappend shapes($layer) [list $net [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
         }
     }
-    foreach pin $pins {
+    # A pin that faces an edge of the parent with no track of its net is
+    # left out when the child pins the same net on its other side.
+    set reachable [lmap pin $pins {
+        reaches $index [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
+    }]
+    foreach pin $pins faces $reachable {
+        set net [dict get $pin net]
+        if {!$faces} {
+            set others [lmap other $pins able $reachable {
+                expr {[dict get $other net] eq $net && $able ? 1 : [continue]}
+            }]
+            if {[llength $others]} continue
+            return -code error "layout: pin $net of $name faces an edge of the parent with no track for it"
+        }
         dict with pin {
             terminal $index $net m3 [expr {$x0 + $dx + 0.5}] [expr {$x1 + $dx - 0.5}] [expr {$y + $dy}] $wide \
                 [expr {$side eq "top" ? "up" : "down"}]
@@ -731,7 +758,7 @@ proc ::layout::plan_group {group} {
         res      { return [plan_res [lindex $names 0] [lindex $names 1]] }
         resarray { return [plan_resarray [lindex $names 0]] }
         cap      { return [plan_cap [lindex $names 0] [lindex $names 1]] }
-        caprow   { return [plan_caprow [lindex $names 0]] }
+        caprow   { return [plan_caprow {*}$names] }
         cell     { return [plan_cell [lindex $names 0] [lindex $names 1]] }
     }
     return -code error "layout: unknown group type '$type'"
@@ -1204,6 +1231,7 @@ proc ::layout::finish {} {
     variable row_count
     variable channel_margin
     variable track_pitch
+    variable quiet_pitch
     variable jog
     variable terminals
     variable placements
@@ -1256,6 +1284,15 @@ proc ::layout::finish {} {
         foreach plan [dict get $info plans] {
             set toward [expr {[dict exists $plan toward] ? [dict get $plan toward] : ""}]
             foreach net [dict get $plan nets] {
+                if {[dict exists $plan sides]} {
+                    # a child's pins: each side that reaches a track
+                    foreach side [lsort -unique [dict get $plan sides $net]] {
+                        if {[reaches $index $net $side]} {
+                            dict lappend channel_nets [terminal_channel $index $net $side] $net
+                        }
+                    }
+                    continue
+                }
                 dict lappend channel_nets [terminal_channel $index $net $toward] $net
             }
         }
@@ -1300,15 +1337,22 @@ proc ::layout::finish {} {
         }
         set y [expr {$y + $channel_margin}]
         set previous ""
+        set last ""
         foreach net [lreverse [dict get $channel_nets $index]] {
             set half [track_half $net]
             if {$previous ne ""} {
-                set y [expr {$y + max($track_pitch, $previous + $half + 0.4)}]
+                set pitch [expr {max($track_pitch, $previous + $half + 0.4)}]
+                # two quiet nets, such as the summing nodes, stand further apart
+                if {[class_of $net] eq "quiet" && [class_of $last] eq "quiet"} {
+                    set pitch [expr {max($pitch, $quiet_pitch)}]
+                }
+                set y [expr {$y + $pitch}]
             } else {
                 set y [expr {$y + $half}]
             }
             dict set tracks $index $net $y
             set previous $half
+            set last $net
         }
         set y [expr {$y + $previous + $channel_margin}]
     }
@@ -1389,9 +1433,17 @@ proc ::layout::finish {} {
         }
     }
 
-    # risers join a net's tracks in neighbouring channels
-    select top cell
-    lassign [box values] cell_x0 cell_y0 cell_x1 cell_y1
+    # risers join a net's tracks in neighbouring channels, anywhere within
+    # the groups' outlines, margins included
+    set cell_x0 1e9
+    set cell_x1 -1e9
+    dict for {name info} $rows {
+        foreach plan [dict get $info plans] shift [dict get $info shifts] {
+            lassign [dict get $plan outline] x0 - x1
+            set cell_x0 [expr {min($cell_x0, $x0 + [lindex $shift 0])}]
+            set cell_x1 [expr {max($cell_x1, $x1 + [lindex $shift 0])}]
+        }
+    }
     set net_channels {}
     dict for {channel nets} $tracks {
         foreach net [dict keys $nets] {
@@ -1426,7 +1478,8 @@ proc ::layout::finish {} {
                 break
             }
             if {!$placed} {
-                return -code error "layout: no room for a riser of $net"
+                return -code error "layout: no room for a riser of $net from y $y0 to $y1 across x $cell_x0 to $cell_x1,\
+                    near [blockers [list [expr {$cell_x0 + 0.5}] [expr {min($y0, $y1)}] [expr {$cell_x0 + 8}] [expr {max($y0, $y1)}]]]"
             }
         }
     }
