@@ -17,7 +17,7 @@ set ::layout::plate_side 8.0
 
 ::layout::row switches {{tgate {swna swpa}} {resarray {rina rinb}} {tgate {swpb swnb}}}
 ::layout::row upper {{caprow {cfa cfa cfb cfb} {outn outp}}}
-::layout::row lower {{caprow {cfb cfb cfa cfa} {outp outn}}}
+::layout::row lower {{caprow {cfb cfb cfa cfa} {outp outn} down}}
 
 ::layout::finish
 quit -noprompt

@@ -591,7 +591,7 @@ proc ::layout::plan_cap {side names} {
 # dummies (left and right, vss unless given). Side
 # margins leave room for risers beside the plates, because metal4 is kept
 # out from under them.
-proc ::layout::plan_caprow {names {dummies {vss vss}}} {
+proc ::layout::plan_caprow {names {dummies {vss vss}} {facing up}} {
     variable plate_gap
     variable plate_side
     variable plates_used
@@ -615,51 +615,67 @@ proc ::layout::plan_caprow {names {dummies {vss vss}}} {
     }
     lappend plates [list dummy $right $right]
     set width [expr {2 * $plate_side + [llength $plates] * 2 * $half_x + ([llength $plates] - 1) * $plate_gap}]
-    set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates]]
+    if {$facing ni {up down}} {
+        return -code error "layout: the pads of a row of plates face up or down, not '$facing'"
+    }
+    set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates $facing]]
     return [dict create items $items rings {} wells {} outline [list 0 0 $width [expr {2 * $half_y + 2.92}]] \
-        nets [lsort -unique $nets] toward up]
+        nets [lsort -unique $nets] toward $facing]
 }
 
 proc ::layout::draw_caprow {index group item dx dy} {
     variable plate_gap
     variable plate_side
     variable shapes
-    lassign $item type label cell half_x half_y plates
+    lassign $item type label cell half_x half_y plates facing
     set pitch [expr {2 * $half_x + $plate_gap}]
-    set edge [expr {$dy + 2 * $half_y}]
-    set pad [expr {$edge + 2.1}]
-    set rise [expr {$edge + 0.6}]
+    # sign is 1 with the pads above the plates and -1 with them below
+    if {$facing eq "up"} {
+        set sign 1
+        set low $dy
+        set edge [expr {$dy + 2 * $half_y}]
+    } else {
+        set sign -1
+        set low [expr {$dy + 2.92}]
+        set edge $low
+    }
+    set pad [expr {$edge + $sign * 2.1}]
+    set rise [expr {$edge + $sign * 0.6}]
     set number 0
     foreach plate $plates {
         lassign $plate name top bottom
         set x [expr {$dx + $plate_side + $half_x + $number * $pitch}]
-        set y [expr {$dy + $half_y}]
+        set y [expr {$low + $half_y}]
         incr number
         box [um $x] [um $y] [um $x] [um $y]
         getcell $cell child 0 0 parent [um $x] [um $y]
-        lappend shapes(m4) [list plate [expr {$x - $half_x}] $dy [expr {$x + $half_x}] [expr {$edge - 0.5}]]
+        lappend shapes(m4) [list plate [expr {$x - $half_x}] [expr {$low + ($sign < 0 ? 0.5 : 0)}] \
+            [expr {$x + $half_x}] [expr {$low + 2 * $half_y - ($sign > 0 ? 0.5 : 0)}]]
 
-        # top plate: a TopMetal1 tab up to a pad, down to metal4
+        # top plate: a TopMetal1 tab out to a pad, down to metal4
         set tab [expr {$x - ($half_x - 0.8 - 0.82)}]
-        paint_box m6 [expr {$tab - 0.82}] [expr {$edge - 1.0}] [expr {$tab + 0.82}] [expr {$pad + 0.82}]
+        paint_box m6 [expr {$tab - 0.82}] [expr {min($edge - $sign * 1.0, $pad + $sign * 0.82)}] \
+            [expr {$tab + 0.82}] [expr {max($edge - $sign * 1.0, $pad + $sign * 0.82)}]
         paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$tab + 0.5}] [expr {$pad + 0.5}]
         wire m4 $top [expr {$tab - 0.3}] [expr {$pad - 0.3}] [expr {$tab + 0.3}] [expr {$pad + 0.3}]
         cut via5 $tab $pad
         cut via4 $tab $pad
 
-        # bottom plate: a metal5 foot up to metal4
+        # bottom plate: a metal5 foot out to metal4
         set foot [expr {$x + ($half_x - 1.1)}]
         if {$name eq "dummy"} {
-            paint_box m5 [expr {$foot - 0.5}] [expr {$edge - 0.5}] [expr {$foot + 0.5}] [expr {$pad + 0.5}]
+            paint_box m5 [expr {$foot - 0.5}] [expr {min($edge - $sign * 0.5, $pad + $sign * 0.5)}] \
+                [expr {$foot + 0.5}] [expr {max($edge - $sign * 0.5, $pad + $sign * 0.5)}]
             paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$foot + 0.5}] [expr {$pad + 0.5}]
-            terminal $index $top m4 $tab $tab $pad 0 up
+            terminal $index $top m4 $tab $tab $pad 0 $facing
             continue
         }
-        paint_box m5 [expr {$foot - 0.5}] [expr {$edge - 0.5}] [expr {$foot + 0.5}] [expr {$rise + 0.4}]
+        paint_box m5 [expr {$foot - 0.5}] [expr {min($edge - $sign * 0.5, $rise + $sign * 0.4)}] \
+            [expr {$foot + 0.5}] [expr {max($edge - $sign * 0.5, $rise + $sign * 0.4)}]
         wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
         cut via4 $foot $rise
-        terminal $index $top m4 $tab $tab $pad 0 up
-        terminal $index $bottom m4 $foot $foot $rise 1 up
+        terminal $index $top m4 $tab $tab $pad 0 $facing
+        terminal $index $bottom m4 $foot $foot $rise 1 $facing
     }
 }
 
@@ -1338,6 +1354,11 @@ proc ::layout::finish {} {
         set y [expr {$y + $channel_margin}]
         set previous ""
         set last ""
+        if {![dict exists $channel_nets $index]} {
+            # a channel that no net needs keeps only its margins
+            set y [expr {$y + $channel_margin}]
+            continue
+        }
         foreach net [lreverse [dict get $channel_nets $index]] {
             set half [track_half $net]
             if {$previous ne ""} {

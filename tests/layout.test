@@ -93,6 +93,34 @@ test layout-track-4 {the old alphabetical order would put rstb beside sump} -set
     set ::layout::noisy {}
 } -result {1 0}
 
+test layout-track-5 {an edge channel puts a supply on its outer side and the quiet nets innermost, on either edge} -setup {
+    set ::layout::quiet {sump sumn}
+    set ::layout::noisy {rst rstb}
+} -body {
+    list [::layout::track_order {vdd vss sump sumn outp rst rstb} {} top] [::layout::track_order {vdd vss sump sumn outp rst rstb} {} bottom]
+} -cleanup {
+    set ::layout::quiet {}
+    set ::layout::noisy {}
+} -result {{vss rst rstb vdd outp sumn sump} {sump sumn outp vdd rstb rst vss}}
+
+test layout-track-6 {an edge with clocks and one supply gets the other supply too, so a supply stands on each side of the clocks} -setup {
+    set ::layout::quiet {inp inn}
+    set ::layout::noisy {rst rstb}
+} -body {
+    list [::layout::track_order {vss inp inn rst rstb} {} top] [touching [::layout::track_order {vss inp inn rst rstb} {} top]]
+} -cleanup {
+    set ::layout::quiet {}
+    set ::layout::noisy {}
+} -result {{vss rst rstb vdd inn inp} 0}
+
+test layout-track-7 {an edge without clocks keeps one supply outside and adds none} -setup {
+    set ::layout::quiet {inp inn}
+} -body {
+    ::layout::track_order {vss inp inn outp} {} bottom
+} -cleanup {
+    set ::layout::quiet {}
+} -result {inp inn outp vss}
+
 test layout-cuts-1 {a heavy net takes two cuts a via and any other one} -setup {
     set ::layout::heavy {vdd outp}
 } -body {
@@ -112,6 +140,8 @@ set floorplans {
     clocked {
         set ::layout::quiet {sum}
         set ::layout::noisy {rst rstb}
+        ::layout::pins top {vss rst rstb sum}
+        ::layout::toward up {rst rstb}
         ::layout::row gates {{tgate {sn sp}}}
         ::layout::row bars {{resarray {ra rb}}}
     }
@@ -162,16 +192,16 @@ test layout-draw-3 {an NMOS dummy on vdd fails} -body {
     error_of {::nicktrim::placement::check_dummies [::nicktrim::placement::read $path]}
 } -match glob -result {placement: group pair.1: the n dummy at (*) has the nets vdd vdd vdd vdd, not all vss}
 
-test layout-draw-4 {the transmission gate and resistor array are drawn clean, with a shield between the clocks and the summing node} -body {
+test layout-draw-4 {the transmission gate and resistor array are drawn clean, with the clocks sent up to their pins between two supplies} -body {
     lassign [drawn clocked clocked] path count
     set report [::nicktrim::placement::read $path]
     list $count [::nicktrim::placement::check $path] \
         [lmap track [lsort -real -decreasing -index 1 [lmap track [dict get $report tracks] {list [dict get $track net] [dict get $track y]}]] {lindex $track 0}]
-} -result {0 {placement: 2 devices, 0 pairs, 8 tracks, no fault} {rst rstb vdd vss out mid ra_1 sum}}
+} -result {0 {placement: 2 devices, 0 pairs, 11 tracks, no fault} {vss rst rstb vdd sum vdd vss out mid ra_1 sum}}
 
 test layout-draw-5 {quiet tracks ordered straight after the noisy ones put a clock beside the summing node, which fails} -body {
     lassign [drawn clocked unshielded {
-        proc ::layout::track_order {nets {shares {}}} {
+        proc ::layout::track_order {nets {shares {}} {edge ""}} {
             set groups [dict create noisy {} quiet {} shield {} plain {}]
             foreach net [lsort -unique $nets] {
                 dict lappend groups [::layout::class_of $net] $net
@@ -180,7 +210,7 @@ test layout-draw-5 {quiet tracks ordered straight after the noisy ones put a clo
         }
     }] path
     error_of {::nicktrim::placement::check_tracks [::nicktrim::placement::read $path]}
-} -result {placement: channel 0: noisy track rstb lies directly beside quiet track sum}
+} -match glob -result {placement: channel *: noisy track rstb lies directly beside quiet track sum}
 
 test layout-draw-6 {the transmission gate's rings lie side by side in one row, its NMOS left of its PMOS} -body {
     lassign [drawn clocked gate] path
