@@ -178,5 +178,23 @@ Layout library
    * - R17
      - The OTA's placer and router would not carry the next cells. Tracks went in name order, so rst and rstb would run beside sump and sumn. Cf plates would lie in a line, a transmission gate's halves in different rows, the pair array was common-centroid for even counts only with its dummies on vdd, resistor chains had taps at their ends only, EXTBlock was added to the final GDS only, 218 uA paths used single vias, and the first-stage loads were mirrored far apart with no dummies.
      - medium
-     - One library, layout/library.tcl, draws every cell from its floorplan (doc/layout.md). Tracks go in class order with a vss shield between clocks and quiet nets. Common-centroid arrays take any count, with dummies on their own rail. A transmission gate is one NMOS and PMOS pair with rings side by side. Resistor arrays tap every junction and have a dummy bar at each end. Heavy nets take two cuts a via. Each cell's GDS gets its EXTBlock, and a parent reads the child's GDS read-only. The OTA's loads m3a, m3b, m4a and m4b are one common-centroid array with dummies. The interleaved Cf plates come with the integrator's layout.
-     - tests/layout.test (planted floorplans drawn in Magic: an odd-count pair, dummies on the wrong rail and unshielded clocks each fail), tests/placement.test, tests/child.test and tests/fixup.test. `make` checks every cell's placement report. signoff's DRC, LVS and extraction of the OTA, and ota_dc_gain after extraction at every corner.
+     - One library, layout/library.tcl, draws every cell from its floorplan (doc/layout.md). Tracks go in class order with a vss shield between clocks and quiet nets. Common-centroid arrays take any count, with dummies on their own rail. A transmission gate is one NMOS and PMOS pair with rings side by side. Resistor arrays tap every junction and have a dummy bar at each end. Heavy nets take two cuts a via. Each cell's GDS gets its EXTBlock, and a parent reads the child's GDS read-only. The OTA's loads m3a, m3b, m4a and m4b are one common-centroid array with dummies. The network's Cf plates are interleaved in two rows with a dummy plate at each end, and its clocks leave at the edge away from the OTA (doc/integrator.md, Layout).
+     - tests/layout.test (planted floorplans drawn in Magic: an odd-count pair, dummies on the wrong rail and unshielded clocks each fail), tests/placement.test, tests/child.test and tests/fixup.test. `make` checks every cell's placement report. signoff's DRC, LVS and extraction of the OTA, the network and the integrator, and the loop, reset and start-up rows after extraction at every corner.
+
+Integrator layout
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - L1
+     - After extraction the reset step that the bench measures rose from 0.59 mV on the schematic to 8.0 mV (fast), because the clocks ran beside the inputs and summing nodes, and the summing nodes' wiring takes input charge at the opening.
+     - medium
+     - Open. The clocks now leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. The figure is 1.20 mV at fast_hot and 1.12 mV at slow_bcs against 1.0 mV, set by 55 to 60 fF of summing-node wiring. The row stays on the pending list.
+     - The reset bench (reset_injection) after extraction at every corner, and the steps in doc/integrator.md (Reset injection after extraction).

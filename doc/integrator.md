@@ -70,16 +70,7 @@ The same with both Miller plates halved in area (the halved_cc fault's patch app
 | fast_hot | 398 | 46.3 | 106 | 45.7 |
 | slow_cold | 527 | 47.8 | 120 | 57.9 |
 
-The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. `signoff run` judges the loop rows on the extracted OTA with the network's schematic until the integrator is laid out (`signoff sim signoff/subpath.toml loop --corner CORNER`, on the OTA drawn with the layout library, doc/ota.md), and there the margins are 2 to 6 degrees lower:
-
-| corner | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
-| --- | --- | --- | --- | --- |
-| tt | 276 | 71.6 | 64.4 | 59.6 |
-| slow | 216 | 74.2 | 53.3 | 59.1 |
-| fast | 369 | 68.6 | 78.9 | 60.1 |
-| slow_bcs | 222 | 72.4 | 62.0 | 50.9 |
-| fast_hot | 239 | 71.1 | 64.4 | 52.3 |
-| slow_cold | 336 | 73.3 | 64.6 | 65.9 |
+The halved plates leave 42 to 50 degrees, well under the 60 degrees of phase_margin and under the 55 degrees that design review R1 asks for. On the extracted integrator the halved_cc fault leaves 41.5 to 48.4 degrees, and signoff's fault check finds phase_margin failed at every corner. `signoff run` judges the loop rows on the extracted OTA and network (see Layout below).
 
 ## Reset switches
 
@@ -154,6 +145,62 @@ The closed form gives 15.2 mV, and the 90 % interval of the simulated sigma is 1
 One draw takes 0.78 s (a 10-draw run in 7.8 s on one core), and one window-gain run 0.76 s. The whole `make verify-op` takes 40 s wall and 76 CPU-s on this machine.
 
 tests/oze.test holds the offset model, the factor, the band GBW, k, the statistics and the readers against hand values, and three short runs at tt on one seed. tests/oze_hand.test puts a known DC offset in series with the OTA's input and compares the OZE with the relation.
+
+## Layout
+
+The network and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl and layout/integrator.tcl.
+
+The network is three rows. The top row holds the a-side transmission gate (swna, swpa), the input resistors and the b-side gate mirrored (swpb, swnb). Each gate is its NMOS in a p-tap ring beside its PMOS in an n-tap ring. Rin is rina and rinb as two rppd bars between a dummy bar at each end. The two rows below hold the feedback plates, four of each half in the orders cfa cfa cfb cfb and cfb cfb cfa cfa, so the halves share one centroid. Each row has a dummy plate at each end, tied to the output of the half beside it (outn next to cfa, outp next to cfb), so that the dummy couples a summing node only to its own feedback output. The upper row's pads face the switches and the lower row's face the bottom edge. The inputs and the clocks leave at the top edge, with a supply on each side of the clocks. The summing nodes, outputs and supplies leave at the bottom edge, towards the OTA. The clocks' stubs go straight up from the gates, and the router keeps every clock stub 2 um from a summing node's where the two run side by side.
+
+The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel between them, and the integrator's inputs and clocks are pinned on its top edge. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
+
+| cell | size | area | wiring |
+| --- | --- | --- | --- |
+| integrator_network | 95.0 by 65.2 um | 6196 um2 | 177 fF |
+| integrator | 95.0 by 166.3 um | 15785 um2 | 608 fF |
+
+Extracted wiring capacitance of each net pair, from the integrator's netlist in `signoff run` (build/signoff/subpath/netlists):
+
+| net | a side | b side |
+| --- | --- | --- |
+| summing node (sump, sumn) | 59.0 fF | 54.2 fF |
+| output (outp, outn) | 97.0 fF | 103.6 fF |
+| first-stage output (x1a, x1b) | 41.6 fF | 43.6 fF |
+| input (inp, inn) | 2.9 fF | 4.4 fF |
+| rst and rstb to the summing node | 0.320 and 0.389 fF | 0.320 and 0.390 fF |
+
+The rows after extraction, from `signoff sim signoff/subpath.toml BENCH --corner CORNER` on the extracted cells, with the schematic's figures (the tables above) in brackets:
+
+| corner | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) | reset_residual (mV) | reset_injection (mV) | startup |
+| --- | --- | --- | --- | --- | --- | --- |
+| tt | 265 (304) | 70.1 (75.2) | 57.9 (63.9) | 7e-4 (1e-9) | 0.79 (0.24) | 1 (1) |
+| slow | 209 (238) | 72.7 (77.8) | 57.6 (63.6) | 6e-4 (3e-6) | 0.82 (0.33) | 1 (1) |
+| fast | 352 (409) | 67.2 (72.1) | 58.3 (64.1) | 6e-4 (7e-10) | 0.78 (0.14) | 1 (1) |
+| slow_bcs | 215 (249) | 71.0 (74.4) | 49.4 (56.1) | 1.6e-3 (3e-6) | 1.12 (0.44) | 1 (1) |
+| fast_hot | 230 (266) | 69.6 (72.9) | 50.8 (57.2) | 9e-4 (2e-9) | 1.20 (0.59) | 1 (1) |
+| slow_cold | 320 (368) | 72.0 (78.8) | 64.1 (69.7) | 3e-4 (6e-10) | 0.41 (0.04) | 1 (1) |
+
+Five of the six rows hold at every corner. loop_unity is 209 MHz at its worst (slow), phase_margin 67.2 degrees (fast), cmfb_phase_margin 49.4 degrees (slow_bcs), reset_residual 1.6 uV (slow_bcs) and startup reads 1 everywhere. reset_injection misses its 1.0 mV at slow_bcs and fast_hot, with 1.20 mV at its worst, and stays on the pending list.
+
+### Reset injection after extraction
+
+The bench's injection figure is the change of the voltage on Cf across the opening less the input charge that arrives after the switches' mid-edge. When the switches open with a full-scale current flowing, the summing nodes move from the virtual ground that the closed reset holds to the error that the OTA needs to ramp the output. Every capacitance from a summing node to a node that does not follow it then takes some of the input charge, and Cf misses it. With the schematic's network at fast_hot, 50 fF more on each summing node raised the figure from 0.59 mV to 1.59 mV, and at fast 30 fF raised it from 0.14 mV to 0.63 mV. Clock coupling that differs between the halves adds an offset-like step on top.
+
+The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs ran beside the inputs, and the bench's current meter counted that coupling as input charge. The layout went through these attempts, each measured at fast_hot unless said:
+
+| step, each kept unless said | reset_injection |
+| --- | --- |
+| first drawing, clocks routed like any net | 8.0 mV at fast |
+| clocks sent up to their pins, 2 um between clock and summing-node stubs | 2.1 mV at fast |
+| pin tracks only as long as needed, plates in AABB/BBAA rows | 1.46 mV at fast |
+| dummy plates tied to the outputs | 1.08 mV at fast, 1.66 mV |
+| the OTA's input row at its bottom edge, next to its pins | 1.92 mV |
+| summing-node tracks 1.6 um apart | 1.92 mV |
+| network above the OTA, its clocks and inputs pinned at the top, the OTA's input row at its top edge | 1.80 mV |
+| both supplies on an edge that carries clocks | 1.18 mV |
+| lower plates facing the bottom edge | 1.20 mV |
+
+The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 55 to 60 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. Meeting the row needs the summing-node wiring well under 30 fF, or a change of the design that makes the integrator less sensitive to it, such as a larger Cf with a smaller Rin. Neither is made here.
 
 ## Start-up
 

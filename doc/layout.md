@@ -22,6 +22,8 @@ Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL
 | `res SIDE NAMES` | each entry's bars stacked and joined end to end in a p-tap ring |
 | `resarray NAMES` | unit bars of equal size in a snake, with a tap on every junction and a dummy bar at each end |
 | `cap SIDE NAMES` | each entry's plates side by side, joined on Metal5 and TopMetal1 |
+| `caprow NAMES ?DUMMIES? ?FACING?` | one plate a name in the order given, each with its own pads, a dummy plate at each end on the nets in DUMMIES (vss unless given), pads facing up or down |
+| `cell NAME ?MAP?` | a finished child cell, read from its GDS, with MAP renaming its pins' nets to the parent's |
 
 A common-centroid array takes an entry of several units unit by unit. An odd count of units is drawn as twice as many units of half the width, and a single unit as two one-finger halves of its whole width, so every entry has an even count. The order is mirror-symmetric: the first half takes the entries in turn and the second half is the first reversed. For m3a, m3b, m4a and m4b that gives m3a m3b m4a m4b m4b m4a m3b m3a, and every entry's centroid lies at the array's centre. The dummies copy the end element and have all four terminals on the rail of their own type (vss for NMOS, vdd for PMOS), so signoff drops them from LVS. Devices in an array are centred on the row's centre line, so elements of different widths keep a common centroid in y as well. LVS adds the widths of parallel devices of one length, so a split unit compares with the schematic's single device.
 
@@ -31,11 +33,13 @@ The dummy bars of a resistor array have both heads joined to the ring on Metal1,
 
 A channel lies between two rows, with one horizontal Metal3 track a net. Terminals rise or drop to their track on vertical Metal4 stubs, and a net found in more than one channel is joined by Metal4 risers. Within a channel the tracks go in class order from the top: noisy nets (clocks and switch gates), the supplies, the other nets, then the quiet nets (summing nodes, amplifier and comparator inputs). When a channel holds a noisy and a quiet net but no supply, a vss shield is added between them, spanning the channel. Within a class, a net with more of its groups above the channel takes a higher track, so that fewer stubs cross.
 
+A cell names the nets it pins on an edge with `::layout::pins top NETS` or `::layout::pins bottom NETS`. Each edge then has a channel of its own, whose tracks run only a few microns past the risers that reach them, and whose order puts a supply on the outer side, so that a parent's tracks never lie beside a clock or a summing node of the child. An edge that carries clocks gets both supplies, one on each side of the clocks. `::layout::toward up NETS` (or down) sends a net's terminals to the channel on that side of their row, the edge's included, which keeps a switch's clock stubs from running down beside its own summing node. The router keeps a clock's Metal4 stub 2 um from a summing node's wherever they run side by side, and two quiet tracks 1.6 um apart. A row of plates keeps Metal4 out from under its plates and leaves room beside them for risers.
+
 The source and drain bars of a drawn device on a heavy net (one that carries more than 100 uA) take two cuts at every via to the track, and the heavy net's tracks are 0.72 um wide. Gates, rings and dummies carry no current and take one cut. A stub that finds no room on its terminal may jog along its Metal2 bar by up to 1.5 um. A failed stub names the routed shapes around it.
 
 ## Placement report and checks
 
-build/layout/CELL/placement.txt lists each group with its type, each MOS with its group, label, kind, diffusion centre, width and nets, and each track with its channel, net, height and class. `make` runs `tclsh bin/nicktrim placement` on it after Magic. It checks that the width-weighted centroids of every a/b pair in a centroid group agree within the 5 nm grid, that every dummy is on its own rail, and that no noisy track lies directly beside a quiet one. tests/layout.test draws small planted floorplans from tests/cases/layout in Magic and checks them with Magic's DRC and these checks:
+build/layout/CELL/placement.txt lists each group with its type, each MOS with its group, label, kind, diffusion centre, width and nets, each track with its channel, net, height and class, the pins, the cell's bounds and its routed shapes. `make` runs `tclsh bin/nicktrim placement` on it after Magic. It checks that the width-weighted centroids of every a/b pair in a centroid group agree within the 5 nm grid, that every dummy is on its own rail, and that no noisy track lies directly beside a quiet one. tests/layout.test draws small planted floorplans from tests/cases/layout in Magic and checks them with Magic's DRC and these checks:
 
 - An NMOS pair of three units a side, drawn as six halves.
 - The same pair in an unmirrored order, which must fail its centroid.
@@ -45,4 +49,4 @@ build/layout/CELL/placement.txt lists each group with its type, each MOS with it
 
 ## Cells inside cells
 
-Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell reads a finished child with `::layout::child CELL PATH`, which reads the child's GDS read-only. Magic then copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test).
+Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell places a finished child with a `cell` group. The library reads the child's GDS read-only with `::layout::child CELL PATH`, so Magic copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test). The child's placement report gives its bounds, its pins and its routed shapes. The shapes become obstacles for the parent's router, and the pins become terminals on the child's edge tracks. A pin that faces an edge of the parent with no track of its net is left out when the child pins that net on its other side as well. The integrator is built this way from the OTA and its network (doc/integrator.md, Layout).

@@ -124,30 +124,32 @@ layout/ota.tcl is the OTA's floorplan on the layout library (doc/layout.md), whi
 
 | row | groups | ring |
 | --- | --- | --- |
-| out | m6a, m5, m6b | n-tap, one n-well across the row |
-| input | mc1 and mc5, the pair as a common-centroid array, mb2 and mc2 | n-tap around each group |
+| input | mc1 and mc5, the pair as a common-centroid array, mb2 and mc2 | n-tap around each group, each in its own n-well |
+| out | m6a, m5, m6b | n-tap |
 | loads | m7a, the loads m3a, m3b, m4a and m4b as one common-centroid array, m7b | p-tap around each group |
 | bias | csa and cca, mb0, mc3, mc4 and mb1, ccb and csb | p-tap around the MOS group |
 | strings | rsa with rza, rsb with rzb, straight rppd bars joined on Metal1 | p-tap |
 
-The pair is its eight units in the order A B A B B A B A with a PMOS dummy on vdd at each end. The loads are each drawn as two one-finger halves of their whole width (2.775 um for m3, 2.275 um for m4) in the order m3a m3b m4a m4b m4b m4a m3b m3a, with an NMOS dummy on vss at each end, so both load pairs share the array's centroid and see the same edges (design review R16 and R17). The placement check of `make` finds the three pairs' centroids equal and the four dummies on their rails. The capacitors sit beside the bias devices, where the old floorplan gave them a row of their own. vdd, vss, outp and outn carry more than 100 uA and take two cuts at every via of a source or drain, and their tracks are 0.72 um wide. The quiet class holds inp and inn. The OTA has no clock, so no shield is added.
+Every port is pinned on a channel along the top edge, where the integrator's network meets the OTA. The input row lies next to that edge and the pair's gates go straight up to it, so the inputs, which are the integrator's summing nodes, carry 13 fF of wiring each.
+
+The pair is its eight units in the order A B A B B A B A with a PMOS dummy on vdd at each end. The loads are each drawn as two one-finger halves of their whole width (2.775 um for m3, 2.275 um for m4) in the order m3a m3b m4a m4b m4b m4a m3b m3a, with an NMOS dummy on vss at each end, so both load pairs share the array's centroid and see the same edges (design review R16 and R17). The placement check of `make` finds the three pairs' centroids equal and the four dummies on their rails. The capacitors sit beside the bias devices, where the old floorplan gave them a row of their own. vdd, vss, outp and outn carry more than 100 uA and take two cuts at every via of a source or drain, and their tracks are 0.72 um wide.
 
 The ring diffusion is 0.36 um wide. With a 0.3 um ring, a group whose devices differ in width leaves a hole in ThickGateOx above the shorter device, and the strip between that hole and the ring's edge is 0.84 um, under the 0.86 um of TGO.f.
 
-The cell is 79.7 um by 77.3 um (6160 um2 as signoff measures it) against 75.1 um by 72.5 um (5440 um2) for the router written for the OTA alone. The array's dummies and the heavy nets' wider tracks take most of the difference. Magic extracts 352 fF of wiring capacitance against 309 fF. The first-stage outputs x1a and x1b carry 45.5 and 46.8 fF (36.8 and 33.8 fF before), and the CMFB node cmo 27.4 fF (18.7 fF), because the loads are spread across their array. A first version drew the odd-finger loads as six half-width fingers a side in a 57 um array. It left 61.5 fF on x1b and 37.6 fF on cmo, and the common-mode margin at slow_bcs fell to 46.6 degrees, so a single unit is now drawn as two halves.
+The cell is 79.7 um by 85.7 um (6833 um2 as signoff measures it) against 75.1 um by 72.5 um (5440 um2) for the router written for the OTA alone. The array's dummies, the heavy nets' wider tracks and the channel of pins take the difference. Magic extracts 377 fF of wiring capacitance against 309 fF. A first version drew the odd-finger loads as six half-width fingers a side in a 57 um array. It left 61.5 fF on x1b and 37.6 fF on cmo, and the common-mode margin at slow_bcs fell to 46.6 degrees, so a single unit is now drawn as two halves.
 
-After extraction, from `signoff sim signoff/subpath.toml ota_ac --corner CORNER` and `... loop --corner CORNER` (the extracted OTA with the network's schematic) on this layout, with the earlier layout's figures in brackets:
+After extraction, from `signoff sim signoff/subpath.toml ota_ac --corner CORNER` on this layout:
 
-| corner | dc_gain_db | unity_mhz | phase_margin_deg | cm_unity_mhz | cm_phase_margin_deg |
-| --- | --- | --- | --- | --- | --- |
-| tt | 71.3 | 276 (288) | 71.6 (74.1) | 64.4 (68.2) | 59.6 (60.8) |
-| slow | 70.8 | 216 (225) | 74.2 (76.6) | 53.3 (55.7) | 59.1 (60.5) |
-| fast | 71.7 | 369 (386) | 68.6 (71.3) | 78.9 (85.6) | 60.1 (60.9) |
-| slow_bcs | 70.0 | 222 (232) | 72.4 (74.2) | 62.0 (65.0) | 50.9 (52.5) |
-| fast_hot | 69.5 | 239 (250) | 71.1 (72.9) | 64.4 (67.6) | 52.3 (53.8) |
-| slow_cold | 73.0 | 336 (351) | 73.3 (76.6) | 64.6 (69.9) | 65.9 (66.8) |
+| corner | dc_gain_db | unity_mhz |
+| --- | --- | --- |
+| tt | 71.3 | 328 |
+| slow | 70.8 | 243 |
+| fast | 71.7 | 470 |
+| slow_bcs | 70.0 | 269 |
+| fast_hot | 69.5 | 291 |
+| slow_cold | 73.0 | 401 |
 
-ota_dc_gain is 69.5 dB at its worst (fast_hot), against 69.4 dB before and the 60 dB limit. The loop figures fall by 2 to 4 % in unity and 1 to 3 degrees in margin with the extra wiring, and the common-mode margin keeps 5.9 degrees above its 45 degrees at slow_bcs.
+ota_dc_gain is 69.5 dB at its worst (fast_hot), against 69.4 dB with the first router and the 60 dB limit. The loop rows are judged on the whole integrator after extraction (doc/integrator.md, Layout).
 
 ## Figures
 
