@@ -1228,6 +1228,13 @@ proc ::layout::stub_box {cuts x y0 y1} {
     return [list [expr {$x - 0.15}] [expr {min($y0, $y1) - $reach}] [expr {$x + 0.15}] [expr {max($y0, $y1) + $reach}]]
 }
 
+# A terminal's stack, its metal4 stub and the landing on its track
+proc ::layout::stub {net count layer x y track} {
+    stack $net $count $layer $x $y
+    wire m4 $net {*}[stub_box $count $x $y $track]
+    landing $count $x $track
+}
+
 # via3 between a metal4 stub and its metal3 track
 proc ::layout::landing {cuts x y} {
     foreach cy [cut_ys $cuts $y] {
@@ -1422,9 +1429,7 @@ proc ::layout::finish {} {
         foreach x [candidates $low $high [expr {($low + $high) / 2.0}]] {
             if {![stack_fits $net $count $layer $x $y]} continue
             if {![clear m4 $net {*}[stub_box $count $x $y $track]]} continue
-            stack $net $count $layer $x $y
-            wire m4 $net {*}[stub_box $count $x $y $track]
-            landing $count $x $track
+            stub $net $count $layer $x $y $track
             dict lappend reach [list $channel $net] $x
             set placed 1
             break
@@ -1440,9 +1445,7 @@ proc ::layout::finish {} {
                 if {![stack_fits $net $count $layer $x $y]} continue
                 if {![clear m4 $net {*}[stub_box $count $x $y $track]]} continue
                 wire $layer $net {*}$strip
-                stack $net $count $layer $x $y
-                wire m4 $net {*}[stub_box $count $x $y $track]
-                landing $count $x $track
+                stub $net $count $layer $x $y $track
                 dict lappend reach [list $channel $net] $x
                 set placed 1
                 break

@@ -30,7 +30,7 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | topology reader and netlist writer (netlist.tcl) | netlist-topology-4, 8 (one node short and one over), netlist-topology-5, 9 (the same for an instance) | netlist-topology-16, 18 (a name given twice) | netlist-cell-4, 5, netlist-topology-3, 7, 12, 14, netlist-front-2 | netlist-topology-6, 10, 11, 13, 15, netlist-front-1, 3 | netlist-units-1 to 4, netlist-topology-1, 2, 17 |
 | ngspice's printed values (ngspice.tcl) | - | ngspice-values-5 (a value printed twice) | ngspice-values-2 | ngspice-values-3, 4, 6 | ngspice-run-1 |
 | placement checks (nicktrim/placement.tcl) | placement-centroid-2 to 4 (0.01, 0.006, 0.005 and 0.004 um off a 5 nm step), placement-centroid-8 | placement-read-15 (a tie in Y), placement-centroid-7, placement-odd-3, 4, placement-weight-2, placement-pairs-3, 4, placement-tracks-1, 2, 4 to 7, 9 (each with its lines in both orders) | placement-read-2 to 6, placement-front-2 | placement-read-7 to 14, placement-group-3, placement-front-3 | placement-odd-1 to 4 and placement-weight-1, 2 (centroids by hand) |
-| layout library planning (layout/library.tcl) | layout-sequence-3 (an odd count and a count of zero) | layout-sequence-2 (names in either order), layout-track-1 (nets in either order), layout-track-3 (shares either way, and a tie) | - | - | layout-sequence-2 (every name's centre by hand), layout-draw-1 to 6 (small floorplans drawn in Magic, clean in its DRC, with a planted unmirrored order, dummies on vdd and unshielded clocks that each fail) |
+| layout library planning (layout/library.tcl) | layout-sequence-3 (an odd count and a count of zero) | layout-sequence-2 (names in either order), layout-track-1 (nets in either order), layout-track-3 (shares either way, and a tie), layout-track-5 (either edge) | - | - | layout-sequence-2 (every name's centre by hand), layout-draw-1 to 6 (small floorplans drawn in Magic, clean in its DRC, with a planted unmirrored order, dummies on vdd and unshielded clocks that each fail) |
 | layout fix-up (layout/fixup.py) | fixup-2 (a gap just under and just over 0.31 um), fixup-8 (a child's block over half a bar) | - | fixup-5 | fixup-4, 6 | fixup-1, 3, 7, 9, 10, child-6, 7 |
 | child cells read as GDS (layout/child.tcl) | - | - | child-8 | child-9 to 11, 14, 15 | child-1 to 5 (the parent's GDS read back with KLayout, and the .mag route that loses EXTBlock), child-12, 13 |
 
