@@ -92,12 +92,17 @@ proc ::nicktrim::oze::draws_deck {header includes vdd seed draws units} {
 
 # Reading
 
-# The window run's before and after, in V
-proc ::nicktrim::oze::read_window {output folder} {
-    if {[catch {::nicktrim::ngspice::values $output {before after}} values]} {
-        fail "the window run in $folder: [regsub {^ngspice: } $values {}]"
+# Values that a run printed, failing with where the run was
+proc ::nicktrim::oze::printed {output names where} {
+    if {[catch {::nicktrim::ngspice::values $output $names} values]} {
+        fail "$where: [regsub {^ngspice: } $values {}]"
     }
     return $values
+}
+
+# The window run's before and after, in V
+proc ::nicktrim::oze::read_window {output folder} {
+    return [printed $output {before after} "the window run in $folder"]
 }
 
 # The draws of one run as a list of dicts with rest (outp and outn from
@@ -108,9 +113,7 @@ proc ::nicktrim::oze::read_draws {output folder seed draws unit_names} {
     set result {}
     for {set draw 0} {$draw < $draws} {incr draw} {
         set names [list restp_$draw restn_$draw {*}[lmap unit $unit_names {string cat $unit _ $draw}]]
-        if {[catch {::nicktrim::ngspice::values $output $names} values]} {
-            fail "draw $draw of seed $seed in $folder: [regsub {^ngspice: } $values {}]"
-        }
+        set values [printed $output $names "draw $draw of seed $seed in $folder"]
         set rest [list [dict get $values restp_$draw] [dict get $values restn_$draw]]
         foreach value $rest {
             if {abs($value) > $resting} {
@@ -118,9 +121,7 @@ proc ::nicktrim::oze::read_draws {output folder seed draws unit_names} {
                     $draw $seed {*}[lmap value $rest {expr {$value * 1e3}}]]
             }
         }
-        if {[catch {::nicktrim::ngspice::values $output [list oze_$draw]} oze]} {
-            fail "draw $draw of seed $seed in $folder: [regsub {^ngspice: } $oze {}]"
-        }
+        set oze [printed $output [list oze_$draw] "draw $draw of seed $seed in $folder"]
         set shifts [dict create]
         foreach unit $unit_names {
             dict set shifts $unit [dict get $values ${unit}_$draw]

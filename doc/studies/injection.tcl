@@ -4,23 +4,10 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require nicktrim
+source [file join $root doc studies files.tcl]
 
 set configuration [file join $root signoff subpath.toml]
 set build [file join $root build studies injection]
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # the network's netlist with its plates and bars scaled and extra on each
 # summing node to vss

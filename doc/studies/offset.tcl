@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require nicktrim
+source [file join $root doc studies files.tcl]
 
 set limits [file join $root signoff subpath.limits.toml]
 set kit [::nicktrim::limits::kit $limits]
@@ -38,13 +39,6 @@ proc ota_copy {patterns} {
         lappend lines $line
     }
     return [join $lines \n]\n
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
 }
 
 # The servo drives the inputs with 100 times the error of outp - outn against

@@ -4,6 +4,7 @@
 set root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
 lappend auto_path $root
 package require nicktrim
+source [file join $root doc studies files.tcl]
 package require math::linearalgebra
 
 set limits [file join $root signoff subpath.limits.toml]
@@ -15,20 +16,6 @@ set header [list [::nicktrim::ngspice::header $kit $mismatched]]
 set vdd [dict get $typical vdd]
 set seeds $::nicktrim::oze::seeds
 set draws $::nicktrim::oze::draws
-
-proc read_text {path} {
-    set channel [open $path]
-    set text [read $channel]
-    close $channel
-    return $text
-}
-
-proc write_file {path text} {
-    file mkdir [file dirname $path]
-    set channel [open $path w]
-    puts -nonewline $channel $text
-    close $channel
-}
 
 # cells of the integrator in folder, with mm_ok=0 on every MOS outside
 # patterns of OTA devices; * keeps the reset switches mismatched too
