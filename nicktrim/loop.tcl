@@ -8,10 +8,6 @@ proc ::nicktrim::loop::fail {message} {
     return -code error -errorcode {NICKTRIM LOOP} "loop: $message"
 }
 
-proc ::nicktrim::loop::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 # The bench's wrdata file as a dict of column lists
 proc ::nicktrim::loop::read_data {path} {
     variable columns
@@ -41,7 +37,7 @@ proc ::nicktrim::loop::read_data {path} {
             fail "'$path' line $number cannot be read"
         }
         foreach name $columns field $fields {
-            if {![number $field]} {
+            if {![::nicktrim::finite $field]} {
                 fail "'$path' line $number holds '$field'"
             }
             dict lappend data $name $field

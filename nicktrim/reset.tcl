@@ -21,10 +21,6 @@ proc ::nicktrim::reset::fail {message} {
     return -code error -errorcode {NICKTRIM RESET} "reset: $message"
 }
 
-proc ::nicktrim::reset::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 proc ::nicktrim::reset::read_lines {path} {
     if {![file readable $path]} {
         fail "cannot read '$path'"
@@ -55,7 +51,7 @@ proc ::nicktrim::reset::read_data {path} {
             fail "'$path' line $number cannot be read"
         }
         foreach name $columns field $fields {
-            if {![number $field]} {
+            if {![::nicktrim::finite $field]} {
                 fail "'$path' line $number holds '$field'"
             }
             dict lappend data $name $field
@@ -75,7 +71,7 @@ proc ::nicktrim::reset::read_data {path} {
 proc ::nicktrim::reset::read_timing {path} {
     set timing {}
     foreach line [read_lines $path] {
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![number $value]} {
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value] || ![::nicktrim::finite $value]} {
             fail "'$path': cannot read '$line'"
         }
         if {$name ni {td window edge}} {

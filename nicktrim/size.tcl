@@ -50,10 +50,6 @@ proc ::nicktrim::size::snap {value} {
     return [format %.2f [expr {max($grid, round($value / $grid + 1e-9) * $grid)}]]
 }
 
-proc ::nicktrim::size::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 # Targets
 
 proc ::nicktrim::size::read_targets {path} {
@@ -80,7 +76,7 @@ proc ::nicktrim::size::read_targets {path} {
                 fail "'$path': $cell $name is not a kind, a value and key-value pairs"
             }
             set value [lindex $entry 1]
-            if {$kind in {resistor capacitor miller offset} && (![number $value] || $value <= 0)} {
+            if {$kind in {resistor capacitor miller offset} && (![::nicktrim::finite $value] || $value <= 0)} {
                 fail "'$path': $cell $name: the $kind value must be a positive number, not '$value'"
             }
             variable naming
@@ -107,7 +103,7 @@ proc ::nicktrim::size::field {cell name entry key {type number}} {
         fail "$cell $name: missing '$key'"
     }
     set value [dict get [lrange $entry 2 end] $key]
-    if {$type eq "number" && (![number $value] || $value <= 0)} {
+    if {$type eq "number" && (![::nicktrim::finite $value] || $value <= 0)} {
         fail "$cell $name: '$key' must be a positive number, not '$value'"
     }
     return $value
@@ -529,7 +525,7 @@ proc ::nicktrim::size::offset {targets sizes context} {
     dict for {name entry} [dict get $targets ota] {
         if {[lindex $entry 0] ne "offset"} continue
         set limit [lindex $entry 1]
-        if {![number $limit] || $limit <= 0} {
+        if {![::nicktrim::finite $limit] || $limit <= 0} {
             fail "ota $name: the offset limit must be a positive number of V, not '$limit'"
         }
         set pair [field ota $name $entry pair text]

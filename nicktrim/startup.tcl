@@ -13,10 +13,6 @@ proc ::nicktrim::startup::fail {message} {
     return -code error -errorcode {NICKTRIM STARTUP} "startup: $message"
 }
 
-proc ::nicktrim::startup::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 # What the bench measured, as a dict of names like op_outp to values.
 # Every line must read "name = number", each name once, and every name
 # of every run must be there.
@@ -50,7 +46,7 @@ proc ::nicktrim::startup::read {path} {
         if {$name ni $expected} {
             fail "'$path' line $number names '$name', which the bench does not measure"
         }
-        if {![number $value]} {
+        if {![::nicktrim::finite $value]} {
             fail "'$path' line $number holds '$value' for $name"
         }
         if {[dict exists $measured $name]} {

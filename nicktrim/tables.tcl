@@ -34,10 +34,6 @@ proc ::nicktrim::tables::fail {message} {
     return -code error -errorcode {NICKTRIM TABLES} "tables: $message"
 }
 
-proc ::nicktrim::tables::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 proc ::nicktrim::tables::check_device {device} {
     variable devices
     if {$device ni $devices} {
@@ -96,7 +92,7 @@ proc ::nicktrim::tables::avt {kit device} {
         fail "'$path' gives ${model}_delvto_mm more than once: [join $values {, }]"
     }
     set value [lindex $values 0]
-    if {![number $value] || $value <= 0} {
+    if {![::nicktrim::finite $value] || $value <= 0} {
         fail "'$path' gives ${model}_delvto_mm as '$value', not a positive number of V um"
     }
     return $value
@@ -105,7 +101,7 @@ proc ::nicktrim::tables::avt {kit device} {
 # Sigma of VTH in V for one device of w by l um
 proc ::nicktrim::tables::sigma_vth {kit device w l} {
     foreach {name value} [list w $w l $l] {
-        if {![number $value] || $value <= 0} {
+        if {![::nicktrim::finite $value] || $value <= 0} {
             fail "$name must be a positive number of um, not '$value'"
         }
     }
@@ -195,7 +191,7 @@ proc ::nicktrim::tables::rows {folder l vsb} {
                 fail "$path row $index cannot be read"
             }
             foreach field $fields {
-                if {![number $field]} {
+                if {![::nicktrim::finite $field]} {
                     fail "$path row $index holds '$field'"
                 }
             }
@@ -384,7 +380,7 @@ proc ::nicktrim::tables::load {root corner device} {
             fail "$path: cannot read row '$line'"
         }
         foreach field $fields {
-            if {![number $field]} {
+            if {![::nicktrim::finite $field]} {
                 fail "$path: cannot read row '$line'"
             }
         }
@@ -625,7 +621,7 @@ proc ::nicktrim::tables::crossing {values value from name sense} {
 proc ::nicktrim::tables::lookup {root device corner l vds vsb by value} {
     check_device $device
     foreach {name number} [list l $l vds $vds vsb $vsb $by $value] {
-        if {![number $number]} {
+        if {![::nicktrim::finite $number]} {
             fail "$name must be a number, not '$number'"
         }
     }

@@ -25,11 +25,6 @@ proc ::nicktrim::verify::fail {message} {
     return -code error -errorcode {NICKTRIM VERIFY} "verify: $message"
 }
 
-# Tcl reads a value past the range of a double, such as 1e400, as Inf
-proc ::nicktrim::verify::number {text} {
-    return [::nicktrim::finite $text]
-}
-
 # Reading
 
 # A prediction file as a dict from {figure item} to value, in file order
@@ -76,7 +71,7 @@ proc ::nicktrim::verify::read_predictions {path corner} {
         if {![regexp {^[a-z][a-z0-9_]*$} $figure] || ![regexp {^[a-z][a-z0-9_]*$} $item]} {
             fail "'$path' line $number: cannot read '$line'"
         }
-        if {![number $value]} {
+        if {![::nicktrim::finite $value]} {
             fail "'$path' line $number: $figure of $item is '$value', not a number"
         }
         if {[dict exists $result [list $figure $item]]} {
@@ -209,7 +204,7 @@ proc ::nicktrim::verify::finite {values names folder} {
             fail "the run in $folder gives no number for $name"
         }
         set value [dict get $values $name]
-        if {![number $value]} {
+        if {![::nicktrim::finite $value]} {
             fail "the run in $folder gives '$value' for $name"
         }
         dict set result $name $value
