@@ -15,6 +15,15 @@ proc ::nicktrim::placement::fail {message} {
     return -code error -errorcode {NICKTRIM PLACEMENT} "placement: $message"
 }
 
+# Each named field of a line's entry must be a finite number
+proc ::nicktrim::placement::finite_fields {entry names where} {
+    foreach name $names {
+        if {![::nicktrim::finite [dict get $entry $name]]} {
+            fail "$where: [string toupper $name] '[dict get $entry $name]' is not a finite number"
+        }
+    }
+}
+
 # The report as {devices LIST tracks LIST}, each element a dict of fields
 proc ::nicktrim::placement::read {path} {
     variable device_fields
@@ -61,11 +70,7 @@ proc ::nicktrim::placement::read {path} {
         }
 
         if {$kind in {bounds pin shape}} {
-            foreach name [lsearch -all -inline -regexp $names {^(x0|x1|y0|y1|y)$}] {
-                if {![::nicktrim::finite [dict get $entry $name]]} {
-                    fail "$where: [string toupper $name] '[dict get $entry $name]' is not a finite number"
-                }
-            }
+            finite_fields $entry [lsearch -all -inline -regexp $names {^(x0|x1|y0|y1|y)$}] $where
             if {$kind eq "bounds"} {
                 if {$bounds ne ""} {
                     fail "$where: a second bounds line"
@@ -98,11 +103,7 @@ proc ::nicktrim::placement::read {path} {
         }
 
         if {$kind eq "device"} {
-            foreach name {x y w} {
-                if {![::nicktrim::finite [dict get $entry $name]]} {
-                    fail "$where: [string toupper $name] '[dict get $entry $name]' is not a finite number"
-                }
-            }
+            finite_fields $entry {x y w} $where
             if {[dict get $entry w] <= 0} {
                 fail "$where: W '[dict get $entry w]' is not positive"
             }
@@ -118,9 +119,7 @@ proc ::nicktrim::placement::read {path} {
         if {![regexp {^(0|[1-9][0-9]*)$} $lane]} {
             fail "$where: channel '$lane' is not a whole number"
         }
-        if {![::nicktrim::finite $y]} {
-            fail "$where: Y '$y' is not a finite number"
-        }
+        finite_fields $entry y $where
         if {[dict get $entry class] ni $classes} {
             fail "$where: class '[dict get $entry class]' is not one of [join $classes {, }]"
         }
