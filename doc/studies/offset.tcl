@@ -20,26 +20,7 @@ set sets {
     pair  {seed 4103 devices {m1a_* m1b_*}}
 }
 
-set channel [open [file join $root cells ota.spice]]
-set cell [read $channel]
-close $channel
-
-# OTA copy with mm_ok=0 on every MOS outside the set
-proc ota_copy {patterns} {
-    set lines {}
-    foreach line [split [string trimright $::cell] \n] {
-        if {[regexp -nocase {^x(\S+)\s.*\ssg13_hv_[np]mos\s} $line -> name]} {
-            set name [string tolower $name]
-            set kept 0
-            foreach pattern $patterns {
-                if {[string match $pattern $name]} { set kept 1 }
-            }
-            if {!$kept} { append line " mm_ok=0" }
-        }
-        lappend lines $line
-    }
-    return [join $lines \n]\n
-}
+set cell [read_text [file join $root cells ota.spice]]
 
 # The servo drives the inputs with 100 times the error of outp - outn against
 # the target, so at a target of 0 the input difference is the offset to within
@@ -64,36 +45,8 @@ proc deck {title corner body} {
 
 proc run {name corner patterns body} {
     set folder [file join $::build $name]
-    write_file [file join $folder ota.spice] [ota_copy $patterns]
+    write_file [file join $folder ota.spice] [mismatch_only $::cell $patterns]
     return [::nicktrim::ngspice::run $::kit $folder [deck "offset study: $name" $corner $body]]
-}
-
-proc mean {values} {
-    expr {[::tcl::mathop::+ {*}$values] / double([llength $values])}
-}
-
-proc sigma {values} {
-    set average [mean $values]
-    set sum 0.0
-    foreach value $values {
-        set sum [expr {$sum + ($value - $average) ** 2}]
-    }
-    expr {sqrt($sum / ([llength $values] - 1))}
-}
-
-# Chi-square quantile by Wilson and Hilferty, within 0.01 % of the table at 39
-# degrees of freedom
-proc chi_square {freedom z} {
-    set spread [expr {2.0 / (9.0 * $freedom)}]
-    expr {$freedom * (1 - $spread + $z * sqrt($spread)) ** 3}
-}
-
-# 90 % interval of a sigma from n samples
-proc interval {value count} {
-    set freedom [expr {$count - 1}]
-    set z 1.6448536
-    list [expr {$value * sqrt($freedom / [chi_square $freedom $z])}] \
-         [expr {$value * sqrt($freedom / [chi_square $freedom [expr {-$z}]])}]
 }
 
 # Monte Carlo at tt
@@ -123,7 +76,7 @@ foreach {name group} $sets {
     set output [run $name $mismatched [dict get $group devices] $body]
     set values [::nicktrim::ngspice::values $output $names]
     set vos [lmap sample $names { dict get $values $sample }]
-    dict set figures $name [list [mean $vos] [sigma $vos]]
+    dict set figures $name [list [::nicktrim::oze::mean $vos] [::nicktrim::oze::sigma $vos]]
 }
 
 # operating point at tt without mismatch
@@ -192,7 +145,7 @@ proc headroom {name {less ""}} {
 puts [format "%-6s %5s %9s %10s %21s" set seed "mean mV" "sigma mV" "90 % interval mV"]
 foreach {name group} $sets {
     lassign [dict get $figures $name] average spread
-    lassign [interval $spread $samples] low high
+    lassign [::nicktrim::oze::interval $spread $samples] low high
     puts [format "%-6s %5d %9.3f %10.3f %10.3f to %6.3f" $name [dict get $group seed] \
         [expr {$average * 1e3}] [expr {$spread * 1e3}] [expr {$low * 1e3}] [expr {$high * 1e3}]]
 }

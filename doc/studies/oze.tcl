@@ -21,18 +21,9 @@ set draws $::nicktrim::oze::draws
 # patterns of OTA devices; * keeps the reset switches mismatched too
 proc cells {folder patterns} {
     foreach cell {ota integrator_network integrator} {
-        set lines {}
-        foreach line [split [string trimright [read_text [file join $::root cells $cell.spice]]] \n] {
-            if {[regexp -nocase {^x(\S+)\s.*\ssg13_hv_[np]mos\s} $line -> name]} {
-                set kept 0
-                foreach pattern $patterns {
-                    if {$pattern eq "*" || ($cell eq "ota" && [string match $pattern [string tolower $name]])} { set kept 1 }
-                }
-                if {!$kept} { append line " mm_ok=0" }
-            }
-            lappend lines $line
-        }
-        write_file [file join $folder $cell.spice] [join $lines \n]\n
+        set kept [expr {$cell eq "ota" ? $patterns : [lsearch -all -inline -exact $patterns *]}]
+        write_file [file join $folder $cell.spice] \
+            [mismatch_only [read_text [file join $::root cells $cell.spice]] $kept]
     }
     return [lmap cell {ota integrator_network integrator} {string cat ".include " [file join $folder $cell.spice]}]
 }
