@@ -429,12 +429,19 @@ proc ::layout::plan_tgate {names} {
         nets [lsort -unique [concat [dict get $left nets] [dict get $right nets]]]]
 }
 
-# Resistor bars lie along x, stacked downwards, joined end to end.
-proc ::layout::plan_res {side names} {
-    variable bar_pitch
+# The outer edge of the vss ring around bars of length from x = 0, the
+# first at y = 0 and the last at y = last, with room for their reaches
+proc ::layout::bar_ring {length last} {
     variable bar_reach
     variable ring_side
     variable ring_width
+    set content [list [expr {-$bar_reach - 0.3}] [expr {$last - 0.45}] [expr {$length + $bar_reach + 0.3}] 0.45]
+    return [grow [grow $content $ring_side] $ring_width]
+}
+
+# Resistor bars lie along x, stacked downwards, joined end to end.
+proc ::layout::plan_res {side names} {
+    variable bar_pitch
     set bars {}
     set length 0
     foreach name $names {
@@ -454,9 +461,7 @@ proc ::layout::plan_res {side names} {
         set y [expr {$y - $units * $bar_pitch}]
         lappend nets {*}[lrange $nodes 0 1]
     }
-    set bottom [expr {$y + $bar_pitch - 0.45}]
-    set content [list [expr {-$bar_reach - 0.3}] $bottom [expr {$length + $bar_reach + 0.3}] 0.45]
-    set outer [grow [grow $content $ring_side] $ring_width]
+    set outer [bar_ring $length [expr {$y + $bar_pitch}]]
     lappend nets vss
     return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
         nets [lsort -unique $nets]]
@@ -468,9 +473,6 @@ proc ::layout::plan_res {side names} {
 # (vss)
 proc ::layout::plan_resarray {names} {
     variable bar_pitch
-    variable bar_reach
-    variable ring_side
-    variable ring_width
     set first [entry [lindex $names 0]]
     set cell [make rppd w [dict get $first w] l [dict get $first l] guard 0 bar 0 vias 0]
     set half [lindex [bounds $cell] 3]
@@ -491,9 +493,7 @@ proc ::layout::plan_resarray {names} {
         }
     }
     set count [expr {[llength $bars] + 2}]
-    set bottom [expr {-($count - 1) * $bar_pitch - 0.45}]
-    set content [list [expr {-$bar_reach - 0.3}] $bottom [expr {2 * $half + $bar_reach + 0.3}] 0.45]
-    set outer [grow [grow $content $ring_side] $ring_width]
+    set outer [bar_ring [expr {2 * $half}] [expr {-($count - 1) * $bar_pitch}]]
     lappend nets vss
     set items [list [list resarray [lindex $names 0] $cell $half 0 $half $bars $outer]]
     return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
@@ -1217,9 +1217,7 @@ proc ::layout::stack {net cuts layer x y} {
         wire m3 $net {*}$pad
     }
     if {$layer ne "m4"} {
-        foreach cy [cut_ys $cuts $y] {
-            cut via3 $x $cy
-        }
+        landing $cuts $x $y
     }
 }
 
