@@ -6,31 +6,46 @@ CELLS := ota integrator_network integrator
 # cells with a layout generator in layout/, children before parents
 DRAWN := ota integrator_network integrator
 
+# sizes that the netlists and layouts are drawn from: the fresh ones by
+# default, so that one make after a changed target gives the new block
+SIZES ?= build/design/sizes.tcl
+
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: all tables bench-tables sizes update-sizes netlists cells layouts test unit clean
+.PHONY: FORCE all tables bench-tables sizes update-sizes netlists cells layouts test unit clean
 .SECONDARY:
+.DELETE_ON_ERROR:
 
 all: tables sizes netlists layouts
 
 # gm/ID tables of the HV devices at every corner of the limits file
 tables: build/tables/done
 
-build/tables/done: bin/nicktrim nicktrim/tables.tcl nicktrim/limits.tcl nicktrim/ngspice.tcl signoff/subpath.limits.toml
-	tclsh bin/nicktrim tables
+# every corner of the configuration, because the sizing holds its margins
+# at the crossings too
+build/tables/done: bin/nicktrim nicktrim/tables.tcl nicktrim/limits.tcl nicktrim/ngspice.tcl signoff/subpath.limits.toml signoff/subpath.toml
+	tclsh bin/nicktrim tables --limits signoff/subpath.toml
 	touch $@
 
 bench-tables:
 	rm -rf build/tables
-	/usr/bin/time -f "tables, all corners: %e s wall, %U s user and %S s system CPU" tclsh bin/nicktrim tables > /dev/null
+	/usr/bin/time -f "tables, all corners: %e s wall, %U s user and %S s system CPU" tclsh bin/nicktrim tables --limits signoff/subpath.toml > /dev/null
+
+# the name of the sizes file, rewritten only when it changes, so that a
+# build from other sizes redraws whatever their dates
+build/sizes.path: FORCE
+	@mkdir -p $(@D)
+	@echo '$(SIZES)' | cmp -s - $@ || echo '$(SIZES)' > $@
+
+FORCE:
 
 # netlists from the sizes; `make cells` copies them over the committed ones
 netlists: $(NETLISTS)
 
-build/cells/%.spice: design/sizes.tcl design/topology/%.tcl bin/nicktrim nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
+build/cells/%.spice: $(SIZES) build/sizes.path design/topology/%.tcl bin/nicktrim nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
 	@mkdir -p $(@D)
-	tclsh bin/nicktrim netlist $* -o $@
+	tclsh bin/nicktrim netlist $* -sizes $(SIZES) -o $@
 
 cells: $(NETLISTS)
 	cp $(NETLISTS) cells/
@@ -38,12 +53,16 @@ cells: $(NETLISTS)
 # layouts: Magic draws, KLayout adds what Magic leaves out
 layouts: $(LAYOUTS)
 
-# Magic reads an old CELL.mag from its folder, so each cell starts in an empty one
-build/layout/%.gds: layout/%.tcl layout/library.tcl layout/child.tcl nicktrim/placement.tcl design/sizes.tcl design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
-	rm -rf build/layout/$*
+# Magic reads an old CELL.mag from its folder, so each cell starts in an
+# empty one. Magic goes on after an error in its script and exits 0, so
+# layout/run.tcl turns the error into an exit code, and a failed step
+# leaves no GDS or placement report of the cell behind.
+build/layout/%.gds: layout/%.tcl layout/run.tcl layout/library.tcl layout/child.tcl nicktrim/placement.tcl $(SIZES) build/sizes.path design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
+	rm -rf build/layout/$* build/gds/$*.gds $@
 	@mkdir -p build/layout/$*
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl < /dev/null > build/layout/$*.log
-	tclsh bin/nicktrim placement build/layout/$*/placement.txt
+	NICKTRIM_SIZES=$(SIZES) LAYOUT_SCRIPT=layout/$*.tcl magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null > build/layout/$*.log 2>&1 \
+		|| { grep -h '^layout' build/layout/$*.log >&2; rm -rf build/layout/$*; exit 1; }
+	tclsh bin/nicktrim placement build/layout/$*/placement.txt || { rm -rf build/layout/$*; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
 # the integrator places the finished OTA and network

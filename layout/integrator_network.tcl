@@ -1,7 +1,7 @@
 # Integrator network floorplan: the reset switches and input resistors,
-# then the feedback plates of both halves interleaved over two rows. The
-# inputs and clocks leave at the top, and the summing nodes and outputs at
-# the bottom, towards the OTA.
+# then the feedback plates of both halves interleaved over two rows, as
+# many as the sizes give. The inputs and clocks leave at the top, and the
+# summing nodes and outputs at the bottom, towards the OTA.
 source layout/library.tcl
 
 ::layout::begin integrator_network
@@ -16,8 +16,9 @@ set ::layout::heavy {vdd vss outp outn}
 set ::layout::plate_side 8.0
 
 ::layout::row switches {{tgate {swna swpa}} {resarray {rina rinb}} {tgate {swpb swnb}}}
-::layout::row upper {{caprow {cfa cfa cfb cfb} {outn outp}}}
-::layout::row lower {{caprow {cfb cfb cfa cfa} {outp outn} down}}
+lassign [::layout::plate_rows cfa cfb] upper lower
+::layout::row upper [list [list caprow $upper {outn outp}]]
+::layout::row lower [list [list caprow $lower {outp outn} down]]
 
 ::layout::finish
 quit -noprompt

@@ -623,6 +623,21 @@ proc ::layout::plan_caprow {names {dummies {vss vss}} {facing up}} {
         nets [lsort -unique $nets] toward $facing]
 }
 
+# Two rows of plates for the matched entries a and b, from their unit
+# counts: the upper row holds a then b, and the lower row b then a, so
+# that both halves see the same plates around them. An odd count puts the
+# extra plate of each half in the upper row.
+proc ::layout::plate_rows {a b} {
+    set count [dict get [entry $a] units]
+    if {[dict get [entry $b] units] != $count} {
+        return -code error "layout: $a has $count plates and $b [dict get [entry $b] units]"
+    }
+    set upper [expr {($count + 1) / 2}]
+    set lower [expr {$count / 2}]
+    return [list [concat [lrepeat $upper $a] [lrepeat $upper $b]] \
+        [concat [lrepeat $lower $b] [lrepeat $lower $a]]]
+}
+
 proc ::layout::draw_caprow {index group item dx dy} {
     variable plate_gap
     variable plate_side
@@ -782,7 +797,8 @@ proc ::layout::plan_group {group} {
 
 # Floorplan
 
-# Starts a cell. Options: -sizes FILE (design/sizes.tcl), -topology
+# Starts a cell. Options: -sizes FILE (NICKTRIM_SIZES, or else
+# design/sizes.tcl), -topology
 # FOLDER (design/topology) and -output FOLDER (build/layout/CELL), where
 # the GDS and the placement report go.
 proc ::layout::begin {cell args} {
@@ -798,7 +814,11 @@ proc ::layout::begin {cell args} {
     array unset made
     variable cell_name $cell
     variable output
-    set options [dict merge [dict create -sizes design/sizes.tcl -topology "" -output [file join build layout $cell]] $args]
+    set sizes_path design/sizes.tcl
+    if {[info exists ::env(NICKTRIM_SIZES)]} {
+        set sizes_path $::env(NICKTRIM_SIZES)
+    }
+    set options [dict merge [dict create -sizes $sizes_path -topology "" -output [file join build layout $cell]] $args]
     foreach key [dict keys $options] {
         if {$key ni {-sizes -topology -output}} {
             return -code error "layout: unknown option '$key'"

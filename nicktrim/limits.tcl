@@ -29,12 +29,19 @@ proc ::nicktrim::limits::lines {path} {
     return $lines
 }
 
-# The kit that the file names at its top
+# The kit that the file names at its top, or that a file it includes
+# names there
 proc ::nicktrim::limits::kit {path} {
     foreach line [lines $path] {
         if {[string match {\[*} [string trim $line]]} break
         if {[regexp {^\s*kit\s*=\s*"([^"]+)"\s*$} $line -> kit]} {
             return $kit
+        }
+        if {[regexp {^\s*include\s*=\s*"([^"]+)"\s*$} $line -> included]} {
+            set root [file dirname [file dirname [file normalize $path]]]
+            if {![catch {kit [file join $root $included]} kit]} {
+                return $kit
+            }
         }
     }
     fail "'$path' names no kit"
