@@ -80,15 +80,14 @@ verify-op: tables $(NETLISTS)
 	tclsh bin/nicktrim verify --cells build/cells || status=$$?; \
 	exit $$status
 
-# sizes from the targets, in build/; `make update-sizes` copies them over
-# the committed design/sizes.tcl, which the netlists and layouts read
+# sizes from the targets, in build/, sized to a fixed point from the
+# committed ones; `make update-sizes` copies them over design/sizes.tcl,
+# which signoff's rebuilt check holds them to
 sizes: build/design/sizes.tcl
 
 build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl
 	@mkdir -p $(@D)
-	tclsh bin/nicktrim size ota -o $@.ota
-	tclsh bin/nicktrim size integrator --sizes $@.ota -o $@
-	rm $@.ota
+	tclsh bin/nicktrim size --sizes design/sizes.tcl -o $@
 
 update-sizes: build/design/sizes.tcl
 	cp build/design/sizes.tcl design/sizes.tcl

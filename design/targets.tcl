@@ -45,14 +45,16 @@ ota {
 
     # passives: the sense strings, the plates across them, the nulling
     # resistor as a multiple of 1/gm7, and the smallest Miller plate that
-    # holds the loop's margin at the worst corner
+    # holds both loops' margins at the worst corner of the configuration.
+    # The extracted integrator keeps about 6 degrees less common-mode
+    # margin at slow_bcs than predicted, so 52 predicted leaves 45.
     rsa  {resistor 50e3 w 0.5 units 4}
     rsb  {same rsa}
     csa  {capacitor 97e-15 units 1}
     csb  {same csa}
     rza  {nulling m7a times 2.8 w 0.5}
     rzb  {same rza}
-    cca  {miller 68 from 5.0 to 12.0 step 0.25}
+    cca  {miller 68 common 52 from 5.0 to 12.0 step 0.25}
     ccb  {same cca}
 
     # input offset at tt from the kit's A_VT (design review R16)

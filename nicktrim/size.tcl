@@ -15,7 +15,7 @@ namespace eval ::nicktrim::size {
         resistor {w units}
         capacitor {units}
         nulling {times w}
-        miller {from to step}
+        miller {from to step common}
         switch {residual from hold margin nmos_l pmos_l ratio fingers}
         pmos_of {}
         offset {pair loads}
@@ -26,6 +26,8 @@ namespace eval ::nicktrim::size {
     variable held 0.5
     # widths and lengths snap to this grid in um
     variable grid 0.05
+    # narrowest finger that a sink may be cut to, in um
+    variable narrowest 0.5
 }
 
 proc ::nicktrim::size::fail {message} {
@@ -352,8 +354,10 @@ proc ::nicktrim::size::switches {targets cell sizes context} {
 }
 
 # Miller plates: the smallest square plate, on the step grid, whose worst
-# predicted loop margin over the corners holds the target. The margin
-# rises with the plate, so a bisection over the grid finds it.
+# predicted margins over the corners hold the targets, the differential
+# loop's always and the common-mode loop's where the entry gives one
+# (common). Both margins rise with the plate, so a bisection over the
+# grid finds it.
 proc ::nicktrim::size::miller {targets sizes context} {
     set entries [dict get $targets ota]
     set found {}
@@ -363,6 +367,10 @@ proc ::nicktrim::size::miller {targets sizes context} {
         set from [field ota $name $entry from]
         set to [field ota $name $entry to]
         set step [field ota $name $entry step]
+        set common -1e9
+        if {[dict exists [lrange $entry 2 end] common]} {
+            set common [field ota $name $entry common]
+        }
         set sides {}
         for {set side $from} {$side <= $to + 1e-9} {set side [expr {$side + $step}]} {
             lappend sides [snap $side]
@@ -371,14 +379,22 @@ proc ::nicktrim::size::miller {targets sizes context} {
             fail "ota $name: no side from $from to $to um"
         }
         set worst_of [list ::nicktrim::size::worst_margin $sizes $context $name $entries]
+        set holds [list ::nicktrim::size::holds $margin $common]
         set low 0
         set high [expr {[llength $sides] - 1}]
-        if {[{*}$worst_of [lindex $sides $high]] < $margin} {
-            fail "ota $name: no plate up to [lindex $sides $high] um holds $margin degrees"
+        set last [{*}$worst_of [lindex $sides $high]]
+        if {![{*}$holds $last]} {
+            lassign $last differential common_mode
+            set wanted "$margin degrees"
+            if {$common > -1e9} {
+                append wanted " with $common degrees of common-mode margin"
+            }
+            fail [format "ota %s: no plate up to %s um holds %s (the differential loop keeps %.1f and the common-mode loop %.1f there)" \
+                $name [lindex $sides $high] $wanted $differential $common_mode]
         }
         while {$low < $high} {
             set middle [expr {($low + $high) / 2}]
-            if {[{*}$worst_of [lindex $sides $middle]] >= $margin} {
+            if {[{*}$holds [{*}$worst_of [lindex $sides $middle]]]} {
                 set high $middle
             } else {
                 set low [expr {$middle + 1}]
@@ -398,6 +414,14 @@ proc ::nicktrim::size::miller {targets sizes context} {
     return $sizes
 }
 
+# Whether the worst margins {differential common} hold both targets
+proc ::nicktrim::size::holds {margin common worst} {
+    lassign $worst differential common_mode
+    return [expr {$differential >= $margin && $common_mode >= $common}]
+}
+
+# The least differential and the least common-mode margin over the
+# corners with a trial plate, each taken at its own corner
 proc ::nicktrim::size::worst_margin {sizes context name entries side} {
     set margins {}
     set plate [dict create device cap_cmim w $side l $side units 1]
@@ -409,13 +433,17 @@ proc ::nicktrim::size::worst_margin {sizes context name entries side} {
     }
     set full [dict replace [dict get $context all] ota $sizes]
     set worst 1e9
+    set worst_common 1e9
     foreach corner [dict get $context corners] {
         set figures [::nicktrim::predict::corner $full [dict get $context tables] $corner]
-        set worst [expr {min($worst, [dict get $figures phase_margin_deg])}]
-        lappend margins [format "%s %.1f" [dict get $corner name] [dict get $figures phase_margin_deg]]
+        set differential [dict get $figures phase_margin_deg]
+        set common_mode [dict get $figures cm_phase_margin_deg]
+        set worst [expr {min($worst, $differential)}]
+        set worst_common [expr {min($worst_common, $common_mode)}]
+        lappend margins [format "%s %.1f/%.1f" [dict get $corner name] $differential $common_mode]
     }
-    say [format "%s: a %s um plate gives %s degrees" $name $side [join $margins {, }]]
-    return $worst
+    say [format "%s: a %s um plate gives %s degrees (differential/common-mode)" $name $side [join $margins {, }]]
+    return [list $worst $worst_common]
 }
 
 # Power-up
@@ -453,6 +481,36 @@ proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     return [::nicktrim::ngspice::values $output {pair sink outputs}]
 }
 
+# A single finger of the sink, narrowed in up to three steps until it
+# takes at most share of the starved pair. Returns the width and the last
+# run's figures, or fails with the best figure reached.
+proc ::nicktrim::size::narrower {kit corner folder all pair name share found} {
+    variable narrowest
+    set width [dict get $all ota $name wf]
+    set sink [dict get $found sink]
+    set starved [dict get $found pair]
+    set tried {}
+    for {set attempt 1} {$attempt <= 3} {incr attempt} {
+        set next [snap [expr {$width * 0.95 * $share * $starved / $sink}]]
+        if {$next < $narrowest || $next >= $width} break
+        set width $next
+        dict set all ota $name nf 1
+        dict set all ota $name wf $width
+        set found [starved $kit $corner ${folder}_narrower_$attempt $all $pair $name]
+        set sink [dict get $found sink]
+        set starved [dict get $found pair]
+        lappend tried $width
+        if {$sink <= $share * $starved} {
+            say [format "%s: one finger sinks too much, so it is narrowed to %s um" $name $width]
+            return [list $width $found]
+        }
+    }
+    set narrowed [expr {[llength $tried] ? "one finger of [lindex $tried end] um" : "one finger of $width um"}]
+    fail [format "ota %s: no sink keeps to %s of the starved pair at %s; at best %s sinks %.3g uA, %.2f of the pair's %.3g uA (fingers down to one, then widths down to %s um tried)" \
+        $name $share [dict get $corner name] $narrowed [expr {$sink * 1e6}] [expr {$sink / $starved}] \
+        [expr {$starved * 1e6}] $narrowest]
+}
+
 proc ::nicktrim::size::sinks {targets sizes context} {
     set entries [dict get $targets ota]
     set kit [dict get $targets kit]
@@ -482,10 +540,13 @@ proc ::nicktrim::size::sinks {targets sizes context} {
             incr fingers -1
         }
         if {$fingers < 1} {
-            fail [format "ota %s: one finger sinks %.3g uA at %s, more than %s of the pair's starved %.3g uA" \
-                $name [expr {$each * 1e6}] [dict get $corner name] $share [expr {[dict get $found pair] * 1e6}]]
-        }
-        if {$fingers != [dict get $sizes $name nf]} {
+            # One finger still takes too much, so it is made narrower at
+            # the same length and gate, which scales its current down.
+            lassign [narrower $kit $corner $folder $all $pair $name $share $found] width found
+            set fingers 1
+            dict set sizes $name nf 1
+            dict set sizes $name wf $width
+        } elseif {$fingers != [dict get $sizes $name nf]} {
             dict set sizes $name nf $fingers
             dict set all ota $name nf $fingers
             set found [starved $kit $corner ${folder}_check $all $pair $name]
@@ -584,18 +645,55 @@ proc ::nicktrim::size::text {sizes cells} {
 }
 
 # Sizes one cell (ota or integrator) into the sizes dict read from
-# sizes_path, and returns the new dict. The corners of the tables come
-# from limits, and those that a rule names from the configuration.
-# folder holds the ngspice runs.
+# sizes_path, and returns the new dict. The sizing corner comes from
+# limits, and the corners that the margins must hold at, or that a rule
+# names, from the configuration. folder holds the ngspice runs.
 proc ::nicktrim::size::run {cell targets_path sizes_path tables limits configuration folder} {
+    return [size_cell $cell [read_targets $targets_path] [::nicktrim::sizes::read $sizes_path] \
+        $tables $limits $configuration $folder]
+}
+
+# Sizes the OTA and the network in turn, each from the other's last
+# sizes, until a pass gives back the sizes it started from. The sizes in
+# sizes_path are only the first pass's start, and passes is the most
+# that may be taken before the sizing fails as unsettled.
+proc ::nicktrim::size::fixed_point {targets_path sizes_path tables limits configuration folder {passes 5}} {
     set targets [read_targets $targets_path]
-    set kit [dict get $targets kit]
     set sizes [::nicktrim::sizes::read $sizes_path]
+    set cells {ota integrator_network}
+    for {set pass 1} {$pass <= $passes} {incr pass} {
+        say "pass $pass"
+        set before [text $sizes $cells]
+        set pass_folder [file join $folder pass_$pass]
+        set sizes [size_cell ota $targets $sizes $tables $limits $configuration [file join $pass_folder ota]]
+        set sizes [size_cell integrator $targets $sizes $tables $limits $configuration [file join $pass_folder integrator]]
+        if {[text $sizes $cells] eq $before} {
+            say "the sizes repeat after pass $pass of at most $passes, so they are a fixed point"
+            return $sizes
+        }
+        say "pass $pass changed [join [changed $before [text $sizes $cells]] {, }]"
+    }
+    fail "the sizes did not settle within $passes passes"
+}
+
+# Entries whose line differs between two sizes texts
+proc ::nicktrim::size::changed {before after} {
+    set names {}
+    foreach old [split $before \n] new [split $after \n] {
+        if {$old ne $new && [regexp {^\s+(\S+)\s+\{} $new -> name]} {
+            lappend names $name
+        }
+    }
+    return [expr {[llength $names] ? $names : {the layout of the file}}]
+}
+
+proc ::nicktrim::size::size_cell {cell targets sizes tables limits configuration folder} {
+    set kit [dict get $targets kit]
     set name [expr {$cell eq "integrator" ? "integrator_network" : $cell}]
     if {$name ni {ota integrator_network} || ![dict exists $targets $name]} {
         fail "nothing to size for cell '$cell' (ota or integrator)"
     }
-    set corners [::nicktrim::limits::corners $limits]
+    set corners [::nicktrim::limits::corners $configuration]
     set sizing [::nicktrim::limits::corner $limits [dict get $targets corner]]
     set context [dict create tables $tables limits $limits configuration $configuration folder $folder \
         corners $corners all $sizes notes {}]

@@ -146,9 +146,18 @@ test size-sink-1 {a sink at 0.45 of the starved pair keeps its finger under a sh
     list [dict get $sizes m4a nf] [dict get $sizes m4b nf]
 } -result {1 1}
 
-test size-sink-2 {the same sink under a share of 0.44 has no finger left} -body {
-    error_of {sink_run past {sink mb0 current 10e-6 share 0.44 corner slow_cold pair m1a}}
-} -match glob -result {size: ota m4a: one finger sinks 9.* uA at slow_cold, more than 0.44 of the pair's starved 21.* uA}
+test size-sink-2 {the same sink under a share of 0.44 keeps one finger, narrowed} -body {
+    set sizes [sink_run past {sink mb0 current 10e-6 share 0.44 corner slow_cold pair m1a}]
+    list [dict get $sizes m4a nf] [dict get $sizes m4a wf] [dict get $sizes m4b wf]
+} -result {1 4.25 4.25}
+
+test size-sink-10 {a share that a finger narrowed to its last try still misses fails with that try's figure} -body {
+    error_of {sink_run narrowed {sink mb0 current 10e-6 share 0.06 corner slow_cold pair m1a}}
+} -match glob -result {size: ota m4a: no sink keeps to 0.06 of the starved pair at slow_cold; at best one finger of 0.60 um sinks 2.* uA, 0.10 of the pair's 21.* uA (fingers down to one, then widths down to 0.5 um tried)}
+
+test size-sink-9 {a share that even the narrowest finger misses fails with the best figure} -body {
+    error_of {sink_run narrowest {sink mb0 current 10e-6 share 0.02 corner slow_cold pair m1a}}
+} -match glob -result {size: ota m4a: no sink keeps to 0.02 of the starved pair at slow_cold; at best one finger of 4.55 um sinks 9.* uA, 0.45 of the pair's 21.* uA (fingers down to one, then widths down to 0.5 um tried)}
 
 test size-sink-3 {two fingers above the share drop to one} -body {
     set sizes [sink_run drop {sink mb0 current 20e-6 share 0.8 corner slow_cold pair m1a} 2]

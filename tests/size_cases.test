@@ -14,16 +14,21 @@ proc targets_file {name text} {
 }
 
 # Stand-in for the loop prediction: each corner's phase margin is its
-# base plus slope degrees per um of the cca plate
-proc use_margins {bases {slope 0.0}} {
+# base plus slope degrees per um of the cca plate, and its common-mode
+# margin its own base (90 unless given) plus half the slope
+proc use_margins {bases {slope 0.0} {common {}}} {
     set ::bases $bases
     set ::slope $slope
+    set ::common $common
     set ::seen {}
     rename ::nicktrim::predict::corner ::nicktrim::predict::corner_aside
     proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
         lappend ::seen [dict get $sizes ota]
         set side [dict get $sizes ota cca w]
-        return [dict create phase_margin_deg [expr {[dict get $::bases [dict get $corner name]] + $::slope * $side}]]
+        set name [dict get $corner name]
+        set base [expr {[dict exists $::common $name] ? [dict get $::common $name] : 90.0}]
+        return [dict create phase_margin_deg [expr {[dict get $::bases $name] + $::slope * $side}] \
+            cm_phase_margin_deg [expr {$base + $::slope * $side / 2}]]
     }
 }
 
@@ -38,9 +43,10 @@ proc corner_list {names} {
 
 set plates {cca {miller 68 from 5.0 to 12.0 step 0.25} ccb {same cca}}
 
-proc worst {names} {
+# the least differential margin, or with common 1 the least common-mode one
+proc worst {names {common 0}} {
     set context [dict create all {ota {}} tables {} corners [corner_list $names]]
-    ::nicktrim::size::worst_margin {} $context cca $::plates 8.00
+    lindex [::nicktrim::size::worst_margin {} $context cca $::plates 8.00] $common
 }
 
 # the worst margin over the corners
@@ -77,8 +83,12 @@ test size-worst-5 {the trial plate goes on the matched plate as well} -setup {
 
 # The bisection for the Miller plate. With 3 degrees per um, slow gives
 # 40 + 3 s and fast 52 + 3 s, so 64 degrees is met at exactly 8.00 um.
-proc plate_for {target names {from 5.0} {to 12.0}} {
-    set targets [dict create ota [list cca [list miller $target from $from to $to step 0.25] ccb {same cca}]]
+proc plate_for {target names {from 5.0} {to 12.0} {common ""}} {
+    set entry [list miller $target from $from to $to step 0.25]
+    if {$common ne ""} {
+        lappend entry common $common
+    }
+    set targets [dict create ota [list cca $entry ccb {same cca}]]
     set context [dict create all {ota {}} tables {} corners [corner_list $names]]
     set sizes [::nicktrim::size::miller $targets {} $context]
     if {[dict get $sizes cca] ne [dict get $sizes ccb]} {
@@ -121,13 +131,52 @@ test size-miller-6 {a target just above what 'to' gives fails} -setup {
     use_margins {slow 40.0 fast 52.0} 3.0
 } -body {
     error_of {plate_for 76.01 {slow fast}}
-} -cleanup restore_margins -result {size: ota cca: no plate up to 12.00 um holds 76.01 degrees}
+} -cleanup restore_margins -result {size: ota cca: no plate up to 12.00 um holds 76.01 degrees (the differential loop keeps 76.0 and the common-mode loop 108.0 there)}
 
 test size-miller-7 {a range of one side takes it} -setup {
     use_margins {slow 40.0 fast 52.0} 3.0
 } -body {
     plate_for 55.0 {slow fast} 5.0 5.0
 } -cleanup restore_margins -result 5.00
+
+# The common-mode margin: with base 40 at slow_bcs and 1.5 degrees per
+# um it is 52 degrees at exactly 8.00 um, where the differential margin
+# already holds 55 from 5.00 um.
+test size-miller-9 {a common-mode target met exactly at a grid point takes that side} -setup {
+    use_margins {slow 40.0 slow_bcs 52.0} 3.0 {slow_bcs 40.0 slow 70.0}
+} -body {
+    plate_for 55.0 {slow slow_bcs} 5.0 12.0 52.0
+} -cleanup restore_margins -result 8.00
+
+test size-miller-10 {the same with the common-mode corner listed first} -setup {
+    use_margins {slow 40.0 slow_bcs 52.0} 3.0 {slow_bcs 40.0 slow 70.0}
+} -body {
+    plate_for 55.0 {slow_bcs slow} 5.0 12.0 52.0
+} -cleanup restore_margins -result 8.00
+
+test size-miller-11 {a common-mode target just missed at a grid point takes the next side} -setup {
+    use_margins {slow 40.0 slow_bcs 52.0} 3.0 {slow_bcs 40.0 slow 70.0}
+} -body {
+    plate_for 55.0 {slow slow_bcs} 5.0 12.0 52.01
+} -cleanup restore_margins -result 8.25
+
+test size-miller-12 {without a common-mode target the differential one alone sets the plate} -setup {
+    use_margins {slow 40.0 slow_bcs 52.0} 3.0 {slow_bcs 40.0 slow 70.0}
+} -body {
+    plate_for 55.0 {slow slow_bcs}
+} -cleanup restore_margins -result 5.00
+
+test size-miller-13 {a common-mode target that no plate holds fails and names both margins} -setup {
+    use_margins {slow 40.0 slow_bcs 52.0} 3.0 {slow_bcs 40.0 slow 70.0}
+} -body {
+    error_of {plate_for 55.0 {slow slow_bcs} 5.0 12.0 58.01}
+} -cleanup restore_margins -result {size: ota cca: no plate up to 12.00 um holds 55.0 degrees with 58.01 degrees of common-mode margin (the differential loop keeps 76.0 and the common-mode loop 58.0 there)}
+
+test size-worst-6 {the least common-mode margin is taken at its own corner, not at the differential one's} -setup {
+    use_margins {slow 61.5 fast 72.0} 0.0 {slow 80.0 fast 47.0}
+} -body {
+    list [worst {slow fast}] [worst {slow fast} 1] [worst {fast slow} 1]
+} -cleanup restore_margins -result {61.5 47.0 47.0}
 
 test size-miller-8 {a range whose 'to' is below 'from' fails} -setup {
     use_margins {slow 40.0 fast 52.0} 3.0
@@ -287,5 +336,60 @@ test size-targets-25 {a same, copy or pmos_of entry that names no entry of its c
         [error_of {::nicktrim::size::read_targets [targets_file copy_orphan.tcl "kit ihp-sg13g2\ncorner tt\nota {m5 {copy mb2 current 80e-6}}\n"]}] \
         [error_of {::nicktrim::size::read_targets [targets_file pmos_orphan.tcl "kit ihp-sg13g2\ncorner tt\nintegrator_network {swpa {pmos_of swna}}\n"]}]
 } -match glob -result {{size: '*same_orphan.tcl': ota m1b: 'm1a' is no entry of ota} {size: '*copy_orphan.tcl': ota m5: 'mb2' is no entry of ota} {size: '*pmos_orphan.tcl': integrator_network swpa: 'swna' is no entry of integrator_network}}
+
+# The fixed point, with a stand-in for the sizing of one cell: steps
+# lists the Miller plate that each call for the OTA gives, and the
+# network is left as it is
+proc use_steps {steps} {
+    set ::steps $steps
+    rename ::nicktrim::size::size_cell ::nicktrim::size::size_cell_aside
+    proc ::nicktrim::size::size_cell {cell targets sizes args} {
+        if {$cell eq "ota"} {
+            set side [lindex $::steps 0]
+            set ::steps [lrange $::steps 1 end]
+            dict set sizes ota cca w $side
+        }
+        return $sizes
+    }
+}
+
+proc restore_steps {} {
+    rename ::nicktrim::size::size_cell {}
+    rename ::nicktrim::size::size_cell_aside ::nicktrim::size::size_cell
+}
+
+proc settle {passes} {
+    set sizes [::nicktrim::size::fixed_point $::targets_path [file join $::root design sizes.tcl] {} {} {} $::folder $passes]
+    dict get $sizes ota cca w
+}
+
+test size-fixed-1 {sizes that change once and then repeat settle on the second pass} -setup {
+    use_steps {9.00 9.00 9.00}
+} -body {
+    list [settle 3] [llength $::steps]
+} -cleanup restore_steps -result {9.00 1}
+
+test size-fixed-2 {sizes that repeat the committed ones settle on the first pass} -setup {
+    use_steps {9.50 9.50}
+} -body {
+    list [settle 3] [llength $::steps]
+} -cleanup restore_steps -result {9.50 1}
+
+test size-fixed-3 {sizes that settle on the last pass allowed are taken} -setup {
+    use_steps {9.00 8.75 8.75}
+} -body {
+    settle 3
+} -cleanup restore_steps -result 8.75
+
+test size-fixed-4 {sizes that still change on the last pass fail} -setup {
+    use_steps {9.00 8.75 8.50}
+} -body {
+    error_of {settle 3}
+} -cleanup restore_steps -result {size: the sizes did not settle within 3 passes}
+
+test size-fixed-5 {a pass count that is not a whole number of 1 or more fails} -body {
+    set status [catch {exec sh -c {cd "$1" && tclsh bin/nicktrim size --passes 0 -o /dev/null} sh $root 2>@1} message]
+    list $status $message
+} -match glob -result {1 *size: --passes takes a whole number of 1 or more, not '0'*}
 
 cleanupTests
