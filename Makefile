@@ -13,7 +13,7 @@ SIZES ?= build/design/sizes.tcl
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 
-.PHONY: FORCE all tables bench-tables sizes update-sizes netlists cells layouts test unit clean
+.PHONY: FORCE all tables bench-tables sizes update-sizes netlists cells layouts test unit pairs clean
 .SECONDARY:
 .DELETE_ON_ERROR:
 
@@ -93,13 +93,24 @@ build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bi
 update-sizes: build/design/sizes.tcl
 	cp build/design/sizes.tcl design/sizes.tcl
 
-# tests, then sign-off; the pending list is printed whatever the verdict
+# tests, then sign-off; the pending list and the extracted pairs are
+# printed whatever the verdict, and signoff's status comes first
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) verify-op
 	status=0; signoff run signoff/subpath.toml || status=$$?; \
 	echo "signoff/pending:"; grep -vE '^\s*(#|$$)' signoff/pending; \
+	$(MAKE) --no-print-directory pairs || { [ $$status -ne 0 ] || status=1; }; \
 	exit $$status
+
+# net pairs of every cell that the last sign-off run extracted; a figure
+# that misses its aim is printed, and an unreadable netlist fails
+EXTRACTED := build/signoff/subpath/netlists
+pairs:
+	@ls $(EXTRACTED)/*.spice > /dev/null
+	@status=0; for netlist in $(EXTRACTED)/*.spice; do \
+		tclsh bin/nicktrim pairs $$(basename $$netlist .spice) $$netlist || status=1; \
+	done; exit $$status
 
 unit:
 	tclsh tests/all.tcl

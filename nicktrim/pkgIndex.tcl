@@ -13,5 +13,6 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir oze.tcl]
     source [file join $dir size.tcl]
     source [file join $dir placement.tcl]
+    source [file join $dir pairs.tcl]
     package provide nicktrim 0.1
 }} $dir]
