@@ -9,12 +9,13 @@ The first cells are the integrator's OTA, a fully differential two-stage Miller 
 | command | what it does |
 | --- | --- |
 | `make` | builds the gm/ID tables (build/tables/), the sizes (build/design/), the netlists (build/cells/) and the layouts of the OTA, the network and the integrator (build/gds/) from source on the default specification |
-| `make test` | runs the unit tests, `make verify-op`, then `signoff run signoff/subpath.toml`, then prints signoff/pending |
+| `make test` | runs the unit tests, `make verify-op`, then `signoff run signoff/subpath.toml`, then prints signoff/pending and `make pairs` |
 | `make cells` | copies freshly written netlists over the committed cells/*.spice |
 | `make tables` | runs `nicktrim tables` for every corner of the specification (doc/tables.md) |
 | `make sizes` | sizes the OTA and the integrator's network from design/targets.tcl into build/design/sizes.tcl (doc/sizing.md) |
 | `make update-sizes` | copies the fresh sizes over the committed design/sizes.tcl |
 | `make verify-op` | `nicktrim predict`, then `nicktrim verify` of the predictions against ngspice at every corner: operating point, AC, loop gain and window gain, and the output zero error over 40 mismatch draws at tt |
+| `make pairs` | prints the parasitic capacitance of each extracted net pair, quiet net and clock coupling of the last sign-off run against the layout's aims (Layout library, Extracted net pairs) |
 | `make bench-tables` | rebuilds the tables of all corners and prints their wall and CPU time |
 | `tclsh bin/nicktrim tables --corner tt` | builds the tables of one corner |
 
@@ -34,5 +35,5 @@ The project needs Tcl 8.6 with tcllib, GNU make, ngspice 45, Magic 8.3, KLayout 
 | layout/ | the layout library (doc/layout.md), each cell's floorplan, the reader of finished child cells and the KLayout fix-up |
 | benches/ | ngspice decks that signoff runs on the extracted netlists (ota_ac, loop, reset, startup) |
 | signoff/ | subpath.toml, the locked specification subpath.limits.toml, pending |
-| tests/ | tcltest suites, tests/cases for our own inputs, tests/faults for the planted faults, tests/misses for known failing cases |
+| tests/ | tcltest suites, tests/cases for our own inputs, tests/fixtures for files copied unchanged from a run, tests/faults for the planted faults, tests/misses for known failing cases |
 | doc/ | design notes, design review table, time budget, the cases of our own checks (verification.md), and studies/ with scripts run outside CI (offset, start-up at the crossings) |

@@ -50,3 +50,44 @@ build/layout/CELL/placement.txt lists each group with its type, each MOS with it
 ## Cells inside cells
 
 Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell places a finished child with a `cell` group. The library reads the child's GDS read-only with `::layout::child CELL PATH`, so Magic copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test). The child's placement report gives its bounds, its pins and its routed shapes. The shapes become obstacles for the parent's router, and the pins become terminals on the child's edge tracks. A pin that faces an edge of the parent with no track of its net is left out when the child pins that net on its other side as well. The integrator is built this way from the OTA and its network (doc/integrator.md, Layout).
+
+## Extracted net pairs
+
+`tclsh bin/nicktrim pairs CELL NETLIST` reads a cell's extracted netlist, as the sign-off run leaves it in build/signoff/subpath/netlists/, and prints the parasitic capacitance of the nets that design/pairs.tcl names for the cell. A net's figure is the sum of every extracted C element on it, to vss and to each other net. Devices stay out: the cap_cmim plates, rppd bars and transistors are instances of the kit's subcircuits, and a MOS keeps its gate capacitance inside its model. This matters on the summing nodes, where one side of the OTA's input pair alone holds about 126 fF of gate capacitance (design review B3). The netlist is flat and keeps the schematic's names, so inside the integrator the OTA's x1a is xota_x1a and its inputs are sump and sumn.
+
+| key in design/pairs.tcl | row printed | aim |
+| --- | --- | --- |
+| pairs | both nets' figures and their ratio, the larger over the smaller minus one | 5 % or less |
+| quiet | the net's figure | none |
+| summing | the summing node's figure | 35 fF or less |
+| clocks, coupling | each clock's coupling to both nets of each pair in coupling, and the difference | under 0.05 fF |
+
+The aims belong to the layout and are not signoff limits. A figure that misses its aim gets the verdict miss and is named on the last line, and the command still exits 0, so that every cell is printed. With `--strict` a miss fails, which the tests use. The command fails on anything it cannot read: a missing netlist, a net on no extracted capacitor, a line that is not a capacitor, device or subcircuit line, a C element whose value is not a plain number of farads (a MIM written as a C element with its model, for example), or a netlist without a capacitor. `--band CENTRE HALF` (in fF) fails each summing node that lies more than HALF from CENTRE, with or without `--strict`. The band is meant to come from the summing-node target in design/targets.tcl, and no cell has one yet.
+
+`make pairs` runs the check on every netlist of the last sign-off run, and `make test` runs it after signoff without changing signoff's exit status.
+
+These are the figures of the layouts that `make` draws today, from `signoff run signoff/subpath.toml --only drc,lvs,pex` followed by `make pairs`. Capacitances are in fF.
+
+| cell | pair | a | b | ratio | verdict |
+| --- | --- | --- | --- | --- | --- |
+| ota | outp, outn | 22.324 | 26.089 | 16.86 % | miss |
+| ota | x1a, x1b | 41.595 | 43.650 | 4.94 % | met |
+| ota | sensep, sensen | 13.311 | 19.261 | 44.70 % | miss |
+| integrator_network | sump, sumn | 35.424 | 34.919 | 1.45 % | met |
+| integrator_network | inp, inn | 1.465 | 2.638 | 80.07 % | miss |
+| integrator_network | outp, outn | 56.835 | 56.671 | 0.29 % | met |
+| integrator | sump, sumn | 59.001 | 54.229 | 8.80 % | miss |
+| integrator | inp, inn | 2.898 | 4.418 | 52.48 % | miss |
+| integrator | outp, outn | 96.981 | 103.622 | 6.85 % | miss |
+| integrator | xota_x1a, xota_x1b | 41.595 | 43.650 | 4.94 % | met |
+
+The OTA's quiet nets carry 13.061 fF (inp) and 13.270 fF (inn). The summing nodes carry 35.424 and 34.919 fF in the network alone, where sump misses the 35 fF aim, and 59.001 and 54.229 fF in the integrator, where both miss it.
+
+| cell | clock | to sump and sumn | imbalance | to inp and inn | imbalance |
+| --- | --- | --- | --- | --- | --- |
+| integrator_network | rst | 0.320, 0.320 | 0.0001 | 0, 0 | 0 |
+| integrator_network | rstb | 0.389, 0.390 | 0.0003 | 0.023, 0.040 | 0.0169 |
+| integrator | rst | 0.320, 0.320 | 0.0001 | 0.079, 0.041 | 0.0378 |
+| integrator | rstb | 0.389, 0.390 | 0.0003 | 0.087, 0.136 | 0.0493 |
+
+Every clock imbalance is under its 0.05 fF aim, the integrator's rstb to its inputs by only 0.7 aF.
