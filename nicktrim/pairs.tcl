@@ -212,6 +212,13 @@ proc ::nicktrim::pairs::description {{path ""}} {
     return [dict create path $path aims $given cells $cells]
 }
 
+proc ::nicktrim::pairs::listed {entry key} {
+    if {[dict exists $entry $key]} {
+        return [dict get $entry $key]
+    }
+    return {}
+}
+
 # One row of the table
 proc ::nicktrim::pairs::row {kind nets values figure aim verdict} {
     return [dict create kind $kind nets $nets values $values figure $figure aim $aim verdict $verdict]
@@ -235,22 +242,18 @@ proc ::nicktrim::pairs::check {netlist cell description {band {}}} {
             fail "a band needs a positive centre and half-width in fF, not '$band'"
         }
     }
-    set get [list apply {{entry key} {
-        expr {[dict exists $entry $key] ? [dict get $entry $key] : {}}
-    }}]
-
     set rows {}
-    foreach pair [{*}$get $entry pairs] {
+    foreach pair [listed $entry pairs] {
         set values [lmap net $pair {total $netlist $net}]
         set figure [ratio {*}$values]
         set aim [dict get $aims pair]
         lappend rows [row pair $pair $values $figure $aim [expr {$figure <= $aim ? "met" : "miss"}]]
     }
-    foreach net [{*}$get $entry quiet] {
+    foreach net [listed $entry quiet] {
         set value [total $netlist $net]
         lappend rows [row quiet [list $net] [list $value] $value {} -]
     }
-    foreach net [{*}$get $entry summing] {
+    foreach net [listed $entry summing] {
         set value [total $netlist $net]
         set aim [dict get $aims summing]
         lappend rows [row summing [list $net] [list $value] $value $aim [expr {$value <= $aim ? "met" : "miss"}]]
@@ -259,8 +262,8 @@ proc ::nicktrim::pairs::check {netlist cell description {band {}}} {
             lappend rows [row band [list $net] [list $value] $value $band [expr {$inside ? "met" : "fail"}]]
         }
     }
-    foreach clock [{*}$get $entry clocks] {
-        foreach pair [{*}$get $entry coupling] {
+    foreach clock [listed $entry clocks] {
+        foreach pair [listed $entry coupling] {
             set values [lmap net $pair {coupling $netlist $clock $net}]
             set figure [expr {abs([lindex $values 0] - [lindex $values 1])}]
             set aim [dict get $aims imbalance]
