@@ -198,3 +198,26 @@ Integrator layout
      - medium
      - Open. The clocks now leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. The figure is 1.20 mV at fast_hot and 1.12 mV at slow_bcs against 1.0 mV, set by 55 to 60 fF of summing-node wiring. The row stays on the pending list.
      - The reset bench (reset_injection) after extraction at every corner, and the steps in doc/integrator.md (Reset injection after extraction).
+
+Repairs before the comparator
+-----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R23
+     - After a changed target, one `make` wrote fresh sizes but built the netlists and layouts from the committed ones, so signoff passed on the old layout. A new Rin or Cf took two sizing runs to settle, six plates a half stopped Magic, which exited 0 and left the old GDS, the sink rule stopped for targets within reach, and the Miller search let the common-mode margin fall to 44.8 degrees at slow_bcs with six plates.
+     - high
+     - `make` draws from build/design/sizes.tcl (the make variable SIZES). `nicktrim size` sizes the OTA and the network in turn until a pass repeats, five passes at most. A sink that one finger overfills is narrowed in up to three steps before the sizing stops with its best figure. The Miller search holds 68 degrees of differential and 52 degrees of common-mode margin at all six corners of the configuration. The network's plate rows follow the unit count, and layout/run.tcl makes a Magic error fail its step with no GDS left behind (doc/sizing.md, From a changed target to a new layout).
+     - tests/retarget.test (six plates of 1.5 pF a half, and Rin at 2.0 kOhm, each built by one `make` in a copy, sized to a fixed point and clean in signoff's rebuilt, DRC, LVS and extraction), tests/size_cases.test (the fixed point and the common-mode target), tests/size.test (the narrowed sink).
+   * - C1
+     - Once `make` draws from fresh sizes, the halved_cc patch of the committed sizes no longer reaches the layout, and a changed-target copy would hold its new layout against the old netlists.
+     - high
+     - The halved_cc fault builds with `make cells layouts SIZES=design/sizes.tcl`. A changed-target case runs `make update-sizes cells` before its second sizing and signoff's checks.
+     - The halved_cc fault in `signoff run` (fails phase_margin on the extracted layout), and tests/retarget.test.

@@ -8,11 +8,11 @@ The first cells are the integrator's OTA, a fully differential two-stage Miller 
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the gm/ID tables (build/tables/), the sizes (build/design/), the netlists (build/cells/) and the layouts of the OTA, the network and the integrator (build/gds/) from source on the default specification |
+| `make` | builds the gm/ID tables (build/tables/), the sizes (build/design/), and from those fresh sizes the netlists (build/cells/) and the layouts of the OTA, the network and the integrator (build/gds/), from source on the default specification; `SIZES=FILE` draws from another sizes file |
 | `make test` | runs the unit tests, `make verify-op`, then `signoff run signoff/subpath.toml`, then prints signoff/pending and `make pairs` |
 | `make cells` | copies freshly written netlists over the committed cells/*.spice |
-| `make tables` | runs `nicktrim tables` for every corner of the specification (doc/tables.md) |
-| `make sizes` | sizes the OTA and the integrator's network from design/targets.tcl into build/design/sizes.tcl (doc/sizing.md) |
+| `make tables` | runs `nicktrim tables` for every corner of the configuration, the specification's and the project's crossings (doc/tables.md) |
+| `make sizes` | sizes the OTA and the integrator's network together from design/targets.tcl to a fixed point, into build/design/sizes.tcl (doc/sizing.md) |
 | `make update-sizes` | copies the fresh sizes over the committed design/sizes.tcl |
 | `make verify-op` | `nicktrim predict`, then `nicktrim verify` of the predictions against ngspice at every corner: operating point, AC, loop gain and window gain, and the output zero error over 40 mismatch draws at tt |
 | `make pairs` | prints the parasitic capacitance of each extracted net pair, quiet net and clock coupling of the last sign-off run against the layout's aims (Layout library, Extracted net pairs) |

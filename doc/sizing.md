@@ -1,6 +1,6 @@
 # Sizing
 
-nicktrim sizes the OTA and the integrator's network from design/targets.tcl, which we write by hand, and the gm/ID tables (doc/tables.md). `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` each rewrite their cell in a sizes file, and `make sizes` runs both into build/design/sizes.tcl. `make update-sizes` copies that over design/sizes.tcl, from which the netlists and layouts are built. signoff's [[rebuilt]] holds the committed file equal to a fresh run. Both commands print an account of every step, and the examples below are lines of that account from `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` on the committed targets.
+nicktrim sizes the OTA and the integrator's network from design/targets.tcl, which we write by hand, and the gm/ID tables (doc/tables.md). `tclsh bin/nicktrim size` sizes both cells together until the sizes repeat, and `make sizes` runs it into build/design/sizes.tcl. `make` draws the netlists and layouts from those fresh sizes, so one `make` after a changed target gives the new block. `make update-sizes` and `make cells` copy the fresh sizes and netlists over design/sizes.tcl and cells/*.spice, which signoff's [[rebuilt]] holds equal to a fresh run. `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` still size one cell against the other's sizes in a file. Every run prints an account of its steps, and the examples below are lines of that account from `tclsh bin/nicktrim size` on the committed targets.
 
 `nicktrim predict` then gives the figures that the sizes should reach at each corner, and `nicktrim verify` (`make verify-op`) holds them against ngspice.
 
@@ -12,17 +12,17 @@ Each entry of design/targets.tcl names a kind of step and its values:
 | --- | --- | --- |
 | reference | a mirror's reference device | its current, gm/ID, L, the bias point of the lookup and a finger count |
 | copy | a device of the same mirror family | its current, in whole fingers of the reference |
-| sink | a first-stage sink of a mirror family | as a copy, then bounded by the power-up rule: its current at a named corner at most a share of what the starved pair delivers |
+| sink | a first-stage sink of a mirror family | as a copy, then bounded by the power-up rule: its current at a named corner at most a share of what the starved pair delivers, first by fewer fingers, then by a narrower one |
 | pair, single | a device of its own | its current, gm/ID, L and bias point; a pair in common-centroid units |
 | same | the matched twin of an entry | that entry |
 | resistor | an rppd string | its resistance, bar width and bar count |
 | capacitor | a cap_cmim array | its capacitance and plate count, square plates |
 | nulling | the Miller zero's resistor | a multiple of 1/gm of the second-stage device |
-| miller | the Miller plates | the loop margin to hold at the worst corner, and the plate sides to try |
+| miller | the Miller plates | the differential and common-mode loop margins to hold at the worst corner of the configuration, and the plate sides to try |
 | switch, pmos_of | a reset transmission gate | the corner, the residual allowed after the reset half, a margin and the PMOS to NMOS width ratio |
 | offset | no device: a check of the input offset | the limit on its sigma at the sizing corner, the pair and the load entries |
 
-All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um. A corner that a rule names, such as slow_cold for the sinks, is read from signoff/subpath.toml, which holds the project's crossing corners beside those of the specification.
+All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um. A corner that a rule names, such as slow_cold for the sinks, is read from signoff/subpath.toml, which holds the project's crossing corners beside those of the specification. The margins are predicted at all six corners of that file, so `make tables` builds the tables of every one.
 
 ## Steps
 
@@ -51,18 +51,20 @@ So a 12.5 kOhm bar of a sense string is (12500 - 140) / 508 = 24.35 um long. The
 
     rza: 2.8 / gm of m7a (1.2 mS) is 2333 Ohm, one bar 4.30 um long
 
-**Power-up.** A first-stage sink whose gate sits on ibias takes its current whatever the CMFB does. When a power-up leaves the outputs high and the input pair starved, such a sink can hold the first-stage outputs low and keep the integrator there (design review R15). The sink entry is first sized as a copy. One operating point of the integrator at the entry's corner, with the reset closed and both first-stage outputs held at 0.5 V, where m7 is off and the sink is saturated, then gives the pair's current and the sink's. Fingers are taken off until the sink takes at most its share of the pair's current, and the sizing stops if no finger is left:
+**Power-up.** A first-stage sink whose gate sits on ibias takes its current whatever the CMFB does. When a power-up leaves the outputs high and the input pair starved, such a sink can hold the first-stage outputs low and keep the integrator there (design review R15). The sink entry is first sized as a copy. One operating point of the integrator at the entry's corner, with the reset closed and both first-stage outputs held at 0.5 V, where m7 is off and the sink is saturated, then gives the pair's current and the sink's. Fingers are taken off until the sink takes at most its share of the pair's current:
 
     m4a: 1 finger sink 9.74 uA at slow_cold with the first-stage outputs held at 0.5 V, 0.45 of the pair's 21.7 uA (at most 0.8)
 
+If one finger still takes too much, the finger is made narrower at the same length and gate, which scales its current down, and the integrator is run again. Up to three widths are tried, each scaled by the share over the measured ratio with 5 % to spare, down to 0.5 um. Only when none holds does the sizing stop, and its message names the share, the corner and the best figure reached. In tests/size.test a share of 0.44 takes a 4.25 um finger, and a share of 0.06 stops at 0.60 um with 0.10 of the pair.
+
 The netlists of the run are written from the sizes as they stand, with the network from the sizes file, and the Miller plates, which do not matter at DC, at 5 um.
 
-**Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted loop margin over tt, slow and fast holds 68 degrees, about the 70 degrees that design review R1 asks for. The margin grows with the plate, so a bisection finds it:
+**Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted differential margin holds 68 degrees, about the 70 degrees that design review R1 asks for, and whose worst common-mode margin holds 52 degrees. Both are taken over the six corners of the configuration, the crossings included. The extracted integrator kept 49.4 degrees of common-mode margin at slow_bcs where the schematic gave 56.1 and the prediction 55.6 (doc/integrator.md), so 52 predicted leaves the 45 degrees of cmfb_phase_margin after extraction. Both margins grow with the plate, so a bisection finds it. Each line gives the differential and the common-mode margin:
 
-    cca: a 9.25 um plate gives tt 71.0, slow 74.9, fast 66.4 degrees
-    cca: a 9.50 um plate gives tt 73.5, slow 77.2, fast 69.1 degrees
+    cca: a 9.25 um plate gives tt 71.0/61.5, slow 74.9/62.2, fast 66.4/59.9, slow_bcs 71.0/54.5, fast_hot 68.9/55.3, slow_cold 73.7/66.2 degrees (differential/common-mode)
+    cca: a 9.50 um plate gives tt 73.5/62.6, slow 77.2/63.2, fast 69.1/61.0, slow_bcs 73.3/55.6, fast_hot 71.3/56.4, slow_cold 76.4/67.3 degrees (differential/common-mode)
 
-The search needs the network's sizes, which it takes from the sizes file, so `make sizes` sizes the OTA first and the network after it.
+On the committed targets the differential margin at fast sets the plate. With six plates a half the common-mode margin at slow_bcs sets it (see below).
 
 **Offset.** The offset entry checks the sized OTA against a limit on its input-referred offset sigma at the sizing corner (design review R16). Each matched group gives sqrt(2) times its sigma of VTH from the kit's A_VT (read from the kit's mismatch file), and a load is referred to the input through its gm over the pair's gm at the predicted operating point. The groups add in quadrature, and the sizing stops above the limit:
 
@@ -73,6 +75,29 @@ The check does not choose a size. The pair's gm/ID and the loads' lengths in des
 **Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1624 Ohm. The switch aims at half of that, for margin on the residual. The sizing does not weigh the step that the opening leaves, which the reset bench measures (reset_injection, 0.59 mV of 1.0 mV at fast_hot on the schematic). The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
 
     swna: Ron may be 1624 Ohm at slow, aim at 812 Ohm; 5.5 um and 11.0 um give 817 Ohm
+
+## Fixed point
+
+The Miller search needs the network's Rin and Cf, and the switches need the OTA's unity. The sink rule runs the whole integrator with its reset closed, so it needs the switches too. `nicktrim size` therefore sizes the OTA against the network of the last pass, then the network against that OTA, and repeats until a pass gives back the sizes it started from. The first pass starts from the sizes file (design/sizes.tcl in `make`), and the result does not depend on it once the passes settle. The sizing fails if they have not settled after five passes (`--passes N`). The account names each pass and the entries it changed:
+
+    size: pass 1 changed rina, rinb, cfa, cfb, swna, swpa, swnb, swpb
+    size: pass 2 changed cca, ccb, swna, swpa, swnb, swpb
+    size: the sizes repeat after pass 3 of at most 5, so they are a fixed point
+
+On the committed targets, from the committed sizes, the first pass gives them back, in 38 s with the loading of the six corners' tables. Each changed-target case below took three passes in about 75 s (doc/budget.md).
+
+## From a changed target to a new layout
+
+After an edit of design/targets.tcl, one `make` sizes to the fixed point, writes build/cells/*.spice from build/design/sizes.tcl and draws every layout from the same file. A floorplan takes its unit counts from the sizes, so the network's two rows of Cf plates hold as many plates as the sizes give (`::layout::plate_rows`). A Magic script that stops with an error fails its make step through layout/run.tcl, and the step leaves no GDS or placement report of the cell in build/. `make update-sizes cells` then takes the new sizes and netlists into the tree, and signoff's rebuilt, DRC, LVS and extraction judge the new block. The make variable SIZES names the sizes file that the netlists and layouts read. It is build/design/sizes.tcl unless given, and the halved_cc fault builds with `SIZES=design/sizes.tcl`, because its patch halves the committed plate (design review C1).
+
+tests/retarget.test does this for the two changed targets in tests/cases/retarget on copies of the tree, both at once: one `make`, `make update-sizes cells`, a second `nicktrim size` from the result, which must give it back on its first pass, and `signoff run signoff/subpath.toml --only rebuilt,drc,lvs,pex` on the copy. Its run at the commit that added it gave:
+
+| case | change | passes | Miller plate | Cf | Rin bar | rebuilt, DRC, LVS, extraction |
+| --- | --- | --- | --- | --- | --- | --- |
+| six_plates | six plates of 1.5 pF a half, Rin 1.667 kOhm | 3 | 9.25 um | 6 plates of 12.85 um a half | 6.20 um | pass |
+| rin_2k | Rin 2.0 kOhm | 3 | 9.25 um | 4 plates of 12.85 um a half | 7.50 um | pass |
+
+With six plates the common-mode target holds the plate at 9.25 um (52.3 degrees predicted at slow_bcs), where the differential target alone would take 9.00 um (51.3 degrees). The six-plate network is 8422 um2 against 6196 um2, and the integrator 20871 um2. Both cases ran in 143 s of wall time together (doc/budget.md).
 
 ## Against the hand sizing
 

@@ -1,6 +1,6 @@
 # gm/ID tables
 
-nicktrim sizes from gm/ID tables of the two HV devices, so that a sizing step asks for a current density or a gm/ID and gets back the gate voltage, gain, speed and capacitances that go with it. `nicktrim tables` builds them with ngspice from the kit's models at every corner of signoff/subpath.limits.toml, and `make` runs it through `make tables`.
+nicktrim sizes from gm/ID tables of the two HV devices, so that a sizing step asks for a current density or a gm/ID and gets back the gate voltage, gain, speed and capacitances that go with it. `nicktrim tables` builds them with ngspice from the kit's models at every corner of the configuration (signoff/subpath.toml, the specification's three corners and the project's three crossings), and `make` runs it through `make tables`. The crossings are there because the Miller search holds its margins at all six.
 
 ## Sweeps
 
