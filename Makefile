@@ -76,7 +76,7 @@ build/gds/%.gds: build/layout/%.gds layout/fixup.py
 # that the same sizes give
 .PHONY: verify-op
 verify-op: tables $(NETLISTS)
-	status=0; tclsh bin/nicktrim predict || status=$$?; \
+	status=0; tclsh bin/nicktrim predict --sizes $(SIZES) || status=$$?; \
 	tclsh bin/nicktrim verify --cells build/cells || status=$$?; \
 	exit $$status
 
