@@ -53,11 +53,13 @@ cells: $(NETLISTS)
 # layouts: Magic draws, KLayout adds what Magic leaves out
 layouts: $(LAYOUTS)
 
+LIBRARY := $(addprefix layout/,library.tcl plan.tcl paint.tcl kit.tcl groups.tcl route.tcl report.tcl child.tcl)
+
 # Magic reads an old CELL.mag from its folder, so each cell starts in an
 # empty one. Magic goes on after an error in its script and exits 0, so
 # layout/run.tcl turns the error into an exit code, and a failed step
 # leaves no GDS or placement report of the cell behind.
-build/layout/%.gds: layout/%.tcl layout/run.tcl layout/library.tcl layout/child.tcl nicktrim/placement.tcl $(SIZES) build/sizes.path design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
+build/layout/%.gds: layout/%.tcl layout/run.tcl $(LIBRARY) nicktrim/placement.tcl $(SIZES) build/sizes.path design/topology/%.tcl nicktrim/number.tcl nicktrim/sizes.tcl nicktrim/netlist.tcl
 	rm -rf build/layout/$* build/gds/$*.gds $@
 	@mkdir -p build/layout/$*
 	NICKTRIM_SIZES=$(SIZES) LAYOUT_SCRIPT=layout/$*.tcl magic -dnull -noconsole -rcfile $(MAGICRC) layout/run.tcl < /dev/null > build/layout/$*.log 2>&1 \

@@ -1,0 +1,673 @@
+# Layout library: group plans and their drawing
+
+# Group plans, in local coordinates. A plan holds its items, its rings,
+# its n-wells, its outline and its nets.
+
+# devices: a list of {label cell kind wf nf nodes gap}
+proc ::layout::plan_mos {kind devices} {
+    variable ring_side
+    variable ring_top
+    variable ring_width
+    variable well_margin
+    set x 0
+    set top 0
+    set items {}
+    set nets {}
+    foreach device $devices {
+        lassign $device label cell - wf nf nodes gap
+        set frame [mos_frame $cell $kind $wf $nf]
+        set ox [expr {$x - [dict get $frame x0]}]
+        set oy [expr {-[dict get $frame bottom]}]
+        lappend items [list mos $label $cell $ox $oy $frame $nodes $kind $wf]
+        set width [expr {[dict get $frame x1] - [dict get $frame x0]}]
+        set top [expr {max($top, [dict get $frame top] - [dict get $frame bottom])}]
+        set x [expr {$x + $width + $gap}]
+        lappend nets {*}[lrange $nodes 0 2]
+    }
+    set x [expr {$x - [lindex $devices end 6]}]
+    set inner [list [expr {-$ring_side}] [expr {-$ring_side}] [expr {$x + $ring_side}] [expr {$top + $ring_top}]]
+    set outer [grow $inner $ring_width]
+    set net [rail $kind]
+    lappend nets $net
+    if {$kind eq "p"} {
+        set outline [grow $outer $well_margin]
+        set wells [list $outline]
+        set ring n
+    } else {
+        set outline $outer
+        set wells {}
+        set ring p
+    }
+    return [dict create items $items rings [list [list $ring $net $outer]] wells $wells \
+        outline $outline nets [lsort -unique $nets]]
+}
+
+proc ::layout::entry {name} {
+    variable parts
+    if {![dict exists $parts $name]} {
+        return -code error "layout: no size for '$name'"
+    }
+    return [dict get $parts $name]
+}
+
+proc ::layout::nodes {name} {
+    variable wiring
+    return [dict get $wiring $name]
+}
+
+proc ::layout::kind_of {name} {
+    return [expr {[dict get [entry $name] device] eq "sg13_hv_pmos" ? "p" : "n"}]
+}
+
+# Every unit of each entry in turn, as the sizes draw them
+proc ::layout::mos_devices {names} {
+    variable unit_gap
+    variable device_gap
+    set devices {}
+    foreach name $names {
+        set entry [entry $name]
+        set kind [kind_of $name]
+        set cell [mos_cell [dict get $entry device] [dict get $entry wf] [dict get $entry l] [dict get $entry nf]]
+        for {set unit 1} {$unit <= [dict get $entry units]} {incr unit} {
+            lappend devices [list $name $cell $kind [dict get $entry wf] [dict get $entry nf] [nodes $name] $unit_gap]
+        }
+        lset devices end 6 $device_gap
+    }
+    return $devices
+}
+
+# A common-centroid array of the entries, with a dummy of the end
+# element's size at each end on its own rail
+proc ::layout::centroid_devices {names} {
+    variable unit_gap
+    set entries [dict create]
+    foreach name $names {
+        dict set entries $name [entry $name]
+    }
+    set cells [dict create]
+    set counts [dict create]
+    foreach element [elements $entries] {
+        set name [dict get $element name]
+        set entry [dict get $entries $name]
+        set wf [dict get $element width]
+        set fingers [dict get $element fingers]
+        dict set cells $name [list [mos_cell [dict get $entry device] $wf [dict get $entry l] $fingers] $wf $fingers]
+        dict set counts $name [dict get $element count]
+    }
+    set devices {}
+    foreach name [sequence $counts] {
+        lassign [dict get $cells $name] cell wf fingers
+        lappend devices [list $name $cell [kind_of $name] $wf $fingers [nodes $name] $unit_gap]
+    }
+    foreach end {0 end} {
+        lassign [lindex $devices $end] - cell kind wf fingers
+        set net [dummy_rail $kind]
+        set dummy [list dummy $cell $kind $wf $fingers [list $net $net $net $net] $unit_gap]
+        if {$end eq "0"} {
+            set devices [linsert $devices 0 $dummy]
+        } else {
+            lappend devices $dummy
+        }
+    }
+    return $devices
+}
+
+# A transmission gate: the NMOS in its p-tap ring and the PMOS in its
+# n-tap ring and n-well, side by side in the order given
+proc ::layout::plan_tgate {names} {
+    variable group_gap
+    lassign $names first second
+    set kinds [list [kind_of $first] [kind_of $second]]
+    if {[lsort $kinds] ne {n p}} {
+        return -code error "layout: a transmission gate is an NMOS and a PMOS, not $first and $second"
+    }
+    set left [plan_mos [lindex $kinds 0] [mos_devices [list $first]]]
+    set right [plan_mos [lindex $kinds 1] [mos_devices [list $second]]]
+    lassign [dict get $left outline] lx0 ly0 lx1 ly1
+    lassign [dict get $right outline] rx0 ry0 rx1 ry1
+    set dx [expr {$lx1 + $group_gap - $rx0}]
+    set dy [expr {$ly0 - $ry0}]
+    set items [dict get $left items]
+    foreach item [dict get $right items] {
+        lset item 3 [expr {[lindex $item 3] + $dx}]
+        lset item 4 [expr {[lindex $item 4] + $dy}]
+        lappend items $item
+    }
+    set rings [dict get $left rings]
+    foreach ring [dict get $right rings] {
+        lset ring 2 [shift [lindex $ring 2] $dx $dy]
+        lappend rings $ring
+    }
+    set wells [dict get $left wells]
+    foreach well [dict get $right wells] {
+        lappend wells [shift $well $dx $dy]
+    }
+    lassign [shift [dict get $right outline] $dx $dy] x0 y0 x1 y1
+    set outline [list $lx0 [expr {min($ly0, $y0)}] $x1 [expr {max($ly1, $y1)}]]
+    return [dict create items $items rings $rings wells $wells outline $outline \
+        nets [lsort -unique [concat [dict get $left nets] [dict get $right nets]]]]
+}
+
+# The outer edge of the vss ring around bars of length from x = 0, the
+# first at y = 0 and the last at y = last, with room for their reaches
+proc ::layout::bar_ring {length last} {
+    variable bar_reach
+    variable ring_side
+    variable ring_width
+    set content [list [expr {-$bar_reach - 0.3}] [expr {$last - 0.45}] [expr {$length + $bar_reach + 0.3}] 0.45]
+    return [grow [grow $content $ring_side] $ring_width]
+}
+
+# Resistor bars lie along x, stacked downwards, joined end to end.
+proc ::layout::plan_res {side names} {
+    variable bar_pitch
+    set bars {}
+    set length 0
+    foreach name $names {
+        set entry [entry $name]
+        set cell [make rppd w [dict get $entry w] l [dict get $entry l] guard 0 bar 0 vias 0]
+        set half [lindex [bounds $cell] 3]
+        set length [expr {max($length, 2 * $half)}]
+        lappend bars [list $name $cell $half [dict get $entry units] [nodes $name]]
+    }
+    set items {}
+    set nets {}
+    set y 0
+    foreach bar $bars {
+        lassign $bar name cell half units nodes
+        set x [expr {$side eq "a" ? $half : $length - $half}]
+        lappend items [list res $name $cell $x $y $half $units $nodes]
+        set y [expr {$y - $units * $bar_pitch}]
+        lappend nets {*}[lrange $nodes 0 1]
+    }
+    set outer [bar_ring $length [expr {$y + $bar_pitch}]]
+    lappend nets vss
+    return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
+        nets [lsort -unique $nets]]
+}
+
+# A unit-resistor array: one bar a unit of each entry in the given order,
+# joined in a snake with a tap on every junction where one bar's end is the
+# next one's start, and a dummy bar at each end whose heads join the ring
+# (vss)
+proc ::layout::plan_resarray {names} {
+    variable bar_pitch
+    set first [entry [lindex $names 0]]
+    set cell [make rppd w [dict get $first w] l [dict get $first l] guard 0 bar 0 vias 0]
+    set half [lindex [bounds $cell] 3]
+    set bars {}
+    set nets {}
+    foreach name $names {
+        set entry [entry $name]
+        if {[dict get $entry w] != [dict get $first w] || [dict get $entry l] != [dict get $first l]} {
+            return -code error "layout: $name is not the unit bar of [lindex $names 0]"
+        }
+        lassign [nodes $name] from to
+        set units [dict get $entry units]
+        for {set unit 1} {$unit <= $units} {incr unit} {
+            set low [expr {$unit == 1 ? $from : "${name}_[expr {$unit - 1}]"}]
+            set high [expr {$unit == $units ? $to : "${name}_$unit"}]
+            lappend bars [list $name $low $high]
+            lappend nets $low $high
+        }
+    }
+    set count [expr {[llength $bars] + 2}]
+    set outer [bar_ring [expr {2 * $half}] [expr {-($count - 1) * $bar_pitch}]]
+    lappend nets vss
+    set items [list [list resarray [lindex $names 0] $cell $half 0 $half $bars $outer]]
+    return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
+        nets [lsort -unique $nets]]
+}
+
+proc ::layout::draw_resarray {index group item dx dy} {
+    variable bar_pitch
+    variable bar_reach
+    variable ring_width
+    lassign $item type label cell cx cy half bars outer
+    set x [expr {$dx + $cx}]
+    set left [expr {$x - $half + 0.15}]
+    set right [expr {$x + $half - 0.15}]
+    set count [expr {[llength $bars] + 2}]
+    set ys {}
+    for {set bar 0} {$bar < $count} {incr bar} {
+        set y [expr {$dy + $cy - $bar * $bar_pitch}]
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell 90 child 0 0 parent [um $x] [um $y]
+        lappend ys $y
+    }
+
+    # dummies: both heads up or down into the ring
+    lassign [shift $outer $dx $dy] - ring_bottom - ring_top
+    foreach y [list [lindex $ys 0] [lindex $ys end]] edge [list [expr {$ring_top - $ring_width / 2}] [expr {$ring_bottom + $ring_width / 2}]] {
+        foreach head [list $left $right] {
+            paint_box m1 [expr {$head - 0.13}] [expr {min($y, $edge) - 0.21}] [expr {$head + 0.13}] [expr {max($y, $edge) + 0.21}]
+        }
+    }
+
+    # the snake: bar k runs left to right when k is even, and each
+    # junction is a joint on its side with a tap reaching out; a bar that
+    # does not continue its neighbour's chain has terminals at both heads
+    set last [expr {[llength $bars] - 1}]
+    set k -1
+    foreach bar $bars y [lrange $ys 1 end-1] position [lrange $ys 2 end] {
+        incr k
+        lassign $bar name low high
+        set from [expr {$k % 2 == 0 ? $left : $right}]
+        set to [expr {$k % 2 == 0 ? $right : $left}]
+        if {$k == 0} {
+            reach_out $index $low $from $y [expr {$from == $left ? -1 : 1}]
+        }
+        if {$k == $last || [lindex $bars $k+1 1] ne $high} {
+            # the next bar starts a chain of its own
+            reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
+            if {$k < $last} {
+                set start [lindex $bars $k+1 1]
+                reach_out $index $start $to $position [expr {$to == $left ? -1 : 1}]
+            }
+        } else {
+            paint_box m1 [expr {$to - 0.13}] [expr {$position - 0.23}] [expr {$to + 0.13}] [expr {$y + 0.23}]
+            reach_out $index $high $to $y [expr {$to == $left ? -1 : 1}]
+        }
+    }
+}
+
+# A metal1 strip from a bar's head outwards by the reach, as a terminal
+proc ::layout::reach_out {index net head y sign} {
+    variable bar_reach
+    set far [expr {$head + $sign * $bar_reach}]
+    paint_box m1 [expr {min($head, $far) - 0.13}] [expr {$y - 0.21}] [expr {max($head, $far) + 0.13}] [expr {$y + 0.21}]
+    set near [expr {$head + $sign * 0.4}]
+    set end [expr {$far - $sign * 0.2}]
+    terminal $index $net m1 [expr {min($near, $end)}] [expr {max($near, $end)}] $y
+}
+
+proc ::layout::plan_cap {side names} {
+    variable plate_gap
+    set items {}
+    set nets {}
+    set x 0
+    set height 0
+    foreach name $names {
+        set entry [entry $name]
+        set cell [make cap_cmim w [dict get $entry w] l [dict get $entry l]]
+        lassign [bounds $cell] x0 y0 x1 y1
+        set half_x [expr {($x1 - $x0) / 2.0}]
+        set half_y [expr {($y1 - $y0) / 2.0}]
+        set units [dict get $entry units]
+        set width [expr {$units * 2 * $half_x + ($units - 1) * $plate_gap}]
+        lappend items [list cap $name $cell [expr {$x + $half_x}] $half_y $half_x $half_y $units $side [nodes $name]]
+        set x [expr {$x + $width + 2 * $plate_gap}]
+        set height [expr {max($height, 2 * $half_y + 2.92)}]
+        lappend nets {*}[nodes $name]
+    }
+    set x [expr {$x - 2 * $plate_gap}]
+    return [dict create items $items rings {} wells {} outline [list 0 0 $x $height] nets [lsort -unique $nets]]
+}
+
+# A row of plates of the entries in the order given, one plate a name,
+# with a dummy plate at each end. Each plate's top and bottom rise to
+# pads above the row; a dummy's are joined there and go to its net in
+# dummies (left and right, vss unless given). Side
+# margins leave room for risers beside the plates, because metal4 is kept
+# out from under them.
+proc ::layout::plan_caprow {names {dummies {vss vss}} {facing up}} {
+    variable plate_gap
+    variable plate_side
+    variable plates_used
+    set first [entry [lindex $names 0]]
+    set cell [make cap_cmim w [dict get $first w] l [dict get $first l]]
+    lassign [bounds $cell] x0 y0 x1 y1
+    set half_x [expr {($x1 - $x0) / 2.0}]
+    set half_y [expr {($y1 - $y0) / 2.0}]
+    lassign $dummies left right
+    set plates [list [list dummy $left $left]]
+    set nets [list $left $right]
+    foreach name $names {
+        set entry [entry $name]
+        if {[dict get $entry w] != [dict get $first w] || [dict get $entry l] != [dict get $first l]} {
+            return -code error "layout: $name is not the plate of [lindex $names 0]"
+        }
+        dict incr plates_used $name
+        lassign [nodes $name] top bottom
+        lappend plates [list $name $top $bottom]
+        lappend nets $top $bottom
+    }
+    lappend plates [list dummy $right $right]
+    set width [expr {2 * $plate_side + [llength $plates] * 2 * $half_x + ([llength $plates] - 1) * $plate_gap}]
+    if {$facing ni {up down}} {
+        return -code error "layout: the pads of a row of plates face up or down, not '$facing'"
+    }
+    set items [list [list caprow [lindex $names 0] $cell $half_x $half_y $plates $facing]]
+    return [dict create items $items rings {} wells {} outline [list 0 0 $width [expr {2 * $half_y + 2.92}]] \
+        nets [lsort -unique $nets] toward $facing]
+}
+
+# Two rows of plates for the matched entries a and b, from their unit
+# counts: the upper row holds a then b, and the lower row b then a, so
+# that both halves see the same plates around them. An odd count puts the
+# extra plate of each half in the upper row.
+proc ::layout::plate_rows {a b} {
+    set count [dict get [entry $a] units]
+    if {[dict get [entry $b] units] != $count} {
+        return -code error "layout: $a has $count plates and $b [dict get [entry $b] units]"
+    }
+    set upper [expr {($count + 1) / 2}]
+    set lower [expr {$count / 2}]
+    return [list [concat [lrepeat $upper $a] [lrepeat $upper $b]] \
+        [concat [lrepeat $lower $b] [lrepeat $lower $a]]]
+}
+
+proc ::layout::draw_caprow {index group item dx dy} {
+    variable plate_gap
+    variable plate_side
+    variable shapes
+    lassign $item type label cell half_x half_y plates facing
+    set pitch [expr {2 * $half_x + $plate_gap}]
+    # sign is 1 with the pads above the plates and -1 with them below
+    if {$facing eq "up"} {
+        set sign 1
+        set low $dy
+        set edge [expr {$dy + 2 * $half_y}]
+    } else {
+        set sign -1
+        set low [expr {$dy + 2.92}]
+        set edge $low
+    }
+    set pad [expr {$edge + $sign * 2.1}]
+    set rise [expr {$edge + $sign * 0.6}]
+    set number 0
+    foreach plate $plates {
+        lassign $plate name top bottom
+        set x [expr {$dx + $plate_side + $half_x + $number * $pitch}]
+        set y [expr {$low + $half_y}]
+        incr number
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        lappend shapes(m4) [list plate [expr {$x - $half_x}] [expr {$low + ($sign < 0 ? 0.5 : 0)}] \
+            [expr {$x + $half_x}] [expr {$low + 2 * $half_y - ($sign > 0 ? 0.5 : 0)}]]
+
+        # top plate: a TopMetal1 tab out to a pad, down to metal4
+        set tab [expr {$x - ($half_x - 0.8 - 0.82)}]
+        paint_box m6 [expr {$tab - 0.82}] [expr {min($edge - $sign * 1.0, $pad + $sign * 0.82)}] \
+            [expr {$tab + 0.82}] [expr {max($edge - $sign * 1.0, $pad + $sign * 0.82)}]
+        paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$tab + 0.5}] [expr {$pad + 0.5}]
+        wire m4 $top [expr {$tab - 0.3}] [expr {$pad - 0.3}] [expr {$tab + 0.3}] [expr {$pad + 0.3}]
+        cut via5 $tab $pad
+        cut via4 $tab $pad
+
+        # bottom plate: a metal5 foot out to metal4
+        set foot [expr {$x + ($half_x - 1.1)}]
+        if {$name eq "dummy"} {
+            paint_box m5 [expr {$foot - 0.5}] [expr {min($edge - $sign * 0.5, $pad + $sign * 0.5)}] \
+                [expr {$foot + 0.5}] [expr {max($edge - $sign * 0.5, $pad + $sign * 0.5)}]
+            paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$foot + 0.5}] [expr {$pad + 0.5}]
+            terminal $index $top m4 $tab $tab $pad 0 $facing
+            continue
+        }
+        paint_box m5 [expr {$foot - 0.5}] [expr {min($edge - $sign * 0.5, $rise + $sign * 0.4)}] \
+            [expr {$foot + 0.5}] [expr {max($edge - $sign * 0.5, $rise + $sign * 0.4)}]
+        wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
+        cut via4 $foot $rise
+        terminal $index $top m4 $tab $tab $pad 0 $facing
+        terminal $index $bottom m4 $foot $foot $rise 1 $facing
+    }
+}
+
+# A finished child cell: its GDS read-only, its routed shapes as
+# obstacles and its pins as terminals. map renames a child's net to the
+# parent's; the child's other inner nets keep to themselves.
+proc ::layout::plan_cell {name map} {
+    set report [::nicktrim::placement::read [file join build layout $name placement.txt]]
+    if {[dict get $report bounds] eq ""} {
+        return -code error "layout: the placement report of $name has no bounds"
+    }
+    if {[dict get $report pins] eq ""} {
+        return -code error "layout: $name has no pins for its parent"
+    }
+    ::layout::child $name [file normalize [file join build gds $name.gds]]
+    # a pin takes two cuts only where the child drew its track wide enough
+    set pins [lmap pin [dict get $report pins] {
+        set wide 0
+        foreach shape [dict get $report shapes] {
+            if {[dict get $shape layer] eq "m3" && [dict get $shape net] eq [dict get $pin net]
+                    && [dict get $shape y0] <= [dict get $pin y] && [dict get $shape y1] >= [dict get $pin y]
+                    && [dict get $shape y1] - [dict get $shape y0] >= 0.7} {
+                set wide 1
+            }
+        }
+        dict set pin wide $wide
+        dict set pin net [expr {[dict exists $map [dict get $pin net]] ? [dict get $map [dict get $pin net]] : [dict get $pin net]}]
+    }]
+    set pin_nets [lmap pin [dict get $report pins] {dict get $pin net}]
+    set shapes [lmap shape [dict get $report shapes] {
+        set net [dict get $shape net]
+        if {[dict exists $map $net]} {
+            dict set shape net [dict get $map $net]
+        } elseif {$net ni $pin_nets} {
+            dict set shape net $name/$net
+        } else {
+            set shape
+        }
+    }]
+    set bounds [dict get $report bounds]
+    set outline [list [dict get $bounds x0] [dict get $bounds y0] [dict get $bounds x1] [dict get $bounds y1]]
+    set sides {}
+    foreach pin $pins {
+        dict lappend sides [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
+    }
+    return [dict create items [list [list child $name $pins $shapes]] rings {} wells {} outline $outline \
+        nets [lsort -unique [lmap pin $pins {dict get $pin net}]] sides $sides]
+}
+
+# Whether a terminal of net in row index going toward can reach a track:
+# one that faces an edge of the cell with no track of its net cannot.
+proc ::layout::reaches {index net toward} {
+    variable row_count
+    set channel [terminal_channel $index $net $toward]
+    return [expr {!(($toward eq "up" && $index == 0 && $channel != -1)
+        || ($toward eq "down" && $index == $row_count - 1 && $channel != $index))}]
+}
+
+proc ::layout::draw_child {index group item dx dy} {
+    variable shapes
+    lassign $item type name pins child_shapes
+    box [um $dx] [um $dy] [um $dx] [um $dy]
+    getcell $name child 0 0
+    foreach shape $child_shapes {
+        dict with shape {
+            lappend shapes($layer) [list $net [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
+        }
+    }
+    # A pin that faces an edge of the parent with no track of its net is
+    # left out when the child pins the same net on its other side.
+    set reachable [lmap pin $pins {
+        reaches $index [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
+    }]
+    foreach pin $pins faces $reachable {
+        set net [dict get $pin net]
+        if {!$faces} {
+            set others [lmap other $pins able $reachable {
+                expr {[dict get $other net] eq $net && $able ? 1 : [continue]}
+            }]
+            if {[llength $others]} continue
+            return -code error "layout: pin $net of $name faces an edge of the parent with no track for it"
+        }
+        dict with pin {
+            terminal $index $net m3 [expr {$x0 + $dx + 0.5}] [expr {$x1 + $dx - 0.5}] [expr {$y + $dy}] $wide \
+                [expr {$side eq "top" ? "up" : "down"}]
+        }
+    }
+}
+
+proc ::layout::plan_group {group} {
+    set names [lassign $group type]
+    switch -- $type {
+        mos      { return [plan_mos [lindex $names 0] [mos_devices [lindex $names 1]]] }
+        centroid { return [plan_mos [lindex $names 0] [centroid_devices [lindex $names 1]]] }
+        tgate    { return [plan_tgate [lindex $names 0]] }
+        res      { return [plan_res [lindex $names 0] [lindex $names 1]] }
+        resarray { return [plan_resarray [lindex $names 0]] }
+        cap      { return [plan_cap [lindex $names 0] [lindex $names 1]] }
+        caprow   { return [plan_caprow {*}$names] }
+        cell     { return [plan_cell [lindex $names 0] [lindex $names 1]] }
+    }
+    return -code error "layout: unknown group type '$type'"
+}
+
+proc ::layout::ring {index kind net x0 y0 x1 y1} {
+    variable ring_width
+    switch -- $kind {
+        p   { set diffusion hvpsd; set contact hvpsc }
+        n   { set diffusion hvnsd; set contact hvnsc }
+        plv { set diffusion psd; set contact psc }
+    }
+    set t $ring_width
+    paint_box $diffusion $x0 $y0 $x1 [expr {$y0 + $t}]
+    paint_box $diffusion $x0 [expr {$y1 - $t}] $x1 $y1
+    paint_box $diffusion $x0 $y0 [expr {$x0 + $t}] $y1
+    paint_box $diffusion [expr {$x1 - $t}] $y0 $x1 $y1
+    set e 0.02
+    paint_box m1 [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y0 + $t - $e}]
+    paint_box m1 [expr {$x0 + $e}] [expr {$y1 - $t + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]
+    paint_box m1 [expr {$x0 + $e}] [expr {$y0 + $e}] [expr {$x0 + $t - $e}] [expr {$y1 - $e}]
+    paint_box m1 [expr {$x1 - $t + $e}] [expr {$y0 + $e}] [expr {$x1 - $e}] [expr {$y1 - $e}]
+    set s [expr {($t - 0.16) / 2.0}]
+    set m 0.5
+    paint_box $contact [expr {$x0 + $m}] [expr {$y0 + $s}] [expr {$x1 - $m}] [expr {$y0 + $t - $s}]
+    paint_box $contact [expr {$x0 + $m}] [expr {$y1 - $t + $s}] [expr {$x1 - $m}] [expr {$y1 - $s}]
+    paint_box $contact [expr {$x0 + $s}] [expr {$y0 + $m}] [expr {$x0 + $t - $s}] [expr {$y1 - $m}]
+    paint_box $contact [expr {$x1 - $t + $s}] [expr {$y0 + $m}] [expr {$x1 - $s}] [expr {$y1 - $m}]
+    set middle [expr {$t / 2.0}]
+    if {[channel_for $index $net] < $index} {
+        terminal $index $net m1 [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y1 - $middle}]
+    } else {
+        terminal $index $net m1 [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y0 + $middle}]
+    }
+}
+
+# Source and drain strips are joined by a metal2 bar each, sources low
+# and drains high across the diffusion.
+proc ::layout::draw_mos {index group item dx dy} {
+    variable placements
+    lassign $item type label cell ox oy frame nodes kind wf
+    lassign $nodes drain gate source bulk
+    set x [expr {$dx + $ox}]
+    set y [expr {$dy + $oy}]
+    box [um $x] [um $y] [um $x] [um $y]
+    getcell $cell child 0 0 parent [um $x] [um $y]
+    set left [expr {$x + [dict get $frame x0]}]
+    set right [expr {$x + [dict get $frame x1]}]
+    set top [expr {$y + [dict get $frame top]}]
+    set bottom [expr {$y + [dict get $frame bottom]}]
+    set nf [dict get $frame nf]
+    set pitch [dict get $frame pitch]
+    lappend placements [format "device %s %s %s %.3f %.3f %.3f %s %s %s %s" $group $label $kind \
+        [expr {($left + $right) / 2.0}] [expr {($top + $bottom) / 2.0}] [expr {$wf * $nf}] $drain $gate $source $bulk]
+    # the drain bar keeps 0.36 um below the gate contact's pads
+    set low [expr {$bottom + 0.07}]
+    set high [expr {$top - 0.6}]
+    foreach {net level} [list $source $low $drain $high] parity {0 1} {
+        set centers {}
+        for {set finger $parity} {$finger <= $nf} {incr finger 2} {
+            lappend centers [expr {$left + 0.15 + $finger * $pitch}]
+        }
+        # The source bar spans the whole device, so that its terminal has
+        # room, unless the diffusion is too narrow to keep the two bars
+        # apart. The drain bar stays under the gate contact's free edge.
+        if {$parity == 0 && $wf >= $::layout::spanning} {
+            set x0 [expr {$left + 0.15 - 0.2}]
+            set x1 [expr {$left + 0.15 + $nf * $pitch + 0.2}]
+        } else {
+            set x0 [expr {[lindex $centers 0] - 0.2}]
+            set x1 [expr {[lindex $centers end] + 0.2}]
+        }
+        set middle [expr {$level + 0.19}]
+        wire m2 $net $x0 $level $x1 [expr {$level + 0.38}]
+        foreach center $centers {
+            cut via1 $center $middle
+        }
+        terminal $index $net m2 [expr {$x0 + 0.2}] [expr {$x1 - 0.2}] $middle [expr {$label ne "dummy"}]
+    }
+    set first [expr {$left + 0.15}]
+    set last [expr {$left + 0.15 + $nf * $pitch}]
+    terminal $index $gate m1 $first $last [expr {$top + 0.35}]
+}
+
+proc ::layout::draw_res {index group item dx dy} {
+    variable bar_pitch
+    variable bar_reach
+    lassign $item type label cell cx cy half units nodes
+    lassign $nodes first last
+    set ends {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set x [expr {$dx + $cx}]
+        set y [expr {$dy + $cy - $unit * $bar_pitch}]
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell 90 child 0 0 parent [um $x] [um $y]
+        lappend ends [list [expr {$x - $half + 0.15}] [expr {$x + $half - 0.15}] $y]
+    }
+    # inner joints alternate right and left
+    for {set unit 0} {$unit < $units - 1} {incr unit} {
+        lassign [lindex $ends $unit] left right upper
+        set lower [lindex $ends [expr {$unit + 1}] 2]
+        set x [expr {$unit % 2 == 0 ? $right : $left}]
+        paint_box m1 [expr {$x - 0.13}] [expr {$lower - 0.23}] [expr {$x + 0.13}] [expr {$upper + 0.23}]
+    }
+    lassign [lindex $ends 0] left right y
+    paint_box m1 [expr {$left - $bar_reach}] [expr {$y - 0.21}] [expr {$left + 0.13}] [expr {$y + 0.21}]
+    terminal $index $first m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y
+    lassign [lindex $ends end] left right y
+    if {$units % 2 == 0} {
+        paint_box m1 [expr {$left - $bar_reach}] [expr {$y - 0.21}] [expr {$left + 0.13}] [expr {$y + 0.21}]
+        terminal $index $last m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y
+    } else {
+        paint_box m1 [expr {$right - 0.13}] [expr {$y - 0.21}] [expr {$right + $bar_reach}] [expr {$y + 0.21}]
+        terminal $index $last m1 [expr {$right + 0.4}] [expr {$right + $bar_reach - 0.2}] $y
+    }
+}
+
+# Unit plates in a row share one metal5 bottom plate. Their TopMetal1
+# tops join in a bar above, which steps down to metal4 on one side; the
+# bottom plate rises to metal4 on the other side.
+proc ::layout::draw_cap {index group item dx dy} {
+    variable plate_gap
+    lassign $item type label cell cx cy half_x half_y units side nodes
+    lassign $nodes top bottom
+    set dx [expr {$dx + $cx - $half_x}]
+    set pitch [expr {2 * $half_x + $plate_gap}]
+    set edge [expr {$dy + 2 * $half_y}]
+    set pad [expr {$edge + 2.1}]
+    set sign [expr {$side eq "a" ? 1 : -1}]
+    set tabs {}
+    for {set unit 0} {$unit < $units} {incr unit} {
+        set x [expr {$dx + $half_x + $unit * $pitch}]
+        set y [expr {$dy + $half_y}]
+        box [um $x] [um $y] [um $x] [um $y]
+        getcell $cell child 0 0 parent [um $x] [um $y]
+        set tab [expr {$x - $sign * ($half_x - 0.8 - 0.82)}]
+        lappend tabs $tab
+        paint_box m6 [expr {$tab - 0.82}] [expr {$edge - 1.0}] [expr {$tab + 0.82}] [expr {$pad + 0.82}]
+        if {$unit > 0} {
+            paint_box m5 [expr {$x - $half_x - $plate_gap}] [expr {$dy}] [expr {$x - $half_x}] [expr {$edge}]
+        }
+    }
+    if {$units > 1} {
+        set low [tcl::mathfunc::min {*}$tabs]
+        set high [tcl::mathfunc::max {*}$tabs]
+        paint_box m6 [expr {$low - 0.82}] [expr {$pad - 0.82}] [expr {$high + 0.82}] [expr {$pad + 0.82}]
+    }
+    set tab [lindex $tabs 0]
+    paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$tab + 0.5}] [expr {$pad + 0.5}]
+    wire m4 $top [expr {$tab - 0.3}] [expr {$pad - 0.3}] [expr {$tab + 0.3}] [expr {$pad + 0.3}]
+    cut via5 $tab $pad
+    cut via4 $tab $pad
+    terminal $index $top m4 $tab $tab $pad
+
+    set x [expr {$dx + $half_x}]
+    set foot [expr {$x + $sign * ($half_x - 1.1)}]
+    set rise [expr {$edge + 0.6}]
+    paint_box m5 [expr {$foot - 0.5}] [expr {$edge - 0.5}] [expr {$foot + 0.5}] [expr {$rise + 0.4}]
+    wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
+    cut via4 $foot $rise
+    terminal $index $bottom m4 $foot $foot $rise
+}

@@ -10,6 +10,8 @@ Every cell is drawn in Magic by a script under layout/ that sources layout/libra
     ...
     ::layout::finish
 
+layout/library.tcl holds the library's settings and sources its sections, one file each: plan.tcl (planning without Magic: array orders, rails, track order), paint.tcl (boxes, wires, cuts and clearances), kit.tcl (the kit's generated cells), groups.tcl (group plans and their drawing), route.tcl (the floorplan, the channels and the router) and report.tcl (the placement report and the GDS).
+
 Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL.tcl, so a new sizing redraws the cell. `::layout::begin` takes `-sizes`, `-topology` and `-output` for the test cells in tests/cases/layout.
 
 ## Groups
