@@ -7,7 +7,10 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make bench-tables` (tables of three corners, 126 sweeps) | 10.6 s | 22.2 s |
 | `make` from an empty build/ (tables, sizes, netlists, Magic layout, fix-up) | 59.1 s | 68.7 s |
 | `make layouts` from an empty build/layout and build/gds (three cells in Magic, their placement checks and fix-ups) | 3.1 s | 3.1 s |
-| `make sizes` (nicktrim size ota, then integrator) | 47.8 s | 47.8 s |
+| `make sizes`, that is `tclsh bin/nicktrim size` on the committed targets (one pass to the fixed point, tables of six corners loaded) | 38.4 s | 38.4 s |
+| `tclsh bin/nicktrim size` on a changed target (three passes: six_plates, rin_2k) | 73.1 s, 81.7 s | 73.1 s, 81.6 s |
+| `tclsh tests/retarget.test` (both changed-target cases at once, each one `make`, `make update-sizes cells`, a second sizing and signoff's rebuilt, drc, lvs and pex) | 143.5 s | 337.7 s |
+| `make test` on this machine at the commit that added the changed-target cases | 507.1 s | 985 s |
 | `make verify-op` (predict, then ota_ac, loop and the window gain at three corners, and 40 OZE draws at tt) | 39.8 s | 76.2 s |
 | one OZE draw at tt (a 10-draw run of `nicktrim verify` in 7.8 s) | 0.78 s | 0.77 s |
 | one window-gain run of `nicktrim verify` | 0.76 s | 0.73 s |
@@ -25,6 +28,8 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `make test` on two cores | 424.7 s | 577.8 s |
 | `.ci/run` on a clean clone, with apt-get | 342.3 s | 605.8 s |
 
-The rows for the tables, `make`, `make sizes`, lock, rebuilt and faults are from the commit that re-sized the first stage, and `make verify-op` and the OZE draws from the one that added the OZE comparison (doc/integrator.md), the draws as one ngspice run of ten. In the last CI run the faults step took 99 s, because the pmos_reads_nmos_table fault runs `make verify-op` with its 40 OZE draws and the halved_cc fault now builds and extracts all three layouts.
+The rows for the tables, `make`, lock, rebuilt and faults are from the commit that re-sized the first stage, the sizing rows from the one that sized to a fixed point, and `make verify-op` and the OZE draws from the one that added the OZE comparison (doc/integrator.md), the draws as one ngspice run of ten. In the last CI run the faults step took 99 s, because the pmos_reads_nmos_table fault runs `make verify-op` with its 40 OZE draws and the halved_cc fault now builds and extracts all three layouts.
+
+The changed-target cases of tests/retarget.test run inside the unit tests. Each builds its copy from nothing, tables of six corners included, and the sizing of three passes is most of its time. They add about 340 CPU-seconds, near the plan's 6 CPU-minutes for them. The tables now cover the three crossings as well, which doubles their 22 CPU-seconds.
 
 The integrator's layout moved the reset and start-up benches from the schematic to the extracted cells, which made them three to five times slower. The spec step went from 65 to 263 CPU-seconds, most of it in the six reset transients. The own checks' cases (doc/verification.md) added 348 unit tests and 22 CPU-seconds, the OZE cases 40 more and 32 CPU-seconds, and the layout library's cases (tests/layout.test, tests/placement.test and tests/child.test) 5.8 s. The whole CI run takes about 10 CPU-minutes, and `make test` 7.1 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
