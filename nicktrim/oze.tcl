@@ -165,6 +165,17 @@ proc ::nicktrim::oze::correlation {xs ys} {
     return [expr {$sxy / sqrt($sxx * $syy)}]
 }
 
+# The correlation of the modelled and simulated draws. Sigma is blind to
+# sign, so a model whose sign is dropped would pass the sigma comparison
+# and turns up here as a negative correlation, which fails.
+proc ::nicktrim::oze::agreement {corner model simulated} {
+    set value [correlation $model $simulated]
+    if {$value <= 0} {
+        fail [format "at %s the modelled and simulated OZE correlate at %.3f, so the model does not follow the draws" $corner $value]
+    }
+    return $value
+}
+
 # The 90 % interval of the true sigma behind a sample sigma of count
 # values, from the 5 % and 95 % points of chi-square with count - 1
 # degrees of freedom (Wilson and Hilferty's cube-root form)
@@ -312,7 +323,7 @@ proc ::nicktrim::oze::run {root limits corner_names cells predictions build work
             lassign [interval $simulated [llength $all]] low high
             set note [format "%d draws; closed form %.2f mV; 90 %% interval of the simulated %.2f to %.2f mV; correlation %.3f" \
                 [llength $all] [predicted $prediction $corner oze_sigma_mv integrator] $low $high \
-                [correlation $model_oze $simulated_oze]]
+                [agreement $corner $model_oze $simulated_oze]]
             lappend rows [row oze_sigma_mv integrator $corner [expr {[sigma $model_oze] * 1e3}] $simulated $note]
         } message]} {
             lappend errors $message

@@ -207,6 +207,11 @@ test loop-figures-10 {frequencies that do not rise fail} -body {
     error_of {::nicktrim::loop::figures $path}
 } -match glob -result {loop: '*falling.txt' line 3 does not rise in frequency}
 
+test loop-figures-12 {two equal frequencies fail as not rising} -body {
+    set path [data_file equal.txt {"frequency re_diff im_diff re_cm im_cm" "1e3 2 0 2 0" "1e4 1 0 1 0" "1e4 0.5 0 1 0"}]
+    error_of {::nicktrim::loop::figures $path}
+} -match glob -result {loop: '*equal.txt' line 4 does not rise in frequency}
+
 test loop-figures-11 {inf from a failed run fails} -body {
     set path [data_file inf.txt {"frequency re_diff im_diff re_cm im_cm" "1e3 1 0 1 0" "1e4 0.5 0 inf 0"}]
     error_of {::nicktrim::loop::figures $path}

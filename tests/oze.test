@@ -106,6 +106,19 @@ test oze-sigma-4 {correlation of a line is 1, and of a falling line -1} -body {
     list [::nicktrim::oze::correlation {1 2 3} {2 4 6}] [::nicktrim::oze::correlation {1 2 3} {6 4 2}]
 } -result {1.0 -1.0}
 
+# the modelled draws must follow the simulated ones in sign
+test oze-agree-1 {a model with its sign dropped correlates at -1 and fails} -body {
+    error_of {::nicktrim::oze::agreement tt {-1.0 -2.0 -3.0 0.5} {1.0 2.0 3.0 -0.5}}
+} -result {oze: at tt the modelled and simulated OZE correlate at -1.000, so the model does not follow the draws}
+
+test oze-agree-2 {a positive correlation passes, with the lists either way round} -body {
+    list [::nicktrim::oze::agreement tt {1 2 3 4} {1 3 2 4}] [::nicktrim::oze::agreement tt {1 3 2 4} {1 2 3 4}]
+} -result {0.8 0.8}
+
+test oze-agree-3 {no correlation at all fails} -body {
+    error_of {::nicktrim::oze::agreement fast {1 -1 1 -1} {1 1 -1 -1}}
+} -result {oze: at fast the modelled and simulated OZE correlate at 0.000, so the model does not follow the draws}
+
 # Rows
 
 test oze-row-1 {a sigma ratio 0.01 % past 20 % fails and 0.01 % inside passes, either way} -body {
