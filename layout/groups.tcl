@@ -3,29 +3,71 @@
 # Group plans, in local coordinates. A plan holds its items, its rings,
 # its n-wells, its outline and its nets.
 
-# devices: a list of {label cell kind wf nf nodes gap}
-proc ::layout::plan_mos {kind devices} {
+# lines: device lines from the top, each a list of
+# {label cell kind wf nf nodes gap}. Each line is centred across the
+# group. align bottom puts the diffusions of a line on one edge, and
+# centre on one centre line, so that elements of different widths keep a
+# common centroid in y. With reflect, a device right of the group's
+# centre is drawn reflected, as the group stands on the axis of a
+# mirrored cell. The second line of two is reflected the other way, so
+# that its drains stand where the first line has sources, and its stubs
+# find room past the first line.
+proc ::layout::plan_mos {kind lines {align bottom} {reflect 0}} {
     variable ring_side
     variable ring_top
     variable ring_width
     variable well_margin
-    set x 0
-    set top 0
+    variable line_gap
+    set widths {}
+    set heights {}
+    foreach devices $lines {
+        set x 0
+        set height 0
+        foreach device $devices {
+            lassign $device label cell - wf nf nodes gap
+            set frame [mos_frame $cell $kind $wf $nf]
+            set x [expr {$x + [dict get $frame x1] - [dict get $frame x0] + $gap}]
+            set height [expr {max($height, [dict get $frame top] - [dict get $frame bottom])}]
+        }
+        lappend widths [expr {$x - [lindex $devices end 6]}]
+        lappend heights $height
+    }
+    set width [tcl::mathfunc::max {*}$widths]
+
     set items {}
     set nets {}
-    foreach device $devices {
-        lassign $device label cell - wf nf nodes gap
-        set frame [mos_frame $cell $kind $wf $nf]
-        set ox [expr {$x - [dict get $frame x0]}]
-        set oy [expr {-[dict get $frame bottom]}]
-        lappend items [list mos $label $cell $ox $oy $frame $nodes $kind $wf]
-        set width [expr {[dict get $frame x1] - [dict get $frame x0]}]
-        set top [expr {max($top, [dict get $frame top] - [dict get $frame bottom])}]
-        set x [expr {$x + $width + $gap}]
-        lappend nets {*}[lrange $nodes 0 2]
+    set currents {}
+    set base 0
+    set line [llength $lines]
+    foreach devices [lreverse $lines] line_width [lreverse $widths] height [lreverse $heights] {
+        incr line -1
+        set x [expr {($width - $line_width) / 2.0}]
+        foreach device $devices {
+            lassign $device label cell - wf nf nodes gap
+            set frame [mos_frame $cell $kind $wf $nf]
+            set ox [expr {$x - [dict get $frame x0]}]
+            if {$align eq "centre"} {
+                set oy [expr {$base + $height / 2.0 - ([dict get $frame top] + [dict get $frame bottom]) / 2.0}]
+            } else {
+                set oy [expr {$base - [dict get $frame bottom]}]
+            }
+            set centre [expr {$x + ([dict get $frame x1] - [dict get $frame x0]) / 2.0}]
+            set right [expr {$centre > $width / 2.0 + 1e-6}]
+            set left [expr {$centre < $width / 2.0 - 1e-6}]
+            set reflected [expr {$line % 2 ? ($reflect ? $left : 1) : ($reflect && $right)}]
+            set facing [expr {[llength $lines] < 2 ? "" : ($line == 0 ? "up" : "down")}]
+            lappend items [list mos $label $cell [grid $ox] [grid $oy] $frame $nodes $kind $wf $reflected $facing]
+            set x [expr {$x + [dict get $frame x1] - [dict get $frame x0] + $gap}]
+            lappend nets {*}[lrange $nodes 0 2]
+            if {$label ne "dummy"} {
+                lappend currents [lindex $nodes 0] [lindex $nodes 2]
+            }
+        }
+        set base [expr {$base + $height + $line_gap}]
     }
-    set x [expr {$x - [lindex $devices end 6]}]
-    set inner [list [expr {-$ring_side}] [expr {-$ring_side}] [expr {$x + $ring_side}] [expr {$top + $ring_top}]]
+    set top [expr {$base - $line_gap}]
+
+    set inner [list [expr {-$ring_side}] [expr {-$ring_side}] [expr {$width + $ring_side}] [expr {$top + $ring_top}]]
     set outer [grow $inner $ring_width]
     set net [rail $kind]
     lappend nets $net
@@ -38,8 +80,24 @@ proc ::layout::plan_mos {kind devices} {
         set wells {}
         set ring p
     }
-    return [dict create items $items rings [list [list $ring $net $outer]] wells $wells \
-        outline $outline nets [lsort -unique $nets]]
+    # the terminals of two lines leave each line on its own side, unless
+    # their net is found on one side only (see plan_channels)
+    set result [dict create items $items rings [list [list $ring $net $outer]] wells $wells \
+        outline $outline nets [lsort -unique $nets] currents [lsort -unique $currents]]
+    if {[llength $lines] > 1} {
+        dict set result lines [llength $lines]
+        set sides {}
+        foreach item $items {
+            set facing [lindex $item 10]
+            foreach node [lrange [lindex $item 6] 0 2] {
+                if {![dict exists $sides $node] || $facing ni [dict get $sides $node]} {
+                    dict lappend sides $node $facing
+                }
+            }
+        }
+        dict set result sides $sides
+    }
+    return $result
 }
 
 proc ::layout::entry {name} {
@@ -76,40 +134,65 @@ proc ::layout::mos_devices {names} {
     return $devices
 }
 
-# A common-centroid array of the entries, with a dummy of the end
-# element's size at each end on its own rail
-proc ::layout::centroid_devices {names} {
+# A common-centroid array of the entries, as its device lines, with a
+# one-finger dummy of the end element's width and length at each end of
+# every line, on its own rail. options: lines 1 or 2 (see sequence and
+# cross), counts, the elements of a name where elements would choose
+# otherwise, and through 1, which lets a net found on one side of the row
+# only leave both lines that way, its stubs passing through the other
+# line (see plan_channels), and gap, the space between elements.
+proc ::layout::centroid_devices {names {options {}}} {
     variable unit_gap
+    foreach key [dict keys $options] {
+        if {$key ni {lines counts through gap}} {
+            return -code error "layout: unknown option '$key' of a common-centroid array"
+        }
+    }
+    set options [dict merge [dict create lines 1 counts {} gap $unit_gap] $options]
+    set gap [dict get $options gap]
     set entries [dict create]
     foreach name $names {
         dict set entries $name [entry $name]
     }
     set cells [dict create]
     set counts [dict create]
-    foreach element [elements $entries] {
+    foreach element [elements $entries [dict get $options counts]] {
         set name [dict get $element name]
         set entry [dict get $entries $name]
         set wf [dict get $element width]
         set fingers [dict get $element fingers]
-        dict set cells $name [list [mos_cell [dict get $entry device] $wf [dict get $entry l] $fingers] $wf $fingers]
+        set device [dict get $entry device]
+        set l [dict get $entry l]
+        dict set cells $name [list [mos_cell $device $wf $l $fingers] $wf $fingers [mos_cell $device $wf $l 1]]
         dict set counts $name [dict get $element count]
     }
-    set devices {}
-    foreach name [sequence $counts] {
-        lassign [dict get $cells $name] cell wf fingers
-        lappend devices [list $name $cell [kind_of $name] $wf $fingers [nodes $name] $unit_gap]
+    switch -- [dict get $options lines] {
+        1 { set orders [list [sequence $counts]] }
+        2 { set orders [cross $counts] }
+        default { return -code error "layout: a common-centroid array has 1 or 2 lines, not '[dict get $options lines]'" }
     }
-    foreach end {0 end} {
-        lassign [lindex $devices $end] - cell kind wf fingers
-        set net [dummy_rail $kind]
-        set dummy [list dummy $cell $kind $wf $fingers [list $net $net $net $net] $unit_gap]
-        if {$end eq "0"} {
-            set devices [linsert $devices 0 $dummy]
-        } else {
-            lappend devices $dummy
+    set lines {}
+    foreach order $orders {
+        set devices {}
+        foreach name $order {
+            lassign [dict get $cells $name] cell wf fingers
+            lappend devices [list $name $cell [kind_of $name] $wf $fingers [nodes $name] $gap]
         }
+        foreach end {0 end} {
+            set name [lindex $order $end]
+            lassign [dict get $cells $name] - wf - cell
+            set kind [kind_of $name]
+            set net [dummy_rail $kind]
+            set dummy [list dummy $cell $kind $wf 1 [list $net $net $net $net] $gap]
+            if {$end eq "0"} {
+                set devices [linsert $devices 0 $dummy]
+            } else {
+                lappend devices $dummy
+            }
+        }
+        lappend lines $devices
     }
-    return $devices
+    return $lines
 }
 
 # A transmission gate: the NMOS in its p-tap ring and the PMOS in its
@@ -121,8 +204,8 @@ proc ::layout::plan_tgate {names} {
     if {[lsort $kinds] ne {n p}} {
         return -code error "layout: a transmission gate is an NMOS and a PMOS, not $first and $second"
     }
-    set left [plan_mos [lindex $kinds 0] [mos_devices [list $first]]]
-    set right [plan_mos [lindex $kinds 1] [mos_devices [list $second]]]
+    set left [plan_mos [lindex $kinds 0] [list [mos_devices [list $first]]]]
+    set right [plan_mos [lindex $kinds 1] [list [mos_devices [list $second]]]]
     lassign [dict get $left outline] lx0 ly0 lx1 ly1
     lassign [dict get $right outline] rx0 ry0 rx1 ry1
     set dx [expr {$lx1 + $group_gap - $rx0}]
@@ -145,7 +228,8 @@ proc ::layout::plan_tgate {names} {
     lassign [shift [dict get $right outline] $dx $dy] x0 y0 x1 y1
     set outline [list $lx0 [expr {min($ly0, $y0)}] $x1 [expr {max($ly1, $y1)}]]
     return [dict create items $items rings $rings wells $wells outline $outline \
-        nets [lsort -unique [concat [dict get $left nets] [dict get $right nets]]]]
+        nets [lsort -unique [concat [dict get $left nets] [dict get $right nets]]] \
+        currents [lsort -unique [concat [dict get $left currents] [dict get $right currents]]]]
 }
 
 # The outer edge of the vss ring around bars of length from x = 0, the
@@ -181,9 +265,10 @@ proc ::layout::plan_res {side names} {
         lappend nets {*}[lrange $nodes 0 1]
     }
     set outer [bar_ring $length [expr {$y + $bar_pitch}]]
+    set currents [lsort -unique $nets]
     lappend nets vss
     return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
-        nets [lsort -unique $nets]]
+        nets [lsort -unique $nets] currents $currents]
 }
 
 # A unit-resistor array: one bar a unit of each entry in the given order,
@@ -216,7 +301,7 @@ proc ::layout::plan_resarray {names} {
     lappend nets vss
     set items [list [list resarray [lindex $names 0] $cell $half 0 $half $bars $outer]]
     return [dict create items $items rings [list [list plv vss $outer]] wells {} outline $outer \
-        nets [lsort -unique $nets]]
+        nets [lsort -unique $nets] currents [lsort -unique [lrange $nets 0 end-1]]]
 }
 
 proc ::layout::draw_resarray {index group item dx dy} {
@@ -231,8 +316,7 @@ proc ::layout::draw_resarray {index group item dx dy} {
     set ys {}
     for {set bar 0} {$bar < $count} {incr bar} {
         set y [expr {$dy + $cy - $bar * $bar_pitch}]
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $cell 90 child 0 0 parent [um $x] [um $y]
+        place $cell $x $y 90
         lappend ys $y
     }
 
@@ -278,7 +362,7 @@ proc ::layout::reach_out {index net head y sign} {
     paint_box m1 [expr {min($head, $far) - 0.13}] [expr {$y - 0.21}] [expr {max($head, $far) + 0.13}] [expr {$y + 0.21}]
     set near [expr {$head + $sign * 0.4}]
     set end [expr {$far - $sign * 0.2}]
-    terminal $index $net m1 [expr {min($near, $end)}] [expr {max($near, $end)}] $y
+    terminal $index $net m1 [expr {min($near, $end)}] [expr {max($near, $end)}] $y 1
 }
 
 proc ::layout::plan_cap {side names} {
@@ -381,10 +465,9 @@ proc ::layout::draw_caprow {index group item dx dy} {
         set x [expr {$dx + $plate_side + $half_x + $number * $pitch}]
         set y [expr {$low + $half_y}]
         incr number
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $cell child 0 0 parent [um $x] [um $y]
-        lappend shapes(m4) [list plate [expr {$x - $half_x}] [expr {$low + ($sign < 0 ? 0.5 : 0)}] \
-            [expr {$x + $half_x}] [expr {$low + 2 * $half_y - ($sign > 0 ? 0.5 : 0)}]]
+        place $cell $x $y
+        obstacle m4 plate [expr {$x - $half_x}] [expr {$low + ($sign < 0 ? 0.5 : 0)}] \
+            [expr {$x + $half_x}] [expr {$low + 2 * $half_y - ($sign > 0 ? 0.5 : 0)}]
 
         # top plate: a TopMetal1 tab out to a pad, down to metal4
         set tab [expr {$x - ($half_x - 0.8 - 0.82)}]
@@ -455,8 +538,9 @@ proc ::layout::plan_cell {name map} {
     foreach pin $pins {
         dict lappend sides [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
     }
+    set nets [lsort -unique [lmap pin $pins {dict get $pin net}]]
     return [dict create items [list [list child $name $pins $shapes]] rings {} wells {} outline $outline \
-        nets [lsort -unique [lmap pin $pins {dict get $pin net}]] sides $sides]
+        nets $nets currents $nets sides $sides]
 }
 
 # Whether a terminal of net in row index going toward can reach a track:
@@ -499,11 +583,19 @@ proc ::layout::draw_child {index group item dx dy} {
     }
 }
 
-proc ::layout::plan_group {group} {
+# centre: the group stands on the axis of a mirrored cell
+proc ::layout::plan_group {group {centre 0}} {
     set names [lassign $group type]
     switch -- $type {
-        mos      { return [plan_mos [lindex $names 0] [mos_devices [lindex $names 1]]] }
-        centroid { return [plan_mos [lindex $names 0] [centroid_devices [lindex $names 1]]] }
+        mos      { return [plan_mos [lindex $names 0] [list [mos_devices [lindex $names 1]]] bottom $centre] }
+        centroid {
+            set plan [plan_mos [lindex $names 0] [centroid_devices {*}[lrange $names 1 2]] centre $centre]
+            set options [lindex $names 2]
+            if {[dict exists $options through] && [dict get $options through]} {
+                dict set plan through 1
+            }
+            return $plan
+        }
         tgate    { return [plan_tgate [lindex $names 0]] }
         res      { return [plan_res [lindex $names 0] [lindex $names 1]] }
         resarray { return [plan_resarray [lindex $names 0]] }
@@ -538,10 +630,24 @@ proc ::layout::ring {index kind net x0 y0 x1 y1} {
     paint_box $contact [expr {$x0 + $s}] [expr {$y0 + $m}] [expr {$x0 + $t - $s}] [expr {$y1 - $m}]
     paint_box $contact [expr {$x1 - $t + $s}] [expr {$y0 + $m}] [expr {$x1 - $s}] [expr {$y1 - $m}]
     set middle [expr {$t / 2.0}]
-    if {[channel_for $index $net] < $index} {
-        terminal $index $net m1 [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y1 - $middle}]
-    } else {
-        terminal $index $net m1 [expr {$x0 + 0.6}] [expr {$x1 - 0.6}] [expr {$y0 + $middle}]
+    set y [expr {[channel_for $index $net] < $index ? $y1 - $middle : $y0 + $middle}]
+
+    # A strapped ring is tied at both ends, where no device's stub runs,
+    # and wherever else there is room, one tie to every tie_pitch.
+    set low [expr {$x0 + 0.6}]
+    set high [expr {$x1 - 0.6}]
+    if {$net ni $::layout::straps} {
+        terminal $index $net m1 $low $high $y
+        return
+    }
+    set pieces [expr {max(2, int(ceil(($high - $low) / $::layout::tie_pitch)))}]
+    set end [expr {min(1.5, ($high - $low) / 2.0 - 0.3)}]
+    terminal $index $net m1 $low [expr {$low + $end}] $y
+    terminal $index $net m1 [expr {$high - $end}] $high $y
+    set length [expr {($high - $low) / $pieces}]
+    for {set piece 1} {$piece < $pieces - 1} {incr piece} {
+        set from [expr {$low + $piece * $length + 0.4}]
+        terminal $index $net m1 $from [expr {$from + $length - 0.8}] $y 0 "" 1 1
     }
 }
 
@@ -549,12 +655,21 @@ proc ::layout::ring {index kind net x0 y0 x1 y1} {
 # and drains high across the diffusion.
 proc ::layout::draw_mos {index group item dx dy} {
     variable placements
-    lassign $item type label cell ox oy frame nodes kind wf
+    variable flip
+    lassign $item type label cell ox oy frame nodes kind wf reflected facing
     lassign $nodes drain gate source bulk
     set x [expr {$dx + $ox}]
     set y [expr {$dy + $oy}]
-    box [um $x] [um $y] [um $x] [um $y]
-    getcell $cell child 0 0 parent [um $x] [um $y]
+
+    # a device right of an array's axis is reflected about its own centre
+    set outer $flip
+    if {$reflected eq "1"} {
+        if {$outer ne ""} {
+            return -code error "layout: $label is reflected within a reflected group"
+        }
+        set flip [expr {$x + ([dict get $frame x0] + [dict get $frame x1]) / 2.0}]
+    }
+    place $cell $x $y
     set left [expr {$x + [dict get $frame x0]}]
     set right [expr {$x + [dict get $frame x1]}]
     set top [expr {$y + [dict get $frame top]}]
@@ -562,10 +677,28 @@ proc ::layout::draw_mos {index group item dx dy} {
     set nf [dict get $frame nf]
     set pitch [dict get $frame pitch]
     lappend placements [format "device %s %s %s %.3f %.3f %.3f %s %s %s %s" $group $label $kind \
-        [expr {($left + $right) / 2.0}] [expr {($top + $bottom) / 2.0}] [expr {$wf * $nf}] $drain $gate $source $bulk]
+        [fx [expr {($left + $right) / 2.0}]] [expr {($top + $bottom) / 2.0}] [expr {$wf * $nf}] $drain $gate $source $bulk]
     # the drain bar keeps 0.36 um below the gate contact's pads
     set low [expr {$bottom + 0.07}]
     set high [expr {$top - 0.6}]
+    set first [expr {$left + 0.15}]
+    set last [expr {$left + 0.15 + $nf * $pitch}]
+
+    # A dummy has one bar on every strip and its gate tied to its first
+    # strip in metal1, so that one stub takes all of it to its rail, on
+    # the side its ring is tied.
+    if {$label eq "dummy"} {
+        set net [routed_net $index $source 0]
+        wire m2 $net [expr {$first - 0.2}] $low [expr {$last + 0.2}] [expr {$low + 0.38}]
+        for {set finger 0} {$finger <= $nf} {incr finger} {
+            cut via1 [expr {$first + $finger * $pitch}] [expr {$low + 0.19}]
+        }
+        paint_box m1 [expr {$first - 0.08}] [expr {$top - 0.3}] [expr {$first + 0.08}] [expr {$top + 0.35}]
+        terminal $index $source m2 $first $last [expr {$low + 0.19}]
+        set flip $outer
+        return
+    }
+
     foreach {net level} [list $source $low $drain $high] parity {0 1} {
         set centers {}
         for {set finger $parity} {$finger <= $nf} {incr finger 2} {
@@ -582,15 +715,14 @@ proc ::layout::draw_mos {index group item dx dy} {
             set x1 [expr {[lindex $centers end] + 0.2}]
         }
         set middle [expr {$level + 0.19}]
-        wire m2 $net $x0 $level $x1 [expr {$level + 0.38}]
+        wire m2 [routed_net $index $net [expr {$label ne "dummy"}]] $x0 $level $x1 [expr {$level + 0.38}]
         foreach center $centers {
             cut via1 $center $middle
         }
-        terminal $index $net m2 [expr {$x0 + 0.2}] [expr {$x1 - 0.2}] $middle [expr {$label ne "dummy"}]
+        terminal $index $net m2 [expr {$x0 + 0.2}] [expr {$x1 - 0.2}] $middle 1 [facing_of $index $net $facing]
     }
-    set first [expr {$left + 0.15}]
-    set last [expr {$left + 0.15 + $nf * $pitch}]
-    terminal $index $gate m1 $first $last [expr {$top + 0.35}]
+    terminal $index $gate m1 $first $last [expr {$top + 0.35}] 0 [facing_of $index $gate $facing]
+    set flip $outer
 }
 
 proc ::layout::draw_res {index group item dx dy} {
@@ -602,8 +734,7 @@ proc ::layout::draw_res {index group item dx dy} {
     for {set unit 0} {$unit < $units} {incr unit} {
         set x [expr {$dx + $cx}]
         set y [expr {$dy + $cy - $unit * $bar_pitch}]
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $cell 90 child 0 0 parent [um $x] [um $y]
+        place $cell $x $y 90
         lappend ends [list [expr {$x - $half + 0.15}] [expr {$x + $half - 0.15}] $y]
     }
     # inner joints alternate right and left
@@ -615,14 +746,14 @@ proc ::layout::draw_res {index group item dx dy} {
     }
     lassign [lindex $ends 0] left right y
     paint_box m1 [expr {$left - $bar_reach}] [expr {$y - 0.21}] [expr {$left + 0.13}] [expr {$y + 0.21}]
-    terminal $index $first m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y
+    terminal $index $first m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y 1
     lassign [lindex $ends end] left right y
     if {$units % 2 == 0} {
         paint_box m1 [expr {$left - $bar_reach}] [expr {$y - 0.21}] [expr {$left + 0.13}] [expr {$y + 0.21}]
-        terminal $index $last m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y
+        terminal $index $last m1 [expr {$left - $bar_reach + 0.2}] [expr {$left - 0.4}] $y 1
     } else {
         paint_box m1 [expr {$right - 0.13}] [expr {$y - 0.21}] [expr {$right + $bar_reach}] [expr {$y + 0.21}]
-        terminal $index $last m1 [expr {$right + 0.4}] [expr {$right + $bar_reach - 0.2}] $y
+        terminal $index $last m1 [expr {$right + 0.4}] [expr {$right + $bar_reach - 0.2}] $y 1
     }
 }
 
@@ -642,8 +773,7 @@ proc ::layout::draw_cap {index group item dx dy} {
     for {set unit 0} {$unit < $units} {incr unit} {
         set x [expr {$dx + $half_x + $unit * $pitch}]
         set y [expr {$dy + $half_y}]
-        box [um $x] [um $y] [um $x] [um $y]
-        getcell $cell child 0 0 parent [um $x] [um $y]
+        place $cell $x $y
         set tab [expr {$x - $sign * ($half_x - 0.8 - 0.82)}]
         lappend tabs $tab
         paint_box m6 [expr {$tab - 0.82}] [expr {$edge - 1.0}] [expr {$tab + 0.82}] [expr {$pad + 0.82}]
@@ -670,4 +800,130 @@ proc ::layout::draw_cap {index group item dx dy} {
     wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
     cut via4 $foot $rise
     terminal $index $bottom m4 $foot $foot $rise
+}
+
+# Mirrored cells
+
+# The group that mirrors group about the cell's axis, as a floorplan
+# writes it: twins for names, lists across the row reversed, sides
+# swapped
+proc ::layout::mirror_group {group} {
+    set args [lassign $group type]
+    switch -- $type {
+        mos - tgate {
+            lassign $args kind names
+            if {$type eq "tgate"} {
+                return [list tgate [twins_of [lreverse $kind]]]
+            }
+            return [list mos $kind [twins_of [lreverse $names]]]
+        }
+        centroid {
+            lassign $args kind names options
+            set result [list centroid $kind [twins_of $names]]
+            if {[llength $args] > 2} {
+                lappend result [twin_options $options]
+            }
+            return $result
+        }
+        res - cap {
+            lassign $args side names
+            set other [dict get {a b b a} $side]
+            if {$type eq "cap"} {
+                set names [lreverse $names]
+            }
+            return [list $type $other [twins_of $names]]
+        }
+        resarray {
+            return [list resarray [twins_of [lindex $args 0]]]
+        }
+        caprow {
+            lassign $args names dummies facing
+            set result [list caprow [twins_of [lreverse $names]]]
+            if {[llength $args] > 1} {
+                lappend result [twins_of [lreverse $dummies]]
+            }
+            if {[llength $args] > 2} {
+                lappend result $facing
+            }
+            return $result
+        }
+    }
+    return -code error "layout: a $type group cannot be mirrored"
+}
+
+# The group planned for the right-hand side: its left-hand twin with each
+# name swapped for its twin, drawn reflected, so the two are mirror images
+# whatever the kit cells' own asymmetry
+proc ::layout::twin_group {group} {
+    set args [lassign $group type]
+    switch -- $type {
+        mos - res - cap {
+            return [lreplace $group 2 2 [twins_of [lindex $group 2]]]
+        }
+        centroid {
+            set result [lreplace $group 2 2 [twins_of [lindex $group 2]]]
+            if {[llength $args] > 2} {
+                lset result 3 [twin_options [lindex $args 2]]
+            }
+            return $result
+        }
+        tgate - resarray {
+            return [list $type [twins_of [lindex $args 0]]]
+        }
+        caprow {
+            set result [list caprow [twins_of [lindex $args 0]]]
+            if {[llength $args] > 1} {
+                lappend result [twins_of [lindex $args 1]] {*}[lrange $args 2 end]
+            }
+            return $result
+        }
+    }
+    return -code error "layout: a $type group cannot be mirrored"
+}
+
+# Options of a common-centroid array with its counts given by twin
+proc ::layout::twin_options {options} {
+    if {[dict exists $options counts]} {
+        set counts {}
+        dict for {name count} [dict get $options counts] {
+            dict set counts [twin $name] $count
+        }
+        dict set options counts $counts
+    }
+    return $options
+}
+
+# A group's fields as lists, so that {a} and a compare equal
+proc ::layout::canonical {group} {
+    return [lmap field $group {lrange $field 0 end}]
+}
+
+# A row of a mirrored cell must be its own mirror image: each group on
+# the right mirrors its twin on the left, and a group on the axis is a
+# common-centroid array or a row of devices that mirrors itself
+proc ::layout::check_row {name groups} {
+    set count [llength $groups]
+    for {set number 0} {$number < $count / 2} {incr number} {
+        set left [lindex $groups $number]
+        set right [lindex $groups end-$number]
+        set expected [mirror_group $left]
+        if {[canonical $expected] ne [canonical $right]} {
+            return -code error "layout: row $name is not a mirror image: '$right' should read '$expected' to mirror '$left'"
+        }
+    }
+    if {$count % 2} {
+        set middle [lindex $groups [expr {$count / 2}]]
+        set type [lindex $middle 0]
+        set names [lindex $middle 2]
+        if {$type eq "centroid"} {
+            set same [expr {[lsort [twins_of $names]] eq [lsort $names]}]
+        } elseif {$type eq "mos"} {
+            set same [expr {[canonical [mirror_group $middle]] eq [canonical $middle]}]
+        } else {
+            set same 0
+        }
+        if {!$same} {
+            return -code error "layout: row $name has '$middle' on the axis, which is not its own mirror image"
+        }
+    }
 }

@@ -40,6 +40,24 @@ namespace eval ::layout {
     # a pair of cuts on heavy nets sits this far either side of the centre
     variable cut_offset 0.21
 
+    # the two lines of a common-centroid array stand this far apart
+    variable line_gap 1.8
+
+    # supply straps: rails of rail_width across every channel, joined at
+    # both sides of the cell by vertical metal4 straps of strap_width, and
+    # a supply terminal longer than tie_pitch tied at several points
+    variable straps {}
+    variable rail_width 0.72
+    variable strap_width 1.2
+    variable strap_gap 0.4
+    variable tie_pitch 6.0
+
+    # a mirrored cell: twins maps each net and entry to its twin, and a
+    # right-hand group is drawn reflected about flip
+    variable mirrored 0
+    variable twins {}
+    variable flip ""
+
     # net classes: quiet nets (summing nodes, amplifier and comparator
     # inputs) and noisy ones (clocks, switch gates) never share a track
     # edge; heavy nets carry more than 100 uA and take two cuts a via

@@ -43,7 +43,8 @@ proc ::nicktrim::placement::read {path} {
     set shapes {}
     set bounds ""
     set groups [dict create]
-    set places [dict create]
+    set twins [dict create]
+    set lines {}
     set number 0
     foreach line [split $text \n] {
         incr number
@@ -58,7 +59,8 @@ proc ::nicktrim::placement::read {path} {
             bounds { set names {x0 y0 x1 y1} }
             pin { set names {net side x0 x1 y} }
             shape { set names {layer net x0 y0 x1 y1} }
-            default { fail "$where is not a group, device, track, pin, shape or bounds line: '$kind'" }
+            twin { set names {a b} }
+            default { fail "$where is not a group, device, track, pin, shape, twin or bounds line: '$kind'" }
         }
         set count [llength [lrange $fields 1 end]]
         if {$count != [llength $names]} {
@@ -87,6 +89,17 @@ proc ::nicktrim::placement::read {path} {
                 }
                 lappend shapes $entry
             }
+            continue
+        }
+
+        if {$kind eq "twin"} {
+            set a [dict get $entry a]
+            set b [dict get $entry b]
+            if {$a eq $b || [dict exists $twins $a] || [dict exists $twins $b]} {
+                fail "$where: $a and $b cannot be twins"
+            }
+            dict set twins $a $b
+            dict set twins $b $a
             continue
         }
 
@@ -123,15 +136,26 @@ proc ::nicktrim::placement::read {path} {
         if {[dict get $entry class] ni $classes} {
             fail "$where: class '[dict get $entry class]' is not one of [join $classes {, }]"
         }
+        lappend lines $where
+        lappend tracks $entry
+    }
+
+    # two tracks of a channel share a Y only as twins, each on its own
+    # side of the axis
+    set places [dict create]
+    foreach entry $tracks where $lines {
+        set lane [dict get $entry channel]
+        set y [dict get $entry y]
+        set net [dict get $entry net]
         if {[dict exists $places $lane]} {
-            foreach {other line_other} [dict get $places $lane] {
-                if {[dict get $other y] == $y} {
-                    fail "$where: track [dict get $entry net] has the Y $y of track [dict get $other net] on line $line_other in channel $lane"
+            foreach other [dict get $places $lane] {
+                if {[dict get $other y] == $y && !([dict exists $twins $net] && [dict get $twins $net] eq [dict get $other net])} {
+                    fail "$where: track $net has the Y $y of track [dict get $other net] on line [dict get $other line] in channel $lane"
                 }
             }
         }
-        dict lappend places $lane $entry $number
-        lappend tracks $entry
+        regexp {line (\d+)$} $where -> line
+        dict lappend places $lane [dict merge $entry [dict create line $line]]
     }
 
     if {$devices eq {} && $tracks eq {}} {
@@ -140,20 +164,27 @@ proc ::nicktrim::placement::read {path} {
     if {$devices eq {} && [dict size $groups] == 0} {
         fail "'$path' holds no device and no group"
     }
-    return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds]
+    return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds twins $twins]
 }
 
-# Width-weighted centroids of every a/b pair of labels within a group. A
-# group declared of a type other than centroid holds mirrored twins and is
-# passed over; an undeclared group is checked.
+# Width-weighted centroids of the labels that must share one. In a group
+# declared a common-centroid array every label does, and each is paired
+# with the first in dictionary order. A group declared of another type
+# holds mirrored twins and is passed over. In an undeclared group, every
+# a/b pair of labels is checked.
 proc ::nicktrim::placement::centroids {report} {
     set types [expr {[dict exists $report groups] ? [dict get $report groups] : {}}]
     set sums [dict create]
     foreach device [dict get $report devices] {
         set group [dict get $device group]
-        if {[dict exists $types $group] && [dict get $types $group] ne "centroid"} continue
-        if {![regexp {^(.+)([ab])$} [dict get $device label] -> stem side]} continue
-        set key [list [dict get $device group] $stem $side]
+        set label [dict get $device label]
+        if {$label eq "dummy"} continue
+        if {[dict exists $types $group]} {
+            if {[dict get $types $group] ne "centroid"} continue
+        } elseif {![regexp {^(.+)[ab]$} $label]} {
+            continue
+        }
+        set key [list $group $label]
         if {![dict exists $sums $key]} {
             dict set sums $key {0.0 0.0 0.0}
         }
@@ -163,14 +194,27 @@ proc ::nicktrim::placement::centroids {report} {
             [expr {$moment_x + $w * [dict get $device x]}] [expr {$moment_y + $w * [dict get $device y]}]]
     }
 
-    set result {}
+    set pairs {}
+    set firsts {}
     foreach key [lsort -dictionary [dict keys $sums]] {
-        lassign $key group stem side
-        set twin [list $group $stem b]
-        if {$side ne "a" || ![dict exists $sums $twin]} continue
-        lassign [dict get $sums $key] width_a moment_xa moment_ya
-        lassign [dict get $sums $twin] width_b moment_xb moment_yb
-        lappend result [dict create group $group a ${stem}a b ${stem}b \
+        lassign $key group label
+        if {[dict exists $types $group]} {
+            if {![dict exists $firsts $group]} {
+                dict set firsts $group $label
+                continue
+            }
+            lappend pairs [list $group [dict get $firsts $group] $label]
+        } elseif {[regexp {^(.+)a$} $label -> stem] && [dict exists $sums [list $group ${stem}b]]} {
+            lappend pairs [list $group $label ${stem}b]
+        }
+    }
+
+    set result {}
+    foreach pair $pairs {
+        lassign $pair group a b
+        lassign [dict get $sums [list $group $a]] width_a moment_xa moment_ya
+        lassign [dict get $sums [list $group $b]] width_b moment_xb moment_yb
+        lappend result [dict create group $group a $a b $b \
             dx [expr {$moment_xa / $width_a - $moment_xb / $width_b}] \
             dy [expr {$moment_ya / $width_a - $moment_yb / $width_b}]]
     }
@@ -219,6 +263,8 @@ proc ::nicktrim::placement::check_tracks {report} {
             set low [dict get $lower net]
             set high [dict get $upper net]
             if {[dict get $lower y] == [dict get $upper y]} {
+                set twins [expr {[dict exists $report twins] ? [dict get $report twins] : {}}]
+                if {[dict exists $twins $low] && [dict get $twins $low] eq $high} continue
                 fail "channel $lane: tracks $low and $high share the Y [dict get $lower y]"
             }
             set pair [list [dict get $lower class] [dict get $upper class]]
@@ -232,11 +278,45 @@ proc ::nicktrim::placement::check_tracks {report} {
     }
 }
 
+# In a mirrored cell, one with twin lines, every device has its mirror
+# image about x = 0: its twin, or a dummy for a dummy, of the same kind
+# and width at the same height, on the twins of its nets
+proc ::nicktrim::placement::check_mirror {report {step 0.005}} {
+    set twins [expr {[dict exists $report twins] ? [dict get $report twins] : {}}]
+    if {[dict size $twins] == 0} return
+    set devices [dict get $report devices]
+    foreach device $devices {
+        set label [dict get $device label]
+        set image [expr {[dict exists $twins $label] ? [dict get $twins $label] : $label}]
+        set nets [lmap name {drain gate source bulk} {
+            set net [dict get $device $name]
+            expr {[dict exists $twins $net] ? [dict get $twins $net] : $net}
+        }]
+        set found 0
+        foreach other $devices {
+            if {[dict get $other label] eq $image && [dict get $other kind] eq [dict get $device kind]
+                    && abs([dict get $other x] + [dict get $device x]) - $step <= 1e-9
+                    && abs([dict get $other y] - [dict get $device y]) - $step <= 1e-9
+                    && abs([dict get $other w] - [dict get $device w]) < 1e-9
+                    && [lmap name {drain gate source bulk} {dict get $other $name}] eq $nets} {
+                set found 1
+                break
+            }
+        }
+        if {!$found} {
+            fail [format "group %s: %s at (%s, %s) has no mirror image %s at (%s, %s) on %s" \
+                [dict get $device group] $label [dict get $device x] [dict get $device y] $image \
+                [expr {-[dict get $device x]}] [dict get $device y] $nets]
+        }
+    }
+}
+
 proc ::nicktrim::placement::check {path} {
     set report [read $path]
     check_centroids $report
     check_dummies $report
     check_tracks $report
+    check_mirror $report
     return [format "placement: %d devices, %d pairs, %d tracks, no fault" \
         [llength [dict get $report devices]] [llength [centroids $report]] [llength [dict get $report tracks]]]
 }
