@@ -640,6 +640,9 @@ proc ::layout::ring {index kind net x0 y0 x1 y1} {
         terminal $index $net m1 $low $high $y
         return
     }
+    variable terminals
+    variable rings
+    set first [llength $terminals]
     set pieces [expr {max(2, int(ceil(($high - $low) / $::layout::tie_pitch)))}]
     set end [expr {min(1.5, ($high - $low) / 2.0 - 0.3)}]
     terminal $index $net m1 $low [expr {$low + $end}] $y
@@ -649,6 +652,16 @@ proc ::layout::ring {index kind net x0 y0 x1 y1} {
         set from [expr {$low + $piece * $length + 0.4}]
         terminal $index $net m1 $from [expr {$from + $length - 0.8}] $y 0 "" 1 1
     }
+    lappend rings [list $index $net [fx [expr {($x0 + $x1) / 2.0}]] $y [range $first [llength $terminals]]]
+}
+
+# Whole numbers from low up to below high
+proc ::layout::range {low high} {
+    set result {}
+    for {set number $low} {$number < $high} {incr number} {
+        lappend result $number
+    }
+    return $result
 }
 
 # Source and drain strips are joined by a metal2 bar each, sources low

@@ -38,6 +38,7 @@ proc ::layout::begin {cell args} {
     variable towards {}
     variable plates_used {}
     variable straps {}
+    variable rings {}
     variable mirrored 0
     variable twins {}
     variable flip ""
@@ -632,6 +633,15 @@ proc ::layout::plan_channels {} {
         }
         set edge [expr {[dict exists $edges $channel] ? [dict get $edges $channel] : ""}]
         set order [track_order [dict get $nets_of $channel] $shares $edge]
+
+        # In a strapped cell an edge channel's pins lie between the outer
+        # supply and its tap track, so that neither the parent's tracks nor
+        # the pins couple to the row below them.
+        if {$edge ne "" && [llength $straps]} {
+            set guard [tap_track [lindex $straps end]]
+            set order [lsearch -all -inline -not -exact $order $guard]
+            set order [expr {$edge eq "top" ? [concat $order [list $guard]] : [concat [list $guard] $order]}]
+        }
         dict set channel_nets $channel [slots $order $shares]
     }
 }
@@ -867,7 +877,10 @@ proc ::layout::route_stubs {} {
     variable mirrored
     variable reach
     set reach {}
+    variable placed {}
+    variable loaded {}
     set jobs {}
+    set number 0
     foreach terminal $terminals {
         lassign $terminal index net layer low high y count toward carries optional
         set channel [terminal_channel $index $net $toward]
@@ -875,7 +888,8 @@ proc ::layout::route_stubs {} {
         if {![dict exists $tracks $channel $net]} {
             return -code error "layout: no track of $net in channel $channel for its terminal in row $index"
         }
-        lappend jobs [list [format %.3f [expr {$high - $low}]] $layer $index $net $layer $low $high $y $count $channel $optional]
+        lappend jobs [list [format %.3f [expr {$high - $low}]] $layer $index $net $layer $low $high $y $count $channel $optional $number $carries]
+        incr number
     }
     # of two terminals of one width, a gate goes before a bar, so that the
     # bar's stub, which may jog, leaves the gate its column
@@ -931,7 +945,9 @@ proc ::layout::route_stub {job {image ""}} {
     variable tracks
     variable reach
     variable jog
-    lassign $job index net layer low high y count channel optional
+    variable placed
+    variable loaded
+    lassign $job index net layer low high y count channel optional number carries
     set track [dict get $tracks $channel $net]
     if {$image ne "" && $image ne "self"} {
         lassign $image - image_net - - - - image_count image_channel
@@ -990,12 +1006,25 @@ proc ::layout::route_stub {job {image ""}} {
             }
             stub $net $count $layer $x $y $track
             dict lappend reach [list $channel $net] $x
+            dict incr placed $number
+            if {$carries} {
+                dict set loaded [list $channel $net] 1
+            }
             if {!$single} {
                 if {$mirror_strip ne ""} {
                     wire $layer $image_net {*}$mirror_strip
                 }
                 stub $image_net $image_count $layer [expr {-$x}] $y $image_track
                 dict lappend reach [list $image_channel $image_net] [expr {-$x}]
+                lassign $image - - - - - - - - - image_number image_carries
+                if {$image eq "self"} {
+                    dict incr placed $number
+                } else {
+                    dict incr placed $image_number
+                    if {$image_carries} {
+                        dict set loaded [list $image_channel $image_net] 1
+                    }
+                }
             }
             return
         }
@@ -1246,6 +1275,29 @@ proc ::layout::lay_tracks {} {
                 lappend report "twin $name $other"
             }
         }
+    }
+
+    # the tracks that take a stage's current, and each strapped ring's
+    # ties with the track they land on
+    variable loaded
+    variable placed
+    variable rings
+    variable terminals
+    dict for {key value} $loaded {
+        lassign $key channel net
+        lappend report [format "current %d %s" [expr {$channel < 0 ? $row_count : $channel}] $net]
+    }
+    foreach ring $rings {
+        lassign $ring index net x y numbers
+        set ties 0
+        foreach number $numbers {
+            if {[dict exists $placed $number]} {
+                incr ties [dict get $placed $number]
+            }
+        }
+        set channel [terminal_channel $index $net ""]
+        lappend report [format "ring %s %.3f %.3f %d %s %d" $net $x $y \
+            [expr {$channel < 0 ? $row_count : $channel}] [routed_net $index $net 0] $ties]
     }
     return $report
 }

@@ -44,6 +44,8 @@ proc ::nicktrim::placement::read {path} {
     set bounds ""
     set groups [dict create]
     set twins [dict create]
+    set currents [dict create]
+    set rings {}
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -60,7 +62,9 @@ proc ::nicktrim::placement::read {path} {
             pin { set names {net side x0 x1 y} }
             shape { set names {layer net x0 y0 x1 y1} }
             twin { set names {a b} }
-            default { fail "$where is not a group, device, track, pin, shape, twin or bounds line: '$kind'" }
+            current { set names {channel net} }
+            ring { set names {net x y channel track ties} }
+            default { fail "$where is not a group, device, track, pin, shape, twin, current, ring or bounds line: '$kind'" }
         }
         set count [llength [lrange $fields 1 end]]
         if {$count != [llength $names]} {
@@ -88,6 +92,22 @@ proc ::nicktrim::placement::read {path} {
                     fail "$where: shape layer '[dict get $entry layer]' is not m2, m3 or m4"
                 }
                 lappend shapes $entry
+            }
+            continue
+        }
+
+        if {$kind in {current ring}} {
+            if {![regexp {^(0|[1-9][0-9]*)$} [dict get $entry channel]]} {
+                fail "$where: channel '[dict get $entry channel]' is not a whole number"
+            }
+            if {$kind eq "ring"} {
+                finite_fields $entry {x y} $where
+                if {![regexp {^(0|[1-9][0-9]*)$} [dict get $entry ties]]} {
+                    fail "$where: ties '[dict get $entry ties]' is not a whole number"
+                }
+                lappend rings $entry
+            } else {
+                dict set currents [list [dict get $entry channel] [dict get $entry net]] 1
             }
             continue
         }
@@ -164,7 +184,8 @@ proc ::nicktrim::placement::read {path} {
     if {$devices eq {} && [dict size $groups] == 0} {
         fail "'$path' holds no device and no group"
     }
-    return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds twins $twins]
+    return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds twins $twins \
+        currents $currents rings $rings]
 }
 
 # Width-weighted centroids of the labels that must share one. In a group
@@ -311,12 +332,30 @@ proc ::nicktrim::placement::check_mirror {report {step 0.005}} {
     }
 }
 
+# A ring of a strapped supply is tied at two points or more, and on a
+# track that takes no stage's current
+proc ::nicktrim::placement::check_supplies {report} {
+    set currents [expr {[dict exists $report currents] ? [dict get $report currents] : {}}]
+    set rings [expr {[dict exists $report rings] ? [dict get $report rings] : {}}]
+    foreach ring $rings {
+        dict with ring {
+            if {$ties < 2} {
+                fail "the $net ring at ($x, $y) is tied at $ties point[expr {$ties == 1 ? {} : {s}}], not at 2 or more"
+            }
+            if {[dict exists $currents [list $channel $track]]} {
+                fail "the $net ring at ($x, $y) is tied to track $track of channel $channel, which takes a stage's current"
+            }
+        }
+    }
+}
+
 proc ::nicktrim::placement::check {path} {
     set report [read $path]
     check_centroids $report
     check_dummies $report
     check_tracks $report
     check_mirror $report
+    check_supplies $report
     return [format "placement: %d devices, %d pairs, %d tracks, no fault" \
         [llength [dict get $report devices]] [llength [centroids $report]] [llength [dict get $report tracks]]]
 }

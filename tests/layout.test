@@ -129,6 +129,119 @@ test layout-cuts-1 {a heavy net takes two cuts a via and any other one} -setup {
     set ::layout::heavy {}
 } -result {2 2 1}
 
+test layout-elements-2 {a single unit of an even finger count is split into halves of its fingers, and one of wide odd fingers into halves of its width} -body {
+    ::layout::elements {
+        m7a {device sg13_hv_nmos l 0.6 wf 1.85 nf 10 units 1}
+        mc1 {device sg13_hv_pmos l 0.45 wf 3.95 nf 3 units 1}
+        m3a {device sg13_hv_nmos l 1.5 wf 1.85 nf 3 units 1}
+    }
+} -result {{name m7a count 2 fingers 5 width 1.85} {name mc1 count 2 fingers 3 width 1.975} {name m3a count 2 fingers 1 width 2.775}}
+
+test layout-elements-3 {counts share a name's fingers out, or split each finger into one-finger elements of equal width} -body {
+    ::layout::elements {
+        m6a {device sg13_hv_pmos l 1.0 wf 3.70 nf 20 units 1}
+        mb0 {device sg13_hv_nmos l 2.0 wf 4.55 nf 2 units 1}
+    } {m6a 4 mb0 4}
+} -result {{name m6a count 4 fingers 5 width 3.7} {name mb0 count 4 fingers 1 width 2.275}}
+
+test layout-elements-4 {a count that the fingers do not share out into, one off the 5 nm grid, and a count below 2 fail} -body {
+    list [error_of {::layout::elements {m3a {device sg13_hv_nmos l 1.5 wf 1.85 nf 3 units 1}} {m3a 4}}] \
+        [error_of {::layout::elements {m4a {device sg13_hv_nmos l 2.0 wf 4.55 nf 1 units 1}} {m4a 4}}] \
+        [error_of {::layout::elements {m4a {device sg13_hv_nmos l 2.0 wf 4.55 nf 1 units 1}} {m4a 1}}]
+} -result {{layout: the 3 fingers of 1.85 um of m3a do not share out into 4 elements} {layout: the 1 fingers of 4.55 um of m4a do not share out into 4 elements} {layout: m4a cannot be drawn as '1' elements}}
+
+# order of an array with twins, and the twins reset afterwards
+proc with_twins {pairs script} {
+    set ::layout::twins {}
+    foreach {a b} $pairs {
+        dict set ::layout::twins $a $b
+        dict set ::layout::twins $b $a
+    }
+    set failed [catch {uplevel 1 $script} result]
+    set ::layout::twins {}
+    if {$failed} {
+        return -code error $result
+    }
+    return $result
+}
+
+# centre of each name across the lines of an array, in element pitches
+proc centres_2d {lines} {
+    set sums {}
+    set line 0
+    foreach order $lines {
+        set index 0
+        foreach name $order {
+            dict lappend sums $name [list $index $line]
+            incr index
+        }
+        incr line
+    }
+    dict map {name places} $sums {
+        list [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 0}]] / double([llength $places])}] \
+            [expr {[tcl::mathop::+ {*}[lmap place $places {lindex $place 1}]] / double([llength $places])}]
+    }
+}
+
+test layout-sequence-4 {twins in one line take blocks of a b b a, so the array is its own mirror image with the twins swapped and every centre is the middle} -body {
+    with_twins {a b} {
+        set order [::layout::sequence {a 4 b 4 c 2}]
+        list $order [expr {[::layout::twins_of [lreverse $order]] eq $order}] [lsort -unique [dict values [centres $order]]]
+    }
+} -result {{a b b a c c b a a b} 1 4.5}
+
+test layout-sequence-5 {twins of two units each cannot share one line, and a twin without its partner fails} -body {
+    with_twins {a b} {
+        list [error_of {::layout::sequence {a 2 b 2}}] [error_of {::layout::sequence {a 4 c 4}}] [error_of {::layout::sequence {a 4 b 2}}]
+    }
+} -result {{layout: a and b have 2 units each, and one line of a mirrored array takes them four at a time; draw them in two lines} {layout: a is arrayed without its twin b} {layout: a has 4 units and its twin b 2}}
+
+test layout-cross-1 {two lines cross-couple any even count of twins: the lower line is the upper with twins swapped, and every name's centre is the array's} -body {
+    with_twins {a b c d} {
+        set lines [::layout::cross {a 2 b 2 c 2 d 2 e 4}]
+        list $lines [expr {[lindex $lines 1] eq [::layout::twins_of [lindex $lines 0]]}] \
+            [lsort -unique [dict values [centres_2d $lines]]]
+    }
+} -result {{{a d e e c b} {b c e e d a}} 1 {{2.5 0.5}}}
+
+test layout-cross-2 {one name of its own with an odd count a line takes the centre of both lines, and a second one fails} -body {
+    with_twins {a b} {
+        list [::layout::cross {a 2 b 2 m 2}] [error_of {::layout::cross {a 2 b 2 m 2 n 2}}]
+    }
+} -result {{{a m b} {b m a}} {layout: m and n both have an odd count a line, and only one can take the centre}}
+
+test layout-cross-3 {without twins both lines are the same mirror-symmetric order, the old single line's} -body {
+    ::layout::cross {a 4 b 4}
+} -result {{a b b a} {a b b a}}
+
+test layout-mirror-1 {a row mirrors when each right-hand group is its left twin reflected, and an axis group mirrors itself} -body {
+    with_twins {ra rb csa csb m1a m1b m7a m7b} {
+        list [error_of {::layout::check_row strings {{res a {ra}} {centroid p {m1a m1b mc}} {res b {rb}}}}] \
+            [error_of {::layout::check_row caps {{cap a {csa}} {mos n {m7a m5 m7b}} {cap b {csb}}}}] \
+            [::layout::mirror_group {caprow {csa m7a} {vss vdd} down}]
+    }
+} -result {{no error} {no error} {caprow {m7b csb} {vdd vss} down}}
+
+test layout-mirror-2 {a side left unswapped, a twin left out and an axis group that is not its own mirror image fail} -body {
+    with_twins {ra rb m1a m1b} {
+        list [error_of {::layout::check_row strings {{res a {ra}} {res a {rb}}}}] \
+            [error_of {::layout::check_row pair {{centroid p {m1a mc}}}}] \
+            [error_of {::layout::check_row pair {{res a {ra}}}}]
+    }
+} -result {{layout: row strings is not a mirror image: 'res a {rb}' should read 'res b rb' to mirror 'res a {ra}'} {layout: row pair has 'centroid p {m1a mc}' on the axis, which is not its own mirror image} {layout: row pair has 'res a {ra}' on the axis, which is not its own mirror image}}
+
+test layout-slots-1 {twins that cross the axis nest between two supplies, and twins on their own sides share a slot} -setup {
+    set ::layout::mirrored 1
+    set ::layout::net_sides {x1a both x1b both outp both outn both sp left sn right vss both vdd both tail both}
+} -body {
+    with_twins {x1a x1b outp outn sp sn} {
+        ::layout::slots {tail x1a x1b vdd sp sn outp outn vss} {tail 0.75}
+    }
+} -cleanup {
+    set ::layout::mirrored 0
+    set ::layout::net_sides {}
+} -result {tail vdd x1a outp outn x1b vss {sp sn}}
+
 # Small floorplans drawn in Magic. planted is Tcl that replaces a piece of
 # the library, to show that the check catches the broken rule.
 
@@ -136,6 +249,14 @@ set floorplans {
     oddpair {
         ::layout::row load {{mos p {mt}}}
         ::layout::row pair {{centroid n {ma mb}}}
+    }
+    mirrored {
+        set ::layout::heavy {vdd vss outp outn}
+        ::layout::mirror {inp inn outp outn}
+        ::layout::strap {vdd vss}
+        ::layout::pins top {vdd vss inp inn outp outn bias pbias cm}
+        ::layout::row pair {{centroid n {ma mb mt} {lines 2 counts {mt 4}}}}
+        ::layout::row loads {{res a {ra}} {centroid p {pa pb} {lines 2}} {res b {rb}}}
     }
     clocked {
         set ::layout::quiet {sum}
@@ -218,5 +339,55 @@ test layout-draw-6 {the transmission gate's rings lie side by side in one row, i
     lassign [lmap device $devices {dict get $device x}] nmos pmos
     list [lmap device $devices {dict get $device kind}] [expr {$pmos > $nmos}] [lsort -unique [lmap device $devices {dict get $device group}]]
 } -result {{n p} 1 gates.1}
+
+test layout-draw-7 {a mirrored cell with strapped supplies is drawn clean, every device has its mirror image, and every ring is tied twice or more off the stage tracks} -body {
+    lassign [drawn mirrored mirrored] path count
+    set report [::nicktrim::placement::read $path]
+    list $count [::nicktrim::placement::check $path] \
+        [lsort -unique [lmap ring [dict get $report rings] {expr {[dict get $ring ties] >= 2}}]] \
+        [lsort -unique [lmap ring [dict get $report rings] {dict get $ring track}]]
+} -result {0 {placement: 20 devices, 3 pairs, 22 tracks, no fault} 1 {vdd:taps vss:taps}}
+
+test layout-draw-8 {right-hand groups and devices drawn without reflection leave terminals without a mirror image, which fails} -body {
+    drawn mirrored unreflected {proc ::layout::fx {x} { return $x }}
+} -match glob -result {error {layout: the terminal of * has no mirror image}}
+
+test layout-draw-9 {two lines in the same order, twins unswapped, fail their centroid} -body {
+    lassign [drawn mirrored uncrossed {
+        rename ::layout::cross ::layout::cross_kept
+        proc ::layout::cross {counts} {
+            set upper [lindex [::layout::cross_kept $counts] 0]
+            return [list $upper $upper]
+        }
+    }] path
+    error_of {::nicktrim::placement::check_centroids [::nicktrim::placement::read $path]}
+} -match glob -result {placement: group *: the centroids of * are dx * um apart, past the 0.005 um step}
+
+test layout-draw-10 {a strapped ring tied at one end only fails} -body {
+    lassign [drawn clocked untied {
+        rename ::layout::begin ::layout::begin_kept
+        proc ::layout::begin {args} {
+            ::layout::begin_kept {*}$args
+            ::layout::strap {vdd vss}
+        }
+        set ::layout::tie_pitch 1e9
+        proc ::layout::ring [info args ::layout::ring] [string map {{terminal $index $net m1 [expr {$high - $end}] $high $y} {}} [info body ::layout::ring]]
+    }] path count
+    list $count [error_of {::nicktrim::placement::check_supplies [::nicktrim::placement::read $path]}]
+} -match glob -result {0 {placement: the * ring at (*) is tied at 1 point, not at 2 or more}}
+
+test layout-draw-11 {rings tied onto the supply track that takes a stage's current fail} -body {
+    lassign [drawn mirrored loaded {proc ::layout::tap_track {net} { return $net }}] path count
+    list $count [error_of {::nicktrim::placement::check_supplies [::nicktrim::placement::read $path]}]
+} -match glob -result {0 {placement: the * ring at (*) is tied to track * of channel *, which takes a stage's current}}
+
+test layout-draw-12 {a row whose right-hand group is not the mirror of its left one fails} -body {
+    drawn mirrored lopsided {
+        rename ::layout::row ::layout::row_kept
+        proc ::layout::row {name groups} {
+            ::layout::row_kept $name [string map {{res b {rb}} {res a {rb}}} $groups]
+        }
+    }
+} -result {error {layout: row loads is not a mirror image: 'res a {rb}' should read 'res b rb' to mirror 'res a {ra}'}}
 
 cleanupTests

@@ -14,3 +14,13 @@ clocked {
     ra {device rppd w 0.50 l 4.00 units 2}
     rb {device rppd w 0.50 l 4.00 units 1}
 }
+
+mirrored {
+    ma {device sg13_hv_nmos l 1.00 wf 2.00 nf 4 units 1}
+    mb {device sg13_hv_nmos l 1.00 wf 2.00 nf 4 units 1}
+    mt {device sg13_hv_nmos l 1.00 wf 2.00 nf 8 units 1}
+    pa {device sg13_hv_pmos l 1.00 wf 2.00 nf 6 units 1}
+    pb {device sg13_hv_pmos l 1.00 wf 2.00 nf 6 units 1}
+    ra {device rppd w 0.50 l 4.00 units 1}
+    rb {device rppd w 0.50 l 4.00 units 1}
+}
