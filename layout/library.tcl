@@ -48,7 +48,7 @@ namespace eval ::layout {
     # a supply terminal longer than tie_pitch tied at several points
     variable straps {}
     variable rail_width 0.72
-    variable strap_width 1.2
+    variable strap_width 1.8
     variable strap_gap 0.4
     variable tie_pitch 6.0
 
