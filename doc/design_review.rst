@@ -198,3 +198,28 @@ Integrator layout
      - medium
      - Open. The clocks now leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. The figure is 1.20 mV at fast_hot and 1.12 mV at slow_bcs against 1.0 mV, set by 55 to 60 fF of summing-node wiring. The row stays on the pending list.
      - The reset bench (reset_injection) after extraction at every corner, and the steps in doc/integrator.md (Reset injection after extraction).
+
+Mirrored and strapped layout
+----------------------------
+
+These rows come from the review of the layouts after the integrator was first extracted (the plan's findings R20 to R23 and B1 to B4). R22 is answered here for the library and the OTA. The network's own floorplan, with its switches and Rin beside the OTA's inputs, and the own check of extracted net pairs come next, so the rows that need them stay open.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R22
+     - The halves were not mirror images: outp 22.3 against outn 26.1 fF and sensep 13.3 against sensen 19.3 fF in the OTA, 97.0 against 103.6 fF on the integrator's outputs and 59.0 against 54.2 fF on its summing nodes. vdd and vss reached the cells through one 0.3 um Metal4 riser each, about 22 and 27 mV of drop at 0.62 mA by hand, with the rings tied at one point onto a track that carried m7's current. The CMFB pair stood 60 um apart in two rings, mc3 and mc4 were drawn AAAA BBBB without dummies, and the bias mirror and the second stage were not arrays. Loop unity at slow fell from 238 MHz on the schematic to 209 MHz after extraction.
+     - high
+     - The library draws a declared differential cell as two mirror images about x = 0, placed and routed in mirrored pairs, and draws common-centroid arrays in one line or two with dummies. The OTA is redrawn on it: the pair with mb2 and the CMFB pair, the loads with mc3, mc4, mb0 and mb1, m7a and m7b, and m6a and m6b with m5 and mc5 are each one array (doc/ota.md, Layout). Every OTA pair is now within 0.5 %, and the integrator's outputs and summing nodes within 1 %. vdd and vss are strapped at both sides of the OTA and the integrator, with a hand-worked drop of 3.0 and 3.3 mV from the OTA's pins to its farthest device, and rings are tied at two points or more onto tap tracks that carry no stage current (doc/layout.md, Supply straps). Open: the OTA grew from 6833 to 7960 um2 and the integrator from 15785 to 18473 um2 against the planned 70 by 60 and 110 by 90 um, loop unity at slow is 201 MHz after extraction, the summing nodes carry 62 fF, and the network's floorplan is not redrawn.
+     - tests/layout.test (a mirrored, strapped cell drawn clean; the same cell without reflection, with unswapped lines, with a row that is not its mirror and without tap tracks, and a strapped ring tied once, each of which must fail), tests/placement.test (the mirror, centroid and supply checks with cases just past each rule), `make` (the placement check of every cell), and `signoff run signoff/subpath.toml` (DRC, LVS and extraction of the three cells, every row after extraction at every corner, and halved_cc still caught at 39.5 to 46.8 degrees). Planned: the own check of extracted net pairs.
+   * - B3
+     - R22 asked for 35 fF or less on a summing node with the OTA's input counted, which one side of the input pair's gates alone exceeds, and "summing-node wiring" named three different quantities.
+     - medium
+     - One quantity: the parasitic capacitance on the net in the extracted netlist with devices excluded, the sum of the extracted C elements that touch it. The OTA's pair figures in doc/ota.md and the integrator's in doc/integrator.md are of that kind. The summing nodes carry 62.5 and 62.1 fF against the aim of 35 fF, which the network's floorplan has to bring down.
+     - Planned: the own check of extracted net pairs, which prints this figure for each net of a pair and its ratio. Until then the figures are summed by hand from build/signoff/subpath/netlists after `signoff run signoff/subpath.toml --only pex`.

@@ -152,35 +152,40 @@ The network and the integrator are drawn on the layout library (doc/layout.md) b
 
 The network is three rows. The top row holds the a-side transmission gate (swna, swpa), the input resistors and the b-side gate mirrored (swpb, swnb). Each gate is its NMOS in a p-tap ring beside its PMOS in an n-tap ring. Rin is rina and rinb as two rppd bars between a dummy bar at each end. The two rows below hold the feedback plates, four of each half in the orders cfa cfa cfb cfb and cfb cfb cfa cfa, so the halves share one centroid. Each row has a dummy plate at each end, tied to the output of the half beside it (outn next to cfa, outp next to cfb), so that the dummy couples a summing node only to its own feedback output. The upper row's pads face the switches and the lower row's face the bottom edge. The inputs and the clocks leave at the top edge, with a supply on each side of the clocks. The summing nodes, outputs and supplies leave at the bottom edge, towards the OTA. The clocks' stubs go straight up from the gates, and the router keeps every clock stub 2 um from a summing node's where the two run side by side.
 
-The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel between them, and the integrator's inputs and clocks are pinned on its top edge. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
+The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel between them, and the integrator's inputs and clocks are pinned on its top edge. vdd and vss are strapped at both sides of the integrator, and its rails tie each child's supply pins at every 6 um (13 ties on the OTA's vdd pin), where the first drawing reached the cells through one 0.3 um riser a supply. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
 
 | cell | size | area | wiring |
 | --- | --- | --- | --- |
 | integrator_network | 95.0 by 65.2 um | 6196 um2 | 177 fF |
-| integrator | 95.0 by 166.3 um | 15785 um2 | 608 fF |
+| ota (doc/ota.md, Layout) | 82.7 by 96.2 um | 7960 um2 | 541 fF |
+| integrator | 103.8 by 178.0 um | 18473 um2 | 807 fF |
 
-Extracted wiring capacitance of each net pair, from the integrator's netlist in `signoff run` (build/signoff/subpath/netlists):
+Before the OTA was mirrored and the supplies strapped, the OTA had 377 fF of wiring in 6833 um2 and the integrator 608 fF in 95.0 by 166.3 um (15785 um2). The network is drawn as before; its own floorplan is the next step.
 
-| net | a side | b side |
+Extracted wiring capacitance of each net pair, the sum of the C elements that touch the net in the integrator's netlist from `signoff run signoff/subpath.toml --only pex` (build/signoff/subpath/netlists), before and after:
+
+| net | before, a and b side | after, a and b side |
 | --- | --- | --- |
-| summing node (sump, sumn) | 59.0 fF | 54.2 fF |
-| output (outp, outn) | 97.0 fF | 103.6 fF |
-| first-stage output (x1a, x1b) | 41.6 fF | 43.6 fF |
-| input (inp, inn) | 2.9 fF | 4.4 fF |
-| rst and rstb to the summing node | 0.320 and 0.389 fF | 0.320 and 0.390 fF |
+| summing node (sump, sumn) | 59.0, 54.2 fF | 62.5, 62.1 fF |
+| output (outp, outn) | 97.0, 103.6 fF | 117.5, 116.4 fF |
+| first-stage output (x1a, x1b) | 41.6, 43.6 fF | 49.5, 49.5 fF |
+| input (inp, inn) | 2.9, 4.4 fF | 3.3, 4.5 fF |
+| rst and rstb to the summing node | 0.320 and 0.389, 0.320 and 0.390 fF | 0.320 and 0.389, 0.319 and 0.389 fF |
 
-The rows after extraction, from `signoff sim signoff/subpath.toml BENCH --corner CORNER` on the extracted cells, with the schematic's figures (the tables above) in brackets:
+The mirrored OTA balances the summing nodes and the outputs to within 1 %, from 8.8 % and 6.8 %. The inputs are the network's, which is not mirrored yet.
+
+The rows after extraction, from `signoff run signoff/subpath.toml` on the extracted cells (the same figures come from `signoff sim signoff/subpath.toml BENCH --corner CORNER`), with the schematic's figures (the tables above) in brackets:
 
 | corner | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) | reset_residual (mV) | reset_injection (mV) | startup |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 265 (304) | 70.1 (75.2) | 57.9 (63.9) | 7e-4 (1e-9) | 0.79 (0.24) | 1 (1) |
-| slow | 209 (238) | 72.7 (77.8) | 57.6 (63.6) | 6e-4 (3e-6) | 0.82 (0.33) | 1 (1) |
-| fast | 352 (409) | 67.2 (72.1) | 58.3 (64.1) | 6e-4 (7e-10) | 0.78 (0.14) | 1 (1) |
-| slow_bcs | 215 (249) | 71.0 (74.4) | 49.4 (56.1) | 1.6e-3 (3e-6) | 1.12 (0.44) | 1 (1) |
-| fast_hot | 230 (266) | 69.6 (72.9) | 50.8 (57.2) | 9e-4 (2e-9) | 1.20 (0.59) | 1 (1) |
-| slow_cold | 320 (368) | 72.0 (78.8) | 64.1 (69.7) | 3e-4 (6e-10) | 0.41 (0.04) | 1 (1) |
+| tt | 254 (304) | 67.3 (75.2) | 55.5 (63.9) | 3e-4 (1e-9) | 0.80 (0.24) | 1 (1) |
+| slow | 201 (238) | 70.0 (77.8) | 55.4 (63.6) | 3e-4 (3e-6) | 0.85 (0.33) | 1 (1) |
+| fast | 335 (409) | 64.3 (72.1) | 55.6 (64.1) | 3e-4 (7e-10) | 0.77 (0.14) | 1 (1) |
+| slow_bcs | 205 (249) | 68.7 (74.4) | 47.1 (56.1) | 1.9e-3 (3e-6) | 1.15 (0.44) | 1 (1) |
+| fast_hot | 220 (266) | 67.3 (72.9) | 48.3 (57.2) | 1.0e-3 (2e-9) | 1.22 (0.59) | 1 (1) |
+| slow_cold | 305 (368) | 68.8 (78.8) | 61.8 (69.7) | 1e-4 (6e-10) | 0.42 (0.04) | 1 (1) |
 
-Five of the six rows hold at every corner. loop_unity is 209 MHz at its worst (slow), phase_margin 67.2 degrees (fast), cmfb_phase_margin 49.4 degrees (slow_bcs), reset_residual 1.6 uV (slow_bcs) and startup reads 1 everywhere. reset_injection misses its 1.0 mV at slow_bcs and fast_hot, with 1.20 mV at its worst, and stays on the pending list.
+Five of the six rows hold at every corner. loop_unity is 201 MHz at its worst (slow), against 209 MHz with the old OTA, phase_margin 64.3 degrees (fast), cmfb_phase_margin 47.1 degrees (slow_bcs), reset_residual 1.9 uV (slow_bcs) and startup reads 1 everywhere. reset_injection misses its 1.0 mV at slow_bcs and fast_hot, with 1.22 mV at its worst (1.20 mV with the old OTA), and stays on the pending list. The summing nodes carry 3.5 and 7.9 fF more wiring than before, from the OTA's inputs, which now rise through the strings row to their pins.
 
 ### Reset injection after extraction
 
@@ -199,8 +204,9 @@ The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs
 | network above the OTA, its clocks and inputs pinned at the top, the OTA's input row at its top edge | 1.80 mV |
 | both supplies on an edge that carries clocks | 1.18 mV |
 | lower plates facing the bottom edge | 1.20 mV |
+| the OTA mirrored and strapped (doc/ota.md, Layout) | 1.22 mV |
 
-The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 55 to 60 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, which twice Cf with half Rin makes the larger. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
+The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 62 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, which twice Cf with half Rin makes the larger. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
 
 ## Start-up
 

@@ -5,12 +5,15 @@ Every cell is drawn in Magic by a script under layout/ that sources layout/libra
     ::layout::begin ota
     set ::layout::quiet {inp inn}
     set ::layout::heavy {vdd vss outp outn}
-    ::layout::row out {{mos p {m6a m5 m6b}}}
-    ::layout::row input {{mos p {mc1 mc5}} {centroid p {m1a m1b}} {mos p {mb2 mc2}}}
+    ::layout::mirror {inp inn outp outn x1a x1b za zb sensep sensen}
+    ::layout::strap {vdd vss}
+    ::layout::pins top {vdd vss ibias vcm inp inn outp outn sensep sensen}
+    ::layout::row strings {{res a {rsa}} {res b {rsb}}}
+    ::layout::row input {{cap a {csa}} {centroid p {mb2 m1a m1b mc1 mc2}} {cap b {csb}}}
     ...
     ::layout::finish
 
-layout/library.tcl holds the library's settings and sources its sections, one file each: plan.tcl (planning without Magic: array orders, rails, track order), paint.tcl (boxes, wires, cuts and clearances), kit.tcl (the kit's generated cells), groups.tcl (group plans and their drawing), route.tcl (the floorplan, the channels and the router) and report.tcl (the placement report and the GDS).
+layout/library.tcl holds the library's settings and sources its sections, one file each: plan.tcl (planning without Magic: twins, array orders, rails, track order), paint.tcl (boxes, wires, cuts, clearances and the reflection of mirrored groups), kit.tcl (the kit's generated cells), groups.tcl (group plans and their drawing), route.tcl (the floorplan, the channels, the router and the straps) and report.tcl (the placement report and the GDS).
 
 Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL.tcl, so a new sizing redraws the cell. `::layout::begin` takes `-sizes`, `-topology` and `-output` for the test cells in tests/cases/layout.
 
@@ -19,7 +22,7 @@ Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL
 | group | drawing |
 | --- | --- |
 | `mos KIND NAMES` | every unit of each entry in turn, in one p-tap (NMOS) or n-tap ring (PMOS, inside its n-well) |
-| `centroid KIND NAMES` | a common-centroid array of the entries in one ring, with a dummy at each end |
+| `centroid KIND NAMES ?OPTIONS?` | a common-centroid array of the entries in one ring, in one line or two, with a dummy at each end of every line |
 | `tgate {NMOS PMOS}` | a transmission gate: the NMOS in its p-tap ring and the PMOS in its n-tap ring and n-well, side by side |
 | `res SIDE NAMES` | each entry's bars stacked and joined end to end in a p-tap ring |
 | `resarray NAMES` | unit bars of equal size in a snake, with a tap on every junction and a dummy bar at each end |
@@ -27,28 +30,116 @@ Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL
 | `caprow NAMES ?DUMMIES? ?FACING?` | one plate a name in the order given, each with its own pads, a dummy plate at each end on the nets in DUMMIES (vss unless given), pads facing up or down |
 | `cell NAME ?MAP?` | a finished child cell, read from its GDS, with MAP renaming its pins' nets to the parent's |
 
-A common-centroid array takes an entry of several units unit by unit. An odd count of units is drawn as twice as many units of half the width, and a single unit as two one-finger halves of its whole width, so every entry has an even count. The order is mirror-symmetric: the first half takes the entries in turn and the second half is the first reversed. For m3a, m3b, m4a and m4b that gives m3a m3b m4a m4b m4b m4a m3b m3a, and every entry's centroid lies at the array's centre. The dummies copy the end element and have all four terminals on the rail of their own type (vss for NMOS, vdd for PMOS), so signoff drops them from LVS. Devices in an array are centred on the row's centre line, so elements of different widths keep a common centroid in y as well. LVS adds the widths of parallel devices of one length, so a split unit compares with the schematic's single device.
-
 The dummy bars of a resistor array have both heads joined to the ring on Metal1, and every junction of the snake reaches out on Metal1 as a terminal of its own. The DAC's ladder needs these taps.
+
+## Common-centroid arrays
+
+An array draws each entry as elements of equal size. An entry of several units is arrayed by unit, and an odd count of units is drawn as twice as many units of half the width. A single unit of an even finger count is split into two halves of its fingers (m7a, ten fingers, becomes two of five). A single unit of an odd finger count becomes two units of all its fingers at half the width where that width still leaves a source bar across the device (1.4 um or more, so mc1's three fingers of 3.95 um become two of three fingers of 1.975 um), and otherwise two one-finger halves of its whole width (m3a becomes two fingers of 2.775 um). LVS adds the widths of parallel devices of one length, so a split unit compares with the schematic's single device.
+
+The options are a dict:
+
+| option | meaning |
+| --- | --- |
+| `lines 1` or `lines 2` | one line, or two lines in one ring |
+| `counts {NAME COUNT ...}` | elements of a name where the rule above would choose otherwise: its fingers are shared out among them, or each finger is split into one-finger elements of equal width on the 5 nm grid (mb0's two fingers of 4.55 um as four of 2.275 um) |
+| `through 1` | in two lines, a net found on one side of the row only leaves both lines that way, its stubs passing through the other line |
+| `gap UM` | space between elements, 0.8 um unless given |
+
+In one line the order is mirror-symmetric. The first half takes the entries in turn and the second half is the first reversed, so for m3a, m3b, m4a and m4b in a plain cell the line is m3a m3b m4a m4b m4b m4a m3b m3a and every entry's centroid lies at the array's centre. In a mirrored cell (below) the second half is the first reversed with every name swapped for its twin, so the array is its own mirror image. A pair of twins then fills the first half in blocks of a b b a, which balance about the centre only four at a time: m1a and m1b with four units each give m1a m1b m1b m1a ... m1b m1a m1a m1b. Twins of two elements each cannot share one line, and the library says so.
+
+Two lines cross-couple any even count. The upper line is its own mirror image with twins swapped and the lower line is the upper with twins swapped, so the OTA's drivers are m7a m7b over m7b m7a, and every name has half its elements in each line. An entry of its own (not a twin) has half its count in each line, and one such entry with an odd count a line takes the centre of both. The second line's devices are reflected the other way from the first's, so that an element's drain stands where the element above has its source, and a stub from the lower line finds a column past the upper one. The terminals of each line leave by the channel on their own side, unless `through 1` is given and the net is found on one side of the row only.
+
+Devices in an array are centred on their line, so elements of different widths keep a common centroid in y. The dummies are one finger of the end element's width and length with all four terminals on the rail of their own type (vss for NMOS, vdd for PMOS), so signoff drops them from LVS. A dummy's strips share one Metal2 bar and its gate is tied to its first strip in Metal1, so a single stub takes it to the rail on the side its ring is tied.
+
+## Mirrored cells
+
+`::layout::mirror PAIRS` declares a differential cell and its twin nets, for the OTA `{inp inn outp outn x1a x1b za zb sensep sensen}`. Entries whose names end in a and b (m1a and m1b, rsa and rsb) are twins, and each must connect to the twins of the other's nets, or the library stops. The cell's axis is x = 0.
+
+Every row must be its own mirror image. Each group right of the axis is written as the mirror of its twin on the left (names swapped for their twins, lists across the row reversed, the side of a res or cap group swapped), and a group on the axis is a common-centroid array or a row of devices that mirrors itself. The library checks this and names the group that should read otherwise. It plans a right-hand group as its left twin with the names swapped and draws it reflected about the group's centre, every box, cut, terminal and kit cell, so the two halves are mirror images whatever the kit cells' own asymmetry. In a group on the axis the devices right of the centre are reflected about their own centres the same way.
+
+The router then draws the two halves alike. Every terminal is routed together with its mirror image, at mirrored places, and a terminal that is its own image takes the axis or a stub at each of two mirrored places. A terminal without its mirror image stops the router. Risers are placed in mirrored pairs too. A twin whose groups all lie on one side of the axis (sensep, za) shares its tracks' height with its twin, each track on its own side, so the pair's tracks are mirror images as well. Twins that cross the axis (x1a and x1b, outp and outn, inp and inn) cannot share a height. In each channel they are nested, the first pair outermost and the last pair side by side, between two supply tracks, so each net of a pair has its partner's neighbours, mirrored. Where a channel has fewer than two supply tracks, the tap track of vss is added as a guard.
+
+## Supply straps
+
+`::layout::strap {vdd vss}` straps a cell's supplies. Every track of a strapped net is a rail of 0.72 um Metal3 across the whole cell, and each net has a vertical Metal4 strap of 1.8 um at both sides of the cell, outside the groups, vdd inside vss. Each strap meets each of its net's rails with an array of via3 (eight cuts), so the channels are joined at both sides instead of through single risers. The top-edge rails are the supply pins, and a parent ties them at several points, since a terminal of a strapped net longer than 6 um is cut into pieces with a stub each (the integrator ties the OTA's vdd pin at 13 points).
+
+Rings, dummies and gates on a supply carry no current. Where a channel's supply rail takes the sources of a stage, they go to a tap track of their own (vdd:taps or vss:taps), which the straps join to the rail at the sides of the cell only. A strapped ring is tied at both ends, where no device's stub runs, and wherever else there is room, one tie to every 6 um. An edge channel of a strapped cell holds its pins between the outer supply and the tap track of vss, so the pins do not couple to the row below them.
+
+Within a channel without noisy nets the supply rails take their place among the other nets by their share of terminals from above, which keeps a stage's current path short.
+
+### Supply drop of the OTA
+
+Worked from the SG13G2 process specification (sections 2.13 and 2.14, target values): Metal3 and Metal4 88 mOhm per square, via2 and via3 9 Ohm per cut. The currents are those of doc/ota.md at tt (624 uA in all). The straps run from the top-edge pins down to the rails of each channel.
+
+vdd: the sources row takes 583 uA (m6a and m6b 209 uA each, m5 83 uA, mc5 82 uA) from the rail of the lowest channel, half from each strap.
+
+| path, for one side's 292 uA | resistance | drop |
+| --- | --- | --- |
+| via3 array, pin rail to strap, 8 cuts | 1.13 Ohm | 0.33 mV |
+| strap, 73.5 um of 1.8 um Metal4 (40.8 squares) | 3.59 Ohm | 1.05 mV |
+| via3 array, strap to rail | 1.13 Ohm | 0.33 mV |
+| rail, 14 um of 0.72 um Metal3 to the array | 1.71 Ohm | 0.50 mV |
+| rail under the array, 23 um with the load spread along it | 2.85 Ohm / 2 | 0.42 mV |
+| stack of one source bar: via3, via3 and via2 of two cuts each, 26 uA | 13.5 Ohm | 0.35 mV |
+| total | | 2.98 mV |
+
+vss: the drivers (m7a and m7b, 418 uA) and the loads row (206 uA) take their current from the rails of the three lower channels. The farthest device is an m7 element on the lowest rail, 104 uA through one stack.
+
+| path | drop |
+| --- | --- |
+| via3 array at the pin, 312 uA | 0.35 mV |
+| strap, 44.3 um at 312 uA, 13.2 um at 261 uA, 18.3 um at 105 uA (0.0489 Ohm per um) | 0.94 mV |
+| via3 array at the lowest rail, 105 uA | 0.12 mV |
+| rail, 30 um to the drivers and 9.6 um under them, 105 uA | 0.44 mV |
+| stack of one m7 element's source bar, 104 uA | 1.41 mV |
+| total | 3.26 mV |
+
+Both are under the 5 mV of design review R22. With the specification's maximum values (103 mOhm per square, 20 Ohm per cut) they become 4.5 mV on vdd and 5.8 mV on vss, where the single stack of an m7 element alone takes 3.1 mV.
 
 ## Routing
 
-A channel lies between two rows, with one horizontal Metal3 track a net. Terminals rise or drop to their track on vertical Metal4 stubs, and a net found in more than one channel is joined by Metal4 risers. Within a channel the tracks go in class order from the top: noisy nets (clocks and switch gates), the supplies, the other nets, then the quiet nets (summing nodes, amplifier and comparator inputs). When a channel holds a noisy and a quiet net but no supply, a vss shield is added between them, spanning the channel. Within a class, a net with more of its groups above the channel takes a higher track, so that fewer stubs cross.
+A channel lies between two rows, with one horizontal Metal3 track a net. Terminals rise or drop to their track on vertical Metal4 stubs, and a net found in more than one channel is joined by Metal4 risers. Within a channel the tracks go in class order from the top: noisy nets (clocks and switch gates), the supplies, the other nets, then the quiet nets (summing nodes, amplifier and comparator inputs). When a channel holds a noisy and a quiet net but no supply, a vss shield is added between them, spanning the channel. Within a class, a net with more of the devices that send it to the channel above it takes a higher track, so that fewer stubs cross.
 
 A cell names the nets it pins on an edge with `::layout::pins top NETS` or `::layout::pins bottom NETS`. Each edge then has a channel of its own, whose tracks run only a few microns past the risers that reach them, and whose order puts a supply on the outer side, so that a parent's tracks never lie beside a clock or a summing node of the child. An edge that carries clocks gets both supplies, one on each side of the clocks. `::layout::toward up NETS` (or down) sends a net's terminals to the channel on that side of their row, the edge's included, which keeps a switch's clock stubs from running down beside its own summing node. The router keeps a clock's Metal4 stub 2 um from a summing node's wherever they run side by side, and two quiet tracks 1.6 um apart. A row of plates keeps Metal4 out from under its plates and leaves room beside them for risers.
 
-The source and drain bars of a drawn device on a heavy net (one that carries more than 100 uA) take two cuts at every via to the track, and the heavy net's tracks are 0.72 um wide. Gates, rings and dummies carry no current and take one cut. A stub that finds no room on its terminal may jog along its Metal2 bar by up to 1.5 um. A failed stub names the routed shapes around it.
+The source and drain bars of a drawn device and the ends of a resistor on a heavy net (one that carries more than 100 uA) take two cuts at every via to the track, and the heavy net's tracks are 0.72 um wide. Gates, rings and dummies carry no current and take one cut. A stub first tries a column that a stub of its net already takes, so a diode's gate and drain share one. A stub that finds no room on its terminal may jog along its Metal2 bar by up to 1.5 um. A failed stub names the routed shapes around it, and a ring's ties between its two ends are left out where they find no room.
 
 ## Placement report and checks
 
-build/layout/CELL/placement.txt lists each group with its type, each MOS with its group, label, kind, diffusion centre, width and nets, each track with its channel, net, height and class, the pins, the cell's bounds and its routed shapes. `make` runs `tclsh bin/nicktrim placement` on it after Magic. It checks that the width-weighted centroids of every a/b pair in a centroid group agree within the 5 nm grid, that every dummy is on its own rail, and that no noisy track lies directly beside a quiet one. tests/layout.test draws small planted floorplans from tests/cases/layout in Magic and checks them with Magic's DRC and these checks:
+build/layout/CELL/placement.txt lists each group with its type, each MOS with its group, label, kind, diffusion centre, width and nets, each track with its channel, net, height and class, the pins, the cell's bounds and its routed shapes. A mirrored cell adds its twins, and a strapped one the tracks that take a stage's current and each ring with its ties and the track they land on. `make` runs `tclsh bin/nicktrim placement` on it after Magic. It checks that:
+
+- every entry of a common-centroid array has the array's centroid within the 5 nm grid, and every a/b pair of an undeclared group has a common one,
+- every dummy is on its own rail,
+- no noisy track lies directly beside a quiet one, and two tracks of a channel share a height only as twins,
+- in a mirrored cell, every device has its mirror image: its twin, or a dummy for a dummy, of the same kind and width at the mirrored place, on the twins of its nets,
+- in a strapped cell, every ring is tied at two points or more, on a track that takes no stage's current.
+
+tests/layout.test draws small planted floorplans from tests/cases/layout in Magic and checks them with Magic's DRC and these checks:
 
 - An NMOS pair of three units a side, drawn as six halves.
 - The same pair in an unmirrored order, which must fail its centroid.
 - The same pair with its dummies on vdd, which must fail.
 - A transmission gate over a tapped resistor string, with the clocks rst and rstb and the summing node sum in one channel.
 - The same cell with the quiet tracks put straight after the noisy ones, which must fail.
+- A mirrored, strapped differential pair in two lines with its tail, PMOS loads in two lines and a resistor a side, drawn clean with every ring tied twice or more off the stage tracks.
+- The same cell drawn without reflection, which stops the router on a terminal without its mirror image.
+- The same cell with both lines of each array in one order, which must fail its centroid.
+- The same cell with its right-hand resistor on the wrong side, which the library refuses.
+- The same cell with no tap tracks, whose rings land on a stage's rail and must fail.
+- The switch cell strapped with one tie a ring, which must fail.
 
 ## Cells inside cells
 
 Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell places a finished child with a `cell` group. The library reads the child's GDS read-only with `::layout::child CELL PATH`, so Magic copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test). The child's placement report gives its bounds, its pins and its routed shapes. The shapes become obstacles for the parent's router, and the pins become terminals on the child's edge tracks. A pin that faces an edge of the parent with no track of its net is left out when the child pins that net on its other side as well. The integrator is built this way from the OTA and its network (doc/integrator.md, Layout).
+
+## Areas
+
+From `make` (the cells' bounds) before and after the mirrored, strapped OTA:
+
+| cell | before | after | planned |
+| --- | --- | --- | --- |
+| ota | 79.7 by 85.7 um, 6833 um2 | 82.7 by 96.2 um, 7960 um2 | 70 by 60 um |
+| integrator_network | 95.0 by 65.2 um, 6196 um2 | 95.0 by 65.2 um, 6196 um2 | |
+| integrator | 95.0 by 166.3 um, 15785 um2 | 103.8 by 178.0 um, 18473 um2 | 110 by 90 um |
+
+The cells moved away from the plan, not toward it. The OTA is 16 % larger. Its five rows hold 56 um of devices and its channels 40 um, and the straps take 6.4 um of width. Mirroring and the two-line arrays put more nets into each channel (the loads, drivers and sources each send nets both ways), the nested twins need two supply tracks around them, and a channel where a stage's current and a ring meet carries a tap track as well. Every floorplan tried that left fewer channels lengthened the CMFB node or the first-stage outputs, which cost common-mode margin (doc/ota.md, Layout).

@@ -120,36 +120,61 @@ The margin fell by 1.3 to 3.3 degrees and stays more than 7 degrees above the 45
 
 ## Layout
 
-layout/ota.tcl is the OTA's floorplan on the layout library (doc/layout.md), which draws it in Magic from design/sizes.tcl and the netlist writer's topology. The cell is five rows, top to bottom:
+layout/ota.tcl is the OTA's floorplan on the layout library (doc/layout.md), which draws it in Magic from design/sizes.tcl and the netlist writer's topology. The cell is mirrored about x = 0 (design review R22): every group right of the axis is the reflection of its twin on the left, the arrays on the axis are their own mirror images with the twins swapped, and each terminal is routed together with its mirror image. vdd and vss are strapped at both sides of the cell. The cell is five rows, top to bottom:
 
 | row | groups | ring |
 | --- | --- | --- |
-| input | mc1 and mc5, the pair as a common-centroid array, mb2 and mc2 | n-tap around each group, each in its own n-well |
-| out | m6a, m5, m6b | n-tap |
-| loads | m7a, the loads m3a, m3b, m4a and m4b as one common-centroid array, m7b | p-tap around each group |
-| bias | csa and cca, mb0, mc3, mc4 and mb1, ccb and csb | p-tap around the MOS group |
-| strings | rsa with rza, rsb with rzb, straight rppd bars joined on Metal1 | p-tap |
+| strings | rsa and rsb, straight rppd bars joined on Metal1 | p-tap |
+| input | csa, then mb2, the pair m1a and m1b and the CMFB pair mc1 and mc2 as one common-centroid array, then csb | n-tap around the array |
+| loads | m3a, m3b, m4a, m4b, mc3, mc4, mb0 and mb1 as one array in two lines | p-tap |
+| drivers | rza and cca, m7a and m7b as an array in two lines, ccb and rzb | p-tap around the array |
+| sources | m6a, m6b, m5 and mc5 as one array in two lines | n-tap |
 
-Every port is pinned on a channel along the top edge, where the integrator's network meets the OTA. The input row lies next to that edge and the pair's gates go straight up to it, so the inputs, which are the integrator's summing nodes, carry 13 fF of wiring each.
+Every port is pinned on a channel along the top edge, between vdd and the tap track of vss. The input row is one line in the order mb2 m1a m1b m1b m1a mc1 mc2 | mc2 mc1 m1b m1a m1a m1b mb2, with a one-finger dummy at each end, so the pair's twins share a centroid and mirror each other, and mc1 and mc2 share one at the centre. The other arrays are cross-coupled in two lines. The drivers are m7a m7b over m7b m7a. The loads are m3a m4b mc3 mc4 mb0 mb1 | mb1 mb0 mc4 mc3 m4a m3b over the same with the twins swapped, so the first-stage loads stand at the ends and the mirrors' own pairs in the middle, and mc3, mc4, mb0 and mb1 are drawn as four one-finger elements each, so that they have two in each line. m6a and m6b are four elements of five fingers each and m5 and mc5 four of two. The placement check of `make` finds the fifteen centroids equal, every dummy on its rail, every device's mirror image in place and every ring tied twice or more off the stage tracks.
 
-The pair is its eight units in the order A B A B B A B A with a PMOS dummy on vdd at each end. The loads are each drawn as two one-finger halves of their whole width (2.775 um for m3, 2.275 um for m4) in the order m3a m3b m4a m4b m4b m4a m3b m3a, with an NMOS dummy on vss at each end, so both load pairs share the array's centroid and see the same edges (design review R16 and R17). The placement check of `make` finds the three pairs' centroids equal and the four dummies on their rails. The capacitors sit beside the bias devices, where the old floorplan gave them a row of their own. vdd, vss, outp and outn carry more than 100 uA and take two cuts at every via of a source or drain, and their tracks are 0.72 um wide.
+The rows follow the CMFB loop, which sets the margin that is left. The loop bench with the wiring of one net taken out of the extracted netlist at a time (a study outside the repository, on the floorplans below) showed that the CMFB node cmo costs 5 degrees of common-mode margin at slow_bcs for 33 fF, the first-stage outputs 2 to 3 degrees and 30 MHz of loop unity for 50 fF a side, and the outputs, the tails and pbias 1 to 2 degrees each. So mc1's drain, mc3 and the gates of m3a and m3b lie in the input and loads rows with one channel between them, and the first-stage outputs reach m7 and Cc in the next channel. The strings sit at the top with the sense plates and the CMFB pair's gates right below them. The sources are at the bottom, where m5 pays with a long tail. With the strings at the top, the pins' channel had ibias passing over the strings' poly heads, and the extracted integrator's start-up bench stopped at fast with "timestep too small" on ibias. The tap track under the pins removed that.
 
-The ring diffusion is 0.36 um wide. With a 0.3 um ring, a group whose devices differ in width leaves a hole in ThickGateOx above the shorter device, and the strip between that hole and the ring's edge is 0.84 um, under the 0.86 um of TGO.f.
+Floorplans that were drawn and dropped, rows from the top, with the CMFB node's wiring and the common-mode margin at slow_bcs from `signoff sim signoff/subpath.toml loop --corner slow_bcs` (the committed OTA gives 32.1 fF and 47.1 degrees, the old one 28.9 fF and 49.4 degrees). They were drawn with 1.2 um straps and rails of 1 um or 0.72 um, before the tap track under the pins.
 
-The cell is 79.7 um by 85.7 um (6833 um2 as signoff measures it) against 75.1 um by 72.5 um (5440 um2) for the router written for the OTA alone. The array's dummies, the heavy nets' wider tracks and the channel of pins take the difference. Magic extracts 377 fF of wiring capacitance against 309 fF. A first version drew the odd-finger loads as six half-width fingers a side in a 57 um array. It left 61.5 fF on x1b and 37.6 fF on cmo, and the common-mode margin at slow_bcs fell to 46.6 degrees, so a single unit is now drawn as two halves.
+| rows | area | cmo | cm margin |
+| --- | --- | --- | --- |
+| strings; input with the sense plates; sources; m7, m3 and m4 with Cc; mc3, mc4, mb0 and mb1 with Rz | 81.1 by 95.1 um | 43.6 fF | 45.05 deg |
+| the same with the sources moved to the bottom | 81.1 by 94.4 um | 33.1 fF | 45.94 deg |
+| strings with Rz; input with Cc; m7, m3, m4, mc3 and mc4; sources; mb0 and mb1 with the sense plates | 84.1 by 106.7 um | 36.4 fF | 42.33 deg |
+| strings with Rz; input with m5; loads; drivers with Cc and the sense plates; sources | 75.5 by 105.0 um | 34.1 fF | 47.92 deg |
+| the committed rows with the strings second | 80.3 by 94.9 um | 40.1 fF | 44.88 deg |
 
-After extraction, from `signoff sim signoff/subpath.toml ota_ac --corner CORNER` on this layout:
+The fourth kept the most margin but put 54.7 fF on each first-stage output and 22 fF on za, where the committed rows have 49.5 fF and 7.8 fF.
 
-| corner | dc_gain_db | unity_mhz |
-| --- | --- | --- |
-| tt | 71.3 | 328 |
-| slow | 70.8 | 243 |
-| fast | 71.7 | 470 |
-| slow_bcs | 70.0 | 269 |
-| fast_hot | 69.5 | 291 |
-| slow_cold | 73.0 | 401 |
+The cell is 82.7 um by 96.2 um (7960 um2 as signoff measures it) against 79.7 um by 85.7 um (6833 um2) before and the plan's 70 by 60 um. doc/layout.md (Areas) says where the area goes.
 
-ota_dc_gain is 69.5 dB at its worst (fast_hot), against 69.4 dB with the first router and the 60 dB limit. The loop rows are judged on the whole integrator after extraction (doc/integrator.md, Layout).
+### Net pairs
+
+The parasitic capacitance of each net of a pair, with the devices left out, is the sum of the extracted C elements that touch the net in the OTA's netlist from `signoff run signoff/subpath.toml --only pex` (build/signoff/subpath/netlists/ota.spice). The difference is the larger over the smaller, less one.
+
+| pair | before | difference | after | difference |
+| --- | --- | --- | --- | --- |
+| outp, outn | 22.32, 26.09 fF | 16.9 % | 47.43, 47.58 fF | 0.3 % |
+| x1a, x1b | 41.60, 43.65 fF | 4.9 % | 49.51, 49.46 fF | 0.1 % |
+| sensep, sensen | 13.31, 19.26 fF | 44.7 % | 7.36, 7.32 fF | 0.5 % |
+| inp, inn | 13.06, 13.27 fF | 1.6 % | 20.59, 20.70 fF | 0.5 % |
+
+Every pair is within the 5 % aim, where the old layout missed it on the outputs and the sense nodes. The nets are heavier than before: outp gained 25 fF, x1a 8 fF and inp 7.5 fF. The outputs now reach both the m6 and m7 arrays across their whole width, and each pair of twins that crosses the axis couples to its partner (outp to outn 10 fF) and to the supply tracks that guard the pair on either side.
+
+### Rows after extraction
+
+From `signoff run signoff/subpath.toml` (the loop, reset and start-up benches on the extracted integrator and the OTA's extracted netlist, ota_ac on the OTA), with the old layout's figures in brackets:
+
+| corner | ota_dc_gain (dB) | ota_ac unity (MHz) | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 71.3 (71.3) | 315 (328) | 254 (265) | 67.3 (70.1) | 55.5 (57.9) |
+| slow | 70.8 (70.8) | 235 (243) | 201 (209) | 70.0 (72.7) | 55.4 (57.6) |
+| fast | 71.7 (71.7) | 449 (470) | 335 (352) | 64.3 (67.2) | 55.6 (58.3) |
+| slow_bcs | 70.0 (70.0) | 259 (269) | 205 (215) | 68.7 (71.0) | 47.1 (49.4) |
+| fast_hot | 69.6 (69.5) | 280 (291) | 220 (230) | 67.3 (69.6) | 48.3 (50.8) |
+| slow_cold | 73.0 (73.0) | 384 (401) | 305 (320) | 68.8 (72.0) | 61.8 (64.1) |
+
+Every row holds at every corner: ota_dc_gain 69.6 dB at its worst (fast_hot), loop_unity 201 MHz (slow), phase_margin 64.3 degrees (fast) and cmfb_phase_margin 47.1 degrees (slow_bcs). The heavier wiring costs 8 to 17 MHz of loop unity and 2 to 3 degrees of each margin against the old layout. The halved_cc fault is still caught, with 39.5 to 46.8 degrees of phase margin on the extracted layout. reset_residual, reset_injection and startup are in doc/integrator.md.
 
 ## Figures
 
@@ -157,12 +182,12 @@ Open-loop figures of benches/ota_ac.sp on the extracted layout, from `signoff si
 
 | corner | dc_gain_db | unity_mhz | phase_deg |
 | --- | --- | --- | --- |
-| tt | 71.1 | 339 | 70.4 |
-| slow | 70.7 | 251 | 71.5 |
-| fast | 71.5 | 491 | 68.1 |
-| slow_bcs | 69.8 | 279 | 64.0 |
-| fast_hot | 69.4 | 302 | 64.3 |
-| slow_cold | 72.8 | 417 | 76.9 |
+| tt | 71.3 | 315 | 65.6 |
+| slow | 70.8 | 235 | 67.1 |
+| fast | 71.7 | 449 | 63.0 |
+| slow_bcs | 70.0 | 259 | 60.0 |
+| fast_hot | 69.6 | 280 | 60.1 |
+| slow_cold | 73.0 | 384 | 71.5 |
 
 The same bench on the schematic (`--schematic`):
 
@@ -175,4 +200,4 @@ The same bench on the schematic (`--schematic`):
 | fast_hot | 69.4 | 327 | 66.0 |
 | slow_cold | 72.8 | 451 | 80.4 |
 
-The wiring lowers the unity by 6 to 9 % and the phase by 1.7 to 3.5 degrees. The phase here is that of the open loop with the integrator's load, not the integrator's loop margin. The lowest gain, 69.4 dB at fast_hot, is 4 dB above that of the first OTA (65.4 dB) and well above our aim of 63 dB.
+The wiring lowers the unity by 12 to 16 % and the phase by 6 to 9 degrees. The phase here is that of the open loop with the integrator's load, not the integrator's loop margin. The lowest gain, 69.6 dB at fast_hot, is 4 dB above that of the first OTA (65.4 dB) and well above our aim of 63 dB.
