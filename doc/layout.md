@@ -184,3 +184,20 @@ The OTA's quiet nets carry 13.061 fF (inp) and 13.270 fF (inn). The summing node
 | integrator | rstb | 0.389, 0.390 | 0.0003 | 0.087, 0.136 | 0.0493 |
 
 Every clock imbalance is under its 0.05 fF aim, the integrator's rstb to its inputs by only 0.7 aF.
+
+After the OTA was mirrored and strapped (the merge of that work, `make`, `signoff run signoff/subpath.toml --only rebuilt,drc,lvs,pex`, then `make pairs`), every OTA pair is within 1 %:
+
+| cell | pair | a | b | ratio | verdict |
+| --- | --- | --- | --- | --- | --- |
+| ota | outp, outn | 47.434 | 47.576 | 0.30 % | met |
+| ota | x1a, x1b | 49.505 | 49.456 | 0.10 % | met |
+| ota | sensep, sensen | 7.362 | 7.318 | 0.59 % | met |
+| integrator_network | sump, sumn | 35.755 | 35.264 | 1.39 % | met |
+| integrator_network | inp, inn | 1.465 | 2.638 | 80.07 % | miss |
+| integrator_network | outp, outn | 57.037 | 57.031 | 0.01 % | met |
+| integrator | sump, sumn | 62.491 | 62.103 | 0.63 % | met |
+| integrator | inp, inn | 3.327 | 4.502 | 35.33 % | miss |
+| integrator | outp, outn | 117.508 | 116.442 | 0.92 % | met |
+| integrator | xota_x1a, xota_x1b | 49.505 | 49.456 | 0.10 % | met |
+
+The OTA's inputs carry 20.589 and 20.704 fF. The integrator's summing nodes carry 62.5 and 62.1 fF, above the 35 fF aim, and its inputs still differ by 35 %, because the network's floorplan is unchanged. rstb's coupling to the integrator's inputs now differs by 0.0536 fF, just past the 0.05 fF aim (0.088 against 0.142 fF). The other clock imbalances are 0.035 fF or less. The network's floorplan comes next and is where these are mended.
