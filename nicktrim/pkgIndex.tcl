@@ -11,6 +11,7 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir predict.tcl]
     source [file join $dir verify.tcl]
     source [file join $dir oze.tcl]
+    source [file join $dir injection.tcl]
     source [file join $dir size.tcl]
     source [file join $dir placement.tcl]
     source [file join $dir pairs.tcl]

@@ -647,6 +647,20 @@ proc ::nicktrim::predict::reset_tau {ron rin cf wu} {
     return [expr {2.0 / ($sum - sqrt($sum * $sum - 4 * $a * $wu))}]
 }
 
+# The OTA's half circuit driven at in, as in the integrator: loaded by
+# its Cf in series with Rin, the comparator and the sense string
+proc ::nicktrim::predict::loaded_ota {devices parts rin cf} {
+    variable comparator
+    set elements [half_ota $devices $parts in out 0]
+    lappend elements {v drive in 0 1.0} [list c out 0 $comparator] [list r out 0 [dict get $parts rsa]] \
+        [list c out 0 [dict get $parts csa]] [list c out load $cf] [list r load 0 $rin]
+    return $elements
+}
+
+proc ::nicktrim::predict::integrating_band {devices parts rin cf} {
+    return [band_gbw [loaded_ota $devices $parts $rin $cf] in out]
+}
+
 proc ::nicktrim::predict::gain_factor {gbw tau} {
     return [expr {1.0 / (1 + 1.0 / (2 * acos(-1) * $gbw * $tau))}]
 }
@@ -882,10 +896,7 @@ proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
     }
     # the gain factor from the OTA's gain in the integrating band, loaded
     # by its Cf in series with Rin, not from the loop unity (R18)
-    set elements [half_ota $devices $parts in out 0]
-    lappend elements {v drive in 0 1.0} [list c out 0 $comparator] [list r out 0 $rsense] \
-        [list c out 0 [dict get $parts csa]] [list c out load $cf] [list r load 0 $rin]
-    set gbw [band_gbw $elements in out]
+    set gbw [integrating_band $devices $parts $rin $cf]
     set tau [expr {$rin * $cf}]
     set k [gain_factor $gbw $tau]
     dict set figures gain_factor_k $k
