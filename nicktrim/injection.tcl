@@ -172,8 +172,9 @@ proc ::nicktrim::injection::read_sweeps {folder vdd count} {
             }
         }
         lappend gates [lindex $fields 0]
+        # an open device reads a few nA either way from its junctions
         for {set column 0} {$column < 2 * $count} {incr column} {
-            lset columns $column [list {*}[lindex $columns $column] [lindex $fields $column+1]]
+            lset columns $column [list {*}[lindex $columns $column] [expr {max(0.0, [lindex $fields $column+1])}]]
         }
     }
     set points [expr {int(round($vdd / $gate_step)) + 1}]
