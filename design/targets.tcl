@@ -73,4 +73,29 @@ integrator_network {
     swpa {pmos_of swna}
     swnb {same swna}
     swpb {same swpa}
+
+    # Plates of Cf a half, on the worst predicted reset injection over the
+    # corners, the wiring band and the edges below (doc/sizing.md). auto
+    # takes the count with the least worst figure from "from" to "to",
+    # each with the plate of cfa, Rin widened to keep tau_i and its own
+    # switch; pinned keeps cfa and rina as written and reports against them.
+    plates {plates pinned from 4 to 8 aim 0.8e-3}
+
+    # Parasitic capacitance on each summing node, devices excluded, that
+    # the count is balanced over. The layout library's aim until the pair
+    # check reads a repaired layout; today's layout reads 59.0 and 54.2 fF,
+    # of which about 35 fF acts as grounded capacitance.
+    wiring {wiring 35e-15 band 15e-15 run {aim of the layout library, no repaired layout measured}}
+
+    # Edges of rst and rstb at the switch gates (10 to 90 %) and rstb's 50 %
+    # crossing after rst's, per corner: the reset bench's ideal pulses
+    # until the reset driver gives its own
+    edges {edges {
+        tt        {80e-12 80e-12 0}
+        slow      {80e-12 80e-12 0}
+        fast      {80e-12 80e-12 0}
+        slow_bcs  {80e-12 80e-12 0}
+        fast_hot  {80e-12 80e-12 0}
+        slow_cold {80e-12 80e-12 0}
+    }}
 }

@@ -21,11 +21,9 @@ namespace eval ::nicktrim::injection {
     variable plateau_to 10e6
     variable plateau_points 11
 
-    # memos: the switch's sweeps, the OTA's operating points
+    # the switch's sweeps, per kit, corner and network
     variable sweeps
     array set sweeps {}
-    variable amplifiers
-    array set amplifiers {}
 }
 
 proc ::nicktrim::injection::fail {message} {
@@ -316,18 +314,6 @@ proc ::nicktrim::injection::switch_time {sweep rst rstb skew cf} {
 
 # OTA and network at a corner
 
-# The OTA's operating point and the passives of the sizes at a corner,
-# kept for later calls with the same OTA
-proc ::nicktrim::injection::amplifier {sizes tables corner} {
-    variable amplifiers
-    set key [list [dict get $sizes kit] [dict get $sizes ota] $tables $corner]
-    if {![info exists amplifiers($key)]} {
-        set amplifiers($key) [::nicktrim::predict::operating_point $sizes $tables $corner \
-            [::nicktrim::netlist::topology ota]]
-    }
-    return $amplifiers($key)
-}
-
 # The OTA's |A(f)| f in the integrator below its band: the mean over
 # points spaced evenly in log f
 proc ::nicktrim::injection::plateau {devices parts rin cf} {
@@ -362,7 +348,7 @@ proc ::nicktrim::injection::corner {sizes tables corner edges wiring folder} {
     }
     set kit [dict get $sizes kit]
     set network [dict get $sizes integrator_network]
-    set solved [amplifier $sizes $tables $corner]
+    set solved [::nicktrim::predict::operating_point $sizes $tables $corner [::nicktrim::netlist::topology ota]]
     set devices [dict get $solved devices]
     set values [::nicktrim::predict::passives $sizes $corner [file join $folder passives_[dict get $corner name]]]
     set rin [dict get $values rina]
@@ -385,4 +371,304 @@ proc ::nicktrim::injection::corner {sizes tables corner edges wiring folder} {
         dt_sw_ps [expr {$dt * 1e12}] current_ua [expr {$current * 1e6}] cf_pf [expr {$cf * 1e12}] rin_ohm $rin \
         ron_ohm [dict get $swept ron] k $k gbw_mhz [expr {$gbw / 1e6}] native_ff [expr {$native * 1e15}] \
         channel_ff [expr {[dict get $swept channel] * 1e15}] wiring_ff [expr {$wiring * 1e15}]]
+}
+
+# Plate-count rule
+
+# The rule's targets from the integrator network's entries: the plates
+# entry (auto or pinned, the counts to try, the aim), the wiring on each
+# summing node with its band and the run that measured it, and the edges
+# {rst rstb skew} at each corner, one or a list of them. Returns {} when
+# the targets hold no plates entry.
+proc ::nicktrim::injection::setting {targets corners} {
+    set cell integrator_network
+    if {![dict exists $targets $cell]} {
+        fail "the targets have no $cell"
+    }
+    set entries [dict get $targets $cell]
+    set found {}
+    dict for {name entry} $entries {
+        dict set found [lindex $entry 0] [list $name $entry]
+    }
+    if {![dict exists $found plates]} {
+        return {}
+    }
+    lassign [dict get $found plates] name entry
+    set mode [lindex $entry 1]
+    if {$mode ni {auto pinned}} {
+        fail "$cell $name: the plate count is auto or pinned, not '$mode'"
+    }
+    set options [lrange $entry 2 end]
+    foreach key {from to aim} {
+        if {![dict exists $options $key]} {
+            fail "$cell $name: missing '$key'"
+        }
+    }
+    set from [dict get $options from]
+    set to [dict get $options to]
+    foreach value [list $from $to] {
+        if {![string is integer -strict $value] || $value < 1} {
+            fail "$cell $name: the counts tried must be whole numbers of 1 or more, not '$value'"
+        }
+    }
+    if {$from > $to} {
+        fail "$cell $name: the counts run from $from to $to"
+    }
+    set aim [dict get $options aim]
+    positive "$cell $name: the aim" $aim
+    set setting [dict create mode $mode from $from to $to aim $aim]
+
+    if {![dict exists $found wiring]} {
+        fail "$cell: the plate count needs a wiring entry"
+    }
+    lassign [dict get $found wiring] name entry
+    set options [lrange $entry 2 end]
+    foreach key {band run} {
+        if {![dict exists $options $key]} {
+            fail "$cell $name: missing '$key'"
+        }
+    }
+    set centre [lindex $entry 1]
+    set band [dict get $options band]
+    positive "$cell $name: the wiring" $centre
+    if {![::nicktrim::finite $band] || $band < 0} {
+        fail "$cell $name: the band must be a capacitance of 0 or more, not '$band'"
+    }
+    if {$band > $centre} {
+        fail [format "%s %s: the band of %.4g fF reaches below 0 fF from %.4g fF" $cell $name \
+            [expr {$band * 1e15}] [expr {$centre * 1e15}]]
+    }
+    if {[string trim [dict get $options run]] eq ""} {
+        fail "$cell $name: the run that measured the wiring is empty"
+    }
+    dict set setting centre $centre
+    dict set setting band $band
+    dict set setting run [dict get $options run]
+
+    if {![dict exists $found edges]} {
+        fail "$cell: the plate count needs an edges entry"
+    }
+    lassign [dict get $found edges] name entry
+    set given [lindex $entry 1]
+    if {[catch {dict size $given}]} {
+        fail "$cell $name: the edges are not a list of corners and edges"
+    }
+    set edges {}
+    foreach corner $corners {
+        set corner_name [dict get $corner name]
+        if {![dict exists $given $corner_name]} {
+            fail "$cell $name: no edges at $corner_name"
+        }
+        set list [dict get $given $corner_name]
+        if {[llength $list] == 3 && [llength [lindex $list 0]] == 1} {
+            set list [list $list]
+        }
+        foreach triple $list {
+            lassign $triple rst rstb skew
+            if {[llength $triple] != 3 || ![::nicktrim::finite $rst] || $rst <= 0 || ![::nicktrim::finite $rstb] || $rstb <= 0
+                    || ![::nicktrim::finite $skew]} {
+                fail "$cell $name: at $corner_name, '$triple' is not a rst edge, a rstb edge and a skew"
+            }
+        }
+        dict set edges $corner_name $list
+    }
+    dict set setting edges $edges
+    return $setting
+}
+
+# Target entries of Cf and Rin for count plates a half: the plate of the
+# targets' Cf, and Rin cut and its bars widened by the same ratio, which
+# keeps tau_i
+proc ::nicktrim::injection::scaled {entries count} {
+    foreach name {cfa rina} kind {capacitor resistor} {
+        if {![dict exists $entries $name] || [lindex [dict get $entries $name] 0] ne $kind} {
+            fail "integrator_network $name must be a $kind entry"
+        }
+    }
+    set cf [dict get $entries cfa]
+    set rin [dict get $entries rina]
+    set units [dict get [lrange $cf 2 end] units]
+    set ratio [expr {double($count) / $units}]
+    set width [::nicktrim::size::snap [expr {[dict get [lrange $rin 2 end] w] * $ratio}]]
+    set capacitance [format %.6g [expr {[lindex $cf 1] * $ratio}]]
+    set resistance [format %.6g [expr {[lindex $rin 1] / $ratio}]]
+    return [list [list capacitor $capacitance units $count] \
+        [list resistor $resistance w $width units [dict get [lrange $rin 2 end] units]]]
+}
+
+# The network's entries for count plates a half, by nicktrim size's own
+# steps: Rin and Cf from the scaled targets, then the switch for them
+proc ::nicktrim::injection::network {targets context count} {
+    set cell integrator_network
+    set kit [dict get $targets kit]
+    set folder [file join [dict get $context folder] plates_$count]
+    lassign [scaled [dict get $targets $cell] $count] cf rin
+    dict set targets $cell cfa $cf
+    dict set targets $cell rina $rin
+    set width [dict get [lrange $rin 2 end] w]
+    if {![dict exists $context passives $width]} {
+        set sizing [::nicktrim::limits::corner [dict get $context limits] [dict get $targets corner]]
+        dict set context passives $width [::nicktrim::size::passives $kit $sizing [file join $folder passives] $width]
+    }
+    set entries [::nicktrim::size::cell_entries $targets $cell $context]
+
+    # Cf and Rin at each switch's corner, as nicktrim size takes them
+    set bar [dict get $entries rina]
+    set plate [dict get $entries cfa]
+    dict for {name entry} [dict get $targets $cell] {
+        if {[lindex $entry 0] ne "switch"} continue
+        set corner [::nicktrim::limits::corner [dict get $context limits] [lindex $entry 1]]
+        set corner_name [dict get $corner name]
+        set fits [::nicktrim::size::passives $kit $corner [file join $folder passives_$corner_name] $width]
+        dict set context rin $corner_name [expr {[dict get $bar units] * ([dict get $fits a] + [dict get $fits b] * [dict get $bar l])}]
+        set side [dict get $plate w]
+        dict set context cf $corner_name [expr {[dict get $plate units] * ([dict get $fits c2] * $side * $side + [dict get $fits c1] * $side)}]
+    }
+    return [::nicktrim::size::switches $targets $cell $entries $context]
+}
+
+# The worst figure of full sizes at a corner over the wiring band's ends
+# and the corner's edges: a dict of injection_mv, wiring (F), edges and
+# the terms of that case
+proc ::nicktrim::injection::worst_at {sizes tables corner setting folder} {
+    set centre [dict get $setting centre]
+    set band [dict get $setting band]
+    set worst {}
+    foreach wiring [lsort -unique -real [list [expr {$centre - $band}] [expr {$centre + $band}]]] {
+        foreach edges [dict get $setting edges [dict get $corner name]] {
+            set figures [corner $sizes $tables $corner $edges $wiring $folder]
+            if {$worst eq {} || [dict get $figures injection_mv] > [dict get $worst injection_mv]} {
+                set worst [dict replace $figures wiring $wiring edges $edges]
+            }
+        }
+    }
+    return $worst
+}
+
+# The count whose worst figure is least, the smaller count on a tie;
+# worsts maps each count to its worst figure
+proc ::nicktrim::injection::choose {worsts} {
+    if {[catch {dict size $worsts}] || [dict size $worsts] == 0} {
+        fail "no plate count to choose from"
+    }
+    set best {}
+    foreach count [lsort -integer [dict keys $worsts]] {
+        set figure [dict get $worsts $count]
+        if {![::nicktrim::finite $figure]} {
+            fail "the worst figure of $count plates is '$figure'"
+        }
+        if {$best eq {} || $figure < [dict get $worsts $best]} {
+            set best $count
+        }
+    }
+    return $best
+}
+
+# Corners whose worst figure lies above the aim in V; found maps each
+# corner to its worst case
+proc ::nicktrim::injection::over_aim {found aim} {
+    set corners {}
+    dict for {corner_name worst} $found {
+        if {[dict get $worst injection_mv] > $aim * 1e3} {
+            lappend corners $corner_name
+        }
+    }
+    return $corners
+}
+
+proc ::nicktrim::injection::say {text} {
+    ::nicktrim::size::say "plates: $text"
+}
+
+# nicktrim size's step for the plate count of Cf. sizes are the
+# network's entries as sized from the targets, and context is the
+# sizing's (tables, limits, corners, all, passives, wu, folder). Each
+# count from the plates entry is sized with its own switch, and its
+# worst predicted injection over the corners, the wiring band and the
+# edges is printed. auto returns the count with the least worst figure;
+# pinned returns the targets' own count and reports against it.
+proc ::nicktrim::injection::rule {targets sizes context} {
+    set cell integrator_network
+    set corners [dict get $context corners]
+    set setting [setting $targets $corners]
+    if {$setting eq {}} {
+        return $sizes
+    }
+    set tables [dict get $context tables]
+    set kit [dict get $targets kit]
+    set folder [file join [dict get $context folder] injection]
+    set own [dict get [lrange [dict get $targets $cell cfa] 2 end] units]
+    set counts {}
+    for {set count [dict get $setting from]} {$count <= [dict get $setting to]} {incr count} {
+        lappend counts $count
+    }
+    if {[dict get $setting mode] eq "pinned" && $own ni $counts} {
+        lappend counts $own
+    }
+    set counts [lsort -integer $counts]
+
+    # every count's network, then the sweeps and bars of all at once
+    set networks {}
+    foreach count $counts {
+        if {$count == $own} {
+            dict set networks $count $sizes
+        } else {
+            dict set networks $count [network $targets $context $count]
+        }
+    }
+    prepare $kit $corners [dict values $networks] $folder
+    set bars [dict get $context all]
+    dict for {count entries} $networks {
+        dict set bars $cell rin_$count [dict get $entries rina]
+    }
+    foreach corner $corners {
+        ::nicktrim::predict::passives $bars $corner [file join $folder passives_[dict get $corner name]]
+    }
+
+    say [format "wiring %.0f to %.0f fF on each summing node (%.0f fF +/- %.0f fF, %s), edges from the targets, aim %.2f mV" \
+        [expr {([dict get $setting centre] - [dict get $setting band]) * 1e15}] \
+        [expr {([dict get $setting centre] + [dict get $setting band]) * 1e15}] \
+        [expr {[dict get $setting centre] * 1e15}] [expr {[dict get $setting band] * 1e15}] \
+        [dict get $setting run] [expr {[dict get $setting aim] * 1e3}]]
+    set worsts {}
+    set details {}
+    dict for {count entries} $networks {
+        set full [dict replace [dict get $context all] $cell $entries]
+        set parts {}
+        set worst 0.0
+        foreach corner $corners {
+            set found [worst_at $full $tables $corner $setting $folder]
+            dict set details $count [dict get $corner name] $found
+            set worst [expr {max($worst, [dict get $found injection_mv])}]
+            lappend parts [format "%s %.2f" [dict get $corner name] [dict get $found injection_mv]]
+        }
+        dict set worsts $count $worst
+        set switch [dict get $entries swna]
+        say [format "%d plates (Rin %s um wide, switch NMOS %s um): worst predicted injection %s mV" $count \
+            [dict get $entries rina w] [expr {[dict get $switch wf] * [dict get $switch nf]}] [join $parts {, }]]
+    }
+
+    set best [choose $worsts]
+    if {[dict get $setting mode] eq "auto"} {
+        set chosen $best
+        say [format "%d plates a half, worst %.2f mV" $chosen [dict get $worsts $chosen]]
+    } else {
+        set chosen $own
+        say [format "%d plates a half pinned, worst %.2f mV; the rule would take %d plates, worst %.2f mV" \
+            $chosen [dict get $worsts $chosen] $best [dict get $worsts $best]]
+    }
+    set above {}
+    foreach corner_name [over_aim [dict get $details $chosen] [dict get $setting aim]] {
+        set found [dict get $details $chosen $corner_name]
+        lassign [dict get $found edges] rst rstb skew
+        lappend above [format "%s (%.2f mV at %.0f fF, rst %.0f ps, rstb %.0f ps, skew %.0f ps)" $corner_name \
+            [dict get $found injection_mv] [expr {[dict get $found wiring] * 1e15}] \
+            [expr {$rst * 1e12}] [expr {$rstb * 1e12}] [expr {$skew * 1e12}]]
+    }
+    if {[llength $above] && [dict get $setting mode] eq "auto"} {
+        say "above the aim at [join $above {, }]: narrow the reset driver's edge spread there rather than the wiring band"
+    } elseif {[llength $above]} {
+        say "the pinned count is above the aim at [join $above {, }]"
+    }
+    return [dict get $networks $chosen]
 }

@@ -47,11 +47,13 @@ namespace eval ::nicktrim::predict {
         cm_phase_margin_deg integrator reset_tau_ns integrator gain_factor_k integrator
         tau_i_ns integrator oze_factor integrator vos_sigma_mv ota oze_sigma_mv integrator}
 
-    # memos: lookups, and passives per kit and corner
+    # memos: lookups, passives per kit and corner, operating points
     variable points
     array set points {}
     variable passives_memo
     array set passives_memo {}
+    variable solved
+    array set solved {}
 }
 
 proc ::nicktrim::predict::fail {message} {
@@ -446,6 +448,15 @@ proc ::nicktrim::predict::drain_capacitance {entry cdd_w} {
 # what the pair leaves over m4. The CMFB pair splits its tail so that
 # mc3 carries m3's current, which sets the output common mode (vcms).
 proc ::nicktrim::predict::operating_point {sizes tables corner topology} {
+    variable solved
+    set key [list [dict get $sizes ota] $tables $corner $topology]
+    if {![info exists solved($key)]} {
+        set solved($key) [settle $sizes $tables $corner $topology]
+    }
+    return $solved($key)
+}
+
+proc ::nicktrim::predict::settle {sizes tables corner topology} {
     variable bias
     variable settle
     variable rounds

@@ -3,7 +3,8 @@
 namespace eval ::nicktrim::size {
     # command that takes each line of the sizing's account
     variable report {}
-    variable kinds {reference copy sink pair single same resistor capacitor nulling miller switch pmos_of offset}
+    variable kinds {reference copy sink pair single same resistor capacitor nulling miller switch pmos_of offset
+        plates wiring edges}
     # keys that each kind takes after its value
     variable keys {
         reference {l current gm_id vds vsb fingers}
@@ -19,6 +20,9 @@ namespace eval ::nicktrim::size {
         switch {residual from hold margin nmos_l pmos_l ratio fingers}
         pmos_of {}
         offset {pair loads}
+        plates {from to aim}
+        wiring {band run}
+        edges {}
     }
     # kinds whose value names another entry of the same cell
     variable naming {copy sink same nulling pmos_of}
@@ -78,7 +82,7 @@ proc ::nicktrim::size::read_targets {path} {
                 fail "'$path': $cell $name is not a kind, a value and key-value pairs"
             }
             set value [lindex $entry 1]
-            if {$kind in {resistor capacitor miller offset} && (![::nicktrim::finite $value] || $value <= 0)} {
+            if {$kind in {resistor capacitor miller offset wiring} && (![::nicktrim::finite $value] || $value <= 0)} {
                 fail "'$path': $cell $name: the $kind value must be a positive number, not '$value'"
             }
             variable naming
@@ -738,6 +742,7 @@ proc ::nicktrim::size::size_cell {cell targets sizes tables limits configuration
             dict set context wu $corner_name [expr {2 * acos(-1) * [dict get $figures unity_mhz] * 1e6}]
         }
         set entries [switches $targets $name $entries $context]
+        set entries [::nicktrim::injection::rule $targets $entries $context]
     }
 
     # every entry of the topology needs a size, and keeps its order

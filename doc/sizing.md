@@ -21,6 +21,9 @@ Each entry of design/targets.tcl names a kind of step and its values:
 | miller | the Miller plates | the differential and common-mode loop margins to hold at the worst corner of the configuration, and the plate sides to try |
 | switch, pmos_of | a reset transmission gate | the corner, the residual allowed after the reset half, a margin and the PMOS to NMOS width ratio |
 | offset | no device: a check of the input offset | the limit on its sigma at the sizing corner, the pair and the load entries |
+| plates | the plate count of Cf, with Rin and the switches | auto or pinned, the counts to try and the aim for the worst predicted reset injection |
+| wiring | no device: the band of summing-node wiring that the plate count covers | its centre, the half-width of the band and the run that measured the centre |
+| edges | no device: the reset edges that the plate count covers | rst's and rstb's edge (10 to 90 % at the gates) and rstb's skew after rst at every corner, one set or a list |
 
 All lookups are at the sizing corner (tt), at the drain and body voltages that the entry gives. Widths and lengths snap to 0.05 um. A corner that a rule names, such as slow_cold for the sinks, is read from signoff/subpath.toml, which holds the project's crossing corners beside those of the specification. The margins are predicted at all six corners of that file, so `make tables` builds the tables of every one.
 
@@ -75,6 +78,15 @@ The check does not choose a size. The pair's gm/ID and the loads' lengths in des
 **Reset switches.** The switch is sized at slow from the plan's time constant (design review R2), tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW). A clipped window leaves up to 2.8 V on Cf, and 0.5 mV may remain after the 23.5 ns of the reset half, so tau may be 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns. With Cf and Rin measured at slow and the OTA's predicted unity there, Ron may be 1624 Ohm. The switch aims at half of that, for margin on the residual. The sizing does not weigh the step that the opening leaves, which the reset bench measures (reset_injection, 0.59 mV of 1.0 mV at fast_hot on the schematic). The tables do not reach the switch's bias (both terminals at vcm, so its body sits 1.5 V or more from its source, and VDS near 0), so the width comes from ngspice: Ron goes as 1/W, and two runs of the transmission gate at slow from a 4 um NMOS settle it.
 
     swna: Ron may be 1624 Ohm at slow, aim at 812 Ohm; 5.5 um and 11.0 um give 817 Ohm
+
+**Plate count of Cf.** The step that the opening switch leaves (reset_injection) is the sum of a switch term that does not depend on the plate count at a fixed tau_i and a summing-node term that falls with the square of Cf (doc/studies/injection.md). The plates entry tries every count from its "from" to its "to". Each count keeps the plate of cfa, cuts Rin by the same ratio and widens its bar to match, which keeps tau_i, and the switch step above draws its own switch. For each count the predicted figure is taken at every corner of the configuration, at both ends of the wiring band and at every set of edges that the edges entry gives there, and the largest is that corner's worst. auto takes the count whose worst figure over the corners is least, the smaller count on a tie. The least worst figure is chosen over the smallest count under the aim because the prediction is within about 0.13 mV of the bench and the reset driver's edges will spread, and both eat into the margin that the count leaves. pinned keeps cfa and rina as written and reports its figure against them, beside the count that auto would take. The account gives each count's worst figure at each corner, in mV:
+
+    plates: wiring 20 to 50 fF on each summing node (35 fF +/- 15 fF, aim of the layout library, no repaired layout measured), edges from the targets, aim 0.80 mV
+    plates: 4 plates (Rin 1.00 um wide, switch NMOS 5.5 um): worst predicted injection tt 0.93, slow 1.08, fast 0.83, slow_bcs 1.52, fast_hot 1.51, slow_cold 0.53 mV
+    plates: 6 plates (Rin 1.50 um wide, switch NMOS 8.5 um): worst predicted injection tt 0.27, slow 0.26, fast 0.51, slow_bcs 0.34, fast_hot 0.34, slow_cold 0.40 mV
+    plates: 4 plates a half pinned, worst 1.52 mV; the rule would take 6 plates, worst 0.51 mV
+
+Where the chosen count's worst figure stays above the aim (0.8 mV), the account names the corners, and the reset driver's edge spread must be narrowed there. The wiring band is never narrowed to pass. The wiring centre is the summing-node figure that the pair check read on the layout, with the run that measured it. Until a repaired layout is measured it is the layout library's aim of 35 fF. The pair check takes the same band (`nicktrim pairs CELL NETLIST --band CENTRE HALF`, in fF), and an extracted figure outside it means that the centre is renewed from that run and the block re-sized (design review C3). The step costs about 4 s a pass: one ngspice sweep of the switches at each corner, which is kept for later passes, and the switch step for each count.
 
 ## Fixed point
 
