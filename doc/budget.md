@@ -32,4 +32,6 @@ The rows for the tables, `make`, lock, rebuilt and faults are from the commit th
 
 The changed-target cases of tests/retarget.test run inside the unit tests. Each builds its copy from nothing, tables of six corners included, and the sizing of three passes is most of its time. They add about 340 CPU-seconds, near the plan's 6 CPU-minutes for them. The tables now cover the three crossings as well, which doubles their 22 CPU-seconds.
 
+The plate-count rule of `nicktrim size` (doc/sizing.md) adds about 4 s a sizing pass. At the commit that adds it, `tclsh bin/nicktrim size` on the committed targets took 50.5 s, and 47.0 s with the rule's three entries taken out, both in one pass while other work shared the machine. With the count set to auto it takes three passes from the committed sizes, 94 s. Its suites add 49 s of unit tests (tests/injection.test 5.5 s, tests/injection_rule.test 43.5 s). The injection study (doc/studies/injection.md) runs outside CI.
+
 The integrator's layout moved the reset and start-up benches from the schematic to the extracted cells, which made them three to five times slower. The spec step went from 65 to 263 CPU-seconds, most of it in the six reset transients. The own checks' cases (doc/verification.md) added 348 unit tests and 22 CPU-seconds, the OZE cases 40 more and 32 CPU-seconds, and the layout library's cases (tests/layout.test, tests/placement.test and tests/child.test) 5.8 s. The whole CI run takes about 10 CPU-minutes, and `make test` 7.1 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.

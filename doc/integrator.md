@@ -200,7 +200,7 @@ The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs
 | both supplies on an edge that carries clocks | 1.18 mV |
 | lower plates facing the bottom edge | 1.20 mV |
 
-The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 55 to 60 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, which twice Cf with half Rin makes the larger. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
+The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 55 to 60 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, and that more plates with Rin widened to keep tau_i shrink the first and keep the second. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
 
 ## Start-up
 

@@ -19,6 +19,8 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | predict's margin pick (predict::margin) | predict-margin-4 | predict-margin-1 to 3 | predict-margin-5 | predict-margin-6 | predict-circuit-1 |
 | predict's inputs and writer | - | - | predict-sizes-1, 2, 4, predict-fail-1, 5, predict-write-2 | predict-sizes-3, 5, 6, predict-fail-2 to 4, 6 to 9, predict-write-3 to 7 | - |
 | OZE and k check (oze.tcl) | oze-row-1 (a sigma ratio 0.01 % past 20 % either way), oze-read-4 (a draw resting 49.9 mV and 50.1 mV either way from vcm), oze-hand-9 | - | oze-read-2, 5 to 7, oze-row-2, oze-run-4 | oze-read-2, 6, oze-k-2, oze-run-3, oze-hand-10, 11 | oze-model-1 to 3, oze-factor-1, oze-band-1, 2, oze-k-1, oze-sigma-1, 3, 4, oze-hand-1 to 8 (a known offset in series with the OTA's input), oze-run-1, 2, and the window gain against predict's k in `make verify-op` |
+| predicted reset injection (injection.tcl) | injection-terms-4 (no summing-node capacitance, and 1 aF below none), injection-input-3 (wiring 1 aF below 0) | injection-time-3 (rst 20 ps before and after rstb), injection-time-4 (the longer edge on either gate) | injection-input-4, 7, 8 | injection-input-1, 2, 5, 6, injection-terms-5 | injection-hand-1 to 5 (dt_sw, S and T at fast_hot against the hand figures, an edge off by 1.25 either way, the bench's figures at three edges), injection-time-1, 2 (a switch that opens at a known gate voltage), injection-hand-7 (the bench's full scale), and the reset bench at six corners in the injection study |
+| plate-count rule (injection.tcl) | injection-rule-aim-1 (0.8 and 0.8001 mV against an aim of 0.8 mV), injection-rule-setting-3 (a band reaching exactly 0 fF, and 0.1 fF past it), injection-rule-choose-3 | injection-rule-choose-1, 2 (either order, and a tie), injection-rule-worst-1 (a corner's edges in either order) | injection-rule-setting-2, 4, 6, 9 | injection-rule-setting-5, 7, 10, injection-rule-choose-4, injection-rule-scaled-2 | injection-rule-scaled-1, injection-rule-size-1, 2 (pinned and auto inside nicktrim size) |
 | size's worst margin and Miller search (size.tcl) | size-miller-1, 3 to 8 | size-worst-1 to 4, size-miller-1, 2 | - | - | every case against hand values through a stand-in for predict |
 | size's rules: bars, plates, switches, grid, copies, sinks, offset | size-passive-4 to 7, size-switch-3, 4, size-snap-1, 2, size-copy-1 to 3, size-mos-3, size-sink-1 to 3, size-offset-2, 3 | size-sink-1, 2 | size-sink-4, 5 | size-sink-6, size-offset-4 | size-passive-1 to 3, size-switch-1, size-mos-1, size-offset-1, size-sink-7 |
 | targets reader (size::read_targets, field) | size-targets-13 to 15 (zero, below and just above it) | - | size-targets-1, 5, 7, 8, 20, 22 | size-targets-2 to 4, 6, 9 to 12, 16 to 19, 21, 23 to 25 | - |
