@@ -337,7 +337,6 @@ proc ::nicktrim::injection::plateau {devices parts rin cf} {
 # positive input, their sum (figure) and its size (injection)
 proc ::nicktrim::injection::corner {sizes tables corner edges wiring folder} {
     variable full
-    variable share
     ::nicktrim::predict::check_sizes $sizes
     if {[llength $edges] != 3} {
         fail "the edges must be {rst rstb skew}, not '$edges'"
