@@ -16,7 +16,7 @@ set extras {0 30e-15 60e-15}
 set edges {80e-12 80e-12 0}
 
 # The committed sizes, and the same OTA with six plates a half and Rin
-# 1.5 um wide, its switch drawn by nicktrim size for that network
+# 1.5 um wide, pinned, its switch drawn by nicktrim size for that network
 set networks [dict create four [::nicktrim::sizes::read [file join $root design sizes.tcl]]]
 set targets [read_text [file join $root design targets.tcl]]
 foreach {from to} {{rina {resistor 2.5e3 w 1.0 units 1}} {rina {resistor 1.667e3 w 1.5 units 1}}
@@ -26,6 +26,7 @@ foreach {from to} {{rina {resistor 2.5e3 w 1.0 units 1}} {rina {resistor 1.667e3
     }
     set targets [string map [list $from $to] $targets]
 }
+set targets [string map {"plates {plates auto" "plates {plates pinned"} $targets]
 write_file [file join $build six targets.tcl] $targets
 dict set networks six [::nicktrim::size::run integrator [file join $build six targets.tcl] \
     [file join $root design sizes.tcl] $tables [file join $root signoff subpath.limits.toml] \
