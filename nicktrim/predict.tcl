@@ -47,11 +47,13 @@ namespace eval ::nicktrim::predict {
         cm_phase_margin_deg integrator reset_tau_ns integrator gain_factor_k integrator
         tau_i_ns integrator oze_factor integrator vos_sigma_mv ota oze_sigma_mv integrator}
 
-    # memos: lookups, and passives per kit and corner
+    # memos: lookups, passives per kit and corner, operating points
     variable points
     array set points {}
     variable passives_memo
     array set passives_memo {}
+    variable solved
+    array set solved {}
 }
 
 proc ::nicktrim::predict::fail {message} {
@@ -446,6 +448,15 @@ proc ::nicktrim::predict::drain_capacitance {entry cdd_w} {
 # what the pair leaves over m4. The CMFB pair splits its tail so that
 # mc3 carries m3's current, which sets the output common mode (vcms).
 proc ::nicktrim::predict::operating_point {sizes tables corner topology} {
+    variable solved
+    set key [list [dict get $sizes ota] $tables $corner $topology]
+    if {![info exists solved($key)]} {
+        set solved($key) [settle $sizes $tables $corner $topology]
+    }
+    return $solved($key)
+}
+
+proc ::nicktrim::predict::settle {sizes tables corner topology} {
     variable bias
     variable settle
     variable rounds
@@ -645,6 +656,20 @@ proc ::nicktrim::predict::reset_tau {ron rin cf wu} {
     set b [expr {1.0 / ($rin * $cf)}]
     set sum [expr {$a + $b + $wu}]
     return [expr {2.0 / ($sum - sqrt($sum * $sum - 4 * $a * $wu))}]
+}
+
+# The OTA's half circuit driven at in, as in the integrator: loaded by
+# its Cf in series with Rin, the comparator and the sense string
+proc ::nicktrim::predict::loaded_ota {devices parts rin cf} {
+    variable comparator
+    set elements [half_ota $devices $parts in out 0]
+    lappend elements {v drive in 0 1.0} [list c out 0 $comparator] [list r out 0 [dict get $parts rsa]] \
+        [list c out 0 [dict get $parts csa]] [list c out load $cf] [list r load 0 $rin]
+    return $elements
+}
+
+proc ::nicktrim::predict::integrating_band {devices parts rin cf} {
+    return [band_gbw [loaded_ota $devices $parts $rin $cf] in out]
 }
 
 proc ::nicktrim::predict::gain_factor {gbw tau} {
@@ -882,10 +907,7 @@ proc ::nicktrim::predict::corner {sizes tables corner {folder ""}} {
     }
     # the gain factor from the OTA's gain in the integrating band, loaded
     # by its Cf in series with Rin, not from the loop unity (R18)
-    set elements [half_ota $devices $parts in out 0]
-    lappend elements {v drive in 0 1.0} [list c out 0 $comparator] [list r out 0 $rsense] \
-        [list c out 0 [dict get $parts csa]] [list c out load $cf] [list r load 0 $rin]
-    set gbw [band_gbw $elements in out]
+    set gbw [integrating_band $devices $parts $rin $cf]
     set tau [expr {$rin * $cf}]
     set k [gain_factor $gbw $tau]
     dict set figures gain_factor_k $k
