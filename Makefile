@@ -105,12 +105,15 @@ test: all
 	exit $$status
 
 # net pairs of every cell that the last sign-off run extracted; a figure
-# that misses its aim is printed, and an unreadable netlist fails
+# that misses its aim is printed, and an unreadable netlist fails, as does
+# an integrator summing node outside the wiring band that the sizes assumed
 EXTRACTED := build/signoff/subpath/netlists
 pairs:
 	@ls $(EXTRACTED)/*.spice > /dev/null
 	@status=0; for netlist in $(EXTRACTED)/*.spice; do \
-		tclsh bin/nicktrim pairs $$(basename $$netlist .spice) $$netlist || status=1; \
+		cell=$$(basename $$netlist .spice); band=; \
+		[ $$cell != integrator ] || band="--targets design/targets.tcl"; \
+		tclsh bin/nicktrim pairs $$cell $$netlist $$band || status=1; \
 	done; exit $$status
 
 unit:

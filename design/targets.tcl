@@ -81,11 +81,11 @@ integrator_network {
     # switch; pinned keeps cfa and rina as written and reports against them.
     plates {plates pinned from 4 to 8 aim 0.8e-3}
 
-    # Parasitic capacitance on each summing node, devices excluded, that
-    # the count is balanced over. The layout library's aim until the pair
-    # check reads a repaired layout; today's layout reads 59.0 and 54.2 fF,
-    # of which about 35 fF acts as grounded capacitance.
-    wiring {wiring 35e-15 band 15e-15 run {aim of the layout library, no repaired layout measured}}
+    # Parasitic capacitance on each summing node of the extracted
+    # integrator, devices excluded, that the count is balanced over, and
+    # the band either side. make pairs fails when a summing node leaves the
+    # band, and the figure is then renewed from that run (design review C3).
+    wiring {wiring 62.5e-15 band 15e-15 run {make pairs after signoff run at c41acc4: integrator sump 62.49 fF, sumn 62.10 fF}}
 
     # Edges of rst and rstb at the switch gates (10 to 90 %) and rstb's 50 %
     # crossing after rst's, per corner: the reset bench's ideal pulses

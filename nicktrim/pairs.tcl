@@ -224,6 +224,31 @@ proc ::nicktrim::pairs::row {kind nets values figure aim verdict} {
     return [dict create kind $kind nets $nets values $values figure $figure aim $aim verdict $verdict]
 }
 
+# The band of summing-node wiring that the sizes assumed, {CENTRE HALF} in
+# fF, from the wiring entry of the network's targets (design review C3)
+proc ::nicktrim::pairs::target_band {targets_path} {
+    set targets [::nicktrim::size::read_targets $targets_path]
+    if {![dict exists $targets integrator_network]} {
+        fail "'$targets_path' has no integrator_network targets"
+    }
+    dict for {name entry} [dict get $targets integrator_network] {
+        if {[lindex $entry 0] ne "wiring"} continue
+        set centre [lindex $entry 1]
+        set fields [lrange $entry 2 end]
+        if {![dict exists $fields band]} {
+            fail "'$targets_path': the wiring entry $name gives no band"
+        }
+        set half [dict get $fields band]
+        foreach value [list $centre $half] {
+            if {![::nicktrim::finite $value] || $value <= 0} {
+                fail "'$targets_path': the wiring entry $name needs positive farads, not '$value'"
+            }
+        }
+        return [list [expr {$centre * 1e15}] [expr {$half * 1e15}]]
+    }
+    fail "'$targets_path' has no wiring entry in integrator_network"
+}
+
 # Rows of one cell. band is {} or {CENTRE HALF} in fF, and a summing node
 # outside it fails; every other figure that misses its aim is a miss.
 proc ::nicktrim::pairs::check {netlist cell description {band {}}} {

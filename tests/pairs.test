@@ -240,4 +240,38 @@ test pairs-front-5 {a missing argument or an unknown option prints the usage} -b
         [lindex [front cell [file join $here inside.spice] --band 35] 0]
 } -result {2 2 2}
 
+# the band from the wiring entry of the network's targets (design review C3)
+proc targets_with {name wiring} {
+    set channel [open [file join $::root design targets.tcl]]
+    set text [read $channel]
+    close $channel
+    if {[regsub -line {^(\s+)wiring\s+\{.*\}\s*$} $text "\\1$wiring" text] != 1} {
+        error "no wiring line in design/targets.tcl"
+    }
+    return [makeFile $text $name]
+}
+
+test pairs-target-1 {the band is read from the wiring entry in fF} -body {
+    ::nicktrim::pairs::target_band [targets_with centred.tcl {wiring {wiring 35e-15 band 15e-15 run test}}]
+} -result {35.0 15.0}
+
+test pairs-target-2 {a summing node just inside the band read from the targets is met, and one just outside fails} -body {
+    set inside [front cell [file join $here inside.spice] --pairs [file join $here pairs.tcl] \
+        --targets [targets_with inside_band.tcl {wiring {wiring 36e-15 band 1.0011e-15 run test}}]]
+    set outside [front cell [file join $here inside.spice] --pairs [file join $here pairs.tcl] \
+        --targets [targets_with outside_band.tcl {wiring {wiring 36e-15 band 1.0009e-15 run test}}]]
+    list [lindex $inside 0] [lindex $outside 0] [lindex [split [lindex $outside 1] \n] end]
+} -result {0 1 {pairs: cell: 5 rows, 1 outside the band (band s)}}
+
+test pairs-target-3 {a wiring entry without a band, or with a band that is no positive number, fails} -body {
+    list [error_of {::nicktrim::pairs::target_band [targets_with no_band.tcl {wiring {wiring 35e-15 run test}}]}] \
+        [error_of {::nicktrim::pairs::target_band [targets_with bad_band.tcl {wiring {wiring 35e-15 band wide run test}}]}]
+} -match glob -result {{pairs: '*no_band.tcl': the wiring entry wiring gives no band} {pairs: '*bad_band.tcl': the wiring entry wiring needs positive farads, not 'wide'}}
+
+test pairs-target-4 {targets without a wiring entry fail, and so does a band given twice} -body {
+    set plain [targets_with no_wiring.tcl {# no wiring}]
+    list [error_of {::nicktrim::pairs::target_band $plain}] \
+        [lindex [front cell [file join $here inside.spice] --pairs [file join $here pairs.tcl] --band 35 1 --targets $plain] 0]
+} -match glob -result {{pairs: '*no_wiring.tcl' has no wiring entry in integrator_network} 2}
+
 cleanupTests
