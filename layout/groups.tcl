@@ -496,6 +496,120 @@ proc ::layout::draw_caprow {index group item dx dy} {
     }
 }
 
+# A block of one entry's plates, in rows of columns, as near square as the
+# count allows unless rows is given. Every top plate is bridged to its
+# neighbours on TopMetal1 and every bottom plate joined on one Metal5
+# sheet under the block, so the top net reaches the block at one pad
+# only and most of its metal lies over the bottom net rather than the
+# substrate. Both pads sit on the plate at the corner nearest the pads on
+# the block's side (left with a, right with b), the top plate's at that
+# side's edge and the bottom plate's at the other, as in a cap group.
+proc ::layout::plan_plates {side names {options {}}} {
+    variable plate_gap
+    variable plates_used
+    if {[llength $names] != 1} {
+        return -code error "layout: a block of plates holds one entry, not '$names'"
+    }
+    if {$side ni {a b}} {
+        return -code error "layout: the side of a block of plates is a or b, not '$side'"
+    }
+    foreach key [dict keys $options] {
+        if {$key ni {rows facing}} {
+            return -code error "layout: unknown option '$key' of a block of plates"
+        }
+    }
+    set name [lindex $names 0]
+    set entry [entry $name]
+    set count [dict get $entry units]
+    set rows [expr {[dict exists $options rows] ? [dict get $options rows] : int(ceil(sqrt($count)))}]
+    set facing [expr {[dict exists $options facing] ? [dict get $options facing] : "down"}]
+    if {![string is entier -strict $rows] || $rows < 1 || $rows > $count} {
+        return -code error "layout: $name has $count plates, which cannot fill '$rows' rows"
+    }
+    if {$facing ni {up down}} {
+        return -code error "layout: the pads of a block of plates face up or down, not '$facing'"
+    }
+    set columns [expr {($count + $rows - 1) / $rows}]
+    set cell [make cap_cmim w [dict get $entry w] l [dict get $entry l]]
+    lassign [bounds $cell] x0 y0 x1 y1
+    set half_x [expr {($x1 - $x0) / 2.0}]
+    set half_y [expr {($y1 - $y0) / 2.0}]
+    dict incr plates_used $name $count
+    set width [expr {$columns * 2 * $half_x + ($columns - 1) * $plate_gap}]
+    set height [expr {$rows * 2 * $half_y + ($rows - 1) * $plate_gap + 2.92}]
+    set items [list [list plates $name $cell $half_x $half_y $rows $columns $count $side $facing [nodes $name]]]
+    return [dict create items $items rings {} wells {} outline [list 0 0 $width $height] \
+        nets [lsort -unique [nodes $name]] toward $facing]
+}
+
+proc ::layout::draw_plates {index group item dx dy} {
+    variable plate_gap
+    lassign $item type label cell half_x half_y rows columns count side facing nodes
+    lassign $nodes top bottom
+    set pitch_x [expr {2 * $half_x + $plate_gap}]
+    set pitch_y [expr {2 * $half_y + $plate_gap}]
+    set sign [expr {$facing eq "up" ? 1 : -1}]
+    set span [expr {$rows * 2 * $half_y + ($rows - 1) * $plate_gap}]
+    set low [expr {$facing eq "up" ? $dy : $dy + 2.92}]
+
+    # plates fill the row nearest the pads first, each row from the
+    # corner of the pads; column 0 is that corner's
+    set places {}
+    for {set number 0} {$number < $count} {incr number} {
+        set row [expr {$number / $columns}]
+        set column [expr {$number % $columns}]
+        set across [expr {$side eq "a" ? $column : $columns - 1 - $column}]
+        set up [expr {$facing eq "up" ? $rows - 1 - $row : $row}]
+        set x [expr {$dx + $half_x + $across * $pitch_x}]
+        set y [expr {$low + $half_y + $up * $pitch_y}]
+        place $cell $x $y
+        dict set places [list $row $column] [list $x $y]
+    }
+    set right [expr {$dx + $columns * $pitch_x - $plate_gap}]
+    paint_box m5 $dx $low $right [expr {$low + $span}]
+    obstacle m4 plate $dx [expr {$low + ($sign < 0 ? 0.5 : 0)}] $right [expr {$low + $span - ($sign > 0 ? 0.5 : 0)}]
+
+    # TopMetal1 bridges to the next plate along each row and column
+    set inset [expr {$half_x - 0.8 - 0.82}]
+    dict for {place centre} $places {
+        lassign $place row column
+        lassign $centre x y
+        foreach next [list [list $row [expr {$column + 1}]] [list [expr {$row + 1}] $column]] {
+            if {![dict exists $places $next]} continue
+            lassign [dict get $places $next] nx ny
+            if {$ny == $y} {
+                paint_box m6 [expr {min($x, $nx) + $inset}] [expr {$y - 0.82}] [expr {max($x, $nx) - $inset}] [expr {$y + 0.82}]
+            } else {
+                set reach [expr {$half_y - 0.8 - 0.82}]
+                paint_box m6 [expr {$x - 0.82}] [expr {min($y, $ny) + $reach}] [expr {$x + 0.82}] [expr {max($y, $ny) - $reach}]
+            }
+        }
+    }
+
+    # the pads on the corner plate: the top's TopMetal1 tab down to metal4
+    # at the outer edge, the bottom's Metal5 foot at the inner edge
+    lassign [dict get $places {0 0}] x
+    set edge [expr {$facing eq "up" ? $low + $span : $low}]
+    set pad [expr {$edge + $sign * 2.1}]
+    set rise [expr {$edge + $sign * 0.6}]
+    set outward [expr {$side eq "a" ? -1 : 1}]
+    set tab [expr {$x + $outward * $inset}]
+    paint_box m6 [expr {$tab - 0.82}] [expr {min($edge - $sign * 1.0, $pad + $sign * 0.82)}] \
+        [expr {$tab + 0.82}] [expr {max($edge - $sign * 1.0, $pad + $sign * 0.82)}]
+    paint_box m5 [expr {$tab - 0.5}] [expr {$pad - 0.5}] [expr {$tab + 0.5}] [expr {$pad + 0.5}]
+    wire m4 $top [expr {$tab - 0.3}] [expr {$pad - 0.3}] [expr {$tab + 0.3}] [expr {$pad + 0.3}]
+    cut via5 $tab $pad
+    cut via4 $tab $pad
+    terminal $index $top m4 $tab $tab $pad 0 $facing
+
+    set foot [expr {$x - $outward * ($half_x - 1.1)}]
+    paint_box m5 [expr {$foot - 0.5}] [expr {min($edge - $sign * 0.5, $rise + $sign * 0.4)}] \
+        [expr {$foot + 0.5}] [expr {max($edge - $sign * 0.5, $rise + $sign * 0.4)}]
+    wire m4 $bottom [expr {$foot - 0.3}] [expr {$rise - 0.3}] [expr {$foot + 0.3}] [expr {$rise + 0.3}]
+    cut via4 $foot $rise
+    terminal $index $bottom m4 $foot $foot $rise 1 $facing
+}
+
 # A finished child cell: its GDS read-only, its routed shapes as
 # obstacles and its pins as terminals. map renames a child's net to the
 # parent's; the child's other inner nets keep to themselves.
@@ -536,6 +650,7 @@ proc ::layout::plan_cell {name map} {
     set outline [list [dict get $bounds x0] [dict get $bounds y0] [dict get $bounds x1] [dict get $bounds y1]]
     set sides {}
     foreach pin $pins {
+        if {[dict get $pin side] in {left right}} continue
         dict lappend sides [dict get $pin net] [expr {[dict get $pin side] eq "top" ? "up" : "down"}]
     }
     set nets [lsort -unique [lmap pin $pins {dict get $pin net}]]
@@ -562,6 +677,25 @@ proc ::layout::draw_child {index group item dx dy} {
             lappend shapes($layer) [list $net [expr {$x0 + $dx}] [expr {$y0 + $dy}] [expr {$x1 + $dx}] [expr {$y1 + $dy}]]
         }
     }
+    # A pin on the child's left or right side carries on straight out of
+    # the parent's same side.
+    set edged {}
+    foreach pin $pins {
+        set side [dict get $pin side]
+        if {$side ni {left right}} {
+            lappend edged $pin
+            continue
+        }
+        set net [dict get $pin net]
+        if {[side_pin $net] ne $side} {
+            return -code error "layout: pin $net of $name leaves by its $side side, and the parent does not pin $net on that side"
+        }
+        dict with pin {
+            terminal $index $net m2 [expr {$x0 + $dx}] [expr {$x1 + $dx}] [expr {$y + $dy}]
+        }
+    }
+    set pins $edged
+
     # A pin that faces an edge of the parent with no track of its net is
     # left out when the child pins the same net on its other side.
     set reachable [lmap pin $pins {
@@ -601,6 +735,7 @@ proc ::layout::plan_group {group {centre 0}} {
         resarray { return [plan_resarray [lindex $names 0]] }
         cap      { return [plan_cap [lindex $names 0] [lindex $names 1]] }
         caprow   { return [plan_caprow {*}$names] }
+        plates   { return [plan_plates {*}$names] }
         cell     { return [plan_cell [lindex $names 0] [lindex $names 1]] }
     }
     return -code error "layout: unknown group type '$type'"
@@ -838,13 +973,13 @@ proc ::layout::mirror_group {group} {
             }
             return $result
         }
-        res - cap {
+        res - cap - plates {
             lassign $args side names
             set other [dict get {a b b a} $side]
             if {$type eq "cap"} {
                 set names [lreverse $names]
             }
-            return [list $type $other [twins_of $names]]
+            return [list $type $other [twins_of $names] {*}[lrange $args 2 end]]
         }
         resarray {
             return [list resarray [twins_of [lindex $args 0]]]
@@ -870,7 +1005,7 @@ proc ::layout::mirror_group {group} {
 proc ::layout::twin_group {group} {
     set args [lassign $group type]
     switch -- $type {
-        mos - res - cap {
+        mos - res - cap - plates {
             return [lreplace $group 2 2 [twins_of [lindex $group 2]]]
         }
         centroid {

@@ -1,14 +1,19 @@
 # Integrator floorplan: the finished network over the finished OTA, joined
-# in the channel between them. The inputs and clocks are pinned at the top,
-# away from the OTA, and the supplies are strapped at both sides.
+# in the channel between them, where the network's summing nodes drop
+# onto the OTA's inputs. The clocks are pinned at the top, the inputs
+# leave by the sides as the network's do, and the supplies are strapped
+# at both sides.
 source layout/library.tcl
 
 ::layout::begin integrator
 set ::layout::quiet {sump sumn inp inn}
 set ::layout::noisy {rst rstb}
 set ::layout::heavy {vdd vss outp outn}
+set ::layout::guarded 1
 ::layout::strap {vdd vss}
-::layout::pins top {inp inn rst rstb}
+::layout::pins top {vdd vss rst rstb}
+::layout::pins left {inn}
+::layout::pins right {inp}
 
 ::layout::row network {{cell integrator_network {}}}
 ::layout::row ota {{cell ota {inp sump inn sumn sensep outp sensen outn}}}

@@ -1,24 +1,25 @@
-# Integrator network floorplan: the reset switches and input resistors,
-# then the feedback plates of both halves interleaved over two rows, as
-# many as the sizes give. The inputs and clocks leave at the top, and the
-# summing nodes and outputs at the bottom, towards the OTA.
+# Integrator network floorplan, mirrored about x = 0 with the b half on
+# the left, where the OTA has outp. Each half's plates form one block
+# beside its transmission gate, and the input resistors lie in the bottom
+# row, right above the OTA's inputs. The summing nodes and outputs leave
+# at the bottom, the clocks at the top and the inputs at the sides.
 source layout/library.tcl
 
 ::layout::begin integrator_network
 set ::layout::quiet {sump sumn inp inn}
 set ::layout::noisy {rst rstb}
 set ::layout::heavy {vdd vss outp outn}
-::layout::pins top {vss inp inn rst rstb}
+set ::layout::guarded 1
+::layout::mirror {sump sumn inp inn outp outn}
+::layout::pins top {vdd vss rst rstb}
 ::layout::pins bottom {vdd vss sump sumn outp outn}
-::layout::toward up {rst rstb inp inn}
+::layout::pins left {inn}
+::layout::pins right {inp}
+::layout::toward up {rst rstb}
+::layout::toward down {sump sumn outp outn}
 
-# room beside the plates for the risers of the summing nodes, outputs and supplies
-set ::layout::plate_side 8.0
-
-::layout::row switches {{tgate {swna swpa}} {resarray {rina rinb}} {tgate {swpb swnb}}}
-lassign [::layout::plate_rows cfa cfb] upper lower
-::layout::row upper [list [list caprow $upper {outn outp}]]
-::layout::row lower [list [list caprow $lower {outp outn} down]]
+::layout::row switches {{plates b {cfb}} {tgate {swnb swpb}} {tgate {swpa swna}} {plates a {cfa}}}
+::layout::row input {{res b {rinb}} {res a {rina}}}
 
 ::layout::finish
 quit -noprompt

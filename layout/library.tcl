@@ -66,10 +66,16 @@ namespace eval ::layout {
     variable heavy {}
     variable shield vss
 
+    # a guarded cell keeps a grounded track on both sides of every quiet
+    # track, so that a summing node or an input never lies beside the
+    # other half's, an output or a clock
+    variable guarded 0
+
     variable cell ""
     variable rows {}
     # nets labelled on a channel along the top or bottom edge, for a
-    # parent cell to reach, and nets sent up or down from their rows
+    # parent cell to reach, nets that leave straight out of a side, and
+    # nets sent up or down from their rows
     variable pins {}
     variable towards {}
 }

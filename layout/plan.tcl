@@ -239,3 +239,100 @@ proc ::layout::cuts_for {net} {
     variable heavy
     return [expr {$net in $heavy ? 2 : 1}]
 }
+
+# Slots of a guarded channel, top first. Every quiet slot gets a grounded
+# track on each side where another track lies there, so that no quiet
+# track has a clock, an output or another half's quiet net beside it. The
+# supplies nearest the quiet slots are moved between them, except the
+# outer supply of an edge channel, and a missing supply is added; a
+# channel that still has too few fails.
+proc ::layout::guard_slots {slots {edge ""}} {
+    variable shield
+    set quiet_at {}
+    set index 0
+    foreach slot $slots {
+        foreach net $slot {
+            if {[class_of $net] eq "quiet"} {
+                lappend quiet_at $index
+                break
+            }
+        }
+        incr index
+    }
+    if {![llength $quiet_at]} {
+        return $slots
+    }
+    set first [lindex $quiet_at 0]
+    set last [lindex $quiet_at end]
+    set quiet [lmap index $quiet_at {lindex $slots $index}]
+    set before {}
+    set after {}
+    set index 0
+    foreach slot $slots {
+        if {$index < $first} {
+            lappend before $slot
+        } elseif {$index > $last || ($index > $first && $index ni $quiet_at)} {
+            # a plain slot among the quiet ones goes after them
+            lappend after $slot
+        }
+        incr index
+    }
+
+    # supplies by distance from the quiet slots; an edge channel keeps
+    # its outer one
+    set outer [expr {$edge eq "top" ? [lindex $slots 0] : ($edge eq "bottom" ? [lindex $slots end] : "")}]
+    set candidates {}
+    set count [llength $before]
+    foreach slot $before distance [lreverse [range 1 [expr {$count + 1}]]] {
+        if {[llength $slot] == 1 && [class_of [lindex $slot 0]] eq "shield" && $slot ne $outer} {
+            lappend candidates [list $slot before $distance]
+        }
+    }
+    set distance 0
+    foreach slot $after {
+        incr distance
+        if {[llength $slot] == 1 && [class_of [lindex $slot 0]] eq "shield" && $slot ne $outer} {
+            lappend candidates [list $slot after $distance]
+        }
+    }
+    set candidates [lsort -integer -index 2 $candidates]
+    set present [concat {*}$slots]
+    foreach net [list $shield [expr {$shield eq "vss" ? "vdd" : "vss"}]] {
+        if {$net ni $present} {
+            lappend candidates [list [list $net] added 2000]
+        }
+    }
+
+    # one guard between quiet slots, then one on each side where a track
+    # other than a supply would lie
+    set middle [list [lindex $quiet 0]]
+    foreach slot [lrange $quiet 1 end] {
+        lappend middle [take_guard $slots] $slot
+    }
+    set last_before [lindex $before end]
+    if {[llength $before] && !([llength $last_before] == 1 && [class_of [lindex $last_before 0]] eq "shield")} {
+        set middle [linsert $middle 0 [take_guard $slots]]
+    }
+    set first_after [lindex $after 0]
+    if {[llength $after] && !([llength $first_after] == 1 && [class_of [lindex $first_after 0]] eq "shield")} {
+        lappend middle [take_guard $slots]
+    }
+    return [concat $before $middle $after]
+}
+
+# The nearest supply left for guard_slots, taken out of the slots before
+# or after the quiet ones
+proc ::layout::take_guard {slots} {
+    upvar 1 candidates candidates before before after after
+    if {![llength $candidates]} {
+        return -code error "layout: a guarded channel of [join [lmap slot $slots {join $slot /}] { }] has too few supplies to keep its quiet tracks apart"
+    }
+    set candidates [lassign $candidates chosen]
+    lassign $chosen slot from
+    if {$from eq "before"} {
+        set before [lsearch -all -inline -not -exact $before $slot]
+    } elseif {$from eq "after"} {
+        set after [lsearch -all -inline -not -exact $after $slot]
+    }
+    return $slot
+}

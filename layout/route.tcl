@@ -57,13 +57,25 @@ proc ::layout::row {name groups} {
 }
 
 # Nets that get a track in a channel along the top or bottom edge, where
-# their ports are labelled
+# their ports are labelled. A net pinned on the left or right side takes
+# no track: its one terminal leaves straight out of that side on metal2.
 proc ::layout::pins {side nets} {
     variable pins
-    if {$side ni {top bottom}} {
-        return -code error "layout: pins go on the top or bottom edge, not '$side'"
+    if {$side ni {top bottom left right}} {
+        return -code error "layout: pins go on the top, bottom, left or right edge, not '$side'"
     }
     dict set pins $side $nets
+}
+
+# The side, left or right, that a net leaves by, or nothing
+proc ::layout::side_pin {net} {
+    variable pins
+    foreach side {left right} {
+        if {[dict exists $pins $side] && $net in [dict get $pins $side]} {
+            return $side
+        }
+    }
+    return ""
 }
 
 # Rows side by side across x, the middle group centred on x = 0
@@ -415,6 +427,10 @@ proc ::layout::finish {} {
     route_stubs
     route_risers
     set report [lay_tracks]
+    lappend report {*}[route_sides]
+    if {$::layout::guarded} {
+        lappend report guarded
+    }
     draw_cuts
     label_ports
     write_cell $report
@@ -539,6 +555,7 @@ proc ::layout::plan_channels {} {
             set ringed [lmap ring [dict get $plan rings] {lindex $ring 1}]
             foreach net [dict get $plan nets] {
                 dict lappend net_sides $net $side
+                if {[side_pin $net] ne ""} continue
                 # In two lines, a net found on one side of the row only
                 # leaves both lines that way; a supply, and a net found on
                 # both sides, leave each line on its own side.
@@ -642,7 +659,11 @@ proc ::layout::plan_channels {} {
             set order [lsearch -all -inline -not -exact $order $guard]
             set order [expr {$edge eq "top" ? [concat $order [list $guard]] : [concat [list $guard] $order]}]
         }
-        dict set channel_nets $channel [slots $order $shares]
+        set channel_slots [slots $order $shares]
+        if {$::layout::guarded} {
+            set channel_slots [guard_slots $channel_slots $edge]
+        }
+        dict set channel_nets $channel $channel_slots
     }
 }
 
@@ -883,6 +904,7 @@ proc ::layout::route_stubs {} {
     set number 0
     foreach terminal $terminals {
         lassign $terminal index net layer low high y count toward carries optional
+        if {[side_pin $net] ne ""} continue
         set channel [terminal_channel $index $net $toward]
         set net [routed_net $index $net $carries $toward]
         if {![dict exists $tracks $channel $net]} {
@@ -1114,6 +1136,85 @@ proc ::layout::route_risers {} {
     }
 }
 
+# The cell's outer edge on a side: the groups' span, and the straps
+# beyond it
+proc ::layout::side_edge {side} {
+    variable straps
+    variable strap_width
+    variable strap_gap
+    variable cell_x0
+    variable cell_x1
+    set beyond [expr {[llength $straps] * ($strap_width + $strap_gap)}]
+    return [expr {$side eq "left" ? $cell_x0 - $beyond : $cell_x1 + $beyond}]
+}
+
+# Nets pinned on a side: each one's terminal rises to metal2 and runs
+# straight out to the cell's edge at its own height, past no other group
+# of its row. In a mirrored cell a net's twin leaves by the other side.
+# Returns the report's pin lines.
+proc ::layout::route_sides {} {
+    variable terminals
+    variable rows
+    variable mirrored
+    variable label_at
+    variable pins
+    set report {}
+    set found {}
+    foreach terminal $terminals {
+        lassign $terminal index net layer low high y
+        set side [side_pin $net]
+        if {$side eq ""} continue
+        if {[dict exists $found $net]} {
+            return -code error "layout: $net is pinned on the $side side and has more than one terminal"
+        }
+        dict set found $net 1
+        if {$mirrored && [twin $net] ne $net && [side_pin [twin $net]] ne [dict get {left right right left} $side]} {
+            return -code error "layout: $net leaves by the $side side, so its twin [twin $net] must leave by the other"
+        }
+        if {$layer ni {m1 m2}} {
+            return -code error "layout: the terminal of $net on $layer cannot leave by a side"
+        }
+        set x [expr {$side eq "left" ? $low : $high}]
+        set edge [side_edge $side]
+        set reach [expr {$side eq "left" ? $x + 0.19 : $x - 0.19}]
+        set strip [list [expr {min($reach, $edge)}] [expr {$y - 0.21}] [expr {max($reach, $edge)}] [expr {$y + 0.21}]]
+
+        # other groups of the row between the terminal and the edge
+        dict for {name info} $rows {
+            if {[dict get $info index] != $index} continue
+            foreach plan [dict get $info plans] shift [dict get $info shifts] {
+                lassign [shift [dict get $plan outline] [lindex $shift 0] [expr {[lindex $shift 1] + [dict get $info y]}]] x0 y0 x1 y1
+                if {$y < $y0 || $y > $y1} continue
+                if {($side eq "left" && $x1 < $x) || ($side eq "right" && $x0 > $x)} {
+                    return -code error [format "layout: %s would leave by the %s side at y %.3f across a group of row %s" $net $side $y $name]
+                }
+            }
+        }
+        if {![clear m2 $net {*}$strip $strip]} {
+            return -code error [format "layout: no room for %s to leave by the %s side at y %.3f, near %s" $net $side $y [blockers $strip]]
+        }
+        if {$layer eq "m1"} {
+            paint_box m1 {*}[pad_box 1 $x $y]
+            cut via1 $x $y
+        }
+        wire m2 $net {*}$strip
+        set label_at($net) [list [expr {$side eq "left" ? $edge + 0.5 : $edge - 0.5}] $y m2]
+        lappend report [format "pin %s %s %.3f %.3f %.3f" $net $side [lindex $strip 0] [lindex $strip 2] $y]
+    }
+    set sided {}
+    foreach side {left right} {
+        if {[dict exists $pins $side]} {
+            lappend sided {*}[dict get $pins $side]
+        }
+    }
+    foreach net $sided {
+        if {![dict exists $found $net]} {
+            return -code error "layout: $net is pinned on a side and has no terminal"
+        }
+    }
+    return $report
+}
+
 # The straps of the supplies, as net, left box and right box, outside the
 # groups' span and innermost first
 proc ::layout::strap_boxes {} {
@@ -1343,9 +1444,9 @@ proc ::layout::label_ports {} {
         if {![info exists label_at($net)]} {
             return -code error "layout: port $net has no track"
         }
-        lassign $label_at($net) x y
+        lassign $label_at($net) x y layer
         box [um $x] [um $y] [um $x] [um $y]
-        label $net c metal3
+        label $net c [expr {$layer eq "m2" ? "metal2" : "metal3"}]
         select area label
         port make $number
         incr number

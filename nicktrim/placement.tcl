@@ -4,7 +4,7 @@ namespace eval ::nicktrim::placement {
     variable device_fields {group label kind x y w drain gate source bulk}
     variable track_fields {channel net y class}
     variable classes {quiet noisy shield plain}
-    variable types {mos centroid tgate res resarray cap caprow cell}
+    variable types {mos centroid tgate res resarray cap caprow plates cell}
 
     # Sums of decimals in doubles can land a few ulps past an exact grid
     # step, so a centroid offset may exceed the step by this much, in um.
@@ -46,6 +46,7 @@ proc ::nicktrim::placement::read {path} {
     set twins [dict create]
     set currents [dict create]
     set rings {}
+    set guarded 0
     set lines {}
     set number 0
     foreach line [split $text \n] {
@@ -64,7 +65,8 @@ proc ::nicktrim::placement::read {path} {
             twin { set names {a b} }
             current { set names {channel net} }
             ring { set names {net x y channel track ties} }
-            default { fail "$where is not a group, device, track, pin, shape, twin, current, ring or bounds line: '$kind'" }
+            guarded { set names {} }
+            default { fail "$where is not a group, device, track, pin, shape, twin, current, ring, guarded or bounds line: '$kind'" }
         }
         set count [llength [lrange $fields 1 end]]
         if {$count != [llength $names]} {
@@ -83,8 +85,8 @@ proc ::nicktrim::placement::read {path} {
                 }
                 set bounds $entry
             } elseif {$kind eq "pin"} {
-                if {[dict get $entry side] ni {top bottom}} {
-                    fail "$where: pin side '[dict get $entry side]' is not top or bottom"
+                if {[dict get $entry side] ni {top bottom left right}} {
+                    fail "$where: pin side '[dict get $entry side]' is not top, bottom, left or right"
                 }
                 lappend pins $entry
             } else {
@@ -109,6 +111,11 @@ proc ::nicktrim::placement::read {path} {
             } else {
                 dict set currents [list [dict get $entry channel] [dict get $entry net]] 1
             }
+            continue
+        }
+
+        if {$kind eq "guarded"} {
+            set guarded 1
             continue
         }
 
@@ -185,7 +192,7 @@ proc ::nicktrim::placement::read {path} {
         fail "'$path' holds no device and no group"
     }
     return [dict create devices $devices tracks $tracks groups $groups pins $pins shapes $shapes bounds $bounds twins $twins \
-        currents $currents rings $rings]
+        currents $currents rings $rings guarded $guarded]
 }
 
 # Width-weighted centroids of the labels that must share one. In a group
@@ -270,7 +277,9 @@ proc ::nicktrim::placement::check_dummies {report} {
     }
 }
 
-# A noisy track must not lie directly beside a quiet one in a channel
+# A noisy track must not lie directly beside a quiet one in a channel. In
+# a guarded cell a quiet track has only supplies beside it, its twin at
+# its own height aside.
 proc ::nicktrim::placement::check_tracks {report} {
     set channels [dict create]
     foreach track [dict get $report tracks] {
@@ -294,6 +303,24 @@ proc ::nicktrim::placement::check_tracks {report} {
             }
             if {$pair eq {quiet noisy}} {
                 fail "channel $lane: noisy track $high lies directly beside quiet track $low"
+            }
+        }
+        if {![dict exists $report guarded] || ![dict get $report guarded]} continue
+        set levels {}
+        foreach track $sorted {
+            dict lappend levels [dict get $track y] $track
+        }
+        set heights [dict keys $levels]
+        foreach lower [lrange $heights 0 end-1] upper [lrange $heights 1 end] {
+            foreach {here there} [list $lower $upper $upper $lower] {
+                foreach track [dict get $levels $here] {
+                    if {[dict get $track class] ne "quiet"} continue
+                    foreach other [dict get $levels $there] {
+                        if {[dict get $other class] ne "shield"} {
+                            fail "channel $lane: [dict get $other class] track [dict get $other net] lies beside quiet track [dict get $track net] in a guarded cell"
+                        }
+                    }
+                }
             }
         }
     }
