@@ -847,15 +847,23 @@ proc ::layout::draw_mos {index group item dx dy} {
         return
     }
 
-    foreach {net level} [list $source $low $drain $high] parity {0 1} {
+    # A quiet drain that leaves below the row takes the low bar, so that
+    # its stub does not run down the device past the source bar.
+    set lower $source
+    if {[class_of $drain] eq "quiet" && [class_of $source] ne "quiet"
+            && [terminal_channel $index $drain [facing_of $index $drain $facing]] == $index} {
+        set lower $drain
+    }
+    foreach net [list $source $drain] parity {0 1} {
+        set level [expr {$net eq $lower ? $low : $high}]
         set centers {}
         for {set finger $parity} {$finger <= $nf} {incr finger 2} {
             lappend centers [expr {$left + 0.15 + $finger * $pitch}]
         }
-        # The source bar spans the whole device, so that its terminal has
+        # The low bar spans the whole device, so that its terminal has
         # room, unless the diffusion is too narrow to keep the two bars
-        # apart. The drain bar stays under the gate contact's free edge.
-        if {$parity == 0 && $wf >= $::layout::spanning} {
+        # apart. The high bar stays under the gate contact's free edge.
+        if {$level == $low && $wf >= $::layout::spanning} {
             set x0 [expr {$left + 0.15 - 0.2}]
             set x1 [expr {$left + 0.15 + $nf * $pitch + 0.2}]
         } else {

@@ -242,6 +242,57 @@ test layout-slots-1 {twins that cross the axis nest between two supplies, and tw
     set ::layout::net_sides {}
 } -result {tail vdd x1a outp outn x1b vss {sp sn}}
 
+test layout-guard-1 {a guarded channel moves a supply between the outputs and the summing nodes, on an inner channel and the bottom edge} -setup {
+    set ::layout::quiet {sump sumn}
+} -body {
+    list [::layout::guard_slots {vdd vss {outp outn} {sump sumn}}] [::layout::guard_slots {{sump sumn} {outp outn} vdd vss} bottom]
+} -cleanup {
+    set ::layout::quiet {}
+} -result {{vdd {outp outn} vss {sump sumn}} {{sump sumn} vdd {outp outn} vss}}
+
+test layout-guard-2 {quiet nets of two halves that do not share a height get a supply between them too, the nearest supplies first} -setup {
+    set ::layout::quiet {sump sumn}
+} -body {
+    ::layout::guard_slots {vcm outp vss:taps vss vdd sump sumn}
+} -cleanup {
+    set ::layout::quiet {}
+} -result {vcm outp vss:taps vss sump vdd sumn}
+
+test layout-guard-3 {a missing supply is added, and a channel with none left fails without taking an edge's outer supply} -setup {
+    set ::layout::quiet {sump sumn inp}
+    set ::layout::noisy {rst}
+} -body {
+    list [::layout::guard_slots {outp sump}] [::layout::guard_slots {vss rst outp sump} top] \
+        [error_of {::layout::guard_slots {vss rst vdd outp sump sumn inp} top}]
+} -cleanup {
+    set ::layout::quiet {}
+    set ::layout::noisy {}
+} -result {{outp vss sump} {vss rst outp vdd sump} {layout: a guarded channel of vss rst vdd outp sump sumn inp has too few supplies to keep its quiet tracks apart}}
+
+test layout-guard-4 {a channel without quiet nets is left as it is} -setup {
+    set ::layout::noisy {rst rstb}
+} -body {
+    ::layout::guard_slots {vss rst rstb vdd} top
+} -cleanup {
+    set ::layout::noisy {}
+} -result {vss rst rstb vdd}
+
+test layout-plates-1 {a block of plates mirrors to the other side with its twin and keeps its options} -body {
+    with_twins {cfa cfb} {
+        list [::layout::mirror_group {plates b {cfb} {rows 2}}] [::layout::twin_group {plates b {cfb}}]
+    }
+} -result {{plates a cfa {rows 2}} {plates b cfa}}
+
+test layout-plates-2 {a block of two entries, an unknown side or option, rows past the count and pads facing sideways fail} -setup {
+    set ::layout::parts {cfa {device cap_cmim w 5 l 5 units 3} cfb {device cap_cmim w 5 l 5 units 3}}
+} -body {
+    list [error_of {::layout::plan_plates a {cfa cfb}}] [error_of {::layout::plan_plates c {cfa}}] \
+        [error_of {::layout::plan_plates a {cfa} {columns 2}}] [error_of {::layout::plan_plates a {cfa} {rows 4}}] \
+        [error_of {::layout::plan_plates a {cfa} {rows 0}}] [error_of {::layout::plan_plates a {cfa} {facing left}}]
+} -cleanup {
+    set ::layout::parts {}
+} -result {{layout: a block of plates holds one entry, not 'cfa cfb'} {layout: the side of a block of plates is a or b, not 'c'} {layout: unknown option 'columns' of a block of plates} {layout: cfa has 3 plates, which cannot fill '4' rows} {layout: cfa has 3 plates, which cannot fill '0' rows} {layout: the pads of a block of plates face up or down, not 'left'}}
+
 # Small floorplans drawn in Magic. planted is Tcl that replaces a piece of
 # the library, to show that the check catches the broken rule.
 
@@ -257,6 +308,21 @@ set floorplans {
         ::layout::pins top {vdd vss inp inn outp outn bias pbias cm}
         ::layout::row pair {{centroid n {ma mb mt} {lines 2 counts {mt 4}}}}
         ::layout::row loads {{res a {ra}} {centroid p {pa pb} {lines 2}} {res b {rb}}}
+    }
+    switched {
+        set ::layout::quiet {sump sumn inp inn}
+        set ::layout::noisy {rst rstb}
+        set ::layout::heavy {vdd vss outp outn}
+        set ::layout::guarded 1
+        ::layout::mirror {sump sumn inp inn outp outn}
+        ::layout::pins top {vdd vss rst rstb}
+        ::layout::pins bottom {vdd vss sump sumn outp outn}
+        ::layout::pins left {inn}
+        ::layout::pins right {inp}
+        ::layout::toward up {rst rstb}
+        ::layout::toward down {sump sumn outp outn}
+        ::layout::row switches {{plates b {cfb} {rows 2}} {tgate {swnb swpb}} {tgate {swpa swna}} {plates a {cfa} {rows 2}}}
+        ::layout::row input {{res b {rinb}} {res a {rina}}}
     }
     clocked {
         set ::layout::quiet {sum}
@@ -389,5 +455,63 @@ test layout-draw-12 {a row whose right-hand group is not the mirror of its left 
         }
     }
 } -result {error {layout: row loads is not a mirror image: 'res a {rb}' should read 'res b rb' to mirror 'res a {ra}'}}
+
+# the lowest metal2 of each net within 2 um of x
+proc bars_near {report x nets} {
+    lmap net $nets {
+        set low 1e9
+        foreach shape [dict get $report shapes] {
+            if {[dict get $shape layer] eq "m2" && [dict get $shape net] eq $net
+                    && abs(([dict get $shape x0] + [dict get $shape x1]) / 2.0 - $x) < 2} {
+                set low [expr {min($low, [dict get $shape y0])}]
+            }
+        }
+        set low
+    }
+}
+
+test layout-draw-13 {a guarded, mirrored network is drawn clean: blocks of three plates, every quiet track between supplies, the inputs leaving by mirrored sides} -body {
+    lassign [drawn switched switched] path count
+    set report [::nicktrim::placement::read $path]
+    set sides [lmap pin [dict get $report pins] {
+        if {[dict get $pin side] ni {left right}} continue
+        list [dict get $pin net] [dict get $pin side] [expr {[dict get $pin x0] + [dict get $pin x1]}] [dict get $pin y]
+    }]
+    list $count [::nicktrim::placement::check $path] [dict get $report guarded] [lmap side $sides {lrange $side 0 1}] \
+        [expr {abs([lindex $sides 0 2] + [lindex $sides 1 2]) < 1e-6 && [lindex $sides 0 3] == [lindex $sides 1 3]}]
+} -result {0 {placement: 4 devices, 0 pairs, 16 tracks, no fault} 1 {{inn left} {inp right}} 1}
+
+test layout-draw-14 {a switch's summing node, a quiet drain that leaves below, takes the low bar and its output the high one} -body {
+    set report [::nicktrim::placement::read [file join $folder switched placement.txt]]
+    set result {}
+    foreach device [dict get $report devices] {
+        lassign [bars_near $report [dict get $device x] [list [dict get $device drain] [dict get $device source]]] drain source
+        lappend result [dict get $device label] [expr {$drain < $source}]
+    }
+    set result
+} -result {swnb 1 swpb 1 swna 1 swpa 1}
+
+test layout-draw-15 {the same network without its guards puts an output beside a summing node, which fails} -body {
+    lassign [drawn switched unguarded {proc ::layout::guard_slots {slots {edge ""}} { return $slots }}] path
+    error_of {::nicktrim::placement::check_tracks [::nicktrim::placement::read $path]}
+} -match glob -result {placement: channel *: * track * lies beside quiet track sum* in a guarded cell}
+
+test layout-draw-16 {both inputs pinned on one side, and an input whose way out crosses another group of its row, are refused} -body {
+    list [drawn switched oneside {
+        rename ::layout::pins ::layout::pins_kept
+        proc ::layout::pins {side nets} {
+            ::layout::pins_kept $side [expr {$side eq "left" ? {inn inp} : ($side eq "right" ? {} : $nets)}]
+        }
+    }] [drawn switched blocked {
+        rename ::layout::row ::layout::row_kept
+        proc ::layout::row {name groups} {
+            if {$name eq "switches"} {
+                ::layout::row_kept $name [list [lindex $groups 0] [lindex $groups 3]]
+            } else {
+                ::layout::row_kept $name [list {tgate {swnb swpb}} {*}$groups {tgate {swpa swna}}]
+            }
+        }
+    }]
+} -match glob -result {{error {layout: inn leaves by the left side, so its twin inp must leave by the other}} {error {layout: inn would leave by the left side at y * across a group of row input}}}
 
 cleanupTests

@@ -24,3 +24,14 @@ mirrored {
     ra {device rppd w 0.50 l 4.00 units 1}
     rb {device rppd w 0.50 l 4.00 units 1}
 }
+
+switched {
+    rina {device rppd w 0.50 l 4.00 units 1}
+    rinb {device rppd w 0.50 l 4.00 units 1}
+    cfa  {device cap_cmim w 5.00 l 5.00 units 3}
+    cfb  {device cap_cmim w 5.00 l 5.00 units 3}
+    swna {device sg13_hv_nmos l 0.45 wf 2.00 nf 2 units 1}
+    swpa {device sg13_hv_pmos l 0.40 wf 4.00 nf 2 units 1}
+    swnb {device sg13_hv_nmos l 0.45 wf 2.00 nf 2 units 1}
+    swpb {device sg13_hv_pmos l 0.40 wf 4.00 nf 2 units 1}
+}
