@@ -196,7 +196,7 @@ Integrator layout
    * - L1
      - After extraction the reset step that the bench measures rose from 0.59 mV on the schematic to 8.0 mV (fast), because the clocks ran beside the inputs and summing nodes, and the summing nodes' wiring takes input charge at the opening.
      - medium
-     - Open. The clocks now leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. The figure is 1.20 mV at fast_hot and 1.12 mV at slow_bcs against 1.0 mV, set by 55 to 60 fF of summing-node wiring. The row stays on the pending list.
+     - The clocks leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. That left 1.20 mV at fast_hot and 1.12 mV at slow_bcs, set by 55 to 60 fF of summing-node wiring. With the network redrawn beside the OTA (B4) the figure is 0.60 mV at fast_hot and 0.51 mV at slow_bcs, and the row has left the pending list.
      - The reset bench (reset_injection) after extraction at every corner, and the steps in doc/integrator.md (Reset injection after extraction).
 
 Repairs before the comparator
@@ -225,7 +225,7 @@ Repairs before the comparator
 Mirrored and strapped layout
 ----------------------------
 
-These rows come from the review of the layouts after the integrator was first extracted (the plan's findings R20 to R23 and B1 to B4). R22 is answered here for the library and the OTA. The network's own floorplan, with its switches and Rin beside the OTA's inputs, and the own check of extracted net pairs come next, so the rows that need them stay open.
+These rows come from the review of the layouts after the integrator was first extracted (the plan's findings R20 to R23 and B1 to B4). R22 was answered first for the library and the OTA, and B3 with the own check of extracted net pairs. The network's floorplan, with its switches and Rin beside the OTA's inputs, answers B4 and the network's part of R22.
 
 .. list-table::
    :header-rows: 1
@@ -246,3 +246,8 @@ These rows come from the review of the layouts after the integrator was first ex
      - medium
      - One quantity: the parasitic capacitance on the net in the extracted netlist with devices excluded, the sum of the extracted C elements that touch it. The OTA's pair figures in doc/ota.md and the integrator's in doc/integrator.md are of that kind. The summing nodes carry 62.5 and 62.1 fF against the aim of 35 fF, which the network's floorplan has to bring down.
      - `make pairs` after `signoff run` (nicktrim pairs prints this figure for each net of a pair, its ratio, each summing node and each clock's coupling, devices excluded), with tests/pairs.test, whose hand case sums the C elements on sump in an extracted netlist.
+   * - B4
+     - R22 brought Rin, the reset switches and their clocks to the OTA's input row, and its grounded-track rule named summing nodes and comparator inputs only. The first extracted integrator read 8.0 mV because clocks ran beside inp and inn, and with six plates 0.45 fF of unbalanced clock coupling to the inputs spends the whole 1.0 mV. Before the redraw rstb coupled 0.088 and 0.142 fF to the integrator's inputs, 0.054 fF apart, the inputs differed by 35 %, and each summing node carried 62 fF.
+     - medium
+     - The network is a mirrored cell beside the OTA: each half's plates in one block bridged on TopMetal1, the switches beside them, and Rin in the bottom row right above the OTA's inputs. The inputs are quiet nets that leave by the sides on Metal2, the clocks leave at the top, and the summing nodes and outputs at the bottom. The network and the integrator are guarded cells, which keep a supply track on each side of every quiet track (doc/layout.md, Routing, and doc/integrator.md, Layout). Every pair is within 0.7 %, every clock's imbalance is below 0.1 aF, the clocks do not couple to the inputs, and reset_injection is 0.60 mV at its worst. Open: the summing nodes carry 46.7 and 47.0 fF against the 35 fF aim, of which 20.6 fF is the OTA's input and about 12 fF the plates themselves, loop unity at slow is 209.4 MHz against 237.5 MHz on the schematic (11.8 % below, against an aim of 10 %), and the integrator is 96.8 by 158.1 um against the planned 110 by 90 um.
+     - tests/layout.test (a guarded, mirrored network drawn clean; the same without guards, with both inputs on one side and with a group in an input's way, each of which must fail), tests/placement.test (the guarded track check, with a supply on one side only as the case just past), `make pairs` and `signoff run signoff/subpath.toml` (every row after extraction at every corner, reset_injection 0.60 mV at fast_hot, and halved_cc caught at 41.2 to 48.6 degrees).

@@ -115,7 +115,7 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 | fast_hot | 2e-9 | 0.59 | 0.90 |
 | slow_cold | 6e-10 | 0.04 | 1.10 |
 
-These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
+These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own. Both hold on the extracted integrator (Layout, Rows after extraction).
 
 ## Output zero error and gain factor
 
@@ -150,48 +150,73 @@ tests/oze.test holds the offset model, the factor, the band GBW, k, the statisti
 
 The network and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl and layout/integrator.tcl.
 
-The network is three rows. The top row holds the a-side transmission gate (swna, swpa), the input resistors and the b-side gate mirrored (swpb, swnb). Each gate is its NMOS in a p-tap ring beside its PMOS in an n-tap ring. Rin is rina and rinb as two rppd bars between a dummy bar at each end. The two rows below hold the feedback plates, four of each half in the orders cfa cfa cfb cfb and cfb cfb cfa cfa, so the halves share one centroid. Each row has a dummy plate at each end, tied to the output of the half beside it (outn next to cfa, outp next to cfb), so that the dummy couples a summing node only to its own feedback output. The upper row's pads face the switches and the lower row's face the bottom edge. The inputs and the clocks leave at the top edge, with a supply on each side of the clocks. The summing nodes, outputs and supplies leave at the bottom edge, towards the OTA. The clocks' stubs go straight up from the gates, and the router keeps every clock stub 2 um from a summing node's where the two run side by side.
+The network is a mirrored cell about x = 0. Its b half (rinb, cfb, swnb and swpb, on sumn and outp) is on the left, the side where the OTA has outp, and its a half is the mirror image on the right. The top row holds the four plates of cfb as one block of two by two, the transmission gate swnb and swpb (NMOS outside, PMOS inside), its mirror swpa and swna, and the block of cfa. In a block the top plates are bridged on TopMetal1 and the bottom plates joined by one Metal5 sheet, so each summing node reaches its plates at one pad on the block's inner corner, and the output at one pad on the same plate. The bottom row holds rinb and rina, one bar each in its own ring, with the summing node at the inner head and the input at the outer head. The resistors sit right above the OTA's input pins and the switches 8 um higher. The summing nodes and outputs leave at the bottom edge towards the OTA. The clocks leave at the top, since the switches' gates face up, and a reset driver placed above the network can reach them there. The inputs leave by the sides, inn on the left and inp on the right, on Metal2 at the height of the resistors, so they share no channel with the clocks.
 
-The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel between them, and the integrator's inputs and clocks are pinned on its top edge. vdd and vss are strapped at both sides of the integrator, and its rails tie each child's supply pins at every 6 um (13 ties on the OTA's vdd pin), where the first drawing reached the cells through one 0.3 um riser a supply. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
+The halves' plates are no longer interleaved. Each half's block lies on its own side, and the two are mirror images with a common centroid in height. Interleaving across the axis would take each summing node to the other side, which is what the first network did (Rin crossed, the summing tracks 63 um side by side). Cf of the two halves now matches by symmetry instead of by a common centroid across the cell.
 
-| cell | size | area | wiring |
+Both cells are guarded (doc/layout.md, Routing), so every quiet track has a supply track on each side, or borders a row. In the network's channels the summing nodes of both halves share one height, each on its own side of the axis, and a vss or vdd track lies between them and the outputs. The switches draw their summing-node bar below their output bar, so the summing node's stubs from the switches are 6 um long instead of 8 and 11 um.
+
+The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel, where each summing node drops from the network's bottom edge onto the OTA's input pin. The integrator's clocks are pinned on its top edge and its inputs carry on out of its sides from the network's. vdd and vss are strapped at both sides of the integrator, and its rails tie each child's supply pins at every 6 um. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
+
+From `make` (bounds) and `signoff run signoff/subpath.toml` (the sum of every C element in each extracted netlist, build/signoff/subpath/netlists):
+
+| cell | size | area | extracted capacitance |
 | --- | --- | --- | --- |
-| integrator_network | 95.0 by 65.2 um | 6196 um2 | 177 fF |
+| integrator_network | 88.0 by 48.5 um | 4270 um2 | 116 fF |
 | ota (doc/ota.md, Layout) | 82.7 by 96.2 um | 7960 um2 | 541 fF |
-| integrator | 103.8 by 178.0 um | 18473 um2 | 807 fF |
+| integrator | 96.8 by 158.1 um | 15307 um2 | 743 fF |
 
-Before the OTA was mirrored and the supplies strapped, the OTA had 377 fF of wiring in 6833 um2 and the integrator 608 fF in 95.0 by 166.3 um (15785 um2). The network is drawn as before; its own floorplan is the next step.
+Before the network was redrawn, it was 95.0 by 65.2 um (6196 um2) and the integrator 103.8 by 178.0 um (18473 um2). The planned integrator is 110 by 90 um. It cannot be 90 um tall while the OTA alone is 96.2 um and the network stands above it.
 
-Extracted wiring capacitance of each net pair, the sum of the C elements that touch the net in the integrator's netlist from `signoff run signoff/subpath.toml --only pex` (build/signoff/subpath/netlists), before and after:
+### Extracted net pairs
 
-| net | before, a and b side | after, a and b side |
-| --- | --- | --- |
-| summing node (sump, sumn) | 59.0, 54.2 fF | 62.5, 62.1 fF |
-| output (outp, outn) | 97.0, 103.6 fF | 117.5, 116.4 fF |
-| first-stage output (x1a, x1b) | 41.6, 43.6 fF | 49.5, 49.5 fF |
-| input (inp, inn) | 2.9, 4.4 fF | 3.3, 4.5 fF |
-| rst and rstb to the summing node | 0.320 and 0.389, 0.320 and 0.390 fF | 0.320 and 0.389, 0.319 and 0.389 fF |
+From `make pairs` after `signoff run signoff/subpath.toml`, before the redraw (main at c41acc4) and after it. Capacitances are in fF, devices excluded.
 
-The mirrored OTA balances the summing nodes and the outputs to within 1 %, from 8.8 % and 6.8 %. The inputs are the network's, which is not mirrored yet.
+| cell | pair | before, a and b | ratio | after, a and b | ratio |
+| --- | --- | --- | --- | --- | --- |
+| integrator_network | sump, sumn | 35.755, 35.264 | 1.39 % | 20.238, 20.238 | 0.00 % |
+| integrator_network | inp, inn | 1.465, 2.638 | 80.07 % | 2.658, 2.658 | 0.00 % |
+| integrator_network | outp, outn | 57.037, 57.031 | 0.01 % | 25.470, 25.469 | 0.00 % |
+| integrator | sump, sumn | 62.491, 62.103 | 0.63 % | 46.729, 47.046 | 0.68 % |
+| integrator | inp, inn | 3.327, 4.502 | 35.33 % | 3.199, 3.196 | 0.09 % |
+| integrator | outp, outn | 117.508, 116.442 | 0.92 % | 86.577, 87.160 | 0.67 % |
+| integrator | xota_x1a, xota_x1b | 49.505, 49.456 | 0.10 % | 49.505, 49.456 | 0.10 % |
 
-The rows after extraction, from `signoff run signoff/subpath.toml` on the extracted cells (the same figures come from `signoff sim signoff/subpath.toml BENCH --corner CORNER`), with the schematic's figures (the tables above) in brackets:
+Every pair is within the 5 % aim. Each clock's coupling to each net of a quiet pair, and the difference:
+
+| cell | clock | to sump and sumn, before | after | to inp and inn, before | after |
+| --- | --- | --- | --- | --- | --- |
+| integrator_network | rst | 0.320, 0.319 | 0.224, 0.224 | 0, 0 | 0, 0 |
+| integrator_network | rstb | 0.389, 0.389 | 0.285, 0.285 | 0.023, 0.040 | 0, 0 |
+| integrator | rst | 0.320, 0.319 | 0.224, 0.224 | 0.077, 0.041 | 0, 0 |
+| integrator | rstb | 0.389, 0.389 | 0.285, 0.285 | 0.088, 0.142 | 0, 0 |
+
+Every imbalance is now below the 0.1 aF that the check prints, against the aim of 0.05 fF, and the clocks no longer couple to the inputs at all.
+
+The summing nodes carry 20.2 fF in the network alone and 46.7 and 47.0 fF in the integrator, which misses the 35 fF aim by 12 fF. Most of it does not come from wiring. The OTA's own input carries 20.6 fF inside the OTA. Of the network's 20.2 fF, 10.1 fF is to outn and 8.3 fF to vss, and most of both is the four top plates themselves, because the extraction counts their TopMetal1 to both the bottom plate and the substrate: the block of cfb cut out of the network's flat GDS and extracted once by hand with signoff's Magic script gives 7.3 fF to the bottom plate and 4.7 fF to the substrate. The remaining 2.8 fF to outn and 3.6 fF to vss, 1.2 fF to vdd and 0.5 fF to the clocks are the switches' bars and the wiring. The join in the integrator adds about 6 fF, because each summing node's stub crosses the nine tracks of that channel: sump has 9.7 fF to vdd in the integrator against 5.6 fF in the OTA and 1.2 fF in the network, and 3.9 fF to vcm against the OTA's 2.3 fF. With the OTA's 20.6 fF and the plates' 12 fF, 35 fF would leave about 2 fF for all the wiring of a summing node, so the aim cannot be met with this OTA and four plates a half.
+
+### Rows after extraction
+
+From `signoff run signoff/subpath.toml` on the extracted cells (the same figures come from `signoff sim signoff/subpath.toml BENCH --corner CORNER`), with the schematic's figures (the tables above) in brackets:
 
 | corner | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) | reset_residual (mV) | reset_injection (mV) | startup |
 | --- | --- | --- | --- | --- | --- | --- |
-| tt | 254 (304) | 67.3 (75.2) | 55.5 (63.9) | 3e-4 (1e-9) | 0.80 (0.24) | 1 (1) |
-| slow | 201 (238) | 70.0 (77.8) | 55.4 (63.6) | 3e-4 (3e-6) | 0.85 (0.33) | 1 (1) |
-| fast | 335 (409) | 64.3 (72.1) | 55.6 (64.1) | 3e-4 (7e-10) | 0.77 (0.14) | 1 (1) |
-| slow_bcs | 205 (249) | 68.7 (74.4) | 47.1 (56.1) | 1.9e-3 (3e-6) | 1.15 (0.44) | 1 (1) |
-| fast_hot | 220 (266) | 67.3 (72.9) | 48.3 (57.2) | 1.0e-3 (2e-9) | 1.22 (0.59) | 1 (1) |
-| slow_cold | 305 (368) | 68.8 (78.8) | 61.8 (69.7) | 1e-4 (6e-10) | 0.42 (0.04) | 1 (1) |
+| tt | 266 (304) | 69.8 (75.2) | 55.8 (63.9) | 2.1e-5 (1e-9) | 0.29 (0.24) | 1 (1) |
+| slow | 209 (238) | 72.5 (77.8) | 55.7 (63.6) | 1.4e-5 (3e-6) | 0.37 (0.33) | 1 (1) |
+| fast | 354 (409) | 66.8 (72.1) | 55.9 (64.1) | 2.3e-5 (7e-10) | 0.19 (0.14) | 1 (1) |
+| slow_bcs | 214 (249) | 71.0 (74.4) | 47.4 (56.1) | 9.3e-5 (3e-6) | 0.51 (0.44) | 1 (1) |
+| fast_hot | 230 (266) | 69.6 (72.9) | 48.7 (57.2) | 5.7e-5 (2e-9) | 0.60 (0.59) | 1 (1) |
+| slow_cold | 323 (368) | 71.4 (78.8) | 62.1 (69.7) | 9.4e-6 (6e-10) | 0.006 (0.04) | 1 (1) |
 
-Five of the six rows hold at every corner. loop_unity is 201 MHz at its worst (slow), against 209 MHz with the old OTA, phase_margin 64.3 degrees (fast), cmfb_phase_margin 47.1 degrees (slow_bcs), reset_residual 1.9 uV (slow_bcs) and startup reads 1 everywhere. reset_injection misses its 1.0 mV at slow_bcs and fast_hot, with 1.22 mV at its worst (1.20 mV with the old OTA), and stays on the pending list. The summing nodes carry 3.5 and 7.9 fF more wiring than before, from the OTA's inputs, which now rise through the strings row to their pins.
+Every row holds at every corner. loop_unity is 209.4 MHz at its worst (slow), phase_margin 66.8 degrees (fast), cmfb_phase_margin 47.4 degrees (slow_bcs), reset_residual 0.09 uV (slow_bcs), reset_injection 0.60 mV (fast_hot) and startup reads 1 everywhere. The halved_cc fault is still caught, with phase_margin at 41.2 to 48.6 degrees. Before the redraw loop_unity was 200.7 MHz at slow and reset_injection 1.22 mV at fast_hot.
+
+Loop unity at slow after extraction is 209.4 MHz against 237.5 MHz on the schematic (`signoff sim signoff/subpath.toml loop --corner slow` and the same with `--schematic`), 11.8 % below it, which misses the aim of 10 %. The rest is the OTA's: the same deck run by hand with every extracted capacitor of the network deleted, so with the extracted OTA and a network without wiring, gives 212.8 MHz, still 10.4 % below the schematic.
 
 ### Reset injection after extraction
 
 The bench's injection figure is the change of the voltage on Cf across the opening less the input charge that arrives after the switches' mid-edge. When the switches open with a full-scale current flowing, the summing nodes move from the virtual ground that the closed reset holds to the error that the OTA needs to ramp the output. Every capacitance from a summing node to a node that does not follow it then takes some of the input charge, and Cf misses it. With the schematic's network at fast_hot, 50 fF more on each summing node raised the figure from 0.59 mV to 1.59 mV, and at fast 30 fF raised it from 0.14 mV to 0.63 mV. Clock coupling that differs between the halves adds an offset-like step on top.
 
-The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs ran beside the inputs, and the bench's current meter counted that coupling as input charge. The layout went through these attempts, each measured at fast_hot unless said:
+The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs ran beside the inputs, and the bench's current meter counted that coupling as input charge. The layout went through these steps, each measured at fast_hot unless said:
 
 | step, each kept unless said | reset_injection |
 | --- | --- |
@@ -205,8 +230,9 @@ The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs
 | both supplies on an edge that carries clocks | 1.18 mV |
 | lower plates facing the bottom edge | 1.20 mV |
 | the OTA mirrored and strapped (doc/ota.md, Layout) | 1.22 mV |
+| the network redrawn beside the OTA, summing nodes at 46.7 fF | 0.60 mV |
 
-The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 62 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, which twice Cf with half Rin makes the larger. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
+The row now holds at every corner, with 0.40 mV to spare at fast_hot, and has left the pending list. The summing nodes carry 15.8 fF less than before, and the clocks' imbalance to the summing nodes and inputs is below 0.1 aF. The reset driver and the rule that sets the plate count are still to come, and each changes what the summing nodes carry, so the reset bench must be run again after either.
 
 ## Start-up
 
@@ -216,7 +242,7 @@ The re-sized first stage removes that state. Its fixed sinks take 10 uA each, an
 
 ### Start-up bench
 
-benches/startup.sp holds the reset closed, the inputs at vcm, 20 uA into ibias and 50 fF on each output, and runs two copies of the integrator. The first starts from an operating point seeded in the second state (summing nodes at vdd - 0.9 V, outputs at vdd - 0.75 V, first-stage outputs at 0.2 V). The second is powered up from 0 V by a 1 us ramp of vdd, ibias, vcm and rst together and run to 2 us. The deck takes no nodeset at vcm, because that would pull the seeded nodes back to the normal state (design review A2), and it reads every seeded net after the operating point, because ngspice ignores a nodeset on a net that does not exist with only a warning. signoff's post step `tclsh bin/nicktrim startup` prints ok, which is 1 only when both outputs end within 50 mV of vcm in both runs, and the outputs and supply current of each run. The project's own row startup asks for ok = 1 at every corner, and stays on the pending list until the integrator is laid out.
+benches/startup.sp holds the reset closed, the inputs at vcm, 20 uA into ibias and 50 fF on each output, and runs two copies of the integrator. The first starts from an operating point seeded in the second state (summing nodes at vdd - 0.9 V, outputs at vdd - 0.75 V, first-stage outputs at 0.2 V). The second is powered up from 0 V by a 1 us ramp of vdd, ibias, vcm and rst together and run to 2 us. The deck takes no nodeset at vcm, because that would pull the seeded nodes back to the normal state (design review A2), and it reads every seeded net after the operating point, because ngspice ignores a nodeset on a net that does not exist with only a warning. signoff's post step `tclsh bin/nicktrim startup` prints ok, which is 1 only when both outputs end within 50 mV of vcm in both runs, and the outputs and supply current of each run. The project's own row startup asks for ok = 1 at every corner.
 
 From `signoff sim signoff/subpath.toml startup --corner CORNER`, which simulates the schematic of the whole integrator until it is laid out (outputs in V, supply in uA):
 

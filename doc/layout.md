@@ -28,9 +28,12 @@ Sizes come from design/sizes.tcl and each entry's nets from design/topology/CELL
 | `resarray NAMES` | unit bars of equal size in a snake, with a tap on every junction and a dummy bar at each end |
 | `cap SIDE NAMES` | each entry's plates side by side, joined on Metal5 and TopMetal1 |
 | `caprow NAMES ?DUMMIES? ?FACING?` | one plate a name in the order given, each with its own pads, a dummy plate at each end on the nets in DUMMIES (vss unless given), pads facing up or down |
+| `plates SIDE NAME ?OPTIONS?` | one entry's plates as a block of rows, top plates bridged on TopMetal1 and bottom plates joined by one Metal5 sheet, with a single pad of each (below) |
 | `cell NAME ?MAP?` | a finished child cell, read from its GDS, with MAP renaming its pins' nets to the parent's |
 
 The dummy bars of a resistor array have both heads joined to the ring on Metal1, and every junction of the snake reaches out on Metal1 as a terminal of its own. The DAC's ladder needs these taps.
+
+A block of plates is as near square as its count allows (two rows of two for four plates, three rows of two for six), unless the options give `rows N`. Its pads face down unless `facing up` is given. The plates fill the row next to the pads first. Each top plate is bridged to its neighbours along rows and columns by TopMetal1 strips of 1.64 um, and one Metal5 sheet under the whole block joins the bottom plates, so the top net reaches the block at one pad and its metal lies over the bottom net instead of the substrate. Both pads sit on the plate at the block's corner on its SIDE (left for a, right for b, as in a `cap` group), the top plate's at that edge and the bottom plate's at the other. The integrator's network uses one block a half, so each summing node touches its plates at one point.
 
 ## Common-centroid arrays
 
@@ -102,6 +105,10 @@ A channel lies between two rows, with one horizontal Metal3 track a net. Termina
 
 A cell names the nets it pins on an edge with `::layout::pins top NETS` or `::layout::pins bottom NETS`. Each edge then has a channel of its own, whose tracks run only a few microns past the risers that reach them, and whose order puts a supply on the outer side, so that a parent's tracks never lie beside a clock or a summing node of the child. An edge that carries clocks gets both supplies, one on each side of the clocks. `::layout::toward up NETS` (or down) sends a net's terminals to the channel on that side of their row, the edge's included, which keeps a switch's clock stubs from running down beside its own summing node. The router keeps a clock's Metal4 stub 2 um from a summing node's wherever they run side by side, and two quiet tracks 1.6 um apart. A row of plates keeps Metal4 out from under its plates and leaves room beside them for risers.
 
+A net pinned with `::layout::pins left NETS` or `::layout::pins right NETS` takes no track. Its one terminal rises to Metal2 and runs straight out to the cell's edge at its own height, beyond the straps of a strapped cell, and the library stops if another group of the row stands in the way. In a mirrored cell the twin of a net pinned on the left must be pinned on the right. A parent that places such a child pins the net on the same side, and the Metal2 carries on to the parent's edge. The integrator's inputs leave this way, so they never share a channel with the clocks.
+
+A cell that sets `::layout::guarded` to 1 keeps a supply track on both sides of every quiet track in a channel, except where the quiet track borders a row. A quiet net's only neighbour without a supply between them is its twin at the same height on the other side of the axis, so no summing node or input lies beside an output, a clock or the other half's summing node. The supplies nearest the quiet tracks are moved between them, never the outer supply of an edge channel, and a supply that the channel lacks is added and joined by risers. A channel that still has too few fails. The network and the integrator are guarded, and the OTA is not. A device whose drain is a quiet net leaving by the channel below its row draws its drain bar low and its source bar high, so that the summing node's stub does not run down the device past the output's bar.
+
 The source and drain bars of a drawn device and the ends of a resistor on a heavy net (one that carries more than 100 uA) take two cuts at every via to the track, and the heavy net's tracks are 0.72 um wide. Gates, rings and dummies carry no current and take one cut. A stub first tries a column that a stub of its net already takes, so a diode's gate and drain share one. A stub that finds no room on its terminal may jog along its Metal2 bar by up to 1.5 um. A failed stub names the routed shapes around it, and a ring's ties between its two ends are left out where they find no room.
 
 ## Placement report and checks
@@ -111,6 +118,7 @@ build/layout/CELL/placement.txt lists each group with its type, each MOS with it
 - every entry of a common-centroid array has the array's centroid within the 5 nm grid, and every a/b pair of an undeclared group has a common one,
 - every dummy is on its own rail,
 - no noisy track lies directly beside a quiet one, and two tracks of a channel share a height only as twins,
+- in a guarded cell (the report has a `guarded` line), every track directly beside a quiet one is a supply,
 - in a mirrored cell, every device has its mirror image: its twin, or a dummy for a dummy, of the same kind and width at the mirrored place, on the twins of its nets,
 - in a strapped cell, every ring is tied at two points or more, on a track that takes no stage's current.
 
@@ -127,22 +135,27 @@ tests/layout.test draws small planted floorplans from tests/cases/layout in Magi
 - The same cell with its right-hand resistor on the wrong side, which the library refuses.
 - The same cell with no tap tracks, whose rings land on a stage's rail and must fail.
 - The switch cell strapped with one tie a ring, which must fail.
+- A guarded, mirrored network in small: a block of three plates a half, a transmission gate a half and a resistor a half whose inputs leave by the sides, drawn clean, with the summing node's drain bars low.
+- The same network without its guards, which puts an output beside a summing node and must fail.
+- The same network with both inputs pinned on the left, and with a transmission gate in the way of an input, each of which the library refuses.
 
 ## Cells inside cells
 
-Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell places a finished child with a `cell` group. The library reads the child's GDS read-only with `::layout::child CELL PATH`, so Magic copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test). The child's placement report gives its bounds, its pins and its routed shapes. The shapes become obstacles for the parent's router, and the pins become terminals on the child's edge tracks. A pin that faces an edge of the parent with no track of its net is left out when the child pins that net on its other side as well. The integrator is built this way from the OTA and its network (doc/integrator.md, Layout).
+Magic's IHP technology has no EXTBlock layer, so layout/fixup.py adds it over the rppd poly of each cell's GDS (build/gds/CELL.gds). A parent cell places a finished child with a `cell` group. The library reads the child's GDS read-only with `::layout::child CELL PATH`, so Magic copies the child's records, EXTBlock included, into the parent's GDS, and fixup.py adds EXTBlock only where it is still missing (tests/child.test). The child's placement report gives its bounds, its pins and its routed shapes. The shapes become obstacles for the parent's router, and the pins become terminals on the child's edge tracks, or carry on out of the parent's side for a pin on the child's side. A pin that faces an edge of the parent with no track of its net is left out when the child pins that net on its other side as well. The integrator is built this way from the OTA and its network (doc/integrator.md, Layout).
 
 ## Areas
 
-From `make` (the cells' bounds) before and after the mirrored, strapped OTA:
+From `make` (the cells' bounds) at the first drawing, after the mirrored, strapped OTA, and after the network was redrawn beside the OTA:
 
-| cell | before | after | planned |
-| --- | --- | --- | --- |
-| ota | 79.7 by 85.7 um, 6833 um2 | 82.7 by 96.2 um, 7960 um2 | 70 by 60 um |
-| integrator_network | 95.0 by 65.2 um, 6196 um2 | 95.0 by 65.2 um, 6196 um2 | |
-| integrator | 95.0 by 166.3 um, 15785 um2 | 103.8 by 178.0 um, 18473 um2 | 110 by 90 um |
+| cell | first drawing | OTA mirrored | network redrawn | planned |
+| --- | --- | --- | --- | --- |
+| ota | 79.7 by 85.7 um, 6833 um2 | 82.7 by 96.2 um, 7960 um2 | 82.7 by 96.2 um, 7960 um2 | 70 by 60 um |
+| integrator_network | 95.0 by 65.2 um, 6196 um2 | 95.0 by 65.2 um, 6196 um2 | 88.0 by 48.5 um, 4270 um2 | |
+| integrator | 95.0 by 166.3 um, 15785 um2 | 103.8 by 178.0 um, 18473 um2 | 96.8 by 158.1 um, 15307 um2 | 110 by 90 um |
 
-The cells moved away from the plan, not toward it. The OTA is 16 % larger. Its five rows hold 56 um of devices and its channels 40 um, and the straps take 6.4 um of width. Mirroring and the two-line arrays put more nets into each channel (the loads, drivers and sources each send nets both ways), the nested twins need two supply tracks around them, and a channel where a stage's current and a ring meet carries a tap track as well. Every floorplan tried that left fewer channels lengthened the CMFB node or the first-stage outputs, which cost common-mode margin (doc/ota.md, Layout).
+The mirrored OTA moved the cells away from the plan. The OTA is 16 % larger. Its five rows hold 56 um of devices and its channels 40 um, and the straps take 6.4 um of width. Mirroring and the two-line arrays put more nets into each channel (the loads, drivers and sources each send nets both ways), the nested twins need two supply tracks around them, and a channel where a stage's current and a ring meet carries a tap track as well. Every floorplan tried that left fewer channels lengthened the CMFB node or the first-stage outputs, which cost common-mode margin (doc/ota.md, Layout).
+
+The redrawn network is 31 % smaller and brings the integrator back to 15307 um2, 17 % under the mirrored OTA's integrator and 55 % over the planned 9900 um2. The integrator cannot reach 90 um of height while the OTA alone is 96.2 um tall and the network sits above it. The network's height is its two rows of plates (32.2 um with their pads) and the resistor row with three channels (16 um).
 
 ## Extracted net pairs
 
@@ -201,3 +214,17 @@ After the OTA was mirrored and strapped (the merge of that work, `make`, `signof
 | integrator | xota_x1a, xota_x1b | 49.505 | 49.456 | 0.10 % | met |
 
 The OTA's inputs carry 20.589 and 20.704 fF. The integrator's summing nodes carry 62.5 and 62.1 fF, above the 35 fF aim, and its inputs still differ by 35 %, because the network's floorplan is unchanged. rstb's coupling to the integrator's inputs now differs by 0.0536 fF, just past the 0.05 fF aim (0.088 against 0.142 fF). The other clock imbalances are 0.035 fF or less. The network's floorplan comes next and is where these are mended.
+
+After the network was redrawn beside the OTA as a guarded, mirrored cell (`make`, `signoff run signoff/subpath.toml`, then `make pairs`), every pair is within 0.7 %:
+
+| cell | pair | a | b | ratio | verdict |
+| --- | --- | --- | --- | --- | --- |
+| integrator_network | sump, sumn | 20.238 | 20.238 | 0.00 % | met |
+| integrator_network | inp, inn | 2.658 | 2.658 | 0.00 % | met |
+| integrator_network | outp, outn | 25.470 | 25.469 | 0.00 % | met |
+| integrator | sump, sumn | 46.729 | 47.046 | 0.68 % | met |
+| integrator | inp, inn | 3.199 | 3.196 | 0.09 % | met |
+| integrator | outp, outn | 86.577 | 87.160 | 0.67 % | met |
+| integrator | xota_x1a, xota_x1b | 49.505 | 49.456 | 0.10 % | met |
+
+The OTA's figures are unchanged. The network's summing nodes meet the 35 fF aim and the integrator's miss it with 46.7 and 47.0 fF, of which 20.6 fF is the OTA's own input and about 12 fF the four top plates themselves (doc/integrator.md, Layout). Every clock imbalance reads 0.0000 fF, and neither clock couples to the inputs.

@@ -29,9 +29,9 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | sizes reader (sizes.tcl) | sizes-value-1, 2 (one and zero fingers), sizes-value-5 | sizes-value-10, 11 (a name given twice) | sizes-missing-1, sizes-kit-2, 3, sizes-entry-2, 4 | sizes-garbled-1 to 3, sizes-entry-1, 3, sizes-value-3, 4, 6 to 9, 12, sizes-kit-1 | sizes-valid-1, 2 |
 | topology reader and netlist writer (netlist.tcl) | netlist-topology-4, 8 (one node short and one over), netlist-topology-5, 9 (the same for an instance) | netlist-topology-16, 18 (a name given twice) | netlist-cell-4, 5, netlist-topology-3, 7, 12, 14, netlist-front-2 | netlist-topology-6, 10, 11, 13, 15, netlist-front-1, 3 | netlist-units-1 to 4, netlist-topology-1, 2, 17 |
 | ngspice's printed values (ngspice.tcl) | - | ngspice-values-5 (a value printed twice) | ngspice-values-2 | ngspice-values-3, 4, 6 | ngspice-run-1 |
-| placement checks (nicktrim/placement.tcl) | placement-centroid-2 to 4 (0.01, 0.006, 0.005 and 0.004 um off a 5 nm step), placement-centroid-8 | placement-read-15 (a tie in Y), placement-centroid-7, placement-odd-3, 4, placement-weight-2, placement-pairs-3, 4, placement-tracks-1, 2, 4 to 7, 9 (each with its lines in both orders) | placement-read-2 to 6, placement-front-2 | placement-read-7 to 14, placement-group-3, placement-front-3 | placement-odd-1 to 4 and placement-weight-1, 2 (centroids by hand) |
+| placement checks (nicktrim/placement.tcl) | placement-centroid-2 to 4 (0.01, 0.006, 0.005 and 0.004 um off a 5 nm step), placement-centroid-8, placement-guard-3 (a supply on one side of a quiet track only) | placement-read-15 (a tie in Y), placement-centroid-7, placement-odd-3, 4, placement-weight-2, placement-pairs-3, 4, placement-tracks-1, 2, 4 to 7, 9, placement-guard-1, 2 (each with its lines in both orders) | placement-read-2 to 6, placement-front-2 | placement-read-7 to 14, placement-group-3, placement-front-3, placement-guard-4, placement-pins-1 | placement-odd-1 to 4 and placement-weight-1, 2 (centroids by hand) |
 | extracted net pairs (pairs.tcl) | pairs-aim-1, 2 (a ratio of 4.99 and 5.01 %, a summing node of 34.999 and 35.001 fF, a clock imbalance of 0.049 and 0.051 fF), pairs-band-2 (just above and just below the band), pairs-front-1 to 3 | pairs-aim-3, 4 (the larger net first or second), pairs-aim-5 (both orders and a tie) | pairs-netlist-2, 3, 8, pairs-description-2, 3, pairs-front-4 | pairs-netlist-4 to 7, 9 to 12, pairs-description-4, pairs-band-3, pairs-front-5 | pairs-hand-1, 2 (sump and the reset clocks of the extracted network summed by hand), pairs-netlist-1 (plates, transistors and resistors left out), pairs-netlist-13 |
-| layout library planning (layout/library.tcl) | layout-sequence-3 (an odd count and a count of zero) | layout-sequence-2 (names in either order), layout-track-1 (nets in either order), layout-track-3 (shares either way, and a tie), layout-track-5 (either edge) | - | - | layout-sequence-2 (every name's centre by hand), layout-draw-1 to 6 (small floorplans drawn in Magic, clean in its DRC, with a planted unmirrored order, dummies on vdd and unshielded clocks that each fail) |
+| layout library planning (layout/library.tcl) | layout-sequence-3 (an odd count and a count of zero), layout-guard-3 (a channel one supply short), layout-plates-2 (rows of 0 and one past the count) | layout-sequence-2 (names in either order), layout-track-1 (nets in either order), layout-track-3 (shares either way, and a tie), layout-track-5 (either edge), layout-guard-1 (an inner channel and the bottom edge) | - | layout-plates-2 (two entries, an unknown side, option or facing) | layout-sequence-2 (every name's centre by hand), layout-draw-1 to 6 (small floorplans drawn in Magic, clean in its DRC, with a planted unmirrored order, dummies on vdd and unshielded clocks that each fail), layout-draw-13 to 16 (a guarded, mirrored network drawn clean, and without its guards, with both inputs on one side and with a group in an input's way, each of which fails) |
 | layout fix-up (layout/fixup.py) | fixup-2 (a gap just under and just over 0.31 um), fixup-8 (a child's block over half a bar) | - | fixup-5 | fixup-4, 6 | fixup-1, 3, 7, 9, 10, child-6, 7 |
 | child cells read as GDS (layout/child.tcl) | - | - | child-8 | child-9 to 11, 14, 15 | child-1 to 5 (the parent's GDS read back with KLayout, and the .mag route that loses EXTBlock), child-12, 13 |
 
