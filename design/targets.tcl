@@ -85,7 +85,7 @@ integrator_network {
     # integrator, devices excluded, that the count is balanced over, and
     # the band either side. make pairs fails when a summing node leaves the
     # band, and the figure is then renewed from that run (design review C3).
-    wiring {wiring 62.5e-15 band 15e-15 run {make pairs after signoff run at c41acc4: integrator sump 62.49 fF, sumn 62.10 fF}}
+    wiring {wiring 47e-15 band 15e-15 run {make pairs after signoff run with the network beside the OTA: integrator sump 46.73 fF, sumn 47.05 fF}}
 
     # Edges of rst and rstb at the switch gates (10 to 90 %) and rstb's 50 %
     # crossing after rst's, per corner: the reset bench's ideal pulses

@@ -51,11 +51,11 @@ test injection-rule-aim-1 {a corner just above the aim is reported, one at it is
 
 # Targets of the rule
 
-test injection-rule-setting-1 {the committed targets pin four plates over 47.5 to 77.5 fF at every corner} -body {
+test injection-rule-setting-1 {the committed targets pin four plates over 32 to 62 fF at every corner} -body {
     set setting [::nicktrim::injection::setting $targets $corners]
     list [dict get $setting mode] [dict get $setting from] [dict get $setting to] \
         [format %.4g [expr {[dict get $setting centre] - [dict get $setting band]}]] [dict size [dict get $setting edges]]
-} -result {pinned 4 8 4.75e-14 6}
+} -result {pinned 4 8 3.2e-14 6}
 
 test injection-rule-setting-2 {without a plates entry the rule is off} -body {
     ::nicktrim::injection::setting [retargeted plates {}] $corners
