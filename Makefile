@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CELLS := ota integrator_network integrator
+CELLS := ota integrator_network reset_driver integrator
 # cells with a layout generator in layout/, children before parents
 DRAWN := ota integrator_network integrator
 
@@ -84,11 +84,12 @@ verify-op: tables $(NETLISTS)
 # the committed design/sizes.tcl, which the netlists and layouts read
 sizes: build/design/sizes.tcl
 
-build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl
+build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl nicktrim/driver.tcl nicktrim/reset.tcl
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim size ota -o $@.ota
-	tclsh bin/nicktrim size integrator --sizes $@.ota -o $@
-	rm $@.ota
+	tclsh bin/nicktrim size integrator --sizes $@.ota -o $@.network
+	tclsh bin/nicktrim size reset_driver --sizes $@.network -o $@
+	rm $@.ota $@.network
 
 update-sizes: build/design/sizes.tcl
 	cp build/design/sizes.tcl design/sizes.tcl

@@ -1,12 +1,13 @@
 * reset: charge left on Cf after an over-range window, and the step left by the opening switch
 
-* window timing: the reset opens td after each 50 ns cycle starts and closes a window later
+* window timing: the logic-level reset falls td after each 50 ns cycle
+* starts and rises a window later, with ramps of 100 ps
 .param td = 1.5n
 .param window = 25n
-.param edge = 0.1n
+.param ramp = 0.1n
 .csparam td = {td}
 .csparam window = {window}
-.csparam edge = {edge}
+.csparam supply = {vdd}
 
 * input levels: over-range clips the outputs, full scale ends near 1 V
 .param over = 0.4
@@ -19,8 +20,7 @@ ib vdd ibias 20u
 vcm vcm 0 {vdd/2}
 
 * reset closed from the start, open for a window in every cycle
-vrst rst 0 pulse({vdd} 0 {td} {edge} {edge} {window - edge} {2 * window})
-vrstb rstb 0 pulse(0 {vdd} {td} {edge} {edge} {window - edge} {2 * window})
+vreset reset 0 pulse({vdd} 0 {td} {ramp} {ramp} {window - ramp} {2 * window})
 
 * Cycles of 50 ns from 0: 0 with no input, 1 and 2 over-range of each
 * sign during their windows, 3 with no input, 4 and 5 full scale of each
@@ -41,22 +41,29 @@ einn inn_s vcm vd 0 -0.5
 vip inp_s inp 0
 vin inn_s inn 0
 
-xdut vdd vss ibias vcm inp inn outp outn rst rstb integrator
+xdut vdd vss ibias vcm inp inn outp outn reset integrator
 cop outp 0 50f
 con outn 0 50f
 
 .control
+* The gates' edges last about 80 ps, and nicktrim reset reads their
+* crossings to a picosecond. A tighter truncation error puts the time
+* points there at a few ps, where the 20 ps step alone leaves 3 ps of
+* error in the crossings and 0.3 mV in the injection.
+option trtol=0.5
 let stop = 11 * window + td + 3e-9
 tran 20p $&stop
 let vcf = (v(xdut.sump) - v(outn)) - (v(xdut.sumn) - v(outp))
 let iin = i(vip) - i(vin)
+let rst = v(xdut.rst)
+let rstb = v(xdut.rstb)
 set wr_singlescale
 set wr_vecnames
 option numdgt=8
-wrdata reset.txt vcf iin
+wrdata reset.txt vcf iin rst rstb
 echo "td = $&td" > timing.txt
 echo "window = $&window" >> timing.txt
-echo "edge = $&edge" >> timing.txt
+echo "vdd = $&supply" >> timing.txt
 echo "reset data written"
 .endc
 .end

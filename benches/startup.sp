@@ -5,9 +5,8 @@ vdd vdd 0 {vdd}
 vss vss 0 0
 ib vdd ibias 20u
 vcm vcm 0 {vdd/2}
-vrst rst 0 {vdd}
-vrstb rstb 0 0
-xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator
+vreset reset 0 {vdd}
+xdut vdd vss ibias vcm vcm vcm outp outn reset integrator
 cop outp 0 50f
 con outn 0 50f
 
@@ -19,12 +18,12 @@ con outn 0 50f
 .nodeset v(outp)={vdd - 0.75} v(outn)={vdd - 0.75}
 .nodeset v(xdut.xota.x1a)=0.2 v(xdut.xota.x1b)=0.2
 
-* second copy, powered up from 0 V in 1 us with bias and vcm following
+* second copy, powered up from 0 V in 1 us with bias, vcm and reset following
 vddr vddr 0 pwl(0 0 1u {vdd})
 ibr vddr ibiasr pwl(0 0 1u 20u)
 vcmr vcmr 0 pwl(0 0 1u {vdd/2})
-vrstr rstr 0 pwl(0 0 1u {vdd})
-xramp vddr vss ibiasr vcmr vcmr vcmr outpr outnr rstr rstb integrator
+vresetr resetr 0 pwl(0 0 1u {vdd})
+xramp vddr vss ibiasr vcmr vcmr vcmr outpr outnr resetr integrator
 copr outpr 0 50f
 conr outnr 0 50f
 

@@ -1,4 +1,4 @@
-# Sizing targets of the OTA and the integrator network, read by
+# Sizing targets of the OTA, the integrator network and the reset driver, read by
 # bin/nicktrim size. Currents in A, lengths and widths in um, resistances
 # in Ohm, capacitances in F. doc/sizing.md explains each step.
 
@@ -71,4 +71,54 @@ integrator_network {
     swpa {pmos_of swna}
     swnb {same swna}
     swpb {same swpa}
+}
+
+# Reset driver. Every edge is 10 to 90 % at the switch gates, which carry
+# the network's switches and the wire given for each line (rst, rstb),
+# and the logic-level reset arrives with a ramp of 100 ps. Each opening
+# edge aims at 80 ps at tt and must lie within 64 to 96 ps with a spread
+# of at most 1.3 to 1 over the corners of the configuration, and the skew
+# within the bound of doc/integrator.md (Reset driver).
+reset_driver {
+    gates {aims tt edge 80e-12 low 64e-12 high 96e-12 spread 1.3 skew 8e-12 ramp 100e-12 rst 20e-15 rstb 20e-15}
+
+    # Bias: a copy of the OTA's reference for 40 uA, and narrow diodes
+    # that run the sources at 60 to 80 uA/um. At that density a source
+    # for the edge is small, so its coupling to the bias is small, and
+    # the MOS capacitors take the rest of it.
+    mr   {copy mb0 cell ota nf 4}
+    mpb  {fixed sg13_hv_pmos l 0.45 wf 0.7 nf 1}
+    mpc  {same mpb}
+    mnb  {fixed sg13_hv_nmos l 0.45 wf 0.5 nf 1}
+    cdn  {fixed sg13_hv_nmos l 2.0 wf 10.0 nf 22}
+    cdp  {fixed sg13_hv_pmos l 1.0 wf 20.0 nf 22}
+
+    # rst: three inverters to its final stage
+    ma1n {fixed sg13_hv_nmos l 0.45 wf 4.0 nf 1}
+    ma1p {pmos_of ma1n ratio 2.0 l 0.4}
+    ma2n {fixed sg13_hv_nmos l 0.45 wf 5.0 nf 2}
+    ma2p {pmos_of ma2n ratio 2.0 l 0.4}
+    ma3n {fixed sg13_hv_nmos l 0.45 wf 8.0 nf 4}
+    ma3p {pmos_of ma3n ratio 2.0 l 0.4}
+
+    # rstb: four inverters, the first three as wide as makes the path as
+    # fast as rst's at the sizing corner
+    mb1n {balance sg13_hv_nmos l 0.45 from 4.0 to 40.0 step 0.5 finger 8.0}
+    mb1p {pmos_of mb1n ratio 2.0 l 0.4}
+    mb2n {same mb1n}
+    mb2p {same mb1p}
+    mb3n {same mb1n}
+    mb3p {same mb1p}
+    mb4n {fixed sg13_hv_nmos l 0.45 wf 8.0 nf 8}
+    mb4p {pmos_of mb4n ratio 2.0 l 0.4}
+
+    # final stages: a source on each gate line, with the fingers that
+    # give the edge, switched at its rail by a wide device, and a small
+    # device for the closing edge
+    mpr  {fixed sg13_hv_pmos l 0.4 wf 4.0 nf 1}
+    mns  {source rst copy mnb finger 2.0}
+    mnw  {fixed sg13_hv_nmos l 0.45 wf 4.0 nf 8}
+    mnr  {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 1}
+    mps  {source rstb copy mpb finger 2.0}
+    mpw  {fixed sg13_hv_pmos l 0.4 wf 10.0 nf 16}
 }

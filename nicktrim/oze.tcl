@@ -7,10 +7,14 @@ namespace eval ::nicktrim::oze {
     variable seeds {1729 1730 1731 1732}
     variable draws 10
 
-    # the reset opens at opening (its edge starts there) and the output
-    # is read window - td after the edge's middle
+    # The logic-level reset falls at opening with a ramp of edge, and the
+    # output is read window - td after the reference instant, the mean of
+    # the 50 % crossings of rst and rstb at the switch gates. The runs go
+    # on for late after the nominal decision, which covers the driver's
+    # delay.
     variable opening 2e-9
     variable edge 0.1e-9
+    variable late 1.5e-9
 
     # differential input of the window-gain run, in V
     variable input 0.1
@@ -47,11 +51,22 @@ proc ::nicktrim::oze::bench {header includes vdd input} {
     return [list {*}$header {*}$includes \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
         "vinp inp vcm $half" "vinn inn vcm [expr {-$half}]" \
-        "vrst rst 0 pulse({vdd} 0 $opening $edge $edge 1u 2u)" \
-        "vrstb rstb 0 pulse(0 {vdd} $opening $edge $edge 1u 2u)" \
-        "xdut vdd vss ibias vcm inp inn outp outn rst rstb integrator" \
+        "vreset reset 0 pulse({vdd} 0 $opening $edge $edge 1u 2u)" \
+        "xdut vdd vss ibias vcm inp inn outp outn reset integrator" \
         "cop outp 0 50f" "con outn 0 50f" \
         ".nodeset v(xdut.sump)=$vcm v(xdut.sumn)=$vcm v(outp)=$vcm v(outn)=$vcm"]
+}
+
+# Control lines that set decision to the decision instant, window - td
+# after the reference instant of the run just made
+proc ::nicktrim::oze::decision_lines {vdd indent} {
+    variable opening
+    set window $::nicktrim::predict::window
+    set td $::nicktrim::predict::td
+    return [lmap line [list \
+        "meas tran rstmiddle when v(xdut.rst)=[expr {$vdd / 2.0}] fall=1 from=$opening" \
+        "meas tran rstbmiddle when v(xdut.rstb)=[expr {$vdd / 2.0}] rise=1 from=$opening" \
+        "let decision = (rstmiddle + rstbmiddle) / 2 + [expr {$window - $td}]"] {string cat $indent $line}]
 }
 
 # Window gain at one corner without mismatch: the output's change from
@@ -59,12 +74,14 @@ proc ::nicktrim::oze::bench {header includes vdd input} {
 proc ::nicktrim::oze::window_deck {header includes vdd} {
     variable opening
     variable input
-    set stop [expr {[decision] + 0.5e-9}]
+    variable late
+    set stop [expr {[decision] + $late}]
     return [join [list "* nicktrim verify: window gain" \
         {*}[bench $header $includes $vdd $input] \
         ".control" "tran 20p $stop" "let vdiff = v(outp) - v(outn)" \
         "meas tran before find vdiff at=[expr {$opening - 0.1e-9}]" \
-        "meas tran after find vdiff at=[decision]" \
+        {*}[decision_lines $vdd ""] \
+        {meas tran after find vdiff at=$&decision} \
         {echo "before = $&before"} {echo "after = $&after"} ".endc" ".end"] \n]\n
 }
 
@@ -74,7 +91,8 @@ proc ::nicktrim::oze::window_deck {header includes vdd} {
 # its delvto, so that the offset model reads the same draw.
 proc ::nicktrim::oze::draws_deck {header includes vdd seed draws units} {
     variable resting
-    set stop [expr {[decision] + 0.5e-9}]
+    variable late
+    set stop [expr {[decision] + $late}]
     set lines [list "* nicktrim verify: output zero error, seed $seed" \
         {*}[bench $header $includes $vdd 0] \
         ".control" "setseed $seed" "let draw = 0" "dowhile draw < $draws" "  reset" "  op" \
@@ -85,7 +103,8 @@ proc ::nicktrim::oze::draws_deck {header includes vdd seed draws units} {
     }
     lappend lines "  let far = (abs(restp) gt $resting) + (abs(restn) gt $resting)" \
         "  if far lt 0.5" "    tran 20p $stop" "    let vdiff = v(outp) - v(outn)" \
-        "    meas tran oze find vdiff at=[decision]" {    echo "oze_$&draw = $&oze"} "  end" \
+        {*}[decision_lines $vdd "    "] \
+        {    meas tran oze find vdiff at=$&decision} {    echo "oze_$&draw = $&oze"} "  end" \
         "  let draw = draw + 1" "end" ".endc" ".end"
     return [join $lines \n]\n
 }
@@ -222,7 +241,7 @@ proc ::nicktrim::oze::run {root limits corner_names cells predictions build work
     variable draws
     set kit [::nicktrim::limits::kit $limits]
     set cells [file normalize $cells]
-    set includes [lmap cell {ota integrator_network integrator} {
+    set includes [lmap cell {ota integrator_network reset_driver integrator} {
         string cat ".include " [file join $cells $cell.spice]
     }]
     set errors {}

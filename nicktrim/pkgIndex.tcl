@@ -12,6 +12,7 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir verify.tcl]
     source [file join $dir oze.tcl]
     source [file join $dir size.tcl]
+    source [file join $dir driver.tcl]
     source [file join $dir placement.tcl]
     package provide nicktrim 0.1
 }} $dir]

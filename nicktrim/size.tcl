@@ -61,7 +61,7 @@ proc ::nicktrim::size::read_targets {path} {
     }
     ::nicktrim::sizes::check_kit [dict get $body kit]
     variable kinds
-    dict for {cell entries} [dict remove $body kit corner] {
+    dict for {cell entries} [dict remove $body kit corner reset_driver] {
         if {[catch {dict size $entries}]} {
             fail "'$path': cell '$cell' is not a list of entries"
         }
@@ -426,10 +426,12 @@ proc ::nicktrim::size::worst_margin {sizes context name entries side} {
 # it there (design review R15), so each sink keeps at most share of that
 # current. One run of the integrator at the entry's corner, with both
 # first-stage outputs held low, gives the pair's current and the sink's.
+# The deck closes the reset itself, so the driver, which is sized after
+# the OTA and takes no part at DC, is left out.
 proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     variable held
     set netlists {}
-    foreach cell {ota integrator_network integrator} {
+    foreach cell {ota integrator_network} {
         lappend netlists [string trimright [::nicktrim::netlist::cell $sizes $cell] \n]
     }
     set units [dict get $sizes ota $pair units]
@@ -441,8 +443,9 @@ proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     set lines [list "* nicktrim size: starved pair at [dict get $corner name]" \
         [::nicktrim::ngspice::header $kit $corner] {*}$netlists \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
-        "vrst rst 0 {vdd}" "vrstb rstb 0 0" \
-        "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
+        ".subckt closed vdd vss ibias vcm outp outn" "xota vdd vss ibias vcm sump sumn outp outn outp outn ota" \
+        "xnetwork vdd vss vcm vcm sump sumn outp outn vdd vss integrator_network" ".ends closed" \
+        "xdut vdd vss ibias vcm outp outn closed" \
         "vhelda xdut.xota.x1a 0 $held" "vheldb xdut.xota.x1b 0 $held" \
         ".control" "op" \
         "let pair = [join $probes { + }]" \
@@ -591,9 +594,12 @@ proc ::nicktrim::size::run {cell targets_path sizes_path tables limits configura
     set targets [read_targets $targets_path]
     set kit [dict get $targets kit]
     set sizes [::nicktrim::sizes::read $sizes_path]
+    if {$cell eq "reset_driver"} {
+        return [::nicktrim::driver::size $targets $sizes [dict create configuration $configuration folder $folder]]
+    }
     set name [expr {$cell eq "integrator" ? "integrator_network" : $cell}]
     if {$name ni {ota integrator_network} || ![dict exists $targets $name]} {
-        fail "nothing to size for cell '$cell' (ota or integrator)"
+        fail "nothing to size for cell '$cell' (ota, integrator or reset_driver)"
     }
     set corners [::nicktrim::limits::corners $limits]
     set sizing [::nicktrim::limits::corner $limits [dict get $targets corner]]

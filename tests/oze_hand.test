@@ -64,18 +64,21 @@ set first [expr {1 + $ron / $rin}]
 proc offset_deck {offset} {
     set includes [list ".include [file join $::root cells ota.spice]" \
         ".include [file join $::root cells integrator_network.spice]" \
-        ".subckt integrator vdd vss ibias vcm inp inn outp outn rst rstb" \
+        ".include [file join $::root cells reset_driver.spice]" \
+        ".subckt integrator vdd vss ibias vcm inp inn outp outn reset" \
         "xota vdd vss ibias vcm shifted sumn outp outn outp outn ota" \
         "voffset shifted sump $offset" \
         "xnetwork vdd vss inp inn sump sumn outp outn rst rstb integrator_network" \
+        "xdriver vdd vss ibias reset rst rstb reset_driver" \
         ".ends integrator"]
-    set stop [expr {[::nicktrim::oze::decision] + 0.5e-9}]
+    set stop [expr {[::nicktrim::oze::decision] + $::nicktrim::oze::late}]
     set opening $::nicktrim::oze::opening
     return [join [list "* oze_hand: integrator with $offset V in series with the OTA's inp" \
         {*}[::nicktrim::oze::bench $::header $includes $::vdd 0] \
         ".control" "tran 20p $stop" "let vdiff = v(outp) - v(outn)" \
         "meas tran before find vdiff at=[expr {$opening - 0.1e-9}]" \
-        "meas tran after find vdiff at=[::nicktrim::oze::decision]" \
+        {*}[::nicktrim::oze::decision_lines $::vdd ""] \
+        {meas tran after find vdiff at=$&decision} \
         {echo "before = $&before"} {echo "after = $&after"} ".endc" ".end"] \n]\n
 }
 

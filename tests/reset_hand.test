@@ -13,7 +13,7 @@ set sizes [::nicktrim::sizes::read [file join $root design sizes.tcl]]
 
 # the bench itself
 set output [::nicktrim::ngspice::run ihp-sg13g2 [file join $folder bench] \
-    [bench_deck reset $corner {ota integrator_network integrator}]]
+    [bench_deck reset $corner {ota integrator_network reset_driver integrator}]]
 set data [::nicktrim::reset::read_data [file join $folder bench reset.txt]]
 set timing [::nicktrim::reset::read_timing [file join $folder bench timing.txt]]
 set figures [::nicktrim::reset::figures $data $timing]

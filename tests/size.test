@@ -174,7 +174,7 @@ test size-sink-7 {the starved pair with held outputs matches the seeded second s
     set first [::nicktrim::sizes::read [file join $cases startup sizes_unrepaired.tcl]]
     set corner [::nicktrim::limits::corner $configuration slow_cold]
     set held [::nicktrim::size::starved ihp-sg13g2 $corner [file join $folder held_first] $first m1a m4a]
-    set netlists [lmap cell {ota integrator_network integrator} {::nicktrim::netlist::cell $first $cell}]
+    set netlists [lmap cell {ota integrator_network} {::nicktrim::netlist::cell $first $cell}]
     set units [dict get $first ota m1a units]
     set probes {}
     for {set unit 1} {$unit <= $units} {incr unit} {
@@ -182,7 +182,9 @@ test size-sink-7 {the starved pair with held outputs matches the seeded second s
     }
     set deck [join [list "* size test: seeded second state" [::nicktrim::ngspice::header ihp-sg13g2 $corner] \
         {*}$netlists "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
-        "vrst rst 0 {vdd}" "vrstb rstb 0 0" "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
+        ".subckt closed vdd vss ibias vcm outp outn" "xota vdd vss ibias vcm sump sumn outp outn outp outn ota" \
+        "xnetwork vdd vss vcm vcm sump sumn outp outn vdd vss integrator_network" ".ends closed" \
+        "xdut vdd vss ibias vcm outp outn closed" \
         ".nodeset v(xdut.sump)=2.1 v(xdut.sumn)=2.1 v(outp)=2.25 v(outn)=2.25 v(xdut.xota.x1a)=0.2 v(xdut.xota.x1b)=0.2" \
         ".control" "op" "let pair = [join $probes { + }]" "let outputs = v(outp)" "print pair outputs" ".endc" ".end"] \n]
     set seeded [::nicktrim::ngspice::values [::nicktrim::ngspice::run ihp-sg13g2 [file join $folder seeded_first] $deck] {pair outputs}]

@@ -271,7 +271,7 @@ test size-targets-22 {targets without the cell to size fail} -body {
     set path [targets_file nocell.tcl "kit ihp-sg13g2\ncorner tt\nintegrator_network {}\n"]
     error_of {::nicktrim::size::run ota $path [file join $root design sizes.tcl] $tables \
         [file join $root signoff subpath.limits.toml] [file join $root signoff subpath.toml] $folder}
-} -result {size: nothing to size for cell 'ota' (ota or integrator)}
+} -result {size: nothing to size for cell 'ota' (ota, integrator or reset_driver)}
 
 test size-targets-23 {a key that the kind does not take fails} -body {
     error_of {::nicktrim::size::read_targets [targets_file stray_key.tcl "kit ihp-sg13g2\ncorner tt\nota {mb0 {reference sg13_hv_nmos l 2.0 current 20e-6 gm_id 6.3 vds 0.9 vsb 0 fingers 2 finger 3}}\n"]}

@@ -7,7 +7,7 @@ proc spec_corner {name} {
     return [::nicktrim::limits::corner $::spec $name]
 }
 
-set includes [lmap cell {ota integrator_network integrator} {
+set includes [lmap cell {ota integrator_network reset_driver integrator} {
     string cat ".include " [file join $root cells $cell.spice]
 }]
 
@@ -49,11 +49,11 @@ proc sources {reset rise} {
         set closed "pwl(0 0 $rise {vdd})"
     }
     if {$reset eq "closed"} {
-        lappend body "vrst rst 0 $closed" "vrstb rstb 0 0"
+        lappend body "vreset reset 0 $closed"
     } else {
-        lappend body "vrst rst 0 0" "vrstb rstb 0 $closed"
+        lappend body "vreset reset 0 0"
     }
-    return [list {*}$body "vss vss 0 0" "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator"]
+    return [list {*}$body "vss vss 0 0" "xdut vdd vss ibias vcm vcm vcm outp outn reset integrator"]
 }
 
 set outputs {

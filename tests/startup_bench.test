@@ -13,7 +13,7 @@ set figures {}
 proc startup_bench {name corner_name {ota ""}} {
     set corner [::nicktrim::limits::corner $::spec $corner_name]
     set netlists [expr {$ota eq "" ? {} : [list ota $ota]}]
-    set deck [bench_deck startup $corner {ota integrator_network integrator} $netlists]
+    set deck [bench_deck startup $corner {ota integrator_network reset_driver integrator} $netlists]
     set path [file join $::folder $name]
     file delete -force $path
     ::nicktrim::ngspice::run $::kit $path $deck

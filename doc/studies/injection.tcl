@@ -41,7 +41,7 @@ foreach corner_name {fast fast_hot slow_bcs} {
             set folder [file join $build $corner_name [expr {$scaled ? "doubled" : "sized"}]_$extra]
             write_file [file join $folder integrator_network.spice] [network $scaled $extra]
             set includes [list ".include [file join $root cells ota.spice]" \
-                ".include [file join $folder integrator_network.spice]" ".include [file join $root cells integrator.spice]"]
+                ".include [file join $folder integrator_network.spice]" ".include [file join $root cells reset_driver.spice]" ".include [file join $root cells integrator.spice]"]
             set deck [::nicktrim::ngspice::bench_deck ihp-sg13g2 [file join $root benches reset.sp] $corner $includes]
             ::nicktrim::ngspice::run ihp-sg13g2 [file join $folder run] $deck
             set figures [::nicktrim::reset::run_figures [file join $folder run]]

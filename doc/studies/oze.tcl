@@ -20,12 +20,12 @@ set draws $::nicktrim::oze::draws
 # cells of the integrator in folder, with mm_ok=0 on every MOS outside
 # patterns of OTA devices; * keeps the reset switches mismatched too
 proc cells {folder patterns} {
-    foreach cell {ota integrator_network integrator} {
+    foreach cell {ota integrator_network reset_driver integrator} {
         set kept [expr {$cell eq "ota" ? $patterns : [lsearch -all -inline -exact $patterns *]}]
         write_file [file join $folder $cell.spice] \
             [mismatch_only [read_text [file join $::root cells $cell.spice]] $kept]
     }
-    return [lmap cell {ota integrator_network integrator} {string cat ".include " [file join $folder $cell.spice]}]
+    return [lmap cell {ota integrator_network reset_driver integrator} {string cat ".include " [file join $folder $cell.spice]}]
 }
 
 # the draws of every seed, each a dict of shifts and oze

@@ -36,7 +36,7 @@ set passives {wcs bcs}
 set bench [file join $root benches startup.sp]
 set includes [list ".include $ota" \
     ".include [file join $root cells integrator_network.spice]" \
-    ".include [file join $root cells integrator.spice]"]
+    ".include [file join $root cells reset_driver.spice]" ".include [file join $root cells integrator.spice]"]
 
 set jobs {}
 set combinations {}
