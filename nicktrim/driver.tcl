@@ -3,14 +3,13 @@
 
 namespace eval ::nicktrim::driver {
     variable cell reset_driver
-    variable kinds {aims copy fixed same times pmos_of balance source}
+    variable kinds {aims copy fixed same pmos_of balance source}
     # keys that each kind takes after its value
     variable keys {
         aims {edge low high spread skew ramp rst rstb}
         copy {cell nf}
         fixed {l wf nf}
         same {}
-        times {by}
         pmos_of {ratio l}
         balance {l from to step finger}
         source {copy finger}
@@ -75,7 +74,7 @@ proc ::nicktrim::driver::entries {targets} {
         if {$kind eq "aims"} {
             incr gates
         }
-        if {$kind in {same times pmos_of} && ![dict exists $entries [lindex $entry 1]]} {
+        if {$kind in {same pmos_of} && ![dict exists $entries [lindex $entry 1]]} {
             fail "$cell $name: '[lindex $entry 1]' is no entry of $cell"
         }
         if {$kind eq "source" && [lindex $entry 1] ni {rst rstb}} {
@@ -175,16 +174,11 @@ proc ::nicktrim::driver::resolve {entries sizes knobs} {
     for {set round 0} {$round < [dict size $entries]} {incr round} {
         dict for {name entry} $entries {
             set kind [lindex $entry 0]
-            if {$kind ni {same times pmos_of} || [dict exists $result $name]} continue
+            if {$kind ni {same pmos_of} || [dict exists $result $name]} continue
             set twin [lindex $entry 1]
             if {![dict exists $result $twin]} continue
             if {$kind eq "same"} {
                 dict set result $name [dict get $result $twin]
-            } elseif {$kind eq "times"} {
-                # the same finger width, with the fingers scaled
-                set base [dict get $result $twin]
-                set fingers [expr {max(1, int(round([dict get $base nf] * [number $name $entry by])))}]
-                dict set result $name [dict replace $base nf $fingers]
             } else {
                 set nmos [dict get $result $twin]
                 if {[dict get $nmos device] ne "sg13_hv_nmos"} {
@@ -196,7 +190,7 @@ proc ::nicktrim::driver::resolve {entries sizes knobs} {
         }
     }
     dict for {name entry} $entries {
-        if {[lindex $entry 0] in {same times pmos_of} && ![dict exists $result $name]} {
+        if {[lindex $entry 0] in {same pmos_of} && ![dict exists $result $name]} {
             fail "$::nicktrim::driver::cell $name: '[lindex $entry 1]' has no size"
         }
     }
