@@ -4,7 +4,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
 CELLS := ota integrator_network reset_driver integrator
 # cells with a layout generator in layout/, children before parents
-DRAWN := ota integrator_network integrator
+DRAWN := ota integrator_network reset_driver integrator
 
 # sizes that the netlists and layouts are drawn from: the fresh ones by
 # default, so that one make after a changed target gives the new block
@@ -65,8 +65,8 @@ build/layout/%.gds: layout/%.tcl layout/run.tcl layout/library.tcl layout/child.
 	tclsh bin/nicktrim placement build/layout/$*/placement.txt || { rm -rf build/layout/$*; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# the integrator places the finished OTA and network
-build/layout/integrator.gds: build/gds/ota.gds build/gds/integrator_network.gds
+# the integrator places the finished OTA, network and driver
+build/layout/integrator.gds: build/gds/ota.gds build/gds/integrator_network.gds build/gds/reset_driver.gds
 
 build/gds/%.gds: build/layout/%.gds layout/fixup.py
 	@mkdir -p $(@D)

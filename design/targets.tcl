@@ -87,38 +87,38 @@ reset_driver {
     # for the edge is small, so its coupling to the bias is small, and
     # the MOS capacitors take the rest of it.
     mr   {copy mb0 cell ota nf 4}
-    mpb  {fixed sg13_hv_pmos l 0.45 wf 0.7 nf 1}
+    mpb  {fixed sg13_hv_pmos l 1.8 wf 2.8 nf 1}
     mpc  {same mpb}
-    mnb  {fixed sg13_hv_nmos l 0.45 wf 0.5 nf 1}
-    cdn  {fixed sg13_hv_nmos l 2.0 wf 10.0 nf 22}
-    cdp  {fixed sg13_hv_pmos l 1.0 wf 20.0 nf 22}
+    mnb  {fixed sg13_hv_nmos l 1.8 wf 2.0 nf 1}
+    cdn  {fixed sg13_hv_nmos l 2.0 wf 20.0 nf 11}
+    cdp  {fixed sg13_hv_pmos l 2.0 wf 20.0 nf 11}
 
     # rst: three inverters to its final stage
-    ma1n {fixed sg13_hv_nmos l 0.45 wf 4.0 nf 1}
+    ma1n {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 2}
     ma1p {pmos_of ma1n ratio 2.0 l 0.4}
     ma2n {fixed sg13_hv_nmos l 0.45 wf 5.0 nf 2}
     ma2p {pmos_of ma2n ratio 2.0 l 0.4}
-    ma3n {fixed sg13_hv_nmos l 0.45 wf 8.0 nf 4}
+    ma3n {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 3}
     ma3p {pmos_of ma3n ratio 2.0 l 0.4}
 
     # rstb: four inverters, the first three as wide as makes the path as
     # fast as rst's at the sizing corner
-    mb1n {balance sg13_hv_nmos l 0.45 from 4.0 to 40.0 step 0.5 finger 8.0}
+    mb1n {balance sg13_hv_nmos l 0.45 from 4.0 to 40.0 step 0.5 finger 10.0}
     mb1p {pmos_of mb1n ratio 2.0 l 0.4}
     mb2n {same mb1n}
     mb2p {same mb1p}
     mb3n {same mb1n}
     mb3p {same mb1p}
-    mb4n {fixed sg13_hv_nmos l 0.45 wf 8.0 nf 8}
+    mb4n {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 6}
     mb4p {pmos_of mb4n ratio 2.0 l 0.4}
 
     # final stages: a source on each gate line, with the fingers that
     # give the edge, switched at its rail by a wide device, and a small
     # device for the closing edge
-    mpr  {fixed sg13_hv_pmos l 0.4 wf 4.0 nf 1}
-    mns  {source rst copy mnb finger 2.0}
-    mnw  {fixed sg13_hv_nmos l 0.45 wf 4.0 nf 8}
+    mpr  {fixed sg13_hv_pmos l 0.4 wf 2.0 nf 2}
+    mns  {source rst copy mnb l 0.45 finger 4.0}
+    mnw  {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 3}
     mnr  {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 1}
-    mps  {source rstb copy mpb finger 2.0}
+    mps  {source rstb copy mpb l 0.45 finger 4.0}
     mpw  {fixed sg13_hv_pmos l 0.4 wf 10.0 nf 16}
 }

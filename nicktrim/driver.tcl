@@ -12,7 +12,7 @@ namespace eval ::nicktrim::driver {
         same {}
         pmos_of {ratio l}
         balance {l from to step finger}
-        source {copy finger}
+        source {copy l finger}
     }
 
     # the logic-level reset falls at this time in the transient, and the
@@ -166,7 +166,7 @@ proc ::nicktrim::driver::resolve {entries sizes knobs} {
                     fail "$::nicktrim::driver::cell $name: its copy '$copy' must be a fixed entry"
                 }
                 dict set result $name [::nicktrim::size::mos [lindex [dict get $entries $copy] 1] \
-                    [number $copy [dict get $entries $copy] l] [number $name $entry finger] [dict get $knobs $name] 1]
+                    [number $name $entry l] [number $name $entry finger] [dict get $knobs $name] 1]
             }
         }
     }
@@ -184,8 +184,11 @@ proc ::nicktrim::driver::resolve {entries sizes knobs} {
                 if {[dict get $nmos device] ne "sg13_hv_nmos"} {
                     fail "$::nicktrim::driver::cell $name: '$twin' is no NMOS"
                 }
+                # the NMOS's finger and as many more fingers as the ratio
+                # asks, which keeps the rows of both types equally tall
+                set fingers [expr {max(1, int(round([number $name $entry ratio] * [dict get $nmos nf])))}]
                 dict set result $name [::nicktrim::size::mos sg13_hv_pmos [number $name $entry l] \
-                    [expr {[number $name $entry ratio] * [dict get $nmos wf]}] [dict get $nmos nf] 1]
+                    [dict get $nmos wf] $fingers 1]
             }
         }
     }

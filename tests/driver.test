@@ -46,7 +46,7 @@ test driver-targets-6 {a source must set the edge of rst or rstb} -body {
 
 test driver-targets-7 {a twin or copy that is no entry fails} -body {
     list [error_of {::nicktrim::driver::entries [changed mpc {same mpx}]}] \
-        [error_of {::nicktrim::driver::entries [changed mns {source rst copy mnx finger 2.0}]}]
+        [error_of {::nicktrim::driver::entries [changed mns {source rst copy mnx l 0.45 finger 2.0}]}]
 } -result {{driver: reset_driver mpc: 'mpx' is no entry of reset_driver} {driver: reset_driver mns: 'mnx' is no entry of reset_driver}}
 
 test driver-targets-8 {no aims entry, or two, fail} -body {
