@@ -60,16 +60,16 @@ reset_driver {
     ma2p {device sg13_hv_pmos l 0.40 wf 5.00 nf 4 units 1}
     ma3n {device sg13_hv_nmos l 0.45 wf 10.00 nf 3 units 1}
     ma3p {device sg13_hv_pmos l 0.40 wf 10.00 nf 6 units 1}
-    mb1n {device sg13_hv_nmos l 0.45 wf 8.25 nf 4 units 1}
-    mb1p {device sg13_hv_pmos l 0.40 wf 8.25 nf 8 units 1}
-    mb2n {device sg13_hv_nmos l 0.45 wf 8.25 nf 4 units 1}
-    mb2p {device sg13_hv_pmos l 0.40 wf 8.25 nf 8 units 1}
-    mb3n {device sg13_hv_nmos l 0.45 wf 8.25 nf 4 units 1}
-    mb3p {device sg13_hv_pmos l 0.40 wf 8.25 nf 8 units 1}
+    mb1n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
+    mb1p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
+    mb2n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
+    mb2p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
+    mb3n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
+    mb3p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
     mb4n {device sg13_hv_nmos l 0.45 wf 10.00 nf 6 units 1}
     mb4p {device sg13_hv_pmos l 0.40 wf 10.00 nf 12 units 1}
     mpr  {device sg13_hv_pmos l 0.40 wf 2.00 nf 2 units 1}
-    mns  {device sg13_hv_nmos l 0.45 wf 4.00 nf 5 units 1}
+    mns  {device sg13_hv_nmos l 0.45 wf 4.00 nf 8 units 1}
     mnw  {device sg13_hv_nmos l 0.45 wf 10.00 nf 3 units 1}
     mnr  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
     mps  {device sg13_hv_pmos l 0.45 wf 4.00 nf 10 units 1}

@@ -74,18 +74,58 @@ integrator_network {
 }
 
 # Reset driver. Every edge is 10 to 90 % at the switch gates, which carry
-# the network's switches and the wire given for each line (rst, rstb),
-# and the logic-level reset arrives with a ramp of 100 ps. Each opening
-# edge aims at 80 ps at tt and must lie within 64 to 96 ps with a spread
-# of at most 1.3 to 1 over the corners of the configuration, and the skew
-# within the bound of doc/integrator.md (Reset driver).
+# the network's switches, and the logic-level reset arrives with a ramp
+# of 100 ps. Each opening edge aims at 80 ps at tt and must lie within 64
+# to 96 ps with a spread of at most 1.3 to 1 over the corners of the
+# configuration, and the skew within the bound of doc/integrator.md
+# (Reset driver). The reset bench on the last extraction read the skew
+# 4.6 ps below the sizing's transient at tt (-5.4 against -0.8 ps, from
+# `signoff sim signoff/subpath.toml reset --corner tt`), which the offset
+# carries; a new layout renews it with the wiring.
 reset_driver {
-    gates {aims tt edge 80e-12 low 64e-12 high 96e-12 spread 1.3 skew 8e-12 ramp 100e-12 rst 20e-15 rstb 20e-15}
+    gates {aims tt edge 80e-12 low 64e-12 high 96e-12 spread 1.3 skew 12e-12 ramp 100e-12 offset -4.6e-12}
 
-    # Bias: a copy of the OTA's reference for 40 uA, and narrow diodes
-    # that run the sources at 60 to 80 uA/um. At that density a source
-    # for the edge is small, so its coupling to the bias is small, and
-    # the MOS capacitors take the rest of it.
+    # Wiring of the driver's nets in the last layout, which the sizing's
+    # transient adds to the schematic: from `tclsh bin/nicktrim wiring
+    # build/signoff/subpath/netlists/integrator.spice` after `signoff run
+    # signoff/subpath.toml --only drc,lvs,pex`. A new layout renews them.
+    wire_a        {wire a c 19.64e-15}
+    wire_a1       {wire a1 c 11.15e-15}
+    wire_a2       {wire a2 c 13.32e-15}
+    wire_b        {wire b c 29.86e-15}
+    wire_b1       {wire b1 c 18.56e-15}
+    wire_b2       {wire b2 c 12.76e-15}
+    wire_b3       {wire b3 c 21.15e-15}
+    wire_nbias    {wire nbias c 76.45e-15}
+    wire_pbias    {wire pbias c 91.76e-15}
+    wire_rst      {wire rst c 19.93e-15}
+    wire_rstb     {wire rstb c 18.40e-15}
+    wire_xn       {wire xn c 5.98e-15}
+    wire_xp       {wire xp c 13.55e-15}
+    couple_b_b3   {coupling b to b3 c 8.28e-15}
+    couple_b_xp   {coupling b to xp c 6.32e-15}
+    couple_b1_b2  {coupling b1 to b2 c 6.24e-15}
+    couple_b2_b3  {coupling b2 to b3 c 6.12e-15}
+    couple_rst_rstb {coupling rst to rstb c 5.04e-15}
+    couple_a1_a2  {coupling a1 to a2 c 5.01e-15}
+    couple_b_rstb {coupling b to rstb c 4.31e-15}
+    couple_rst_xn {coupling rst to xn c 3.71e-15}
+    couple_rstb_xp {coupling rstb to xp c 3.06e-15}
+    couple_a_a2   {coupling a to a2 c 2.73e-15}
+    couple_pbias_rstb {coupling pbias to rstb c 1.83e-15}
+    couple_nbias_rst {coupling nbias to rst c 1.81e-15}
+    couple_a_rst  {coupling a to rst c 1.80e-15}
+    couple_nbias_pbias {coupling nbias to pbias c 1.62e-15}
+    couple_nbias_xn {coupling nbias to xn c 1.44e-15}
+    couple_pbias_xp {coupling pbias to xp c 1.44e-15}
+    couple_a_xn   {coupling a to xn c 0.78e-15}
+    couple_nbias_rstb {coupling nbias to rstb c 0.53e-15}
+
+    # Bias: a copy of the OTA's reference for 40 uA, and a long diode of
+    # each type whose gate voltage runs its final stage's source at about
+    # 60 uA/um. At that density a source for the edge is small, so its
+    # coupling to the bias is small, and the MOS capacitors take the rest
+    # of it.
     mr   {copy mb0 cell ota nf 4}
     mpb  {fixed sg13_hv_pmos l 1.8 wf 2.8 nf 1}
     mpc  {same mpb}

@@ -3,10 +3,12 @@
 
 namespace eval ::nicktrim::driver {
     variable cell reset_driver
-    variable kinds {aims copy fixed same pmos_of balance source}
+    variable kinds {aims wire coupling copy fixed same pmos_of balance source}
     # keys that each kind takes after its value
     variable keys {
-        aims {edge low high spread skew ramp rst rstb}
+        aims {edge low high spread skew ramp offset}
+        wire {c}
+        coupling {to c}
         copy {cell nf}
         fixed {l wf nf}
         same {}
@@ -110,26 +112,158 @@ proc ::nicktrim::driver::whole {name entry key} {
     return $value
 }
 
-# The aims entry: edges in seconds, the wire of each gate line in farads,
-# and the sizing corner's name under corner
+# The aims entry: edges in seconds and the sizing corner's name under
+# corner. offset is what the reset bench on the last extraction reads
+# above the transient's skew at the sizing corner. wires maps each net that a wire entry names to its capacitance
+# to ground in farads, and couplings lists net, other net and farads.
 proc ::nicktrim::driver::gates {entries} {
-    dict for {name entry} $entries {
-        if {[lindex $entry 0] ne "aims"} continue
-        set result [dict create corner [lindex $entry 1]]
-        foreach key {edge low high spread skew ramp rst rstb} {
-            dict set result $key [number $name $entry $key]
-        }
-        if {[dict get $result low] >= [dict get $result high]} {
-            fail "$::nicktrim::driver::cell $name: low must lie below high"
-        }
-        if {[dict get $result edge] < [dict get $result low] || [dict get $result edge] > [dict get $result high]} {
-            fail "$::nicktrim::driver::cell $name: the edge must lie between low and high"
-        }
-        if {[dict get $result spread] < 1} {
-            fail "$::nicktrim::driver::cell $name: a spread is 1 or more, not [dict get $result spread]"
-        }
-        return $result
+    variable cell
+    set nets {}
+    dict for {name nodes} [dict get [::nicktrim::netlist::topology $cell] entries] {
+        lappend nets {*}$nodes
     }
+    lappend nets {*}[dict get [::nicktrim::netlist::topology $cell] ports]
+    set result {}
+    set wires {}
+    set couplings {}
+    dict for {name entry} $entries {
+        switch -- [lindex $entry 0] {
+            aims {
+                dict set result corner [lindex $entry 1]
+                foreach key {edge low high spread skew ramp} {
+                    dict set result $key [number $name $entry $key]
+                }
+                set offset [dict get [lrange $entry 2 end] offset]
+                if {![::nicktrim::finite $offset]} {
+                    fail "$cell $name: 'offset' must be a number, not '$offset'"
+                }
+                dict set result offset $offset
+            }
+            wire - coupling {
+                set ends [lindex $entry 1]
+                if {[lindex $entry 0] eq "coupling"} {
+                    lappend ends [dict get [lrange $entry 2 end] to]
+                }
+                foreach net $ends {
+                    if {$net ni $nets} {
+                        fail "$cell $name: '$net' is no net of $cell"
+                    }
+                }
+                if {[lindex $entry 0] eq "wire"} {
+                    dict set wires [lindex $entry 1] [number $name $entry c]
+                } else {
+                    lappend couplings [list {*}$ends [number $name $entry c]]
+                }
+            }
+        }
+    }
+    if {[dict get $result low] >= [dict get $result high]} {
+        fail "$cell gates: low must lie below high"
+    }
+    if {[dict get $result edge] < [dict get $result low] || [dict get $result edge] > [dict get $result high]} {
+        fail "$cell gates: the edge must lie between low and high"
+    }
+    if {[dict get $result spread] < 1} {
+        fail "$cell gates: a spread is 1 or more, not [dict get $result spread]"
+    }
+    return [dict replace $result wires $wires couplings $couplings]
+}
+
+# Wiring
+
+# The wiring of the driver's nets in an extracted netlist of the
+# integrator, which holds the driver's inner nets as xdriver_NET, in
+# farads. A capacitor between two of the driver's nets stays a coupling
+# when the pair has at least couple in all, because the inverters' input
+# and output move in opposite ways; every other capacitor counts to
+# ground. The reset input is left out, because the logic that drives it
+# carries its wiring.
+proc ::nicktrim::driver::wiring {path {couple 0.5e-15}} {
+    variable cell
+    if {![file readable $path]} {
+        fail "cannot read '$path'"
+    }
+    set topology [::nicktrim::netlist::topology $cell]
+    set inner {}
+    dict for {name nodes} [dict get $topology entries] {
+        foreach node $nodes {
+            if {$node ni [dict get $topology ports] && $node ni $inner} {
+                lappend inner $node
+            }
+        }
+    }
+    set names [dict create rst rst rstb rstb]
+    foreach node $inner {
+        dict set names xdriver_$node $node
+    }
+    set channel [open $path]
+    set lines [split [read $channel] \n]
+    close $channel
+    set grounded [dict create]
+    set pairs [dict create]
+    set count 0
+    set number 0
+    foreach line $lines {
+        incr number
+        set fields [regexp -all -inline {\S+} $line]
+        if {![string match -nocase c* [lindex $fields 0]]} continue
+        lassign $fields - first second value
+        if {[llength $fields] != 4 || ![::nicktrim::finite $value] || $value < 0} {
+            fail "'$path' line $number is no capacitor of two nets and a value: '$line'"
+        }
+        incr count
+        set ends [lmap net [list $first $second] {
+            expr {[dict exists $names $net] ? [dict get $names $net] : ""}
+        }]
+        if {[lindex $ends 0] ne "" && [lindex $ends 1] ne "" && [lindex $ends 0] ne [lindex $ends 1]} {
+            set pairs [add $pairs [lsort $ends] $value]
+            continue
+        }
+        foreach net $ends {
+            if {$net ne ""} {
+                set grounded [add $grounded $net $value]
+            }
+        }
+    }
+    if {$count == 0} {
+        fail "'$path' holds no capacitor"
+    }
+    set couplings {}
+    dict for {pair c} $pairs {
+        if {$c >= $couple} {
+            lappend couplings [list {*}$pair $c]
+            continue
+        }
+        foreach net $pair {
+            set grounded [add $grounded $net $c]
+        }
+    }
+    foreach net [list rst rstb {*}$inner] {
+        if {![dict exists $grounded $net]} {
+            fail "'$path' gives no wiring of the driver's net $net"
+        }
+    }
+    return [dict create wires $grounded couplings [lsort -real -decreasing -index 2 $couplings]]
+}
+
+proc ::nicktrim::driver::add {sums key value} {
+    if {[dict exists $sums $key]} {
+        set value [expr {[dict get $sums $key] + $value}]
+    }
+    return [dict replace $sums $key $value]
+}
+
+# The wiring as target entries for design/targets.tcl, in fF
+proc ::nicktrim::driver::wiring_text {wiring} {
+    set lines {}
+    foreach net [lsort [dict keys [dict get $wiring wires]]] {
+        lappend lines [format "    wire_%-8s {wire %s c %.2fe-15}" $net $net [expr {[dict get $wiring wires $net] * 1e15}]]
+    }
+    foreach coupling [dict get $wiring couplings] {
+        lassign $coupling net other c
+        lappend lines [format "    couple_%-6s {coupling %s to %s c %.2fe-15}" ${net}_$other $net $other [expr {$c * 1e15}]]
+    }
+    return [join $lines \n]
 }
 
 # Sizes
@@ -202,26 +336,47 @@ proc ::nicktrim::driver::resolve {entries sizes knobs} {
 
 # Edges
 
+# A MOS line of the netlist as extraction writes it. The kit's models
+# add their own estimate of overlap and fringe capacitance unless
+# pre_layout is 0, and the wiring of the last layout takes its place.
+proc ::nicktrim::driver::extracted {line} {
+    if {[regexp {^X\S+ .* sg13_hv_[np]mos } $line]} {
+        return "$line pre_layout=0"
+    }
+    return $line
+}
+
 # The transient deck of the driver into the network's switch gates, with
-# the network's other nodes at vcm, the wire of each gate line, and the
-# OTA's reference diode on ibias
+# the network's other nodes at vcm, the wiring given in the targets, and
+# the OTA's reference diode on ibias
 proc ::nicktrim::driver::deck {sizes kit corner gates} {
     variable cell
     variable falls
     variable stop
     variable step
     set ramp [dict get $gates ramp]
+
+    # the wiring of the last layout goes inside the driver's subcircuit,
+    # where every net of the driver can be reached
+    set wiring {}
+    dict for {net c} [dict get $gates wires] {
+        lappend wiring [format "cwire_%s %s vss %g" $net $net $c]
+    }
+    foreach coupling [dict get $gates couplings] {
+        lassign $coupling net other c
+        lappend wiring [format "cwire_%s_%s %s %s %g" $net $other $net $other $c]
+    }
+    set driver [lmap line [split [string trimright [::nicktrim::netlist::cell $sizes $cell] \n] \n] {extracted $line}]
+    set driver [string map [list ".ends $cell" [join [list {*}$wiring ".ends $cell"] \n]] [join $driver \n]]
+
     set lines [list "* nicktrim driver: edges at [dict get $corner name]" \
-        [::nicktrim::ngspice::header $kit $corner] \
-        [string trimright [::nicktrim::netlist::cell $sizes $cell] \n] \
-        [string trimright [::nicktrim::netlist::cell $sizes integrator_network] \n] \
+        [::nicktrim::ngspice::header $kit $corner] $driver \
+        {*}[lmap line [split [string trimright [::nicktrim::netlist::cell $sizes integrator_network] \n] \n] {extracted $line}] \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
         {*}[::nicktrim::netlist::instances mb0 [dict get $sizes ota mb0] {ibias ibias vss vss}] \
         [format "vreset reset 0 pulse({vdd} 0 %g %g %g 1n 4n)" $falls $ramp $ramp] \
         "xdriver vdd vss ibias reset rst rstb $cell" \
         "xnetwork vdd vss vcm vcm vcm vcm vcm vcm rst rstb integrator_network" \
-        [format "cwirerst rst vss %g" [dict get $gates rst]] \
-        [format "cwirerstb rstb vss %g" [dict get $gates rstb]] \
         ".control" [format "tran %g %g" $step $stop] \
         "let rst = v(rst)" "let rstb = v(rstb)" \
         "set wr_singlescale" "set wr_vecnames" "option numdgt=8" \
@@ -230,7 +385,8 @@ proc ::nicktrim::driver::deck {sizes kit corner gates} {
 }
 
 # Edges (10 to 90 %) of rst falling and rstb rising at the gates, and the
-# skew, from one transient at a corner, in seconds
+# skew, from one transient at a corner, in seconds. The skew is the
+# transient's (under transient) with the bench's offset added.
 proc ::nicktrim::driver::figures {sizes kit corner gates folder} {
     variable falls
     variable search
@@ -239,13 +395,15 @@ proc ::nicktrim::driver::figures {sizes kit corner gates folder} {
     set opening [::nicktrim::reset::opening $data [dict get $corner vdd] $falls $search]
     set input [expr {$falls + [dict get $gates ramp] / 2.0}]
     return [dict create rst_fall [dict get $opening rst_fall] rstb_rise [dict get $opening rstb_rise] \
-        skew [dict get $opening skew] delay [expr {[dict get $opening reference] - $input}]]
+        skew [expr {[dict get $opening skew] + [dict get $gates offset]}] transient [dict get $opening skew] \
+        delay [expr {[dict get $opening reference] - $input}]]
 }
 
 proc ::nicktrim::driver::describe {name figures} {
-    return [format "%s: rst falls in %.1f ps, rstb rises in %.1f ps, skew %+.1f ps, %.0f ps after the reset input" \
+    return [format "%s: rst falls in %.1f ps, rstb rises in %.1f ps, skew %+.1f ps (%+.1f ps in the transient), %.0f ps after the reset input" \
         $name [expr {[dict get $figures rst_fall] * 1e12}] [expr {[dict get $figures rstb_rise] * 1e12}] \
-        [expr {[dict get $figures skew] * 1e12}] [expr {[dict get $figures delay] * 1e12}]]
+        [expr {[dict get $figures skew] * 1e12}] [expr {[dict get $figures transient] * 1e12}] \
+        [expr {[dict get $figures delay] * 1e12}]]
 }
 
 # The driver's figures at every corner of the configuration from one

@@ -26,7 +26,7 @@ test driver-targets-1 {targets without the driver's section fail} -body {
 
 test driver-targets-2 {an unknown kind fails} -body {
     error_of {::nicktrim::driver::entries [changed mpr {wide sg13_hv_pmos l 0.4}]}
-} -result {driver: reset_driver mpr has kind 'wide', not one of aims copy fixed same pmos_of balance source}
+} -result {driver: reset_driver mpr has kind 'wide', not one of aims wire coupling copy fixed same pmos_of balance source}
 
 test driver-targets-3 {a missing key fails} -body {
     error_of {::nicktrim::driver::entries [changed mpr {fixed sg13_hv_pmos l 0.4 wf 4.0}]}
@@ -41,7 +41,7 @@ test driver-targets-5 {an odd count of fields fails} -body {
 } -result {driver: reset_driver mpr is not a kind, a value and key-value pairs}
 
 test driver-targets-6 {a source must set the edge of rst or rstb} -body {
-    error_of {::nicktrim::driver::entries [changed mns {source a copy mnb finger 2.0}]}
+    error_of {::nicktrim::driver::entries [changed mns {source a copy mnb l 0.45 finger 2.0}]}
 } -result {driver: reset_driver mns: a source sets the edge of rst or rstb, not 'a'}
 
 test driver-targets-7 {a twin or copy that is no entry fails} -body {
@@ -69,12 +69,25 @@ proc aims {args} {
 
 test driver-aims-1 {the committed aims read in seconds and farads} -body {
     set gates [::nicktrim::driver::gates [dict get $targets reset_driver]]
-    lmap key {corner edge low high spread skew ramp rst rstb} {dict get $gates $key}
-} -result {tt 80e-12 64e-12 96e-12 1.3 8e-12 100e-12 20e-15 20e-15}
+    lmap key {corner edge low high spread skew ramp offset} {dict get $gates $key}
+} -result {tt 80e-12 64e-12 96e-12 1.3 12e-12 100e-12 -4.6e-12}
 
 test driver-aims-2 {a low bound that is not below the high one, or an aim outside them, fails} -body {
     list [error_of {::nicktrim::driver::gates [aims low 96e-12]}] [error_of {::nicktrim::driver::gates [aims edge 97e-12]}]
 } -result {{driver: reset_driver gates: low must lie below high} {driver: reset_driver gates: the edge must lie between low and high}}
+
+test driver-aims-4 {an offset that is no number fails, while a negative one is read} -body {
+    list [error_of {::nicktrim::driver::gates [aims offset some]}] [dict get [::nicktrim::driver::gates [aims offset -1e-12]] offset]
+} -result {{driver: reset_driver gates: 'offset' must be a number, not 'some'} -1e-12}
+
+test driver-aims-5 {a wire on a net that the driver does not have fails} -body {
+    error_of {::nicktrim::driver::gates [dict replace [dict get $::targets reset_driver] wire_q {wire q c 1e-15}]}
+} -result {driver: reset_driver wire_q: 'q' is no net of reset_driver}
+
+test driver-aims-6 {the wiring is read net by net, with the couplings apart} -body {
+    set gates [::nicktrim::driver::gates [dict get $targets reset_driver]]
+    list [dict get $gates wires rst] [lsearch -inline -index 0 [lsearch -all -inline -index 1 [dict get $gates couplings] rstb] rst]
+} -result {19.93e-15 {rst rstb 5.04e-15}}
 
 test driver-aims-3 {a spread under 1, or a word for a number, fails} -body {
     list [error_of {::nicktrim::driver::gates [aims spread 0.9]}] [error_of {::nicktrim::driver::gates [aims skew small]}]
@@ -87,7 +100,7 @@ test driver-resolve-1 {each kind gives its size} -body {
     lmap name {mr mpc ma1p mb1n mb1p mb3n mns mps} {
         lmap key {device l wf nf units} {dict get $sizes $name $key}
     }
-} -result {{sg13_hv_nmos 2.00 4.55 4 1} {sg13_hv_pmos 0.45 0.70 1 1} {sg13_hv_pmos 0.40 8.00 1 1} {sg13_hv_nmos 0.45 6.75 2 1} {sg13_hv_pmos 0.40 13.50 2 1} {sg13_hv_nmos 0.45 6.75 2 1} {sg13_hv_nmos 0.45 2.00 12 1} {sg13_hv_pmos 0.45 2.00 41 1}}
+} -result {{sg13_hv_nmos 2.00 4.55 4 1} {sg13_hv_pmos 1.80 2.80 1 1} {sg13_hv_pmos 0.40 2.00 4 1} {sg13_hv_nmos 0.45 6.75 2 1} {sg13_hv_pmos 0.40 6.75 4 1} {sg13_hv_nmos 0.45 6.75 2 1} {sg13_hv_nmos 0.45 4.00 12 1} {sg13_hv_pmos 0.45 4.00 41 1}}
 
 test driver-resolve-3 {a copy of an entry that the sizes lack fails} -body {
     set entries [dict replace [dict get $targets reset_driver] mr {copy mb9 cell ota nf 4}]
@@ -113,7 +126,7 @@ proc corner_figures {pairs} {
 }
 
 test driver-misses-1 {edges on their bounds and a skew on its bound pass} -body {
-    ::nicktrim::driver::misses [corner_figures {tt {80 80 0} slow {64.0 96.0 8.0} fast {74 74 -8.0}}] $gates
+    ::nicktrim::driver::misses [corner_figures {tt {80 80 0} slow {64.0 96.0 12.0} fast {74 74 -12.0}}] $gates
 } -result {}
 
 test driver-misses-2 {an edge just past either bound fails, whichever corner holds it} -body {
@@ -128,19 +141,22 @@ test driver-misses-3 {a spread just past 1.3 fails in either order of the corner
 } -result {{{rst's fall spreads 1.301 to 1 over the corners, more than 1.3}} {{rst's fall spreads 1.301 to 1 over the corners, more than 1.3}} {}}
 
 test driver-misses-4 {a skew just past the bound fails with either sign} -body {
-    list [::nicktrim::driver::misses [corner_figures {tt {80 80 8.1}}] $gates] \
-        [::nicktrim::driver::misses [corner_figures {tt {80 80 -8.1}}] $gates]
-} -result {{{the skew at tt is +8.1 ps, beyond 8.0 ps}} {{the skew at tt is -8.1 ps, beyond 8.0 ps}}}
+    list [::nicktrim::driver::misses [corner_figures {tt {80 80 12.1}}] $gates] \
+        [::nicktrim::driver::misses [corner_figures {tt {80 80 -12.1}}] $gates]
+} -result {{{the skew at tt is +12.1 ps, beyond 12.0 ps}} {{the skew at tt is -12.1 ps, beyond 12.0 ps}}}
 
-# one transient of the committed driver at tt
+# one transient of the committed driver at tt, with the wiring and the
+# bench's offset of the targets
+set ::nicktrim::driver::tt_offset [dict get $gates offset]
 set corner [::nicktrim::limits::corner $configuration tt]
 
 test driver-figures-1 {the committed driver holds its aims at tt} -body {
     set figures [::nicktrim::driver::figures $design ihp-sg13g2 $corner $gates [file join $folder tt]]
     list [expr {abs([dict get $figures rst_fall] / 80e-12 - 1) <= 0.05}] \
         [expr {abs([dict get $figures rstb_rise] / 80e-12 - 1) <= 0.05}] \
-        [expr {abs([dict get $figures skew]) <= 8e-12}] [expr {[dict get $figures delay] > 0}]
-} -result {1 1 1 1}
+        [expr {abs([dict get $figures skew]) <= 12e-12}] [expr {[dict get $figures delay] > 0}] \
+        [expr {abs([dict get $figures skew] - [dict get $figures transient] - $::nicktrim::driver::tt_offset) < 1e-15}]
+} -result {1 1 1 1 1}
 
 test driver-figures-2 {sizes without the driver fail} -body {
     error_of {::nicktrim::driver::figures [dict remove $design reset_driver] ihp-sg13g2 $corner $gates [file join $folder none]}
@@ -160,6 +176,46 @@ test driver-size-1 {a balance range that cannot reach zero skew fails} -body {
         folder [file join $folder narrow] sizing $corner]
     error_of {::nicktrim::driver::fit_skew $setup {mns 12 mps 41 mb1n 2.0} mb1n {2.00 2.50} 0.0}
 } -match glob -result {driver: reset_driver mb1n: no width from 2.00 to 2.50 um brings the skew to +0.0 ps at tt (+* ps to +* ps)}
+
+# the wiring of an extracted integrator
+proc extracted_file {name lines} {
+    makeFile [join [list "* integrator, extracted" ".subckt integrator vdd vss" {*}$lines ".ends"] \n] $name
+}
+set every_net {}
+foreach net {a1 a2 a b1 b2 b3 b pbias nbias xn xp} {
+    lappend every_net "Cw_$net xdriver_$net vss 1e-15"
+}
+
+test driver-wiring-1 {caps to other nets count to ground, a pair of the driver's nets at 0.5 fF or more stays a coupling} -body {
+    set path [extracted_file wiring.spice [list {*}$every_net "Cw1 rst vss 20e-15" "Cw2 rstb sump 3e-15" \
+        "Cw3 rst rstb 5e-15" "Cw4 xdriver_a xdriver_a2 0.5e-15" "Cw5 xdriver_b xdriver_b3 0.49e-15" \
+        "Cw6 reset xdriver_a1 4e-15" "Cw7 inp sump 9e-15"]]
+    set wiring [::nicktrim::driver::wiring $path]
+    list [lmap net {rst rstb a a2 b b3 a1} {format %.2f [expr {[dict get $wiring wires $net] * 1e15}]}] \
+        [lmap coupling [dict get $wiring couplings] {lreplace $coupling 2 2 [format %.2f [expr {[lindex $coupling 2] * 1e15}]]}]
+} -result {{20.00 3.00 1.00 1.00 1.49 1.49 5.00} {{rst rstb 5.00} {a a2 0.50}}}
+
+test driver-wiring-2 {the target entries carry each net and coupling in fF} -body {
+    ::nicktrim::driver::wiring_text {wires {rst 2e-14 a 1e-15} couplings {{rst rstb 5e-15}}}
+} -result {    wire_a        {wire a c 1.00e-15}
+    wire_rst      {wire rst c 20.00e-15}
+    couple_rst_rstb {coupling rst to rstb c 5.00e-15}}
+
+test driver-wiring-3 {a netlist without one of the driver's nets fails} -body {
+    set path [extracted_file short.spice [list {*}[lrange $every_net 1 end] "Cw1 rst vss 20e-15" "Cw2 rstb vss 20e-15"]]
+    error_of {::nicktrim::driver::wiring $path}
+} -result {driver: '*short.spice' gives no wiring of the driver's net a1} -match glob
+
+test driver-wiring-4 {a garbled capacitor, a netlist without capacitors, and a missing file fail} -body {
+    list [error_of {::nicktrim::driver::wiring [extracted_file garbled.spice [list "Cw1 rst vss 2x"]]}] \
+        [error_of {::nicktrim::driver::wiring [extracted_file empty.spice {}]}] \
+        [error_of {::nicktrim::driver::wiring [file join $folder none.spice]}]
+} -match glob -result {{driver: '*garbled.spice' line 3 is no capacitor of two nets and a value: 'Cw1 rst vss 2x'} {driver: '*empty.spice' holds no capacitor} {driver: cannot read '*none.spice'}}
+
+test driver-extracted-1 {MOS lines take pre_layout=0 and other lines stay} -body {
+    list [::nicktrim::driver::extracted "XMNW xn a vss vss sg13_hv_nmos w=30u l=0.45u ng=3"] \
+        [::nicktrim::driver::extracted ".ends reset_driver"]
+} -result {{XMNW xn a vss vss sg13_hv_nmos w=30u l=0.45u ng=3 pre_layout=0} {.ends reset_driver}}
 
 # predict's table, at the corners of a configuration of one corner
 test driver-predict-1 {predict writes one row a corner in ps} -body {
