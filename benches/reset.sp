@@ -53,8 +53,8 @@ con outn 0 50f
 option trtol=0.5
 * The extracted integrator's operating point needs ngspice's transient
 * fallback, whose default steps fail at fast (ff, -40 C) since the driver
-* joined the cell; 100 ps steps over 20 ns converge.
-optran 0 1 1 100p 20n 0
+* joined the cell; 1 ns steps over 200 ns converge and settle.
+optran 0 1 1 1n 200n 0
 let stop = 11 * window + td + 3e-9
 tran 20p $&stop
 let vcf = (v(xdut.sump) - v(outn)) - (v(xdut.sumn) - v(outp))

@@ -30,9 +30,10 @@ conr outnr 0 50f
 .control
 * The extracted integrator's operating point needs ngspice's transient
 * fallback, whose default steps fail at fast (ff, -40 C) since the driver
-* joined the cell; 100 ps steps over 20 ns converge. The fallback runs
-* only after the seeded Newton iteration and the stepping have failed.
-optran 0 1 1 100p 20n 0
+* joined the cell; 1 ns steps over 200 ns converge and settle. The
+* fallback runs only after the seeded Newton iteration and the stepping
+* have failed.
+optran 0 1 1 1n 200n 0
 op
 
 * ngspice drops a nodeset on a net that does not exist with no more than

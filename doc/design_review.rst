@@ -198,3 +198,28 @@ Integrator layout
      - medium
      - Open. The clocks now leave at the edge away from the OTA, keep 2 um from summing-node stubs and have a supply on each side, and their coupling to the two summing nodes is equal. The figure is 1.20 mV at fast_hot and 1.12 mV at slow_bcs against 1.0 mV, set by 55 to 60 fF of summing-node wiring. The row stays on the pending list.
      - The reset bench (reset_injection) after extraction at every corner, and the steps in doc/integrator.md (Reset injection after extraction).
+
+Reset driver
+------------
+
+The reset bench first drove rst and rstb from ideal, simultaneous pulses. The findings below (the plan's R21 and B2, with the reference instant of C2 and the unit of C4) bring the driver into the integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - The injection moves with the edge at the switch gates, about 0.031 mV per ps of edge (10 to 90 %) at fast_hot whatever the plate count, and the bench's 100 ps ramp described a driver that did not exist.
+     - medium
+     - reset_driver in the integrator makes rst and rstb from one logic-level reset, each opening edge drawn by a current source on its gate line, mirrored from ibias. nicktrim size aims each edge at 80 ps at tt and holds it within 64 to 96 ps at all six corners, and the reset bench runs through the driver and prints both edges. Every edge is 10 to 90 % at the gates, and an ideal pulse that stands in for a driver has a ramp of 1.25 times its edge (doc/integrator.md, Reset driver).
+     - nicktrim size and nicktrim predict (a transient of the driver at every corner, with the layout's wiring), the reset bench after extraction at every corner (rst_fall_ps, rstb_rise_ps), tests/driver.test, and tests/driver_hand.test (rst's edge at tt against a hand model within 10 %).
+   * - B2
+     - A plain two-stage inverter driver gave edges of 96 to 168 ps over the corners, a spread of 1.8 to 1, with rstb 58 to 111 ps behind rst.
+     - high
+     - The final stages' edges are set by mirrored currents, and the rstb path's first inverters are sized so that the skew is centred on zero over the corners. Its bound, 12 ps, follows from the skew's effect on the figure, (2 I0 / Cf) (wn - 1/2) per ps with wn the NMOS's share of the switch conductance, 0.0174 mV/ps at fast, and a share of 0.2 mV of the row. The injection's reference instant is the mean of the measured 50 % crossings of rst and rstb at the gates. After the second sizing on the layout's wiring, the edges spread 1.20 and 1.18 to 1 and the skew lies within -6.0 to +6.6 ps in the sizing's transients.
+     - The project's row reset_skew (-12 to +12 ps) and the printed edges in `signoff run` after extraction at every corner, nicktrim size's judgement of every corner, tests/reset_skew.test (ideal pulses with a known skew at fast_hot against the hand rate, and the reference instant of simultaneous pulses), and the reset-gates cases of tests/reset.test.

@@ -2,21 +2,22 @@
 
 nicktrim sizes synchronous charge discriminators on IHP SG13G2 with the 3.3 V devices sg13_hv_nmos and sg13_hv_pmos, rppd resistors and cap_cmim capacitors. It is proved on one block, a discriminator sub-path for scintillator pad readout. The sub-path integrates a differential input for 25 ns in a fully differential active-RC integrator, a latched comparator decides just before the window closes, and a sign plus 6-bit R-2R DAC on a floating reference (5 mV LSB) sets the threshold.
 
-The first cells are the integrator's OTA, a fully differential two-stage Miller amplifier with continuous common-mode feedback (doc/ota.md), and the integrator that closes it with input resistors, feedback capacitors and reset switches (doc/integrator.md). The sizes are in design/sizes.tcl and each cell's circuit in design/topology/. The netlist writer turns them into cells/*.spice, and layout/ota.tcl, layout/integrator_network.tcl and layout/integrator.tcl draw the three cells in Magic from the same files on the layout library (doc/layout.md). nicktrim's gm/ID tables are described in doc/tables.md.
+The first cells are the integrator's OTA, a fully differential two-stage Miller amplifier with continuous common-mode feedback (doc/ota.md), and the integrator that closes it with input resistors, feedback capacitors, reset switches and the reset driver that makes the switches' gates from one logic-level reset (doc/integrator.md). The sizes are in design/sizes.tcl and each cell's circuit in design/topology/. The netlist writer turns them into cells/*.spice, and layout/ota.tcl, layout/integrator_network.tcl, layout/reset_driver.tcl and layout/integrator.tcl draw the four cells in Magic from the same files on the layout library (doc/layout.md). nicktrim's gm/ID tables are described in doc/tables.md.
 
 ## Commands
 
 | command | what it does |
 | --- | --- |
-| `make` | builds the gm/ID tables (build/tables/), the sizes (build/design/), the netlists (build/cells/) and the layouts of the OTA, the network and the integrator (build/gds/) from source on the default specification |
+| `make` | builds the gm/ID tables (build/tables/), the sizes (build/design/), the netlists (build/cells/) and the layouts of the OTA, the network, the reset driver and the integrator (build/gds/) from source on the default specification |
 | `make test` | runs the unit tests, `make verify-op`, then `signoff run signoff/subpath.toml`, then prints signoff/pending |
 | `make cells` | copies freshly written netlists over the committed cells/*.spice |
 | `make tables` | runs `nicktrim tables` for every corner of the specification (doc/tables.md) |
-| `make sizes` | sizes the OTA and the integrator's network from design/targets.tcl into build/design/sizes.tcl (doc/sizing.md) |
+| `make sizes` | sizes the OTA, the integrator's network and the reset driver from design/targets.tcl into build/design/sizes.tcl (doc/sizing.md) |
 | `make update-sizes` | copies the fresh sizes over the committed design/sizes.tcl |
 | `make verify-op` | `nicktrim predict`, then `nicktrim verify` of the predictions against ngspice at every corner: operating point, AC, loop gain and window gain, and the output zero error over 40 mismatch draws at tt |
 | `make bench-tables` | rebuilds the tables of all corners and prints their wall and CPU time |
 | `tclsh bin/nicktrim tables --corner tt` | builds the tables of one corner |
+| `tclsh bin/nicktrim wiring build/signoff/subpath/netlists/integrator.spice` | prints the reset driver's wiring in the extracted integrator as target entries (doc/integrator.md, Reset driver) |
 
 `make test` is what CI runs, through .ci/run.
 

@@ -6,7 +6,7 @@ The integrator is the OTA (doc/ota.md) closed by an RC network. Each input drive
 
 where t is the time since the reset opened and k is the gain factor of the architecture (Signal path, Targets), a little below 1 because the loop gain in the signal band is only a few.
 
-The cell is split in two so that the loop can be probed. integrator_network holds Rin, Cf and the switches, and integrator joins it to the OTA. The OTA's common-mode sense ports are tied to the outputs on the network's side.
+The cell is built from three children. integrator_network holds Rin, Cf and the switches, so that the loop can be probed, reset_driver makes the switch gates' rst and rstb from the logic-level reset, and integrator joins both to the OTA. The OTA's common-mode sense ports are tied to the outputs on the network's side.
 
 ## Ports
 
@@ -17,9 +17,9 @@ The cell is split in two so that the loop can be probed. integrator_network hold
 | vcm | input | output common mode, vdd/2, and the input common mode |
 | inp, inn | input | differential input |
 | outp, outn | output | differential output, each 0.5 V either side of vcm at full scale |
-| rst, rstb | input | reset switches closed while rst is high and rstb low |
+| reset | input | logic-level reset clock, 0 V or vdd; the reset switches are closed while it is high |
 
-integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb.
+integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb, and reset_driver has vdd, vss, ibias, reset, rst and rstb.
 
 ## Network
 
@@ -88,9 +88,65 @@ After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.
 
 nicktrim size aims only at the residual and does not weigh the step that the opening switch leaves, so the reset bench must be run again after every new sizing of the switch or of the OTA. With the first OTA the step was 0.94 mV at fast against the 1.0 mV limit. With the re-sized one it is 0.59 mV at fast_hot at most, and smaller at every corner. We have not separated the causes of the change.
 
+## Reset driver
+
+reset_driver turns the logic-level reset into rst for the NMOS switch gates and rstb for the PMOS ones, beside the network in the integrator. rst runs through three inverters and rstb through four, so that rst falls and rstb rises when reset falls and the switches open. The opening edge of each gate line is drawn by a current source on that line, mns sinking rst's charge and mps sourcing rstb's, and each source is switched at its rail end by a wide device (mnw, mpw). The closing edges come from small plain devices (mpr, mnr), since nothing is measured across them.
+
+| entries | use | size |
+| --- | --- | --- |
+| mr | copy of the OTA's mb0 on ibias, 40 uA | 4 fingers of 4.55 um, L 2 um |
+| mpb, mpc | PMOS diode of the sources' bias, and its copy into mnb | 2.8 um, L 1.8 um |
+| mnb | NMOS diode of the sources' bias | 2.0 um, L 1.8 um |
+| cdp, cdn | MOS capacitors on pbias and nbias, about 2 pF each | 11 fingers of 20 um, L 2 um |
+| ma1 to ma3 | rst's inverters (NMOS, PMOS of twice as many fingers) | 4, 10 and 30 um NMOS |
+| mb1 to mb4 | rstb's inverters, the first three set by the skew | 21.5, 21.5, 21.5 and 60 um NMOS |
+| mns, mnw | rst's source and its rail switch | 8 fingers of 4 um at L 0.45 um; 30 um |
+| mps, mpw | rstb's source and its rail switch | 10 fingers of 4 um at L 0.45 um; 160 um |
+| mpr, mnr | closing devices | 4 um PMOS, 2 um NMOS |
+
+The sources sit on the gate lines rather than under a series switch. We sized a current-starved inverter first, with the source at the rail and the switch on the line. At the opening its switch node took the line's charge at once, rst fell from 3.2 V to 1.1 V in about 25 ps, and the slope through the switches' thresholds was set by charge sharing, not by the current. Its 10 to 90 % edges looked well controlled, but the injection on the schematic at tt rose from 0.24 mV with an ideal 80 ps edge to 1.9 mV. With the source on the line, each gate is a ramp of I/C through the switches' thresholds, and in our study the time from the NMOS switch's threshold (vdd/2 + 0.8 V) to the 50 % point varied about 1.25 to 1 over the corners, like the edge itself, where the current-starved inverter's varied 1.8 to 1. The price is the bias: the edges kick pbias and nbias through the sources' gate capacitance, so the sources run at about 60 uA/um from long diodes, which keeps them small, and cdp and cdn take the rest of the kick. In a sizing without the layout's wiring, halving the capacitors slowed rstb's edge at tt from 80 to 87 ps and widened the skew's spread over the corners from 14 to 20 ps.
+
+### Sizing
+
+`nicktrim size reset_driver` sizes the driver from the reset_driver section of design/targets.tcl, after the network, whose switch gates are its load. Every edge is 10 to 90 % of the supply at the switch gates. Each step runs a short transient of the driver into the network's switch gates at one corner, with the network's other nodes at vcm, the OTA's mb0 on ibias and the logic-level reset falling in a 100 ps ramp:
+
+1. The fingers of mns and mps bring each opening edge to 80 ps at tt.
+2. The width of mb1 to mb3 brings the skew (rstb's 50 % crossing less rst's) to zero at tt, then the fingers are fitted again.
+3. The skew moves with the corner, so the width is set once more to centre the skews of all six corners on zero.
+4. Every corner of the configuration is judged: each edge within 64 to 96 ps (the bench's 80 to 120 ps ramps of design review R21), each edge's spread over the corners at most 1.3 to 1, and the skew within 12 ps. A miss stops the sizing.
+
+The transient models the last layout, because the layout's wiring moved the skew by 50 ps at tt when we first extracted the driver. The devices run as extracted (pre_layout=0, which drops the kit's own estimate of overlap and fringe capacitance), with the wiring of each of the driver's nets to ground and the couplings of 0.5 fF or more between them, which `tclsh bin/nicktrim wiring build/signoff/subpath/netlists/integrator.spice` writes as target entries after `signoff run signoff/subpath.toml --only drc,lvs,pex`. The reset bench on that extraction still read the skew 4.6 ps below the transient at tt (-5.4 against -0.8 ps), and the targets carry that as an offset. A new layout renews the wiring and the offset, and one more sizing settles them: after the second round the wiring moved by less than 0.7 fF and the sizes did not change. `nicktrim predict` runs the same transient at every corner of the configuration and writes build/predict/reset_driver.csv.
+
+From `make sizes`:
+
+| corner | rst falls (ps) | rstb rises (ps) | skew (ps) | skew in the transient (ps) | delay from reset (ps) |
+| --- | --- | --- | --- | --- | --- |
+| tt | 79.7 | 81.3 | -0.5 | +4.1 | 284 |
+| slow | 86.1 | 88.7 | -5.4 | -0.8 | 360 |
+| fast | 72.0 | 78.3 | +6.3 | +10.9 | 231 |
+| slow_bcs | 86.1 | 88.7 | -5.4 | -0.8 | 360 |
+| fast_hot | 77.6 | 75.3 | -6.0 | -1.4 | 294 |
+| slow_cold | 73.8 | 83.4 | +6.6 | +11.2 | 307 |
+
+rst's edge spreads 1.20 to 1 and rstb's 1.18 to 1 over the corners, against 1.75 to 1 for the reviewer's plain two-stage driver (design review B2). The driver's delay is counted from the middle of reset's ramp to the reference instant below. The skew's spread of 13 ps over the corners comes from the final stages, an NMOS source against a PMOS one, and from the paths' unequal inverters: in our study the final stages alone differed by 30 to 43 ps over the corners, the most at slow_cold.
+
+tests/driver_hand.test holds rst's edge at tt in the reset bench on the schematic against a hand model within 10 %: the source's current from the tables at the gate voltage that mnb sets, less the drop across mnw, discharging the switch gates (their table capacitance at each gate voltage) and the drains on rst from 90 % to 10 % of the supply.
+
+### Reference instant and skew
+
+The reference instant of the injection figure is the mean of the measured 50 % crossings of rst and rstb at the switch gates, in the row's text, the bench and `nicktrim reset` alike. With simultaneous ideal pulses it is the middle of the ramp, the instant used before the driver, so no figure moves (tests/reset_skew.test, 1.55 ns in both full-scale cycles). A reference taken from the logic-level input would run ahead of the gates by the driver's delay, and at fast_hot each ps of reference moves the figure by 2 I0 / Cf = 0.063 mV (I0 = 28.6 uA, Cf = 0.901 pF in that test).
+
+A skew s moves the reference by s/2, while the end of conduction moves by s times the PMOS's share of the pair's conductance. The switch term therefore moves by
+
+    (2 I0 / Cf) (wn - 1/2)
+
+per second of skew, where wn is the NMOS's share of the pair's conductance with both switches on at vcm. The plan took half the reference rate, which assumes that the later switch alone ends the conduction. tests/reset_skew.test runs the reset bench at fast_hot with ideal pulses and rstb -20, 0 and +20 ps behind rst: the figure reads 0.752, 0.553 and 0.318 mV, 0.0108 mV/ps, against 0.0126 mV/ps by hand with wn = 0.699. The NMOS carries about 70 % of the conductance, so the figure follows rst more than rstb, and a late rstb lowers the figure wherever the summing nodes' term is the larger.
+
+The largest rate over the corners is at fast, where wn = 0.769 and 2 I0 / Cf = 0.0645 mV/ps (Rin 2.24 kOhm, Cf 0.90 pF), which gives 0.0174 mV/ps. We give the skew 0.2 mV of the row, so its bound is 0.2 / 0.0174 = 11.5 ps, and we hold 12 ps. nicktrim size holds the driver to it at every corner, and the project's row reset_skew (-12 to +12 ps) holds the extracted integrator to it in `signoff run`.
+
 ## Reset bench
 
-benches/reset.sp runs the integrator cell through six 50 ns cycles, with the reset opening td = 1.5 ns after each cycle starts and closing one 25 ns window later:
+benches/reset.sp runs the integrator cell through six 50 ns cycles. The logic-level reset, a pulse from vdd to 0 V with 100 ps ramps, falls td = 1.5 ns after each cycle starts and rises one 25 ns window later, and the driver opens and closes the switches after its own delay:
 
 | cycle | input |
 | --- | --- |
@@ -99,12 +155,22 @@ benches/reset.sp runs the integrator cell through six 50 ns cycles, with the res
 | 3 | none |
 | 4, 5 | +0.13 V and -0.13 V, full scale, from 8 ns before the window to its end |
 
-The deck writes the differential voltage on Cf, (sump - outn) - (sumn - outp), and the differential input current, and signoff's post step `tclsh bin/nicktrim reset` prints:
+The deck writes the differential voltage on Cf, (sump - outn) - (sumn - outp), the differential input current and the switch gates rst and rstb, and echoes td, the window and the supply. signoff's post step `tclsh bin/nicktrim reset` prints:
 
-- residual_mv, the voltage on Cf at the end of the reset half (23.5 ns after the switch closes) after each over-range window, against the same after the reference window, the larger of the two.
-- injection_mv, the step that the opening switch leaves on Cf with a full-scale current flowing. It is the change of the voltage on Cf from 0.2 ns before the opening to 3 ns after it, less the input charge that arrives after the middle of the switch's edge divided by Cf, the larger of the two signs. Cf itself is measured later in the same window, from the input charge between 5 ns and 20 ns after the opening.
+| figure | meaning |
+| --- | --- |
+| residual_mv | the voltage on Cf at the end of the reset half (at the start of the next cycle) after each over-range window, against the same after the reference window, the larger of the two |
+| injection_mv | the step that the opening switches leave on Cf with a full-scale current flowing, the larger of the two signs: the change of the voltage on Cf from 0.25 ns before the reference instant to 2.95 ns after it, less the input charge that arrives after the reference instant divided by Cf |
+| rst_fall_ps, rstb_rise_ps | each gate's opening edge, 10 to 90 % of the supply, the longer of the two full-scale cycles |
+| skew_ps | rstb's 50 % crossing less rst's at the opening, the one of the two cycles furthest from zero |
+| reference_ns_4, reference_ns_5 | the reference instant of each full-scale cycle, the mean of the 50 % crossings of rst and rstb, from the start of the cycle |
+| cf_pf_4, cf_pf_5 | Cf, from the input charge between 4.95 ns and 19.95 ns after the reference instant |
 
-With no input the step is the same on both sides of the symmetric schematic, so only the step with current flowing shows on the differential output. It holds both the charge that the channels release and the part of the edge during which the switch already conducts less than it would at the middle.
+With simultaneous ideal pulses of 100 ps ramp the windows are those that the bench used before the driver, counted from the start of the ramp. With no input the step is the same on both sides of the symmetric schematic, so only the step with current flowing shows on the differential output. It holds both the charge that the channels release and the part of the edge during which the switches already conduct less than they would at the reference instant.
+
+The gates' crossings are read to a picosecond, and the 20 ps steps that `tran 20p` allows left 3 ps of error in them and about 0.3 mV in the injection, so the deck sets trtol = 0.5, which puts its time points a few ps apart along the edges at a cost of 10 to 20 % in run time. With ideal pulses on the schematic this moved the figure at fast_hot from 0.59 mV (the table below) to 0.553 mV (tests/reset_skew.test). The extracted integrator's operating point needs ngspice's transient fallback, whose default steps failed at fast after the driver joined the cell, so both the reset and the start-up bench set it to 1 ns steps over 200 ns.
+
+Before the driver, with ideal pulses of 100 ps ramp on rst and rstb, `signoff sim signoff/subpath.toml reset --corner CORNER --schematic` gave:
 
 | corner | residual_mv | injection_mv | Cf (pF) |
 | --- | --- | --- | --- |
@@ -115,7 +181,7 @@ With no input the step is the same on both sides of the symmetric schematic, so 
 | fast_hot | 2e-9 | 0.59 | 0.90 |
 | slow_cold | 6e-10 | 0.04 | 1.10 |
 
-These are from `signoff sim signoff/subpath.toml reset --corner CORNER --schematic`. The two rows, reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), are the project's own, and stay on the pending list until the integrator is laid out.
+The two rows reset_residual (at most 0.5 mV) and reset_injection (at most 1.0 mV), and reset_skew (-12 to +12 ps, Reset driver above), are the project's own. The figures through the driver after extraction are in Layout below.
 
 ## Output zero error and gain factor
 

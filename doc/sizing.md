@@ -74,6 +74,10 @@ The check does not choose a size. The pair's gm/ID and the loads' lengths in des
 
     swna: Ron may be 1624 Ohm at slow, aim at 812 Ohm; 5.5 um and 11.0 um give 817 Ohm
 
+### Reset driver
+
+`nicktrim size reset_driver` runs after the network, because the network's switch gates are the driver's load. Its targets are its own (the reset_driver section): fixed devices, copies of another cell's entry (mr copies the OTA's mb0), PMOS twins of NMOS inverters with twice the fingers, two current sources whose fingers it fits to an 80 ps edge at tt, and one width (mb1 to mb3) that it sets for the skew, first to zero at tt and then to centre the skews of all six corners. Every figure comes from a short ngspice transient of the driver into the switch gates, with the devices as extracted and the wiring and skew offset of the last layout, and every corner is judged last. The procedure `::nicktrim::driver::size` takes the targets, the sizes and a context of the configuration and a run folder, and returns the sizes, so that a loop over every cell can call it. doc/integrator.md (Reset driver) gives the steps and the figures.
+
 ## Against the hand sizing
 
 The first sizing was done by hand (doc/ota.md). The tool keeps its topology, lengths, finger counts and plate sizes, and differs in these points:

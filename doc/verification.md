@@ -10,6 +10,9 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | --- | --- | --- | --- | --- | --- |
 | loop margins (loop.tcl) | loop-margin-8, 9 (a point at exactly 0 dB, inside and at the top), loop-margin-3, 4 | loop-margin-7 (two falling crossings, either one with the larger margin), loop-figures-1, 2 (columns swapped); no tie, because two crossings cannot share a frequency | loop-figures-3, 8, 9 | loop-figures-4 to 7, 10 to 12, loop-margin-10, 11 | loop-margin-1, 2, 12 (poles and weights by hand), loop_check (the probe against A beta from two more simulations) |
 | reset figures (reset.tcl) | reset-figures-1 (0.49 and 0.51 mV), reset-figures-3 (0.99 and 1.01 mV), reset-timing-7 | reset-figures-4, 5, 7 | reset-files-1, 2, 5, 9, 10, reset-timing-1, 6 | reset-files-3, 4, 6 to 8, 11, reset-timing-2 to 5, reset-figures-8, 9 | reset-figures-6 (Cf from the input charge), reset_hand-1 to 3 |
+| gate edges, skew and reference instant (reset.tcl) | reset-gates-6 (a gate that stops at 85 % of the supply), reset-crossing-3 (a crossing just outside the window) | reset-gates-3 (the longer edge in either cycle), reset-gates-4 (the skew furthest from zero in either cycle, with its sign) | reset-gates-5 (a gate that never opens), reset-files-5 (no supply echoed) | reset-files-12, reset-timing-8, reset-crossing-2 | reset-gates-1, 2, 7, reset-crossing-1 by hand, reset-skew-1 to 3 (ideal pulses with known skews), driver-hand-1 (rst's edge at tt) |
+| the driver's judgement of the corners (driver::misses) | driver-misses-2 to 4 (63.9 and 96.1 ps, a spread of 1.301, a skew of 12.1 ps of either sign) | driver-misses-2, 3 (the miss at either corner) | - | - | driver-misses-1 (every value on its bound) |
+| the driver's targets, sizes and wiring reader (driver.tcl) | driver-wiring-1 (couplings of 0.5 and 0.49 fF) | - | driver-targets-1, 3, 8, driver-figures-2, driver-wiring-3, 4 | driver-targets-2, 4 to 7, 9, driver-aims-2 to 5, driver-resolve-3, 4, driver-wiring-4, driver-size-1, driver-figures-3 | driver-resolve-1, driver-aims-6, driver-wiring-2, driver-extracted-1, driver-figures-1, driver-predict-1 |
 | start-up figures (startup.tcl) | startup-figures-2, 3 (49.5 and 50.5 mV) | startup-figures-4 to 6 (either run stuck) | startup-files-2, 3, 7, 8 | startup-files-4 to 6, 9, 10, startup-front-2, 3 | startup-bench-1 to 3, and the startup-op and startup-ramp1u cases, which read the same states from decks of their own |
 | verify's judge (verify.tcl) | verify-cases-judge-1 to 7, verify-judge-1, 4 | - | verify-compare-2, 3 | verify-cases-judge-8 to 11 (a zero or negative simulation) | verify-run-3, 4 against the hand-rounded files in tests/cases/verify |
 | verify's worst pick | - | verify-cases-worst-1 to 8, verify-worst-1 to 3 | verify-cases-worst-8 (a row without a ratio) | - | - |
@@ -62,3 +65,4 @@ These are open and have no case yet, or have a case that is a listed miss:
 - The ota_ac bench prints dc_gain_db twice, once from its measure and once from its echo. A bench that lost the echo would still be read.
 - An unreadable file is not tested, because the tests run as a user who can read every file.
 - The sizing's ngspice steps (passives, switch Ron and the starved pair) are checked by their figures, not by missing or garbled runs.
+- The driver's sizing transient holds the network's switch nodes at vcm and leaves the OTA out. With the layout's wiring it read the skew 4.6 ps above the reset bench on the extraction at tt (4.0 to 6.6 ps at tt, slow, fast and fast_hot), and the targets carry that as a measured offset rather than a modelled one.
