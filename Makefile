@@ -2,9 +2,9 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CELLS := ota integrator_network integrator
+CELLS := ota integrator_network reset_driver integrator
 # cells with a layout generator in layout/, children before parents
-DRAWN := ota integrator_network integrator
+DRAWN := ota integrator_network reset_driver integrator
 
 # sizes that the netlists and layouts are drawn from: the fresh ones by
 # default, so that one make after a changed target gives the new block
@@ -67,8 +67,8 @@ build/layout/%.gds: layout/%.tcl layout/run.tcl $(LIBRARY) nicktrim/placement.tc
 	tclsh bin/nicktrim placement build/layout/$*/placement.txt || { rm -rf build/layout/$*; exit 1; }
 	cp build/layout/$*/$*.gds $@
 
-# the integrator places the finished OTA and network
-build/layout/integrator.gds: build/gds/ota.gds build/gds/integrator_network.gds
+# the integrator places the finished OTA, network and driver
+build/layout/integrator.gds: build/gds/ota.gds build/gds/integrator_network.gds build/gds/reset_driver.gds
 
 build/gds/%.gds: build/layout/%.gds layout/fixup.py
 	@mkdir -p $(@D)
@@ -87,7 +87,7 @@ verify-op: tables $(NETLISTS)
 # which signoff's rebuilt check holds them to
 sizes: build/design/sizes.tcl
 
-build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl
+build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl nicktrim/driver.tcl nicktrim/reset.tcl
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim size --sizes design/sizes.tcl -o $@
 

@@ -1,4 +1,4 @@
-# Sizing targets of the OTA and the integrator network, read by
+# Sizing targets of the OTA, the integrator network and the reset driver, read by
 # bin/nicktrim size. Currents in A, lengths and widths in um, resistances
 # in Ohm, capacitances in F. doc/sizing.md explains each step.
 
@@ -98,4 +98,94 @@ integrator_network {
         fast_hot  {80e-12 80e-12 0}
         slow_cold {80e-12 80e-12 0}
     }}
+}
+
+# Reset driver. Every edge is 10 to 90 % at the switch gates, which carry
+# the network's switches, and the logic-level reset arrives with a ramp
+# of 100 ps. Each opening edge aims at 80 ps at tt and must lie within 64
+# to 96 ps with a spread of at most 1.3 to 1 over the corners of the
+# configuration, and the skew within the bound of doc/integrator.md
+# (Reset driver). The reset bench on the last extraction read the skew
+# 4.6 ps below the sizing's transient at tt (-5.4 against -0.8 ps, from
+# `signoff sim signoff/subpath.toml reset --corner tt`), which the offset
+# carries; a new layout renews it with the wiring.
+reset_driver {
+    gates {aims tt edge 80e-12 low 64e-12 high 96e-12 spread 1.3 skew 12e-12 ramp 100e-12 offset -4.6e-12}
+
+    # Wiring of the driver's nets in the last layout, which the sizing's
+    # transient adds to the schematic: from `tclsh bin/nicktrim wiring
+    # build/signoff/subpath/netlists/integrator.spice` after `signoff run
+    # signoff/subpath.toml --only drc,lvs,pex`. A new layout renews them.
+    wire_a        {wire a c 19.64e-15}
+    wire_a1       {wire a1 c 11.15e-15}
+    wire_a2       {wire a2 c 13.32e-15}
+    wire_b        {wire b c 29.86e-15}
+    wire_b1       {wire b1 c 18.56e-15}
+    wire_b2       {wire b2 c 12.76e-15}
+    wire_b3       {wire b3 c 21.15e-15}
+    wire_nbias    {wire nbias c 76.45e-15}
+    wire_pbias    {wire pbias c 91.76e-15}
+    wire_rst      {wire rst c 19.93e-15}
+    wire_rstb     {wire rstb c 18.40e-15}
+    wire_xn       {wire xn c 5.98e-15}
+    wire_xp       {wire xp c 13.55e-15}
+    couple_b_b3   {coupling b to b3 c 8.28e-15}
+    couple_b_xp   {coupling b to xp c 6.32e-15}
+    couple_b1_b2  {coupling b1 to b2 c 6.24e-15}
+    couple_b2_b3  {coupling b2 to b3 c 6.12e-15}
+    couple_rst_rstb {coupling rst to rstb c 5.04e-15}
+    couple_a1_a2  {coupling a1 to a2 c 5.01e-15}
+    couple_b_rstb {coupling b to rstb c 4.31e-15}
+    couple_rst_xn {coupling rst to xn c 3.71e-15}
+    couple_rstb_xp {coupling rstb to xp c 3.06e-15}
+    couple_a_a2   {coupling a to a2 c 2.73e-15}
+    couple_pbias_rstb {coupling pbias to rstb c 1.83e-15}
+    couple_nbias_rst {coupling nbias to rst c 1.81e-15}
+    couple_a_rst  {coupling a to rst c 1.80e-15}
+    couple_nbias_pbias {coupling nbias to pbias c 1.62e-15}
+    couple_nbias_xn {coupling nbias to xn c 1.44e-15}
+    couple_pbias_xp {coupling pbias to xp c 1.44e-15}
+    couple_a_xn   {coupling a to xn c 0.78e-15}
+    couple_nbias_rstb {coupling nbias to rstb c 0.53e-15}
+
+    # Bias: a copy of the OTA's reference for 40 uA, and a long diode of
+    # each type whose gate voltage runs its final stage's source at about
+    # 60 uA/um. At that density a source for the edge is small, so its
+    # coupling to the bias is small, and the MOS capacitors take the rest
+    # of it.
+    mr   {copy mb0 cell ota nf 4}
+    mpb  {fixed sg13_hv_pmos l 1.8 wf 2.8 nf 1}
+    mpc  {same mpb}
+    mnb  {fixed sg13_hv_nmos l 1.8 wf 2.0 nf 1}
+    cdn  {fixed sg13_hv_nmos l 2.0 wf 20.0 nf 11}
+    cdp  {fixed sg13_hv_pmos l 2.0 wf 20.0 nf 11}
+
+    # rst: three inverters to its final stage
+    ma1n {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 2}
+    ma1p {pmos_of ma1n ratio 2.0 l 0.4}
+    ma2n {fixed sg13_hv_nmos l 0.45 wf 5.0 nf 2}
+    ma2p {pmos_of ma2n ratio 2.0 l 0.4}
+    ma3n {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 3}
+    ma3p {pmos_of ma3n ratio 2.0 l 0.4}
+
+    # rstb: four inverters, the first three as wide as makes the path as
+    # fast as rst's at the sizing corner
+    mb1n {balance sg13_hv_nmos l 0.45 from 4.0 to 40.0 step 0.5 finger 10.0}
+    mb1p {pmos_of mb1n ratio 2.0 l 0.4}
+    mb2n {same mb1n}
+    mb2p {same mb1p}
+    mb3n {same mb1n}
+    mb3p {same mb1p}
+    mb4n {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 6}
+    mb4p {pmos_of mb4n ratio 2.0 l 0.4}
+
+    # final stages: a source on each gate line, with the fingers that
+    # give the edge, switched at its rail by a wide device, and a small
+    # device for the closing edge
+    mpr  {fixed sg13_hv_pmos l 0.4 wf 2.0 nf 2}
+    mns  {source rst copy mnb l 0.45 finger 4.0}
+    mnw  {fixed sg13_hv_nmos l 0.45 wf 10.0 nf 3}
+    mnr  {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 1}
+    mps  {source rstb copy mpb l 0.45 finger 4.0}
+    mpw  {fixed sg13_hv_pmos l 0.4 wf 10.0 nf 16}
 }

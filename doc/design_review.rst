@@ -251,3 +251,28 @@ These rows come from the review of the layouts after the integrator was first ex
      - medium
      - The network is a mirrored cell beside the OTA: each half's plates in one block bridged on TopMetal1, the switches beside them, and Rin in the bottom row right above the OTA's inputs. The inputs are quiet nets that leave by the sides on Metal2, the clocks leave at the top, and the summing nodes and outputs at the bottom. The network and the integrator are guarded cells, which keep a supply track on each side of every quiet track (doc/layout.md, Routing, and doc/integrator.md, Layout). Every pair is within 0.7 %, every clock's imbalance is below 0.1 aF, the clocks do not couple to the inputs, and reset_injection is 0.60 mV at its worst. Open: the summing nodes carry 46.7 and 47.0 fF against the 35 fF aim, of which 20.6 fF is the OTA's input and about 12 fF the plates themselves, loop unity at slow is 209.4 MHz against 237.5 MHz on the schematic (11.8 % below, against an aim of 10 %), and the integrator is 96.8 by 158.1 um against the planned 110 by 90 um.
      - tests/layout.test (a guarded, mirrored network drawn clean; the same without guards, with both inputs on one side and with a group in an input's way, each of which must fail), tests/placement.test (the guarded track check, with a supply on one side only as the case just past), `make pairs` and `signoff run signoff/subpath.toml` (every row after extraction at every corner, reset_injection 0.60 mV at fast_hot, and halved_cc caught at 41.2 to 48.6 degrees).
+
+Reset driver
+------------
+
+The reset bench first drove rst and rstb from ideal, simultaneous pulses. The findings below (the plan's R21 and B2, with the reference instant of C2 and the unit of C4) bring the driver into the integrator.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R21
+     - The injection moves with the edge at the switch gates, about 0.031 mV per ps of edge (10 to 90 %) at fast_hot whatever the plate count, and the bench's 100 ps ramp described a driver that did not exist.
+     - medium
+     - reset_driver in the integrator makes rst and rstb from one logic-level reset, each opening edge drawn by a current source on its gate line, mirrored from ibias. nicktrim size aims each edge at 80 ps at tt and holds it within 64 to 96 ps at all six corners, and the reset bench runs through the driver and prints both edges. Every edge is 10 to 90 % at the gates, and an ideal pulse that stands in for a driver has a ramp of 1.25 times its edge (doc/integrator.md, Reset driver).
+     - nicktrim size and nicktrim predict (a transient of the driver at every corner, with the layout's wiring), the reset bench after extraction at every corner (rst_fall_ps, rstb_rise_ps), tests/driver.test, and tests/driver_hand.test (rst's edge at tt against a hand model within 10 %).
+   * - B2
+     - A plain two-stage inverter driver gave edges of 96 to 168 ps over the corners, a spread of 1.8 to 1, with rstb 58 to 111 ps behind rst.
+     - high
+     - The final stages' edges are set by mirrored currents, and the rstb path's first inverters are sized so that the skew is centred on zero over the corners. Its bound, 12 ps, follows from the skew's effect on the figure, (2 I0 / Cf) (wn - 1/2) per ps with wn the NMOS's share of the switch conductance, 0.0174 mV/ps at fast, and a share of 0.2 mV of the row. The injection's reference instant is the mean of the measured 50 % crossings of rst and rstb at the gates. After the second sizing on the layout's wiring, the edges spread 1.20 and 1.18 to 1 and the skew lies within -6.0 to +6.6 ps in the sizing's transients.
+     - The project's row reset_skew (-12 to +12 ps) and the printed edges in `signoff run` after extraction at every corner, nicktrim size's judgement of every corner, tests/reset_skew.test (ideal pulses with a known skew at fast_hot against the hand rate, and the reference instant of simultaneous pulses), and the reset-gates cases of tests/reset.test.

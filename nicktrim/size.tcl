@@ -67,7 +67,7 @@ proc ::nicktrim::size::read_targets {path} {
     }
     ::nicktrim::sizes::check_kit [dict get $body kit]
     variable kinds
-    dict for {cell entries} [dict remove $body kit corner] {
+    dict for {cell entries} [dict remove $body kit corner reset_driver] {
         if {[catch {dict size $entries}]} {
             fail "'$path': cell '$cell' is not a list of entries"
         }
@@ -458,10 +458,12 @@ proc ::nicktrim::size::worst_margin {sizes context name entries side} {
 # it there (design review R15), so each sink keeps at most share of that
 # current. One run of the integrator at the entry's corner, with both
 # first-stage outputs held low, gives the pair's current and the sink's.
+# The deck closes the reset itself, so the driver, which is sized after
+# the OTA and takes no part at DC, is left out.
 proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     variable held
     set netlists {}
-    foreach cell {ota integrator_network integrator} {
+    foreach cell {ota integrator_network} {
         lappend netlists [string trimright [::nicktrim::netlist::cell $sizes $cell] \n]
     }
     set units [dict get $sizes ota $pair units]
@@ -473,8 +475,9 @@ proc ::nicktrim::size::starved {kit corner folder sizes pair sink} {
     set lines [list "* nicktrim size: starved pair at [dict get $corner name]" \
         [::nicktrim::ngspice::header $kit $corner] {*}$netlists \
         "vdd vdd 0 {vdd}" "vss vss 0 0" "ib vdd ibias 20u" "vcm vcm 0 {vdd/2}" \
-        "vrst rst 0 {vdd}" "vrstb rstb 0 0" \
-        "xdut vdd vss ibias vcm vcm vcm outp outn rst rstb integrator" \
+        ".subckt closed vdd vss ibias vcm outp outn" "xota vdd vss ibias vcm sump sumn outp outn outp outn ota" \
+        "xnetwork vdd vss vcm vcm sump sumn outp outn vdd vss integrator_network" ".ends closed" \
+        "xdut vdd vss ibias vcm outp outn closed" \
         "vhelda xdut.xota.x1a 0 $held" "vheldb xdut.xota.x1b 0 $held" \
         ".control" "op" \
         "let pair = [join $probes { + }]" \
@@ -658,7 +661,8 @@ proc ::nicktrim::size::run {cell targets_path sizes_path tables limits configura
 }
 
 # Sizes the OTA and the network in turn, each from the other's last
-# sizes, until a pass gives back the sizes it started from. The sizes in
+# sizes, until a pass gives back the sizes it started from, then the
+# reset driver on them. The sizes in
 # sizes_path are only the first pass's start, and passes is the most
 # that may be taken before the sizing fails as unsettled.
 proc ::nicktrim::size::fixed_point {targets_path sizes_path tables limits configuration folder {passes 5}} {
@@ -673,6 +677,11 @@ proc ::nicktrim::size::fixed_point {targets_path sizes_path tables limits config
         set sizes [size_cell integrator $targets $sizes $tables $limits $configuration [file join $pass_folder integrator]]
         if {[text $sizes $cells] eq $before} {
             say "the sizes repeat after pass $pass of at most $passes, so they are a fixed point"
+            # the driver loads the switches' gates and changes nothing in
+            # the cells above, so it is sized once on their fixed point
+            if {[dict exists $targets reset_driver]} {
+                set sizes [size_cell reset_driver $targets $sizes $tables $limits $configuration [file join $folder reset_driver]]
+            }
             return $sizes
         }
         say "pass $pass changed [join [changed $before [text $sizes $cells]] {, }]"
@@ -693,9 +702,12 @@ proc ::nicktrim::size::changed {before after} {
 
 proc ::nicktrim::size::size_cell {cell targets sizes tables limits configuration folder} {
     set kit [dict get $targets kit]
+    if {$cell eq "reset_driver"} {
+        return [::nicktrim::driver::size $targets $sizes [dict create configuration $configuration folder $folder]]
+    }
     set name [expr {$cell eq "integrator" ? "integrator_network" : $cell}]
     if {$name ni {ota integrator_network} || ![dict exists $targets $name]} {
-        fail "nothing to size for cell '$cell' (ota or integrator)"
+        fail "nothing to size for cell '$cell' (ota, integrator or reset_driver)"
     }
     set corners [::nicktrim::limits::corners $configuration]
     set sizing [::nicktrim::limits::corner $limits [dict get $targets corner]]

@@ -44,6 +44,7 @@ dict for {name sizes} $networks {
         }
         set includes {}
         foreach {cell text} [list ota [::nicktrim::netlist::cell $sizes ota] integrator_network $network \
+                reset_driver [::nicktrim::netlist::cell $sizes reset_driver] \
                 integrator [::nicktrim::netlist::cell $sizes integrator]] {
             write_file [file join $folder $cell.spice] $text
             lappend includes ".include [file join $folder $cell.spice]"

@@ -111,6 +111,10 @@ tests/retarget.test does this for the two changed targets in tests/cases/retarge
 
 With six plates the common-mode target holds the plate at 9.25 um (52.3 degrees predicted at slow_bcs), where the differential target alone would take 9.00 um (51.3 degrees). The six-plate network is 8422 um2 against 6196 um2, and the integrator 20871 um2. Both cases ran in 143 s of wall time together (doc/budget.md).
 
+## Reset driver
+
+`nicktrim size reset_driver` runs after the network, because the network's switch gates are the driver's load. Its targets are its own (the reset_driver section): fixed devices, copies of another cell's entry (mr copies the OTA's mb0), PMOS twins of NMOS inverters with twice the fingers, two current sources whose fingers it fits to an 80 ps edge at tt, and one width (mb1 to mb3) that it sets for the skew, first to zero at tt and then to centre the skews of all six corners. Every figure comes from a short ngspice transient of the driver into the switch gates, with the devices as extracted and the wiring and skew offset of the last layout, and every corner is judged last. The procedure `::nicktrim::driver::size` takes the targets, the sizes and a context of the configuration and a run folder, and returns the sizes, so that a loop over every cell can call it. doc/integrator.md (Reset driver) gives the steps and the figures.
+
 ## Against the hand sizing
 
 The first sizing was done by hand (doc/ota.md). The tool keeps its topology, lengths, finger counts and plate sizes, and differs in these points:
