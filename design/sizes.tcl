@@ -21,9 +21,9 @@ ota {
     m6b  {device sg13_hv_pmos l 1.00 wf 3.70 nf 20 units 1}
     m7a  {device sg13_hv_nmos l 0.60 wf 1.85 nf 10 units 1}
     m7b  {device sg13_hv_nmos l 0.60 wf 1.85 nf 10 units 1}
-    cca  {device cap_cmim w 9.50 l 9.50 units 1}
+    cca  {device cap_cmim w 10.25 l 10.25 units 1}
     rza  {device rppd w 0.50 l 4.30 units 1}
-    ccb  {device cap_cmim w 9.50 l 9.50 units 1}
+    ccb  {device cap_cmim w 10.25 l 10.25 units 1}
     rzb  {device rppd w 0.50 l 4.30 units 1}
     rsa  {device rppd w 0.50 l 24.35 units 4}
     rsb  {device rppd w 0.50 l 24.35 units 4}
@@ -37,14 +37,14 @@ ota {
 }
 
 integrator_network {
-    rina {device rppd w 1.00 l 9.45 units 1}
-    rinb {device rppd w 1.00 l 9.45 units 1}
-    cfa  {device cap_cmim w 12.85 l 12.85 units 4}
-    cfb  {device cap_cmim w 12.85 l 12.85 units 4}
-    swna {device sg13_hv_nmos l 0.45 wf 2.75 nf 2 units 1}
-    swpa {device sg13_hv_pmos l 0.40 wf 5.50 nf 2 units 1}
-    swnb {device sg13_hv_nmos l 0.45 wf 2.75 nf 2 units 1}
-    swpb {device sg13_hv_pmos l 0.40 wf 5.50 nf 2 units 1}
+    rina {device rppd w 1.50 l 9.40 units 1}
+    rinb {device rppd w 1.50 l 9.40 units 1}
+    cfa  {device cap_cmim w 12.85 l 12.85 units 6}
+    cfb  {device cap_cmim w 12.85 l 12.85 units 6}
+    swna {device sg13_hv_nmos l 0.45 wf 4.55 nf 2 units 1}
+    swpa {device sg13_hv_pmos l 0.40 wf 9.05 nf 2 units 1}
+    swnb {device sg13_hv_nmos l 0.45 wf 4.55 nf 2 units 1}
+    swpb {device sg13_hv_pmos l 0.40 wf 9.05 nf 2 units 1}
 }
 
 reset_driver {
@@ -60,18 +60,18 @@ reset_driver {
     ma2p {device sg13_hv_pmos l 0.40 wf 5.00 nf 4 units 1}
     ma3n {device sg13_hv_nmos l 0.45 wf 10.00 nf 3 units 1}
     ma3p {device sg13_hv_pmos l 0.40 wf 10.00 nf 6 units 1}
-    mb1n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
-    mb1p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
-    mb2n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
-    mb2p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
-    mb3n {device sg13_hv_nmos l 0.45 wf 7.15 nf 3 units 1}
-    mb3p {device sg13_hv_pmos l 0.40 wf 7.15 nf 6 units 1}
+    mb1n {device sg13_hv_nmos l 0.45 wf 6.85 nf 3 units 1}
+    mb1p {device sg13_hv_pmos l 0.40 wf 6.85 nf 6 units 1}
+    mb2n {device sg13_hv_nmos l 0.45 wf 6.85 nf 3 units 1}
+    mb2p {device sg13_hv_pmos l 0.40 wf 6.85 nf 6 units 1}
+    mb3n {device sg13_hv_nmos l 0.45 wf 6.85 nf 3 units 1}
+    mb3p {device sg13_hv_pmos l 0.40 wf 6.85 nf 6 units 1}
     mb4n {device sg13_hv_nmos l 0.45 wf 10.00 nf 6 units 1}
     mb4p {device sg13_hv_pmos l 0.40 wf 10.00 nf 12 units 1}
     mpr  {device sg13_hv_pmos l 0.40 wf 2.00 nf 2 units 1}
-    mns  {device sg13_hv_nmos l 0.45 wf 4.00 nf 8 units 1}
+    mns  {device sg13_hv_nmos l 0.45 wf 4.00 nf 9 units 1}
     mnw  {device sg13_hv_nmos l 0.45 wf 10.00 nf 3 units 1}
     mnr  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
-    mps  {device sg13_hv_pmos l 0.45 wf 4.00 nf 10 units 1}
+    mps  {device sg13_hv_pmos l 0.45 wf 4.00 nf 12 units 1}
     mpw  {device sg13_hv_pmos l 0.40 wf 10.00 nf 16 units 1}
 }

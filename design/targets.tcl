@@ -46,15 +46,16 @@ ota {
     # passives: the sense strings, the plates across them, the nulling
     # resistor as a multiple of 1/gm7, and the smallest Miller plate that
     # holds both loops' margins at the worst corner of the configuration.
-    # The extracted integrator keeps about 6 degrees less common-mode
-    # margin at slow_bcs than predicted, so 52 predicted leaves 45.
+    # The extracted integrator with six plates a half and its driver kept
+    # 7.5 degrees less common-mode margin at slow_bcs than predicted, so
+    # 55.5 predicted leaves about 48.
     rsa  {resistor 50e3 w 0.5 units 4}
     rsb  {same rsa}
     csa  {capacitor 97e-15 units 1}
     csb  {same csa}
     rza  {nulling m7a times 2.8 w 0.5}
     rzb  {same rza}
-    cca  {miller 68 common 52 from 5.0 to 12.0 step 0.25}
+    cca  {miller 68 common 55.5 from 5.0 to 12.0 step 0.25}
     ccb  {same cca}
 
     # input offset at tt from the kit's A_VT (design review R16)
@@ -79,7 +80,7 @@ integrator_network {
     # takes the count with the least worst figure from "from" to "to",
     # each with the plate of cfa, Rin widened to keep tau_i and its own
     # switch; pinned keeps cfa and rina as written and reports against them.
-    plates {plates pinned from 4 to 8 aim 0.8e-3}
+    plates {plates auto from 4 to 6 aim 0.8e-3}
 
     # Parasitic capacitance on each summing node of the extracted
     # integrator, devices excluded, that the count is balanced over, and
@@ -91,12 +92,12 @@ integrator_network {
     # crossing after rst's, per corner: the reset bench's ideal pulses
     # until the reset driver gives its own
     edges {edges {
-        tt        {80e-12 80e-12 0}
-        slow      {80e-12 80e-12 0}
-        fast      {80e-12 80e-12 0}
-        slow_bcs  {80e-12 80e-12 0}
-        fast_hot  {80e-12 80e-12 0}
-        slow_cold {80e-12 80e-12 0}
+        tt        {66.6e-12 69.7e-12 -3.7e-12}
+        slow      {72.6e-12 77.0e-12 -10.4e-12}
+        fast      {60.0e-12 67.3e-12 3.1e-12}
+        slow_bcs  {72.5e-12 77.0e-12 -10.4e-12}
+        fast_hot  {65.3e-12 64.8e-12 -8.5e-12}
+        slow_cold {62.0e-12 73.0e-12 1.6e-12}
     }}
 }
 
