@@ -28,3 +28,6 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 The rows for the tables, `make`, `make sizes`, lock, rebuilt and faults are from the commit that re-sized the first stage, and `make verify-op` and the OZE draws from the one that added the OZE comparison (doc/integrator.md), the draws as one ngspice run of ten. In the last CI run the faults step took 99 s, because the pmos_reads_nmos_table fault runs `make verify-op` with its 40 OZE draws and the halved_cc fault now builds and extracts all three layouts.
 
 The integrator's layout moved the reset and start-up benches from the schematic to the extracted cells, which made them three to five times slower. The spec step went from 65 to 263 CPU-seconds, most of it in the six reset transients. The own checks' cases (doc/verification.md) added 348 unit tests and 22 CPU-seconds, the OZE cases 40 more and 32 CPU-seconds, and the layout library's cases (tests/layout.test, tests/placement.test and tests/child.test) 5.8 s. The whole CI run takes about 10 CPU-minutes, and `make test` 7.1 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+
+The reset driver added about 45 s to `make sizes` (about 35 short transients of the driver, about 1.2 s each), 10 s to `nicktrim predict` (one transient at each of the six corners) and about 40 s to the unit tests (tests/driver.test, tests/driver_hand.test and tests/reset_skew.test). The reset bench through the driver on the extracted integrator took 60 s at tt against 28 s before, because the deck's tighter time step and the driver's nodes and edges add time points. `signoff run signoff/subpath.toml -j 2` took 275 s of wall time for the spec step. These are single timings from `time` and from signoff's own report, not yet measured on a clean clone on two cores.
+

@@ -130,7 +130,7 @@ From `make sizes`:
 
 rst's edge spreads 1.20 to 1 and rstb's 1.18 to 1 over the corners, against 1.75 to 1 for the reviewer's plain two-stage driver (design review B2). The driver's delay is counted from the middle of reset's ramp to the reference instant below. The skew's spread of 13 ps over the corners comes from the final stages, an NMOS source against a PMOS one, and from the paths' unequal inverters: in our study the final stages alone differed by 30 to 43 ps over the corners, the most at slow_cold.
 
-tests/driver_hand.test holds rst's edge at tt in the reset bench on the schematic against a hand model within 10 %: the source's current from the tables at the gate voltage that mnb sets, less the drop across mnw, discharging the switch gates (their table capacitance at each gate voltage) and the drains on rst from 90 % to 10 % of the supply.
+tests/driver_hand.test holds rst's edge at tt in the reset bench on the schematic against a hand model within 10 %: the source's current from the tables at the gate voltage that mnb sets, less the kick that the edge gives nbias through mns's gate (61 mV, shared with cdn) and the drop across mnw (49 Ohm), discharging the switch gates (their table capacitance at each gate voltage) and the drains on rst from 90 % to 10 % of the supply. The bench reads 42.0 ps and the hand model 40.7 ps. The schematic has no wiring, so its edges are shorter than those after extraction.
 
 ### Reference instant and skew
 
@@ -214,28 +214,60 @@ tests/oze.test holds the offset model, the factor, the band GBW, k, the statisti
 
 ## Layout
 
-The network and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl and layout/integrator.tcl.
+The network, the reset driver and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl, layout/reset_driver.tcl and layout/integrator.tcl.
 
 The network is three rows. The top row holds the a-side transmission gate (swna, swpa), the input resistors and the b-side gate mirrored (swpb, swnb). Each gate is its NMOS in a p-tap ring beside its PMOS in an n-tap ring. Rin is rina and rinb as two rppd bars between a dummy bar at each end. The two rows below hold the feedback plates, four of each half in the orders cfa cfa cfb cfb and cfb cfb cfa cfa, so the halves share one centroid. Each row has a dummy plate at each end, tied to the output of the half beside it (outn next to cfa, outp next to cfb), so that the dummy couples a summing node only to its own feedback output. The upper row's pads face the switches and the lower row's face the bottom edge. The inputs and the clocks leave at the top edge, with a supply on each side of the clocks. The summing nodes, outputs and supplies leave at the bottom edge, towards the OTA. The clocks' stubs go straight up from the gates, and the router keeps every clock stub 2 um from a summing node's where the two run side by side.
 
-The integrator reads the finished network and OTA read-only (`::layout::child`) and places the network above the OTA. They are joined in one channel between them, and the integrator's inputs and clocks are pinned on its top edge. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA and the network as instances), and no cell is a black box.
+The reset driver is five rows: rstb's PMOS inverters, the NMOS inverters of both paths, rst's PMOS inverters with the PMOS final stages, the bias diodes with the NMOS final stages, and the two bias capacitors. Every device on a line of its own has a ring of its own, because the narrow diodes and the one-finger closing devices leave no room for their stubs beside a neighbour's. The reset input comes in at the top, and rst, rstb and ibias leave at the bottom.
 
-| cell | size | area | wiring |
-| --- | --- | --- | --- |
-| integrator_network | 95.0 by 65.2 um | 6196 um2 | 177 fF |
-| integrator | 95.0 by 166.3 um | 15785 um2 | 608 fF |
+The integrator reads the finished driver, network and OTA read-only (`::layout::child`) and stacks them in that order from the top. Each is joined to the next in the channel between them, and the integrator's inputs and reset are pinned on its top edge. LVS compares each cell with its schematic (cells/integrator.spice holds the OTA, the network and the driver as instances), and no cell is a black box.
+
+| cell | size | area |
+| --- | --- | --- |
+| integrator_network | 95.0 by 65.2 um | 6196 um2 |
+| reset_driver | 63.3 by 106.9 um | 6765 um2 |
+| integrator | 95.0 by 279.9 um | 26582 um2 |
 
 Extracted wiring capacitance of each net pair, from the integrator's netlist in `signoff run` (build/signoff/subpath/netlists):
 
 | net | a side | b side |
 | --- | --- | --- |
-| summing node (sump, sumn) | 59.0 fF | 54.2 fF |
-| output (outp, outn) | 97.0 fF | 103.6 fF |
+| summing node (sump, sumn) | 59.1 fF | 54.4 fF |
+| output (outp, outn) | 97.2 fF | 103.6 fF |
 | first-stage output (x1a, x1b) | 41.6 fF | 43.6 fF |
-| input (inp, inn) | 2.9 fF | 4.4 fF |
+| input (inp, inn) | 12.8 fF | 13.5 fF |
 | rst and rstb to the summing node | 0.320 and 0.389 fF | 0.320 and 0.390 fF |
+| rst, rstb and reset to the input | 0.042, 0.086 and 0.228 fF | 0.312, 0.768 and 0 fF |
+| ibias to the summing node | 6.50 fF | 0.26 fF |
+| rst, rstb (to everything) | 32.3 fF | 33.2 fF |
 
-The rows after extraction, from `signoff sim signoff/subpath.toml BENCH --corner CORNER` on the extracted cells, with the schematic's figures (the tables above) in brackets:
+The driver above the network sends the inputs past it from the top edge, and ibias up past the network from the OTA. The clocks' coupling to inn is 0.95 fF larger than to inp, and ibias, which is not a quiet net in the integrator's floorplan, runs 6.2 fF more beside sump than beside sumn. Both imbalances are the floorplan's, and the redrawn integrator must keep the inputs and ibias away from the driver (design review B4).
+
+The rows after extraction, from `signoff run signoff/subpath.toml -j 2` at the commit that adds this table:
+
+| corner | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) | reset_residual (mV) | reset_injection (mV) | reset_skew (ps) | startup |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 265 | 70.1 | 57.9 | 7e-4 | 1.79 | -0.2 | 1 |
+| slow | 209 | 72.7 | 57.6 | 9e-4 | 1.70 | -7.3 | 1 |
+| fast | 352 | 67.2 | 58.3 | 8e-4 | 2.05 | +7.2 | 1 |
+| slow_bcs | 215 | 71.0 | 49.4 | 1.7e-3 | 2.33 | -7.3 | 1 |
+| fast_hot | 230 | 69.6 | 50.8 | 1.0e-3 | 2.37 | -6.3 | 1 |
+| slow_cold | 320 | 72.0 | 64.1 | 4e-4 | 1.43 | +6.2 | 1 |
+
+and the driver's figures that the reset bench prints beside them:
+
+| corner | rst falls (ps) | rstb rises (ps) | reference instant (ns after the cycle starts) |
+| --- | --- | --- | --- |
+| tt | 74.4 | 77.7 | 1.829 |
+| slow | 80.8 | 85.5 | 1.908 |
+| fast | 66.4 | 74.3 | 1.775 |
+| slow_bcs | 80.8 | 85.6 | 1.908 |
+| fast_hot | 73.0 | 71.6 | 1.840 |
+| slow_cold | 68.6 | 79.9 | 1.853 |
+
+Six of the seven rows hold at every corner. rst's edge spreads 1.22 to 1 and rstb's 1.19 to 1 over the corners, all four edges together 1.29 to 1, and the worst skew is -7.3 ps (slow and slow_bcs). The loop rows are those of the layout before the driver, because the loop bench holds the network and the OTA without it. reset_injection reads 1.43 to 2.37 mV, against 0.41 to 1.20 mV with ideal pulses of 100 ps ramp on the layout before the driver, and stays on the pending list. The driver's edges at the gates are faster than those pulses' 80 ps at tt, fast, fast_hot and slow_cold, which shrinks the switch term by about 0.031 mV per ps of edge, and the unbalanced coupling above acts on the figure too. We have not separated the two. The plate-count rule (design review R20 and B1) takes the driver's edges and skew per corner from here.
+
+Before the driver, with ideal pulses of 100 ps ramp on rst and rstb, the same rows read:
 
 | corner | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) | reset_residual (mV) | reset_injection (mV) | startup |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -246,7 +278,7 @@ The rows after extraction, from `signoff sim signoff/subpath.toml BENCH --corner
 | fast_hot | 230 (266) | 69.6 (72.9) | 50.8 (57.2) | 9e-4 (2e-9) | 1.20 (0.59) | 1 (1) |
 | slow_cold | 320 (368) | 72.0 (78.8) | 64.1 (69.7) | 3e-4 (6e-10) | 0.41 (0.04) | 1 (1) |
 
-Five of the six rows hold at every corner. loop_unity is 209 MHz at its worst (slow), phase_margin 67.2 degrees (fast), cmfb_phase_margin 49.4 degrees (slow_bcs), reset_residual 1.6 uV (slow_bcs) and startup reads 1 everywhere. reset_injection misses its 1.0 mV at slow_bcs and fast_hot, with 1.20 mV at its worst, and stays on the pending list.
+with the schematic's figures in brackets, from `signoff sim signoff/subpath.toml BENCH --corner CORNER`.
 
 ### Reset injection after extraction
 
@@ -276,7 +308,7 @@ The re-sized first stage removes that state. Its fixed sinks take 10 uA each, an
 
 ### Start-up bench
 
-benches/startup.sp holds the reset closed, the inputs at vcm, 20 uA into ibias and 50 fF on each output, and runs two copies of the integrator. The first starts from an operating point seeded in the second state (summing nodes at vdd - 0.9 V, outputs at vdd - 0.75 V, first-stage outputs at 0.2 V). The second is powered up from 0 V by a 1 us ramp of vdd, ibias, vcm and rst together and run to 2 us. The deck takes no nodeset at vcm, because that would pull the seeded nodes back to the normal state (design review A2), and it reads every seeded net after the operating point, because ngspice ignores a nodeset on a net that does not exist with only a warning. signoff's post step `tclsh bin/nicktrim startup` prints ok, which is 1 only when both outputs end within 50 mV of vcm in both runs, and the outputs and supply current of each run. The project's own row startup asks for ok = 1 at every corner, and stays on the pending list until the integrator is laid out.
+benches/startup.sp holds the reset closed, the inputs at vcm, 20 uA into ibias and 50 fF on each output, and runs two copies of the integrator. The first starts from an operating point seeded in the second state (summing nodes at vdd - 0.9 V, outputs at vdd - 0.75 V, first-stage outputs at 0.2 V). The second is powered up from 0 V by a 1 us ramp of vdd, ibias, vcm and the reset input together and run to 2 us. The deck takes no nodeset at vcm, because that would pull the seeded nodes back to the normal state (design review A2), and it reads every seeded net after the operating point, because ngspice ignores a nodeset on a net that does not exist with only a warning. signoff's post step `tclsh bin/nicktrim startup` prints ok, which is 1 only when both outputs end within 50 mV of vcm in both runs, and the outputs and supply current of each run. The project's own row startup asks for ok = 1 at every corner, and stays on the pending list until the integrator is laid out.
 
 From `signoff sim signoff/subpath.toml startup --corner CORNER`, which simulates the schematic of the whole integrator until it is laid out (outputs in V, supply in uA):
 
@@ -295,6 +327,6 @@ doc/studies/startup.md runs the bench at all 40 combinations of process (tt, ss,
 
 ### Other start-up cases
 
-tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The open-reset ramp at fast is the exception in one respect: with a 10 ns maximum step ngspice stops with "timestep too small" at 411 ns (the listed miss startup-open-fast). Run again with 1 ns steps (startup-openfine-fast), it shows the outputs' common mode ringing down to 0.53 V and back within about 50 ns as the CMFB takes over near vdd = 1.5 V, and it ends at vcm. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
+tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. Before the driver joined the integrator, the open-reset ramp at fast stopped with "timestep too small" at 411 ns with a 10 ns maximum step, and it was a listed miss. With the driver it runs to the end and ends at vcm (startup-open-fast). Run with 1 ns steps (startup-openfine-fast), it shows the outputs' common mode ringing down as the CMFB takes over near vdd = 1.5 V, and it ends at vcm. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
 
 The OTA alone, wired as a unity-gain follower, still has a second DC state with both outputs at vdd and the input pair cut off (122 uA at tt). That wiring is not used in the sub-path. An operating point from a nodeset at vcm on the outputs alone now finds that state (the listed miss startup-follower-2), and a step power-up reaches the normal one (startup-follower-3).
