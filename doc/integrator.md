@@ -130,7 +130,7 @@ From `make sizes`:
 
 rst's edge spreads 1.20 to 1 and rstb's 1.18 to 1 over the corners, against 1.75 to 1 for the reviewer's plain two-stage driver (design review B2). The driver's delay is counted from the middle of reset's ramp to the reference instant below. The skew's spread of 13 ps over the corners comes from the final stages, an NMOS source against a PMOS one, and from the paths' unequal inverters: in our study the final stages alone differed by 30 to 43 ps over the corners, the most at slow_cold.
 
-tests/driver_hand.test holds rst's edge at tt in the reset bench on the schematic against a hand model within 10 %: the source's current from the tables at the gate voltage that mnb sets, less the drop across mnw, discharging the switch gates (their table capacitance at each gate voltage) and the drains on rst from 90 % to 10 % of the supply.
+tests/driver_hand.test holds rst's edge at tt in the reset bench on the schematic against a hand model within 10 %: the source's current from the tables at the gate voltage that mnb sets, less the kick that the edge gives nbias through mns's gate (61 mV, shared with cdn) and the drop across mnw (49 Ohm), discharging the switch gates (their table capacitance at each gate voltage) and the drains on rst from 90 % to 10 % of the supply. The bench reads 42.0 ps and the hand model 40.7 ps. The schematic has no wiring, so its edges are shorter than those after extraction.
 
 ### Reference instant and skew
 
@@ -214,7 +214,7 @@ tests/oze.test holds the offset model, the factor, the band GBW, k, the statisti
 
 ## Layout
 
-The network and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl and layout/integrator.tcl.
+The network, the reset driver and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl, layout/reset_driver.tcl and layout/integrator.tcl.
 
 The network is a mirrored cell about x = 0. Its b half (rinb, cfb, swnb and swpb, on sumn and outp) is on the left, the side where the OTA has outp, and its a half is the mirror image on the right. The top row holds the four plates of cfb as one block of two by two, the transmission gate swnb and swpb (NMOS outside, PMOS inside), its mirror swpa and swna, and the block of cfa. In a block the top plates are bridged on TopMetal1 and the bottom plates joined by one Metal5 sheet, so each summing node reaches its plates at one pad on the block's inner corner, and the output at one pad on the same plate. The bottom row holds rinb and rina, one bar each in its own ring, with the summing node at the inner head and the input at the outer head. The resistors sit right above the OTA's input pins and the switches 8 um higher. The summing nodes and outputs leave at the bottom edge towards the OTA. The clocks leave at the top, since the switches' gates face up, and a reset driver placed above the network can reach them there. The inputs leave by the sides, inn on the left and inp on the right, on Metal2 at the height of the resistors, so they share no channel with the clocks.
 
@@ -329,6 +329,6 @@ doc/studies/startup.md runs the bench at all 40 combinations of process (tt, ss,
 
 ### Other start-up cases
 
-tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. The open-reset ramp at fast is the exception in one respect: with a 10 ns maximum step ngspice stops with "timestep too small" at 411 ns (the listed miss startup-open-fast). Run again with 1 ns steps (startup-openfine-fast), it shows the outputs' common mode ringing down to 0.53 V and back within about 50 ns as the CMFB takes over near vdd = 1.5 V, and it ends at vcm. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
+tests/startup.test also runs the integrator at slow, fast and slow_cold from an operating point started with the outputs and summing nodes at vdd, from supply ramps of 10 ns and 1 us with the reset closed, and from a 1 us ramp with the reset open, and every run ends in the normal state. Before the driver joined the integrator, the open-reset ramp at fast stopped with "timestep too small" at 411 ns with a 10 ns maximum step, and it was a listed miss. With the driver it runs to the end and ends at vcm (startup-open-fast). Run with 1 ns steps (startup-openfine-fast), it shows the outputs' common mode ringing down as the CMFB takes over near vdd = 1.5 V, and it ends at vcm. The reset loop broken at the OTA's inputs has one crossing at each of the three corners, and above vcm + 0.3 V its return stays 0.12 V or more below the input at slow_cold and 0.24 V at slow, against 60 mV at slow with the first OTA. During the 1 us ramp with the reset closed the outputs are released when the supply reaches 2.28 V at slow and 2.74 V at slow_cold, where the first OTA needed 2.89 V at slow and stuck at slow_cold.
 
 The OTA alone, wired as a unity-gain follower, still has a second DC state with both outputs at vdd and the input pair cut off (122 uA at tt). That wiring is not used in the sub-path. An operating point from a nodeset at vcm on the outputs alone now finds that state (the listed miss startup-follower-2), and a step power-up reaches the normal one (startup-follower-3).
