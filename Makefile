@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CELLS := ota integrator_network integrator
+CELLS := ota integrator_network integrator dac
 # cells with a layout generator in layout/, children before parents
 DRAWN := ota integrator_network integrator
 
@@ -47,6 +47,9 @@ build/cells/%.spice: $(SIZES) build/sizes.path design/topology/%.tcl bin/nicktri
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim netlist $* -sizes $(SIZES) -o $@
 
+# the DAC's legs are joined to their bits by its table
+build/cells/dac.spice: design/dac_legs.tcl
+
 cells: $(NETLISTS)
 	cp $(NETLISTS) cells/
 
@@ -87,7 +90,7 @@ verify-op: tables $(NETLISTS)
 # which signoff's rebuilt check holds them to
 sizes: build/design/sizes.tcl
 
-build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl
+build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl nicktrim/dac.tcl design/topology/dac.tcl
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim size --sizes design/sizes.tcl -o $@
 

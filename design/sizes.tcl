@@ -46,3 +46,62 @@ integrator_network {
     swnb {device sg13_hv_nmos l 0.45 wf 2.75 nf 2 units 1}
     swpb {device sg13_hv_pmos l 0.40 wf 5.50 nf 2 units 1}
 }
+
+dac {
+    rl6  {device rppd w 2.00 l 77.10 units 2}
+    rl5  {device rppd w 2.00 l 77.10 units 2}
+    rl4  {device rppd w 2.00 l 77.10 units 2}
+    rl3  {device rppd w 2.00 l 77.10 units 2}
+    rl2  {device rppd w 2.00 l 77.10 units 2}
+    rl1  {device rppd w 2.00 l 77.10 units 2}
+    rl0  {device rppd w 2.00 l 77.10 units 2}
+    rt   {device rppd w 2.00 l 77.10 units 2}
+    rs6  {device rppd w 2.00 l 77.10 units 1}
+    rs5  {device rppd w 2.00 l 77.10 units 1}
+    rs4  {device rppd w 2.00 l 77.10 units 1}
+    rs3  {device rppd w 2.00 l 77.10 units 1}
+    rs2  {device rppd w 2.00 l 77.10 units 1}
+    rs1  {device rppd w 2.00 l 77.10 units 1}
+    mp6  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn6  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp5  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn5  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp4  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn4  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp3  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn3  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp2  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn2  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp1  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn1  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    mp0  {device sg13_hv_pmos l 0.40 wf 9.55 nf 15 units 1}
+    mn0  {device sg13_hv_nmos l 0.45 wf 9.65 nf 8 units 1}
+    dp6  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn6  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp5  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn5  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp4  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn4  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp3  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn3  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp2  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn2  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp1  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn1  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    dp0  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    dn0  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    sp1  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    sn1  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    sp2  {device sg13_hv_pmos l 0.45 wf 4.00 nf 1 units 1}
+    sn2  {device sg13_hv_nmos l 0.45 wf 2.00 nf 1 units 1}
+    xan  {device sg13_hv_nmos l 0.45 wf 3.55 nf 3 units 1}
+    xap  {device sg13_hv_pmos l 0.40 wf 4.30 nf 5 units 1}
+    xbn  {device sg13_hv_nmos l 0.45 wf 3.55 nf 3 units 1}
+    xbp  {device sg13_hv_pmos l 0.40 wf 4.30 nf 5 units 1}
+    xcn  {device sg13_hv_nmos l 0.45 wf 3.55 nf 3 units 1}
+    xcp  {device sg13_hv_pmos l 0.40 wf 4.30 nf 5 units 1}
+    xdn  {device sg13_hv_nmos l 0.45 wf 3.55 nf 3 units 1}
+    xdp  {device sg13_hv_pmos l 0.40 wf 4.30 nf 5 units 1}
+    cp   {device cap_cmim w 5.70 l 5.70 units 1}
+    cn   {device cap_cmim w 5.70 l 5.70 units 1}
+}

@@ -74,3 +74,19 @@ integrator_network {
     swnb {same swna}
     swpb {same swpa}
 }
+
+# Threshold DAC (doc/dac.md). The unit bar is near unit Ohm at the
+# narrowest of the widths whose predicted worst step, its own DNL plus
+# sigmas times its mismatch sigma, holds aim LSB at every corner. Each
+# bit switch's Ron stays under share of 2R at every corner and is aimed
+# at share / margin. The cross switch carries no DC current, and the
+# outputs must settle to within 0.1 LSB in a share of the 37.5 ns before
+# the next decision. Capacitance in F, time in s.
+dac {
+    ladder {unit 10e3 widths {0.5 1.0 1.5 2.0 2.5 3.0} aim 0.25 sigmas 4}
+    switch {share 0.005 margin 1.25 nmos_l 0.45 pmos_l 0.40 finger 10.0}
+    cross  {ron 500 nmos_l 0.45 pmos_l 0.40 ratio 2.0 finger 5.0}
+    driver {nmos_w 2.0 pmos_w 4.0 l 0.45}
+    # a plate on each output holds the threshold against the comparator's kickback
+    output {capacitance 50e-15 time 37.5e-9 share 0.5 within 0.1}
+}

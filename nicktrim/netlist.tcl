@@ -24,7 +24,7 @@ proc ::nicktrim::netlist::topology {cell {folder ""}} {
     set path [file join $folder $cell.tcl]
     set body [::nicktrim::sizes::dict_file $path ::nicktrim::netlist::fail "no topology for cell '$cell' ($path)"]
     foreach key [dict keys $body] {
-        if {$key ni {ports entries instances}} {
+        if {$key ni {ports entries instances table}} {
             fail "'$path': unknown key '$key'"
         }
     }
@@ -53,10 +53,43 @@ proc ::nicktrim::netlist::topology {cell {folder ""}} {
             fail "'$path': instance '$name' must give a cell and its nodes"
         }
     }
+    if {[dict exists $body table]} {
+        dict set result entries [joined $path [dict get $result entries] $ports \
+            [file join $folder [dict get $body table]]]
+    }
     if {[dict size [dict get $result entries]] + [dict size [dict get $result instances]] == 0} {
         fail "'$path' holds no entry and no instance"
     }
     return $result
+}
+
+# Entries with the nodes that a table joins to ports put in their place.
+# The table maps each port to one node of the entries, so the netlist and
+# the layout, which both read the topology, take the same joins.
+proc ::nicktrim::netlist::joined {path entries ports table} {
+    set joins [::nicktrim::sizes::dict_file $table ::nicktrim::netlist::fail "'$path': cannot read its table '$table'"]
+    if {[dict size $joins] == 0} {
+        fail "'$path': its table '$table' joins nothing"
+    }
+    set used [lsort -unique [concat {*}[dict values $entries]]]
+    set nodes {}
+    dict for {port node} $joins {
+        if {$port ni $ports} {
+            fail "table '$table': '$port' is no port of '$path'"
+        }
+        if {[llength $node] != 1 || $node in $ports || $node ni $used} {
+            fail "table '$table': '$port' goes to '$node', which is no inner node of '$path'"
+        }
+        if {[dict exists $nodes $node]} {
+            fail "table '$table': '$node' takes both [dict get $nodes $node] and $port"
+        }
+        dict set nodes $node $port
+    }
+    return [dict map {name wires} $entries {
+        lmap node $wires {
+            expr {[dict exists $nodes $node] ? [dict get $nodes $node] : $node}
+        }
+    }]
 }
 
 # Name of one drawn unit of an entry: the entry's own name when it has

@@ -14,5 +14,6 @@ package ifneeded nicktrim 0.1 [list apply {{dir} {
     source [file join $dir size.tcl]
     source [file join $dir placement.tcl]
     source [file join $dir pairs.tcl]
+    source [file join $dir dac.tcl]
     package provide nicktrim 0.1
 }} $dir]

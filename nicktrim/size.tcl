@@ -63,7 +63,8 @@ proc ::nicktrim::size::read_targets {path} {
     }
     ::nicktrim::sizes::check_kit [dict get $body kit]
     variable kinds
-    dict for {cell entries} [dict remove $body kit corner] {
+    # the DAC's section is read by nicktrim/dac.tcl
+    dict for {cell entries} [dict remove $body kit corner dac] {
         if {[catch {dict size $entries}]} {
             fail "'$path': cell '$cell' is not a list of entries"
         }
