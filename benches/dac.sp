@@ -19,6 +19,11 @@ vhalf half 0 0
 
 xdut vdd vss refp refn sign b5 b4 b3 b2 b1 b0 half thp thn dac
 
+* At the fast corner (-40 C) every operating point needed gmin stepping,
+* which made a sample four times slower. A teraohm from each node to
+* ground avoids it and moves no level by more than 1 uV.
+.options rshunt=1e12
+
 .control
 op
 let top = v(vdd)

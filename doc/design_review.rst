@@ -40,8 +40,8 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R6
      - A swapped-weight fault on identical bars, or on one view only, misses the simulated netlist or fails LVS instead.
      - medium
-     - One bit-to-leg table feeds both the DAC netlist writer and its layout, and the fault swaps that entry.
-     - Planned: the swapped_msb_weights fault, LVS-clean and failing dac_monotonic.
+     - One bit-to-leg table (design/dac_legs.tcl) joins each bit to its leg inside the topology reader, which both the netlist writer and the layout read, and the fault's patch swaps the table's two most significant entries (doc/dac.md, Bit-to-leg table).
+     - The swapped_msb_weights fault, which signoff's fault check finds failing dac_monotonic/schematic in all 120 samples at tt, slow and fast (`signoff run signoff/subpath.toml -j 2 --only spec,faults`). tests/netlist_table.test (the patch moves b5 to leg 5 and b4 to leg 6 in the topology that the layout reads too) and tests/dac_bench.test, dac-bench-5 (the patched netlist falls at +32 and -32). Planned with the DAC's layout: the faulted copy LVS-clean and failing after extraction.
    * - R7
      - Nine input levels scaled for the ideal gain reach only +/-0.52 to +/-0.82 V at slow, so linearity is judged over too small a span.
      - medium
@@ -56,7 +56,7 @@ These are the findings of the review of the sub-path plan (the plan's design rev
      - The search truncates, so a pedestal of +5.1 LSB should end at code 5, yet the trial at 5 has only 0.1 LSB of overdrive. With 1.7 mV (0.34 LSB) of output noise 11 % of trims end more than 1 LSB off, and 6 % with 0.8 mV, so trim_yield lands near 90 % against its 95 %. A noise-free trim bench always lands within 1 LSB and hides this. The second reading of the plan found this case again.
      - high
      - A seventh window compares at the found modulus plus half an LSB, from a half-LSB leg at the end of the ladder that only the trim uses, and rounds the code. In the same behavioural model of the search this leaves under 1 % of trims outside 1 LSB at 0.34 LSB of noise. The trim bench adds Gaussian noise at the comparator input once per window, with the rms that the noise bench measures (the architecture, Trim and threshold).
-     - Planned: trim bench with noise (trim_yield, trim_corners), and a test of the search model in which truncation fails and rounding passes at 0.34 LSB.
+     - The DAC's half-LSB leg exists, and the dac bench prints its step, 0.4995 to 0.5045 LSB over 40 samples at tt, slow and fast on the schematic (doc/dac.md). Planned: trim bench with noise (trim_yield, trim_corners), and a test of the search model in which truncation fails and rounding passes at 0.34 LSB.
    * - R10
      - The trim was scored against a pedestal built from the integrator output and a preamp offset swept at DC. That leaves out the latch offset behind the preamp gain (0.2 to 0.4 LSB) and uneven kickback, and it adds the offset with the wrong sign. An unscored error of 0.3 LSB sigma fails trim_yield on a correct design for 26 % of seed sets.
      - high

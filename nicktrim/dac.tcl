@@ -749,6 +749,14 @@ proc ::nicktrim::dac::size {targets sizes context} {
     set index [lsearch -exact [dict keys $candidates] $w]
     say [format "predicted DNL sigma %.4f LSB (the step to %d), with %.3f LSB of DNL from the switches at worst" \
         [dict get $chosen sigma] [dict get $chosen sigma_code] [dict get $chosen systematic]]
+    variable sensitivities
+    dict for {name found} $measured {
+        set key [list [lindex [dict get $found bars] $index 0] [dict get $found ron_p] [dict get $found ron_n]]
+        set steps [dict get $sensitivities $key steps]
+        set spreads [dict get $sensitivities $key spreads]
+        say [format "%s: the step to 32 has %.4f LSB of DNL from the switches and a sigma of %.4f LSB" \
+            $name [lindex $steps 31] [expr {[dict get $chosen unit_sigma] * [lindex $spreads 31]}]]
+    }
 
     # output plates and the settling at every corner
     set output [dict get $section output]

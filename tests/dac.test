@@ -46,10 +46,6 @@ test dac-figures-1 {an ideal DAC has no DNL or INL, rises everywhere, and its ha
         [dict map {name value} [dict remove $figures dnl_lsb dnl_code inl_lsb] { format %.4g $value }]
 } -result {1 {monotonic 1 inl_n63 0 inl_n32 0 inl_n1 0 inl_p1 0 inl_p32 0 inl_p63 0 half_lsb 0.5 half63_lsb 0.5 lsb_mv 5}}
 
-test dac-figures-1a {the exact ladder reads no DNL at code 0} -body {
-    dict map {name value} [dict filter [::nicktrim::dac::figures [exact]] key dnl* inl_lsb] { format %.4g $value }
-} -result {dnl_lsb 0 dnl_code 0 inl_lsb 0}
-
 test dac-figures-2 {a step of 4.5 mV to +32 reads -0.1 LSB there, and every code above it 0.1 LSB low} -body {
     set values [shifted [measured] 32 -0.0005]
     list [figure $values dnl_lsb] [figure $values dnl_code] [figure $values inl_lsb] [figure $values inl_p32] \
@@ -113,6 +109,10 @@ test dac-figures-12 {the half-LSB leg's steps at +0 and +63 are read apart} -bod
     set values [measured half0 0.0026 half63 0.3174]
     list [figure $values half_lsb] [figure $values half63_lsb]
 } -result {0.52 0.48}
+
+test dac-figures-13 {the exact ladder reads no DNL at code 0} -body {
+    dict map {name value} [dict filter [::nicktrim::dac::figures [exact]] key dnl* inl_lsb] { format %.4g $value }
+} -result {dnl_lsb 0 dnl_code 0 inl_lsb 0}
 
 # names of the codes
 test dac-value-1 {code names read as signed codes, and others fail} -body {

@@ -25,6 +25,9 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `signoff sim ... reset --corner tt` (one 280 ns transient on the extracted integrator) | 27.8 s | 28.2 s |
 | `signoff sim ... startup --corner tt` (an operating point and a 2 us transient on the extracted integrator) | 11.8 s | 12.4 s |
 | `signoff run --only faults` (halved_cc, and pmos_reads_nmos_table through make verify-op) | 62.8 s | 139.8 s |
+| one sample of the dac bench (128 codes and two half-LSB points as operating points), its deck from a sign-off run rerun alone with ngspice, at tt, slow and fast, three runs each with the machine's load near 5 | 1.3 to 2.0 s, 1.3 to 1.6 s, 2.0 to 2.5 s | 1.2 to 1.8 s, 1.2 to 1.5 s, 1.8 to 2.4 s |
+| `tclsh bin/nicktrim size dac` (passives of six bar widths, two switch runs at six corners, the ladder model) | 4.6 s | 4.4 s |
+| `signoff run signoff/subpath.toml -j 2 --only spec,faults` with the dac bench over 40 samples at tt, slow and fast, and the swapped_msb_weights fault over the same 120 samples | 580 s (spec 275 s, faults 304 s) | 917 s |
 | `make test` on two cores | 424.7 s | 577.8 s |
 | `.ci/run` on a clean clone, with apt-get | 342.3 s | 605.8 s |
 
@@ -33,3 +36,5 @@ The rows for the tables, `make`, lock, rebuilt and faults are from the commit th
 The changed-target cases of tests/retarget.test run inside the unit tests. Each builds its copy from nothing, tables of six corners included, and the sizing of three passes is most of its time. They add about 340 CPU-seconds, near the plan's 6 CPU-minutes for them. The tables now cover the three crossings as well, which doubles their 22 CPU-seconds.
 
 The integrator's layout moved the reset and start-up benches from the schematic to the extracted cells, which made them three to five times slower. The spec step went from 65 to 263 CPU-seconds, most of it in the six reset transients. The own checks' cases (doc/verification.md) added 348 unit tests and 22 CPU-seconds, the OZE cases 40 more and 32 CPU-seconds, and the layout library's cases (tests/layout.test, tests/placement.test and tests/child.test) 5.8 s. The whole CI run takes about 10 CPU-minutes, and `make test` 7.1 minutes on two cores. The plan's figures for the steps still to come (sizing and layouts 3, verify 6, DRC, LVS and extraction of the other cells 8, benches 15, trim 30 and faults 12 CPU-minutes) stand until those steps exist.
+
+The DAC's rows add 120 samples of its bench to the spec step, and the swapped_msb_weights fault runs the same 120 again. One sample takes 1.2 to 2.4 CPU-seconds, so the 120 take about 3 to 4 CPU-minutes a pass and twice that with the fault, against the plan's 6 for the bench and its share of the faults' 10. Before the bench shunted every node with a teraohm, each operating point at fast needed ngspice's gmin stepping and a sample there took 5.2 CPU-seconds. The DAC rows are judged on the schematic until the DAC is laid out.

@@ -31,6 +31,9 @@ Each check needs four kinds of case. The first is a case just past each limit, o
 | ngspice's printed values (ngspice.tcl) | - | ngspice-values-5 (a value printed twice) | ngspice-values-2 | ngspice-values-3, 4, 6 | ngspice-run-1 |
 | placement checks (nicktrim/placement.tcl) | placement-centroid-2 to 4 (0.01, 0.006, 0.005 and 0.004 um off a 5 nm step), placement-centroid-8 | placement-read-15 (a tie in Y), placement-centroid-7, placement-odd-3, 4, placement-weight-2, placement-pairs-3, 4, placement-tracks-1, 2, 4 to 7, 9 (each with its lines in both orders) | placement-read-2 to 6, placement-front-2 | placement-read-7 to 14, placement-group-3, placement-front-3 | placement-odd-1 to 4 and placement-weight-1, 2 (centroids by hand) |
 | extracted net pairs (pairs.tcl) | pairs-aim-1, 2 (a ratio of 4.99 and 5.01 %, a summing node of 34.999 and 35.001 fF, a clock imbalance of 0.049 and 0.051 fF), pairs-band-2 (just above and just below the band), pairs-front-1 to 3 | pairs-aim-3, 4 (the larger net first or second), pairs-aim-5 (both orders and a tie) | pairs-netlist-2, 3, 8, pairs-description-2, 3, pairs-front-4 | pairs-netlist-4 to 7, 9 to 12, pairs-description-4, pairs-band-3, pairs-front-5 | pairs-hand-1, 2 (sump and the reset clocks of the extracted network summed by hand), pairs-netlist-1 (plates, transistors and resistors left out), pairs-netlist-13 |
+| DAC figures (dac.tcl: figures, read) | dac-figures-3 (steps of 7.49 and 7.51 mV, 2.51 and 2.49 mV), dac-figures-8 (zeros 2.49 and 2.51 mV apart), dac-figures-6, 7 (a code 0.1 mV below its neighbour, a flat step and one a quarter LSB down) | dac-figures-4 (+0.3 and -0.4 LSB in both orders), dac-figures-5 (a tie) | dac-read-2 to 5, dac-front-2, 3 | dac-read-6 to 10 | dac-figures-1, 2, 9 to 13 (levels by hand), dac-bench-1 to 3 (a ladder of ideal bars through the bench with its MSB leg 1, 2 and 4 % high against the hand figures 0.3134, 0.6238 and 1.235 LSB) |
+| DAC sizing (dac.tcl: targets, rppd_mismatch, bar_sigma, the ladder model, judge, narrowest, switch_shares, settle_time) | dac-targets-6, 7, dac-width-1 (an aim just above and just below the worst step), dac-switch-1 (89.99 and 90.01 Ohm against 18 kOhm), dac-settle-3 | dac-mismatch-3, dac-judge-1, 2, dac-width-2, 3, dac-switch-2 | dac-targets-2 to 4, dac-mismatch-2, 5 | dac-targets-3, 5, dac-mismatch-4, dac-sigma-3, dac-model-4 | dac-sigma-1, dac-model-1 to 3 (the ideal ladder, the MSB leg 2 % high and one bar's slope of -15.75 by hand), dac-settle-1 ((R + Ron) C by hand), dac-bench-6 (the settling estimate against a transient at slow) |
+| bit-to-leg table (netlist.tcl: joined) | - | netlist-table-5 (two bits on one leg, in either order) | netlist-table-7 | netlist-table-3, 4, 6, 7 | netlist-table-1, 2, 8, 9 |
 | layout library planning (layout/library.tcl) | layout-sequence-3 (an odd count and a count of zero) | layout-sequence-2 (names in either order), layout-track-1 (nets in either order), layout-track-3 (shares either way, and a tie), layout-track-5 (either edge) | - | - | layout-sequence-2 (every name's centre by hand), layout-draw-1 to 6 (small floorplans drawn in Magic, clean in its DRC, with a planted unmirrored order, dummies on vdd and unshielded clocks that each fail) |
 | layout fix-up (layout/fixup.py) | fixup-2 (a gap just under and just over 0.31 um), fixup-8 (a child's block over half a bar) | - | fixup-5 | fixup-4, 6 | fixup-1, 3, 7, 9, 10, child-6, 7 |
 | child cells read as GDS (layout/child.tcl) | - | - | child-8 | child-9 to 11, 14, 15 | child-1 to 5 (the parent's GDS read back with KLayout, and the .mag route that loses EXTBlock), child-12, 13 |
@@ -63,4 +66,5 @@ These are open and have no case yet, or have a case that is a listed miss:
 - The ota_ac bench prints dc_gain_db twice, once from its measure and once from its echo. A bench that lost the echo would still be read.
 - The pair check sums C elements by net name, which suits the capacitance-only extraction of the sub-path. A cell extracted with wire resistance has each net split into nodes of their own names, which the check would not add to the net.
 - An unreadable file is not tested, because the tests run as a user who can read every file.
-- The sizing's ngspice steps (passives, switch Ron and the starved pair) are checked by their figures, not by missing or garbled runs.
+- The sizing's ngspice steps (passives, switch Ron and the starved pair, and the DAC's bar and switch runs) are checked by their figures, not by missing or garbled runs.
+- The DAC's settling is sized from the first moment of each step, which reads the code's step 7 % short of a transient at slow (dac-bench-6 holds the two within 15 %).
