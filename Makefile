@@ -108,11 +108,14 @@ test: all
 	exit $$status
 
 # net pairs of every cell that the last sign-off run extracted; a figure
-# that misses its aim is printed, and an unreadable netlist fails
+# that misses its aim is printed, and an unreadable netlist fails. A cell
+# not laid out yet is simulated from a copy of its schematic, which is
+# no extraction and is left out.
 EXTRACTED := build/signoff/subpath/netlists
 pairs:
 	@ls $(EXTRACTED)/*.spice > /dev/null
 	@status=0; for netlist in $(EXTRACTED)/*.spice; do \
+		case $$netlist in *.schematic.spice) continue ;; esac; \
 		tclsh bin/nicktrim pairs $$(basename $$netlist .spice) $$netlist || status=1; \
 	done; exit $$status
 
