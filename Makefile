@@ -2,7 +2,7 @@
 
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 PYTHON_EXE ?= python3
-CELLS := ota integrator_network reset_driver integrator
+CELLS := ota integrator_network reset_driver integrator dac
 # cells with a layout generator in layout/, children before parents
 DRAWN := ota integrator_network reset_driver integrator
 
@@ -47,6 +47,9 @@ build/cells/%.spice: $(SIZES) build/sizes.path design/topology/%.tcl bin/nicktri
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim netlist $* -sizes $(SIZES) -o $@
 
+# the DAC's legs are joined to their bits by its table
+build/cells/dac.spice: design/dac_legs.tcl
+
 cells: $(NETLISTS)
 	cp $(NETLISTS) cells/
 
@@ -87,7 +90,7 @@ verify-op: tables $(NETLISTS)
 # which signoff's rebuilt check holds them to
 sizes: build/design/sizes.tcl
 
-build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl nicktrim/driver.tcl nicktrim/reset.tcl
+build/design/sizes.tcl: design/targets.tcl design/sizes.tcl build/tables/done bin/nicktrim nicktrim/size.tcl nicktrim/predict.tcl nicktrim/tables.tcl nicktrim/driver.tcl nicktrim/reset.tcl nicktrim/dac.tcl design/topology/dac.tcl
 	@mkdir -p $(@D)
 	tclsh bin/nicktrim size --sizes design/sizes.tcl -o $@
 
@@ -106,11 +109,14 @@ test: all
 
 # net pairs of every cell that the last sign-off run extracted; a figure
 # that misses its aim is printed, and an unreadable netlist fails, as does
-# an integrator summing node outside the wiring band that the sizes assumed
+# an integrator summing node outside the wiring band that the sizes
+# assumed. A cell not laid out yet is simulated from a copy of its
+# schematic, which is no extraction and is left out.
 EXTRACTED := build/signoff/subpath/netlists
 pairs:
 	@ls $(EXTRACTED)/*.spice > /dev/null
 	@status=0; for netlist in $(EXTRACTED)/*.spice; do \
+		case $$netlist in *.schematic.spice) continue ;; esac; \
 		cell=$$(basename $$netlist .spice); band=; \
 		[ $$cell != integrator ] || band="--targets design/targets.tcl"; \
 		tclsh bin/nicktrim pairs $$cell $$netlist $$band || status=1; \

@@ -67,7 +67,9 @@ proc ::nicktrim::size::read_targets {path} {
     }
     ::nicktrim::sizes::check_kit [dict get $body kit]
     variable kinds
-    dict for {cell entries} [dict remove $body kit corner reset_driver] {
+    # the driver's and the DAC's sections are read by nicktrim/driver.tcl
+    # and nicktrim/dac.tcl
+    dict for {cell entries} [dict remove $body kit corner reset_driver dac] {
         if {[catch {dict size $entries}]} {
             fail "'$path': cell '$cell' is not a list of entries"
         }

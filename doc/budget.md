@@ -25,6 +25,9 @@ The budget is kept in CPU-minutes for a two-core machine (architecture, Budget).
 | `signoff sim ... reset --corner tt` (one 280 ns transient on the extracted integrator) | 27.8 s | 28.2 s |
 | `signoff sim ... startup --corner tt` (an operating point and a 2 us transient on the extracted integrator) | 11.8 s | 12.4 s |
 | `signoff run --only faults` (halved_cc, and pmos_reads_nmos_table through make verify-op) | 62.8 s | 139.8 s |
+| one sample of the dac bench (128 codes and two half-LSB points as operating points), its deck from a sign-off run rerun alone with ngspice, at tt, slow and fast, three runs each with the machine's load near 5 | 1.3 to 2.0 s, 1.3 to 1.6 s, 2.0 to 2.5 s | 1.2 to 1.8 s, 1.2 to 1.5 s, 1.8 to 2.4 s |
+| `tclsh bin/nicktrim size dac` (passives of six bar widths, two switch runs at six corners, the ladder model) | 4.6 s | 4.4 s |
+| `signoff run signoff/subpath.toml -j 2 --only spec,faults` with the dac bench over 40 samples at tt, slow and fast, and the swapped_msb_weights fault over the same 120 samples | 580 s (spec 275 s, faults 304 s) | 917 s |
 | `make test` on two cores | 424.7 s | 577.8 s |
 | `.ci/run` on a clean clone, with apt-get | 342.3 s | 605.8 s |
 
@@ -38,3 +41,4 @@ The integrator's layout moved the reset and start-up benches from the schematic 
 
 The reset driver added about 45 s to `make sizes` (about 35 short transients of the driver, about 1.2 s each), 10 s to `nicktrim predict` (one transient at each of the six corners) and about 40 s to the unit tests (tests/driver.test, tests/driver_hand.test and tests/reset_skew.test). The reset bench through the driver on the extracted integrator took 60 s at tt against 28 s before, because the deck's tighter time step and the driver's nodes and edges add time points. `signoff run signoff/subpath.toml -j 2` took 275 s of wall time for the spec step. These are single timings from `time` and from signoff's own report, not yet measured on a clean clone on two cores.
 
+The DAC's rows add 120 samples of its bench to the spec step, and the swapped_msb_weights fault runs the same 120 again. One sample takes 1.2 to 2.4 CPU-seconds, so the 120 take about 3 to 4 CPU-minutes a pass and twice that with the fault, against the plan's 6 for the bench and its share of the faults' 10. Before the bench shunted every node with a teraohm, each operating point at fast needed ngspice's gmin stepping and a sample there took 5.2 CPU-seconds. The DAC rows are judged on the schematic until the DAC is laid out.
