@@ -189,6 +189,7 @@ reset_driver {
     mnr  {fixed sg13_hv_nmos l 0.45 wf 2.0 nf 1}
     mps  {source rstb copy mpb l 0.45 finger 4.0}
     mpw  {fixed sg13_hv_pmos l 0.4 wf 10.0 nf 16}
+}
 
 # Threshold DAC (doc/dac.md). The unit bar is near unit Ohm at the
 # narrowest of the widths whose predicted worst step, its own DNL plus
