@@ -297,10 +297,30 @@ The first extracted integrator read 8.0 mV at fast. The clocks' tracks and stubs
 | lower plates facing the bottom edge | 1.20 mV |
 | the OTA mirrored and strapped (doc/ota.md, Layout) | 1.22 mV |
 | the network redrawn beside the OTA, summing nodes at 46.7 fF | 0.60 mV |
+| the reset driver in the integrator, four plates a half | 1.58 mV |
+| six plates a half from the plate-count rule, Miller plate 10.25 um | 0.77 mV |
 
 The clock coupling to the two summing nodes is now equal to within 1 aF (the table above), and what is left is the summing nodes' 62 fF of wiring. A smaller input pair does not help enough: on the schematic with 50 fF added, a pair of 0.7 times the width gave 1.19 mV and one of half the width 0.92 mV, at the cost of the offset of design review R16. The injection study (doc/studies/injection.md) shows that the figure is the sum of this term and an opposite one from the switches, and that more plates with Rin widened to keep tau_i shrink the first and keep the second. Meeting the row needs either the summing-node wiring well under 30 fF or a design that sets the two terms against each other at every corner. Neither is made here.
 
 The row now holds at every corner, with 0.40 mV to spare at fast_hot, and has left the pending list. The summing nodes carry 15.8 fF less than before, and the clocks' imbalance to the summing nodes and inputs is below 0.1 aF. The reset driver and the rule that sets the plate count are still to come, and each changes what the summing nodes carry, so the reset bench must be run again after either.
+
+### Six plates and the reset driver
+
+With the driver in the integrator and four plates a half, the opening edges came out at 60 to 77 ps (10 to 90 % at the gates) on the redrawn network, faster than the 80 ps that the driver was sized for on the older layout's wiring, and reset_injection read 1.58 mV at fast_hot, 1.50 mV at slow_bcs and 1.05 mV at slow. Shorter edges shrink the switch term, so the summing-node term wins. The plate-count rule (doc/sizing.md, Plate count of Cf), given those measured edges and skews in design/targets.tcl, takes six plates a half with Rin 1.5 um wide. Eight plates read 0.42 mV at worst, but their 2 um Rin bars fail the salicide-block rules (Sal.d, Sal.e) in the network's layout, so the rule's range stops at six. With six plates the common-mode margin at slow_bcs fell to 44.8 degrees with the Miller plate at 9.25 um, so the Miller search now holds 55.5 degrees of predicted common-mode margin, which takes a 10.25 um plate.
+
+From `signoff run signoff/subpath.toml` at the commit that takes six plates (the reset and loop benches after extraction):
+
+| corner | rst falls (ps) | rstb rises (ps) | skew (ps) | reset_injection (mV) | rule's worst prediction over the band (mV) | loop_unity (MHz) | phase_margin (deg) | cmfb_phase_margin (deg) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| tt | 73.6 | 71.9 | -4.9 | 0.29 | 0.81 | 217 | 80.5 | 57.0 |
+| slow | 79.9 | 79.1 | -10.2 | 0.44 | 0.88 | 168 | 82.9 | 56.5 |
+| fast | 66.6 | 69.2 | +1.3 | 0.15 | 0.75 | 295 | 77.6 | 57.5 |
+| slow_bcs | 79.8 | 79.2 | -10.2 | 0.62 | 1.23 | 170 | 82.0 | 48.9 |
+| fast_hot | 72.3 | 66.8 | -9.3 | 0.77 | 1.43 | 185 | 80.7 | 50.2 |
+| slow_cold | 67.9 | 74.2 | +1.3 | 0.14 | 0.50 | 268 | 82.0 | 63.1 |
+
+Every row holds at every corner, startup reads 1 everywhere, and the halved_cc fault (10.25 um to 7.25 um a side) still fails phase_margin. The rule's prediction is its worst over 32 to 62 fF of summing-node wiring, and it reads 0.5 to 0.7 mV above the bench. The extracted summing nodes carry 53.3 and 55.0 fF of parasitic capacitance (`make pairs`). In the four-plate layout 10.1 fF of sump's 46.7 fF was to outn, which lies across Cf rather than to ground, and the rule counts all of it as grounded. The rule therefore errs on the safe side here, and a better split of the pair check's figure is left for later. The skew stays within the 12 ps bound, but rstb now rises faster than rst falls at fast_hot, and the driver's wiring targets still come from the layout before the network's redraw.
+
 
 ## Start-up
 
