@@ -276,3 +276,36 @@ The reset bench first drove rst and rstb from ideal, simultaneous pulses. The fi
      - high
      - The final stages' edges are set by mirrored currents, and the rstb path's first inverters are sized so that the skew is centred on zero over the corners. Its bound, 12 ps, follows from the skew's effect on the figure, (2 I0 / Cf) (wn - 1/2) per ps with wn the NMOS's share of the switch conductance, 0.0174 mV/ps at fast, and a share of 0.2 mV of the row. The injection's reference instant is the mean of the measured 50 % crossings of rst and rstb at the gates. After the second sizing on the layout's wiring, the edges spread 1.20 and 1.18 to 1 and the skew lies within -6.0 to +6.6 ps in the sizing's transients.
      - The project's row reset_skew (-12 to +12 ps) and the printed edges in `signoff run` after extraction at every corner, nicktrim size's judgement of every corner, tests/reset_skew.test (ideal pulses with a known skew at fast_hot against the hand rate, and the reference instant of simultaneous pulses), and the reset-gates cases of tests/reset.test.
+
+Plate count of Cf
+-----------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 30 27
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R20
+     - reset_injection is a switch term and a summing-node term of opposite sign, so the switches alone cannot meet it, and the summing-node wiring moved it past 1.0 mV after extraction.
+     - high
+     - nicktrim size chooses the plate count of Cf from 4 to 6 a half, Rin widened to keep tau_i and the switch drawn for each count, on the predicted figure (switch term, summing-node term and channel-charge split) at every corner (doc/sizing.md, Plate count of Cf). It takes six plates with the driver's edges.
+     - tests/injection.test (the two terms against the hand figures at fast_hot within 10 %, and an edge off by 1.25 fails), tests/injection_rule.test, and reset_injection after extraction at every corner (0.77 mV at fast_hot, doc/integrator.md).
+   * - B1
+     - The edge moves the figure by about 0.031 mV per ps at any plate count, so the rule must cover the edges of the real driver and a band of wiring, not one ideal edge.
+     - high
+     - The rule takes each corner's measured edges and skew from design/targets.tcl (from the reset bench through the driver) and the worst over a band of 15 fF either side of the wiring target, and prints the worst figure per corner.
+     - tests/injection_rule.test, and the rule's prediction beside the bench's figure in doc/integrator.md (Six plates and the reset driver).
+   * - C3
+     - The band is centred on the layout's summing-node figure, which exists only after extraction and which the rule's own result changes.
+     - high
+     - The centre is the wiring entry of design/targets.tcl with the run that measured it, and `make pairs` fails when an extracted summing node of the integrator lies outside the band.
+     - tests/pairs.test (pairs-target cases, a node just inside and just outside the band read from the targets), `make test` through `make pairs`.
+   * - C5
+     - Once the rule chooses the count, a changed-target case of six plates equals the design and tests nothing.
+     - medium
+     - A pinned count is honoured and reported against. The changed-target cases are restated as pinned changes from the six-plate baseline: four plates of 1 pF pinned, and Rin at 2.0 kOhm with six plates pinned.
+     - tests/retarget.test.
