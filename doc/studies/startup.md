@@ -81,7 +81,7 @@ Where the operating point converged only through ngspice's transient fallback (t
 
 ## OTA after the re-sizing
 
-The table below is `tclsh doc/studies/startup.tcl` on the re-sized cells/ota.spice, whose first-stage sinks take 0.45 of what the starved pair delivers at slow_cold (doc/ota.md). Every one of the 40 combinations reads 1, fs at 3.0 V and -40 C with wcs passives among them, so neither combination that stuck needs a corner beyond slow_cold. The outputs sit within 8 mV of vcm. The same study on the extracted OTA (`--ota build/extracted/ota.spice`, after `signoff extract signoff/subpath.toml ota`) also reads 1 in every row, and took 62 s on 8 workers.
+The table below is `tclsh doc/studies/startup.tcl` on the re-sized cells/ota.spice, whose first-stage sinks take 0.45 of what the starved pair delivers at slow_cold (doc/ota.md). Every one of the 40 combinations reads 1, fs at 3.0 V and -40 C with wcs passives among them, so neither combination that stuck needs a corner beyond slow_cold. On the schematic OTA the outputs sit within 8 mV of vcm. That does not hold on the extracted OTA. The same study with the mirrored, strapped OTA as extracted (`tclsh doc/studies/startup.tcl --ota build/extracted/ota.spice --workers 3`, after `signoff extract signoff/subpath.toml ota`, with the reset driver in the integrator) reads 1 in every row, but the outputs end 9 to 22 mV below vcm at 3.0 V and 10 to 23 mV below it at 3.6 V. That is well inside the bench's 50 mV. The run took 215 s on 3 workers.
 
 | process | vdd (V) | temp (C) | passives | op outp (V) | op outn (V) | op supply (uA) | ramp outp (V) | ramp outn (V) | ramp supply (uA) | ok |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
