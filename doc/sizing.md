@@ -64,7 +64,7 @@ If one finger still takes too much, the finger is made narrower at the same leng
 
 The netlists of the run are written from the sizes as they stand, with the network from the sizes file, and the Miller plates, which do not matter at DC, at 5 um.
 
-**Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted differential margin holds 68 degrees, about the 70 degrees that design review R1 asks for, and whose worst common-mode margin holds 52 degrees. Both are taken over the six corners of the configuration, the crossings included. The extracted integrator kept 49.4 degrees of common-mode margin at slow_bcs where the schematic gave 56.1 and the prediction 55.6 (doc/integrator.md), so 52 predicted leaves the 45 degrees of cmfb_phase_margin after extraction. Both margins grow with the plate, so a bisection finds it. Each line gives the differential and the common-mode margin:
+**Miller plates.** The plate is the smallest on a 0.25 um grid from 5 um to 12 um whose worst predicted differential margin holds 68 degrees, about the 70 degrees that design review R1 asks for, and whose worst common-mode margin holds 55.5 degrees. Both are taken over the six corners of the configuration, the crossings included. The extracted integrator with six plates a half and its reset driver kept 44.8 degrees of common-mode margin at slow_bcs with a 9.25 um plate, 7.5 degrees under the prediction, so 55.5 predicted leaves about 48 degrees after extraction (48.9 measured with the 10.25 um plate it takes, doc/integrator.md). The first target was 52, from the four-plate integrator, which lost 6 degrees. Both margins grow with the plate, so a bisection finds it. Each line gives the differential and the common-mode margin:
 
     cca: a 9.25 um plate gives tt 71.0/61.5, slow 74.9/62.2, fast 66.4/59.9, slow_bcs 71.0/54.5, fast_hot 68.9/55.3, slow_cold 73.7/66.2 degrees (differential/common-mode)
     cca: a 9.50 um plate gives tt 73.5/62.6, slow 77.2/63.2, fast 69.1/61.0, slow_bcs 73.3/55.6, fast_hot 71.3/56.4, slow_cold 76.4/67.3 degrees (differential/common-mode)
@@ -104,14 +104,14 @@ On the committed targets, from the committed sizes, the first pass gives them ba
 
 After an edit of design/targets.tcl, one `make` sizes to the fixed point, writes build/cells/*.spice from build/design/sizes.tcl and draws every layout from the same file. A floorplan takes its unit counts from the sizes, so the network's two rows of Cf plates hold as many plates as the sizes give (`::layout::plate_rows`). A Magic script that stops with an error fails its make step through layout/run.tcl, and the step leaves no GDS or placement report of the cell in build/. `make update-sizes cells` then takes the new sizes and netlists into the tree, and signoff's rebuilt, DRC, LVS and extraction judge the new block. The make variable SIZES names the sizes file that the netlists and layouts read. It is build/design/sizes.tcl unless given, and the halved_cc fault builds with `SIZES=design/sizes.tcl`, because its patch halves the committed plate (design review C1).
 
-tests/retarget.test does this for the two changed targets in tests/cases/retarget on copies of the tree, both at once: one `make`, `make update-sizes cells`, a second `nicktrim size` from the result, which must give it back on its first pass, and `signoff run signoff/subpath.toml --only rebuilt,drc,lvs,pex` on the copy. Its run at the commit that added it gave:
+tests/retarget.test does this for the two changed targets in tests/cases/retarget on copies of the tree, both at once: one `make`, `make update-sizes cells`, a second `nicktrim size` from the result, which must give it back on its first pass, and `signoff run signoff/subpath.toml --only rebuilt,drc,lvs,pex` on the copy. Since the plate-count rule chooses the count, both cases pin theirs (design review C5), so each is a real change from the six-plate design. Its run at the commit that restated them gave:
 
 | case | change | passes | Miller plate | Cf | Rin bar | rebuilt, DRC, LVS, extraction |
 | --- | --- | --- | --- | --- | --- | --- |
-| six_plates | six plates of 1.5 pF a half, Rin 1.667 kOhm | 3 | 9.25 um | 6 plates of 12.85 um a half | 6.20 um | pass |
-| rin_2k | Rin 2.0 kOhm | 3 | 9.25 um | 4 plates of 12.85 um a half | 7.50 um | pass |
+| four_plates | four plates of 1 pF a half pinned, Rin 2.5 kOhm 1 um wide | 3 | 9.50 um | 4 plates of 12.85 um a half | 9.45 um | pass |
+| rin_2k | Rin 2.0 kOhm 1.5 um wide, six plates pinned | 3 | 9.75 um | 6 plates of 12.85 um a half | 11.35 um | pass |
 
-With six plates the common-mode target holds the plate at 9.25 um (52.3 degrees predicted at slow_bcs), where the differential target alone would take 9.00 um (51.3 degrees). The six-plate network is 8422 um2 against 6196 um2, and the integrator 20871 um2. Both cases ran in 143 s of wall time together (doc/budget.md).
+Both cases ran in 236 s of wall time together. Before the rule, the first pair of cases (six plates of 1.5 pF with Rin 1.667 kOhm, and Rin 2.0 kOhm with four plates) each took three passes to a 9.25 um plate and were clean in the same checks. With six plates the common-mode target held the plate at 9.25 um (52.3 degrees predicted at slow_bcs), where the differential target alone would have taken 9.00 um (51.3 degrees).
 
 ## Reset driver
 
