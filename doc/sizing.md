@@ -1,6 +1,6 @@
 # Sizing
 
-nicktrim sizes the OTA and the integrator's network from design/targets.tcl, which we write by hand, and the gm/ID tables (doc/tables.md). `tclsh bin/nicktrim size` sizes both cells together until the sizes repeat, and `make sizes` runs it into build/design/sizes.tcl. `make` draws the netlists and layouts from those fresh sizes, so one `make` after a changed target gives the new block. `make update-sizes` and `make cells` copy the fresh sizes and netlists over design/sizes.tcl and cells/*.spice, which signoff's [[rebuilt]] holds equal to a fresh run. `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` still size one cell against the other's sizes in a file. Every run prints an account of its steps, and the examples below are lines of that account from `tclsh bin/nicktrim size` on the committed targets.
+nicktrim sizes the OTA and the integrator's network from design/targets.tcl, which we write by hand, and the gm/ID tables (doc/tables.md). `tclsh bin/nicktrim size` sizes both cells together until the sizes repeat, and `make sizes` runs it into build/design/sizes.tcl. `make` draws the netlists and layouts from those fresh sizes, so one `make` after a changed target gives the new block. `make update-sizes` and `make cells` copy the fresh sizes and netlists over design/sizes.tcl and cells/*.spice, which signoff's [[rebuilt]] holds equal to a fresh run. `tclsh bin/nicktrim size ota` and `tclsh bin/nicktrim size integrator` still size one cell against the other's sizes in a file. Every run prints an account of its steps, and the examples below are lines of that account from `tclsh bin/nicktrim size` on the targets of four plates a half, before the plate-count rule took six.
 
 The threshold DAC is sized after the fixed point, from its own section of the targets (doc/dac.md).
 
