@@ -5,7 +5,8 @@ set tables [file join $root build tables]
 set folder [file join $root build tests injection]
 file delete -force $folder
 file mkdir $folder
-set sizes [::nicktrim::sizes::read [file join $root design sizes.tcl]]
+# the hand figures belong to the network of four plates a half
+set sizes [::nicktrim::sizes::read [file join $cases injection sizes_four_plates.tcl]]
 set fast_hot [::nicktrim::limits::corner $configuration fast_hot]
 
 proc within {value hand share} {

@@ -51,11 +51,11 @@ test injection-rule-aim-1 {a corner just above the aim is reported, one at it is
 
 # Targets of the rule
 
-test injection-rule-setting-1 {the committed targets pin four plates over 32 to 62 fF at every corner} -body {
+test injection-rule-setting-1 {the committed targets let the rule choose from four to six plates over 32 to 62 fF at every corner} -body {
     set setting [::nicktrim::injection::setting $targets $corners]
     list [dict get $setting mode] [dict get $setting from] [dict get $setting to] \
         [format %.4g [expr {[dict get $setting centre] - [dict get $setting band]}]] [dict size [dict get $setting edges]]
-} -result {pinned 4 8 3.2e-14 6}
+} -result {auto 4 6 3.2e-14 6}
 
 test injection-rule-setting-2 {without a plates entry the rule is off} -body {
     ::nicktrim::injection::setting [retargeted plates {}] $corners
@@ -147,7 +147,7 @@ test injection-rule-size-1 {pinned keeps the targets' four plates and reports wh
     list [dict get $result integrator_network cfa units] [dict get $result integrator_network swna wf] \
         [llength [lsearch -all -regexp $::report {^size: plates: [45] plates \(}]] \
         [regexp {size: plates: 4 plates a half pinned, worst [0-9.]+ mV; the rule would take 5 plates} [join $::report \n]]
-} -result {4 2.75 2 1}
+} -result {4 2.95 2 1}
 
 test injection-rule-size-2 {auto takes five plates over four, with Rin and the switch drawn for them} -body {
     set result [size_network [retargeted plates {plates auto from 4 to 5 aim 0.8e-3}] auto]

@@ -50,18 +50,22 @@ set tt [network_values tt]
 set slow [network_values slow]
 set fast [network_values fast]
 
-# Rin and Cf give the 2.5 ns of tau_i at tt
-test network-1 {Rin is 2.5 kOhm within 2 % at tt} -body {
-    expr {abs([dict get $tt rin] / 2500.0 - 1) < 0.02}
+# Rin and Cf give the 2.5 ns of tau_i at tt, with six plates of 0.25 pF
+# a half from the plate-count rule
+test network-1 {Rin Cf is 2.5 ns within 2 % at tt} -body {
+    expr {abs([dict get $tt rin] * [dict get $tt cf] / 2.5e-9 - 1) < 0.02}
 } -result 1
 
-test network-2 {Cf is 1 pF within 2 % at tt} -body {
-    expr {abs([dict get $tt cf] / 1e-12 - 1) < 0.02}
+test network-2 {Cf is 0.25 pF a plate within 2 % at tt} -body {
+    set plates [dict get $sizes integrator_network cfa units]
+    expr {abs([dict get $tt cf] / ($plates * 0.25e-12) - 1) < 0.02}
 } -result 1
 
-# a switch pair near 1 kOhm at slow, with the output 0.5 V either side of vcm
-test network-3 {the reset switch is between 0.7 and 1.3 kOhm at slow} -body {
-    lmap side {ron_up ron_down} {expr {[dict get $slow $side] > 700 && [dict get $slow $side] < 1300}}
+# With 1.5 pF the R2 bound allows about 1.1 kOhm at slow and the sizing
+# aims at half of it, so the pair lies near 0.55 kOhm with the output
+# 0.5 V either side of vcm.
+test network-3 {the reset switch is between 0.35 and 0.8 kOhm at slow} -body {
+    lmap side {ron_up ron_down} {expr {[dict get $slow $side] > 350 && [dict get $slow $side] < 800}}
 } -result {1 1}
 
 cleanupTests

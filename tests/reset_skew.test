@@ -11,7 +11,14 @@ source [file join [file dirname [file normalize [info script]]] common.tcl]
 # term, so it falls as rstb lags.
 set corner [::nicktrim::limits::corner [file join $root signoff subpath.toml] fast_hot]
 set folder [file join $root build tests reset_skew]
-set sizes [::nicktrim::sizes::read [file join $root design sizes.tcl]]
+# the hand rate's sign belongs to the network of four plates a half
+set sizes [::nicktrim::sizes::read [file join $cases injection sizes_four_plates.tcl]]
+file mkdir $folder
+foreach cell {ota integrator_network} {
+    set channel [open [file join $folder $cell.spice] w]
+    puts -nonewline $channel [::nicktrim::netlist::cell $sizes $cell]
+    close $channel
+}
 set ramp 1e-10
 set skews {-20e-12 0 20e-12}
 
@@ -35,7 +42,7 @@ proc skewed_deck {skew} {
             lappend deck $line
         }
     }
-    set includes [lmap cell {ota integrator_network} {string cat ".include " [file join $::root cells $cell.spice]}]
+    set includes [lmap cell {ota integrator_network} {string cat ".include " [file join $::folder $cell.spice]}]
     return [join [list [lindex $deck 0] [::nicktrim::ngspice::header ihp-sg13g2 $::corner] {*}$includes \
         {*}[lrange $deck 1 end]] \n]
 }
