@@ -30,3 +30,25 @@ proc bench_deck {bench corner cells {netlists {}}} {
     }]
     return [::nicktrim::ngspice::bench_deck ihp-sg13g2 [file join $::root benches $bench.sp] $corner $includes]
 }
+
+# The sizes of four plates a half that the hand figures and the
+# predictions kept as cases belong to, with the committed reset driver
+proc four_plate_sizes {} {
+    set sizes [::nicktrim::sizes::read [file join $::root tests cases injection sizes_four_plates.tcl]]
+    set committed [::nicktrim::sizes::read [file join $::root design sizes.tcl]]
+    dict set sizes reset_driver [dict get $committed reset_driver]
+    return $sizes
+}
+
+# Their netlists, written once into build/tests/four_plates
+proc four_plate_cells {} {
+    set folder [file join $::root build tests four_plates]
+    file mkdir $folder
+    set sizes [four_plate_sizes]
+    foreach cell {ota integrator_network reset_driver integrator} {
+        set channel [open [file join $folder $cell.spice] w]
+        puts -nonewline $channel [::nicktrim::netlist::cell $sizes $cell]
+        close $channel
+    }
+    return $folder
+}

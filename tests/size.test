@@ -129,7 +129,8 @@ test size-repeat-1 {sizing the network again gives the committed file unchanged}
 
 # the power-up bound on the first-stage sinks (design review R15)
 set configuration [file join $root signoff subpath.toml]
-set committed [::nicktrim::sizes::read [file join $root design sizes.tcl]]
+# the starved pair's figures below belong to the network of four plates
+set committed [four_plate_sizes]
 
 proc sink_run {name entry {nf 1}} {
     set targets [changed_targets $name m4a $entry]

@@ -370,10 +370,10 @@ test size-fixed-1 {sizes that change once and then repeat settle on the second p
 } -cleanup restore_steps -result {9.00 1}
 
 test size-fixed-2 {sizes that repeat the committed ones settle on the first pass} -setup {
-    use_steps {9.50 9.50}
+    use_steps {10.25 10.25}
 } -body {
     list [settle 3] [llength $::steps]
-} -cleanup restore_steps -result {9.50 1}
+} -cleanup restore_steps -result {10.25 1}
 
 test size-fixed-3 {sizes that settle on the last pass allowed are taken} -setup {
     use_steps {9.00 8.75 8.75}

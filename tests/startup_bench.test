@@ -12,7 +12,9 @@ set figures {}
 # it out, with the OTA from cells/ or from another netlist
 proc startup_bench {name corner_name {ota ""}} {
     set corner [::nicktrim::limits::corner $::spec $corner_name]
-    set netlists [expr {$ota eq "" ? {} : [list ota $ota]}]
+    # the unrepaired OTA held its second state with the network of four
+    # plates a half, which it keeps here
+    set netlists [expr {$ota eq "" ? {} : [list ota $ota integrator_network [file join [four_plate_cells] integrator_network.spice]]}]
     set deck [bench_deck startup $corner {ota integrator_network reset_driver integrator} $netlists]
     set path [file join $::folder $name]
     file delete -force $path

@@ -39,7 +39,7 @@ proc prediction {name corner lines} {
 # verify run of the named corners; the failed count and the printed lines
 proc verified {name corners predictions} {
     set ::printed {}
-    set failed [::nicktrim::verify::run $::root $::limits $corners [file join $::root cells] \
+    set failed [::nicktrim::verify::run $::root $::limits $corners [four_plate_cells] \
         $predictions [file join $::folder $name] 2 {lappend ::printed}]
     list $failed $::printed
 }

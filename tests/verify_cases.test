@@ -70,7 +70,7 @@ proc cells_of {name changes} {
         if {[dict exists $changes $cell]} {
             set mapping [dict get $changes $cell]
         }
-        write [file join $cells $cell.spice] [string map $mapping [text_of [file join $::root cells $cell.spice]]]
+        write [file join $cells $cell.spice] [string map $mapping [text_of [file join [four_plate_cells] $cell.spice]]]
     }
     return $cells
 }
@@ -80,7 +80,7 @@ proc cells_of {name changes} {
 # and the last line
 proc verified {name corners predictions {bench_root ""} {cells ""}} {
     if {$bench_root eq ""} { set bench_root $::root }
-    if {$cells eq ""} { set cells [file join $::root cells] }
+    if {$cells eq ""} { set cells [four_plate_cells] }
     set ::printed {}
     set failed [::nicktrim::verify::run $bench_root $::limits $corners $cells $predictions \
         [file join $::folder $name build] 2 {lappend ::printed}]
