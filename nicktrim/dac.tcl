@@ -46,29 +46,7 @@ proc ::nicktrim::dac::read {path} {
         fail "'$path' is empty"
     }
     set expected [list ref {*}$names half0 half63]
-    set measured {}
-    set number 0
-    foreach line [split $text \n] {
-        incr number
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            fail "'$path' line $number cannot be read: '$line'"
-        }
-        if {$name ni $expected} {
-            fail "'$path' line $number names '$name', which the bench does not measure"
-        }
-        if {![::nicktrim::finite $value]} {
-            fail "'$path' line $number holds '$value' for $name"
-        }
-        if {[dict exists $measured $name]} {
-            fail "'$path' gives $name twice"
-        }
-        dict set measured $name $value
-    }
-    foreach name $expected {
-        if {![dict exists $measured $name]} {
-            fail "'$path' gives no $name"
-        }
-    }
+    set measured [::nicktrim::measured $path [split $text \n] $expected ::nicktrim::dac::fail]
     if {[dict get $measured ref] <= 0} {
         fail "'$path' gives a reference of [dict get $measured ref] V"
     }

@@ -8,3 +8,32 @@ proc ::nicktrim::finite {text} {
     }
     return [expr {abs(double($text)) <= 1.7976931348623157e308}]
 }
+
+# The "name = number" lines of a bench's file as a dict, each of the
+# expected names exactly once. fail is the reader's own error command.
+proc ::nicktrim::measured {path lines expected fail} {
+    set measured {}
+    set number 0
+    foreach line $lines {
+        incr number
+        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            {*}$fail "'$path' line $number cannot be read: '$line'"
+        }
+        if {$name ni $expected} {
+            {*}$fail "'$path' line $number names '$name', which the bench does not measure"
+        }
+        if {![::nicktrim::finite $value]} {
+            {*}$fail "'$path' line $number holds '$value' for $name"
+        }
+        if {[dict exists $measured $name]} {
+            {*}$fail "'$path' gives $name twice"
+        }
+        dict set measured $name $value
+    }
+    foreach name $expected {
+        if {![dict exists $measured $name]} {
+            {*}$fail "'$path' gives no $name"
+        }
+    }
+    return $measured
+}

@@ -36,29 +36,7 @@ proc ::nicktrim::startup::read {path} {
             lappend expected ${run}_$quantity
         }
     }
-    set measured {}
-    set number 0
-    foreach line $lines {
-        incr number
-        if {![regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
-            fail "'$path' line $number cannot be read: '$line'"
-        }
-        if {$name ni $expected} {
-            fail "'$path' line $number names '$name', which the bench does not measure"
-        }
-        if {![::nicktrim::finite $value]} {
-            fail "'$path' line $number holds '$value' for $name"
-        }
-        if {[dict exists $measured $name]} {
-            fail "'$path' gives $name twice"
-        }
-        dict set measured $name $value
-    }
-    foreach name $expected {
-        if {![dict exists $measured $name]} {
-            fail "'$path' gives no $name"
-        }
-    }
+    set measured [::nicktrim::measured $path $lines $expected ::nicktrim::startup::fail]
     return $measured
 }
 
