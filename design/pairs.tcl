@@ -27,3 +27,9 @@ integrator {
     clocks {rst rstb}
     coupling {{sump sumn} {inp inn}}
 }
+
+# rst and rstb load the driver's two paths alike, so their skew holds
+reset_driver {
+    pairs {{rst rstb}}
+    quiet {ibias}
+}
