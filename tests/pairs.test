@@ -158,7 +158,7 @@ test pairs-netlist-13 {capacitors between the same two nets add, either way roun
 test pairs-description-1 {the project's description reads} -body {
     set description [::nicktrim::pairs::description]
     list [dict get $description aims] [dict keys [dict get $description cells]]
-} -result {{pair 0.05 summing 35 imbalance 0.05} {ota integrator_network integrator}}
+} -result {{pair 0.05 summing 35 imbalance 0.05} {ota integrator_network integrator reset_driver}}
 
 test pairs-description-2 {a missing description fails} -body {
     error_of {::nicktrim::pairs::description [file join $here no_such.tcl]}
