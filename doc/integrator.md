@@ -319,7 +319,7 @@ From `signoff run signoff/subpath.toml` at the commit that takes six plates (the
 | fast_hot | 72.3 | 66.8 | -9.3 | 0.77 | 1.43 | 185 | 80.7 | 50.2 |
 | slow_cold | 67.9 | 74.2 | +1.3 | 0.14 | 0.50 | 268 | 82.0 | 63.1 |
 
-Every row holds at every corner, startup reads 1 everywhere, and the halved_cc fault (10.25 um to 7.25 um a side) still fails phase_margin. The rule's prediction is its worst over 32 to 62 fF of summing-node wiring, and it reads 0.5 to 0.7 mV above the bench. The extracted summing nodes carry 53.3 and 55.0 fF of parasitic capacitance (`make pairs`). In the four-plate layout 10.1 fF of sump's 46.7 fF was to outn, which lies across Cf rather than to ground, and the rule counts all of it as grounded. The rule therefore errs on the safe side here, and a better split of the pair check's figure is left for later. The skew stays within the 12 ps bound, but rstb now rises faster than rst falls at fast_hot, and the driver's wiring targets still come from the layout before the network's redraw.
+Every row holds at every corner, startup reads 1 everywhere, and the halved_cc fault (10.25 um to 7.25 um a side) still fails phase_margin. The rule's prediction is its worst over 32 to 62 fF of summing-node wiring, and it reads 0.36 to 0.66 mV above the bench, partly because the band reaches 62 fF. The extracted summing nodes carry 53.3 and 55.0 fF of parasitic capacitance (`make pairs`). In the four-plate layout 10.1 fF of sump's 46.7 fF was to outn, which lies across Cf rather than to ground, and the rule counts all of it as grounded. The rule therefore errs on the safe side here, and a better split of the pair check's figure is left for later. The skew stays within the 12 ps bound, but rstb now rises faster than rst falls at fast_hot, and the driver's wiring targets still come from the layout before the network's redraw.
 
 
 ## Start-up
