@@ -20,12 +20,12 @@ These are the findings of the review of the sub-path plan (the plan's design rev
    * - R2
      - A reset switch sized at tt with no margin leaves 6 to 32 mV on Cf at slow after a full-scale window.
      - high
-     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). nicktrim size aims it at half the largest Ron that the bound allows at slow, and it is 817 Ohm there with the output at vcm and 1040 Ohm with the output 0.5 V above.
+     - The switch is sized at slow against tau = Ron Cf + (1 + Ron/Rin)/(2 pi GBW), with the output at vcm +/- 0.5 V after a clipped window, and charge injection is checked at fast (doc/integrator.md). nicktrim size aims it at half the largest Ron that the bound allows at slow, and it is 512 Ohm there with the output at vcm and 652 Ohm with the output 0.5 V above.
      - reset bench (the project's rows reset_residual and reset_injection) at every corner, tests/reset_hand.test (the decay against a hand model at slow) and tests/network.test (Ron at slow). Planned: comparator bench after a full-scale window of the other sign, path bench over-range window, nicktrim test of the reset time constant.
    * - R3
      - A 40-run Monte Carlo sigma has 11 % standard error, so an exact predictor fails a 20 % window too often, and the offset relation carried known biases.
      - high
-     - The relation is recomputed for the active-RC integrator as OZE = -vos (1 + Ron/Rin) - vos k (25 ns - td) / tau_i, with vos from A_VT, the pair at sqrt(2) times a device's sigma and the CMFB pair left out. nicktrim verify evaluates the offset model on the delvto of each of the same 40 draws at tt and compares the two sigmas, with the closed form and the simulated sigma's 90 % interval printed beside them (doc/integrator.md, Output zero error and gain factor). The modelled sigma is 0.904 of the simulated one.
+     - The relation is recomputed for the active-RC integrator as OZE = -vos (1 + Ron/Rin) - vos k (25 ns - td) / tau_i, with vos from A_VT, the pair at sqrt(2) times a device's sigma and the CMFB pair left out. nicktrim verify evaluates the offset model on the delvto of each of the same 40 draws at tt and compares the two sigmas, with the closed form and the simulated sigma's 90 % interval printed beside them (doc/integrator.md, Output zero error and gain factor). The modelled sigma is 0.969 of the simulated one.
      - `make verify-op` (the OZE row). tests/oze_hand.test (a known offset in series with the OTA's input against the relation). tests/oze.test (the model, the factor, the statistics and the readers by hand, and short runs). doc/studies/oze.md (what the A_VT model leaves out).
    * - R4
      - CI does not fit 60 minutes on two cores with the first plan's benches.
@@ -150,7 +150,7 @@ These rows come with the OZE comparison and the gain factor k in nicktrim predic
    * - R18
      - k computed with the loop unity as GBW reads 5 to 10 % below the window gain, so the path bench's input levels and the OZE relation start from a pessimistic gain.
      - low
-     - nicktrim predict takes the GBW of k as the mean of the OTA's |A(f)| f from 10 to 60 MHz, loaded by its Cf in series with Rin. It gives 0.875, 0.866 and 0.883 at tt, slow and fast, within 1.1 % of the window gain.
+     - nicktrim predict takes the GBW of k as the mean of the OTA's |A(f)| f from 10 to 60 MHz, loaded by its Cf in series with Rin. It gives 0.853, 0.841 and 0.863 at tt, slow and fast, within 0.7 % of the window gain.
      - `make verify-op` (the gain_factor_k rows at tt, slow and fast against the window gain). tests/oze.test (the band GBW of a gm into a capacitor, and of a pole inside the band, by hand).
    * - R19
      - With the extracted OTA an operating point of a Monte Carlo draw was found only by ngspice's transient fallback, and a draw that lands in the second state of R15 would run its window and be scored.

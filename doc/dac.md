@@ -2,7 +2,7 @@
 
 The threshold DAC turns a sign and a 6-bit modulus into a differential threshold, thp - thn, for the comparator. It divides a floating reference of 320 mV (refp - refn, with refn 80 mV below vcm) by 64 in an R-2R ladder, so one LSB is 5 mV and the codes run from -315 mV to +315 mV. The ladder's output goes to thp and refn to thn for a positive sign, and a cross switch swaps the two for a negative one. At code +63 thp sits at refn + 315 mV, 235 mV above vcm. A seventh leg at the bottom of the ladder adds half an LSB. Only the trim uses it, to round its result (design review R9), and it is off for every other use.
 
-The reference comes from outside the sub-path, so the bench drives refp and refn from sources. The DAC draws no DC current from its outputs, and the ladder's current flows from refp to refn only.
+The reference comes from outside the sub-path, and refp and refn must come from buffered sources of low output resistance. The DAC draws no DC current from its outputs, and the ladder's current flows from refp to refn only, but it changes with the code, because each bit puts its leg on refp or on refn. Any resistance in series with refp or refn therefore moves refp - refn with the code, and the levels at the carries into the upper legs move with it. The bench drives refp and refn from ideal sources, and every DNL figure below is with those sources. A reference taken from a resistive divider without a buffer fails the DNL row (dac_dnl).
 
 ## Ports
 

@@ -16,7 +16,7 @@ The cell is built from three children. integrator_network holds Rin, Cf and the 
 | ibias | input | 20 uA into the OTA's bias mirror |
 | vcm | input | output common mode, vdd/2, and the input common mode |
 | inp, inn | input | differential input |
-| outp, outn | output | differential output, each 0.5 V either side of vcm at full scale |
+| outp, outn | output | differential output, each 0.5 V either side of vcm at full scale. Each output drives the comparator's input, at most 50 fF, which is the load with which the loop rows are judged. The loop bench probes with the reset open, and the closed reset switch raises the differential loop's feedback factor, so a much heavier load fails the phase_margin row with the reset closed |
 | reset | input | logic-level reset clock, 0 V or vdd; the reset switches are closed while it is high |
 
 integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb, and reset_driver has vdd, vss, ibias, reset, rst and rstb.
@@ -25,12 +25,12 @@ integrator_network has vdd, vss, inp, inn, sump, sumn, outp, outn, rst and rstb,
 
 | entry | device | size | value at tt |
 | --- | --- | --- | --- |
-| rina, rinb | rppd | one bar, 1 um by 9.45 um | 2.50 kOhm (2.77 kOhm at slow, 2.24 kOhm at fast) |
-| cfa, cfb | cap_cmim | four plates of 12.85 um square in parallel | 1.0 pF (1.1 pF at slow, 0.90 pF at fast) |
-| swna, swnb | sg13_hv_nmos | 2 fingers of 2.75 um, L 0.45 um | |
-| swpa, swpb | sg13_hv_pmos | 2 fingers of 5.50 um, L 0.4 um | |
+| rina, rinb | rppd | one bar, 1.5 um by 9.4 um | 1.66 kOhm (1.84 kOhm at slow, 1.49 kOhm at fast) |
+| cfa, cfb | cap_cmim | six plates of 12.85 um square in parallel | 1.50 pF (1.65 pF at slow, 1.35 pF at fast) |
+| swna, swnb | sg13_hv_nmos | 2 fingers of 4.55 um, L 0.45 um | |
+| swpa, swpb | sg13_hv_pmos | 2 fingers of 9.05 um, L 0.4 um | |
 
-With a summing node at vcm and the output 0.5 V away, the switch pair is 1.04 kOhm at slow with the output above vcm and 833 Ohm below it (608 and 520 Ohm at tt). nicktrim size sets the switch width at slow (see Reset switches below), and the reset bench checks what it leaves on Cf. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and holds Rin and Cf to 2 % at tt.
+tau_i = Rin Cf is 2.49 ns at tt. The plate count and the width of Rin come from the plate-count rule (doc/sizing.md, Plate count of Cf). With a summing node at vcm and the output 0.5 V away, the switch pair is 652 Ohm at slow with the output above vcm and 509 Ohm below it (384 and 319 Ohm at tt). nicktrim size sets the switch width at slow (see Reset switches below), and the reset bench checks what it leaves on Cf. The values come from tests/network.test, which simulates one bar, one plate and one switch pair of the sizes at each corner and prints them. It holds Rin Cf to 2.5 ns and Cf to 0.25 pF a plate, each within 2 % at tt.
 
 ## Loop bench
 
@@ -80,13 +80,13 @@ With the reset closed, Cf is shunted by Ron between the summing node and the out
 
     tau = Ron Cf + (1 + Ron/Rin) / (2 pi GBW)
 
-For example at slow, with the switch at vcm (Ron = 817 Ohm), Cf = 1.10 pF, Rin = 2.77 kOhm and the OTA's unity at 268 MHz:
+For example at slow, with the switch at vcm (Ron = 512 Ohm), Cf = 1.648 pF, Rin = 1.84 kOhm and the OTA's unity at 238 MHz, as tests/reset_hand.test prints them:
 
-    tau = 0.90 ns + 1.30 x 0.59 ns = 1.67 ns
+    tau = 0.84 ns + 1.28 x 0.67 ns = 1.70 ns
 
-After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.7 ns, so Ron may be as high as 1.7 kOhm at slow. `nicktrim size` works out the same limit with the OTA's predicted unity (1624 Ohm), aims the switch at half of it (812 Ohm) and draws 2 fingers of 2.75 um NMOS at L = 0.45 um with 2 fingers of 5.50 um PMOS at L = 0.4 um. That switch gives 817 Ohm at vcm and leaves 3e-9 V on Cf in the bench at slow. The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.23 ns by hand and 1.01 ns in the bench (tests/reset_hand.test).
+After a window that clips, Cf holds up to 2.8 V. Leaving under 0.5 mV in the 23.5 ns of the reset half (25 ns - td) needs tau below 23.5 ns / ln(2.8 V / 0.5 mV) = 2.72 ns, so Ron may be as high as 1.02 kOhm at slow. `nicktrim size` works out the same limit with the OTA's predicted unity (1023 Ohm), aims the switch at half of it (511 Ohm) and draws 2 fingers of 4.55 um NMOS at L = 0.45 um with 2 fingers of 9.05 um PMOS at L = 0.4 um. That switch gives 512 Ohm at vcm. Through the driver after extraction it leaves 3.7e-8 V on Cf in the reset bench at slow (reset_residual in `signoff run signoff/subpath.toml`). The bound is pessimistic: the two parts are the two poles of the loop, and the slower one alone is 1.24 ns by hand and 1.14 ns in the bench on the schematic (tests/reset_hand.test).
 
-nicktrim size aims only at the residual and does not weigh the step that the opening switch leaves, so the reset bench must be run again after every new sizing of the switch or of the OTA. With the first OTA the step was 0.94 mV at fast against the 1.0 mV limit. With the re-sized one it is 0.59 mV at fast_hot at most, and smaller at every corner. We have not separated the causes of the change.
+nicktrim size aims only at the residual and does not weigh the step that the opening switch leaves, so the reset bench must be run again after every new sizing of the switch or of the OTA. With the first OTA and four plates a half, the step was 0.94 mV at fast against the 1.0 mV limit, and with the re-sized OTA 0.59 mV at fast_hot at most, both with ideal pulses on the schematic. We have not separated the causes of that change. The present network through the driver after extraction is in Layout below (Six plates and the reset driver).
 
 ## Reset driver
 
@@ -142,7 +142,7 @@ A skew s moves the reference by s/2, while the end of conduction moves by s time
 
 per second of skew, where wn is the NMOS's share of the pair's conductance with both switches on at vcm. The plan took half the reference rate, which assumes that the later switch alone ends the conduction. tests/reset_skew.test runs the reset bench at fast_hot with ideal pulses and rstb -20, 0 and +20 ps behind rst: the figure reads 0.752, 0.553 and 0.318 mV, 0.0108 mV/ps, against 0.0126 mV/ps by hand with wn = 0.699. The NMOS carries about 70 % of the conductance, so the figure follows rst more than rstb, and a late rstb lowers the figure wherever the summing nodes' term is the larger.
 
-The largest rate over the corners is at fast, where wn = 0.769 and 2 I0 / Cf = 0.0645 mV/ps (Rin 2.24 kOhm, Cf 0.90 pF), which gives 0.0174 mV/ps. We give the skew 0.2 mV of the row, so its bound is 0.2 / 0.0174 = 11.5 ps, and we hold 12 ps. nicktrim size holds the driver to it at every corner, and the project's row reset_skew (-12 to +12 ps) holds the extracted integrator to it in `signoff run`.
+The largest rate over the corners was at fast, where wn = 0.769 and 2 I0 / Cf = 0.0645 mV/ps with four plates a half (Rin 2.24 kOhm, Cf 0.90 pF), which gives 0.0174 mV/ps. 2 I0 / Cf is the full-scale input over tau_i, so six plates keep it: 0.13 V / (1.49 kOhm x 1.35 pF) = 0.0646 mV/ps at fast. Their switch keeps the NMOS to PMOS width ratio of about 1 to 2, and wn was not recomputed for it. We give the skew 0.2 mV of the row, so its bound is 0.2 / 0.0174 = 11.5 ps, and we hold 12 ps. nicktrim size holds the driver to it at every corner, and the project's row reset_skew (-12 to +12 ps) holds the extracted integrator to it in `signoff run`.
 
 ## Reset bench
 
@@ -170,7 +170,7 @@ With simultaneous ideal pulses of 100 ps ramp the windows are those that the ben
 
 The gates' crossings are read to a picosecond, and the 20 ps steps that `tran 20p` allows left 3 ps of error in them and about 0.3 mV in the injection, so the deck sets trtol = 0.5, which puts its time points a few ps apart along the edges at a cost of 10 to 20 % in run time. With ideal pulses on the schematic this moved the figure at fast_hot from 0.59 mV (the table below) to 0.553 mV (tests/reset_skew.test). The extracted integrator's operating point needs ngspice's transient fallback, whose default steps failed at fast after the driver joined the cell, so both the reset and the start-up bench set it to 1 ns steps over 200 ns.
 
-Before the driver, with ideal pulses of 100 ps ramp on rst and rstb, `signoff sim signoff/subpath.toml reset --corner CORNER --schematic` gave:
+Before the driver, with four plates a half and ideal pulses of 100 ps ramp on rst and rstb, `signoff sim signoff/subpath.toml reset --corner CORNER --schematic` gave:
 
 | corner | residual_mv | injection_mv | Cf (pF) |
 | --- | --- | --- | --- |
@@ -191,22 +191,22 @@ With no input, the integrator's output at the decision instant is its output zer
 
 where vos is the differential input that the OTA itself needs for zero output. The gain factor k = 1 / (1 + 1 / (2 pi GBW tau_i)) counts the finite loop gain during the ramp. Its GBW is the OTA's |A(f)| f in the integrating band, from 10 to 60 MHz, with the OTA loaded by its Cf in series with Rin. `nicktrim predict` takes it as the mean over eleven points spaced in log f. The loop unity would give a k 5 to 10 % low (design review R18 and A7).
 
-At tt, with Ron = 462 Ohm at vcm (predicted from the tables), Rin = 2.50 kOhm, Cf = 1.00 pF (tau_i = 2.50 ns) and k = 0.875, the factor is 1 + 0.185 + 0.875 x 23.5 ns / 2.50 ns = 9.43. So an input offset sigma of 1.61 mV from the kit's A_VT (doc/ota.md) gives an OZE sigma of 15.2 mV.
+At tt, `nicktrim predict` gives tau_i = 2.49 ns, k = 0.853 and a factor of 9.21. Of that, k (25 ns - td) / tau_i = 0.853 x 23.5 ns / 2.49 ns = 8.04, and 1 + Ron/Rin is the remaining 1.17, with Ron the switch pair at vcm predicted from the tables. So an input offset sigma of 1.61 mV from the kit's A_VT (doc/ota.md) gives an OZE sigma of 14.85 mV.
 
 `nicktrim verify` checks both parts against ngspice on the integrator's schematic. At tt, slow and fast the window gain of a 100 mV differential input is read from just before the opening to the decision, and k is that gain over (25 ns - td) / tau_i, with tau_i from the prediction. At tt, 40 draws of the kit's mismatch (four runs of ten draws, seeds 1729 to 1732) run the same window with zero input. Each draw prints the delvto of every unit that the offset model holds (the pair's eight units, m3a, m3b, m4a and m4b), and nicktrim evaluates its model on those shifts. The model is the pair's mean shift difference with weight -1, and each load's with weight gm / gm1, times the factor above. The sigma of the 40 modelled values is compared with the sigma of the 40 simulated ones within 20 % (design review R3). The closed-form sigma, the 90 % interval of the simulated one from chi-square with 39 degrees of freedom, and the correlation of the two sets are printed beside them.
 
 Each draw first takes its operating point with the reset closed and with a nodeset of vcm on the summing nodes and outputs. A draw whose outputs rest more than 50 mV from vcm there fails and runs no window (design review R19). None of the 40 draws did.
 
-From `make verify-op` at the commit that adds this section:
+From `make verify-op` in CI on a clean clone of main at 09cfe38 (six plates a half):
 
 | figure | corner | predicted | simulated | ratio |
 | --- | --- | --- | --- | --- |
-| k | tt | 0.875 | 0.867 | 1.010 |
-| k | slow | 0.866 | 0.860 | 1.006 |
-| k | fast | 0.883 | 0.874 | 1.011 |
-| OZE sigma (mV) | tt | 17.1 | 18.9 | 0.904 |
+| k | tt | 0.853 | 0.850 | 1.004 |
+| k | slow | 0.841 | 0.842 | 0.998 |
+| k | fast | 0.863 | 0.857 | 1.007 |
+| OZE sigma (mV) | tt | 13.13 | 13.55 | 0.969 |
 
-The closed form gives 15.2 mV, and the 90 % interval of the simulated sigma is 16.0 to 23.3 mV. The modelled and simulated OZE of the 40 draws correlate at 0.930. The OZE study (doc/studies/oze.md) fits the simulated OZE of the same draws on the three groups' shift differences by least squares. It gives 9.33 for the pair and -3.35 and -1.50 for m3 and m4, where the model has 9.43, -3.20 and -1.32 (its weights of 0.339 and 0.140 times the factor). The fit leaves 6.9 mV, from draws that the A_VT model does not hold. The kit also draws each device's L and W by a fixed 3 nm and its current factor, and 3 nm of L is 0.5 % of the pair's 0.6 um. With mismatch on m1, m3 and m4 alone the fit leaves 7.6 mV, so that residual lies in the model's own devices rather than elsewhere in the OTA. The model therefore reads about 10 % low, inside the 20 % window.
+The closed form gives 14.85 mV, and the 90 % interval of the simulated sigma is 11.46 to 16.70 mV. The modelled and simulated OZE of the 40 draws correlate at 0.873. The OZE study (doc/studies/oze.md) fits the simulated OZE of the same draws on the three groups' shift differences by least squares. It gives 8.40 for the pair and -2.82 and -1.03 for m3 and m4, where the model has 9.21, -3.12 and -1.29 (its weights of 0.339 and 0.140 times the factor). The fit leaves 6.6 mV, from draws that the A_VT model does not hold. The kit also draws each device's L and W by a fixed 3 nm and its current factor, and 3 nm of L is 0.5 % of the pair's 0.6 um. With mismatch on m1, m3 and m4 alone the fit leaves 7.5 mV, so that residual lies in the model's own devices rather than elsewhere in the OTA. The model reads 3 % low, inside the 20 % window.
 
 One draw takes 0.78 s (a 10-draw run in 7.8 s on one core), and one window-gain run 0.76 s. The whole `make verify-op` takes 40 s wall and 76 CPU-s on this machine.
 
@@ -216,7 +216,7 @@ tests/oze.test holds the offset model, the factor, the band GBW, k, the statisti
 
 The network, the reset driver and the integrator are drawn on the layout library (doc/layout.md) by layout/integrator_network.tcl, layout/reset_driver.tcl and layout/integrator.tcl.
 
-The network is a mirrored cell about x = 0. Its b half (rinb, cfb, swnb and swpb, on sumn and outp) is on the left, the side where the OTA has outp, and its a half is the mirror image on the right. The top row holds the four plates of cfb as one block of two by two, the transmission gate swnb and swpb (NMOS outside, PMOS inside), its mirror swpa and swna, and the block of cfa. In a block the top plates are bridged on TopMetal1 and the bottom plates joined by one Metal5 sheet, so each summing node reaches its plates at one pad on the block's inner corner, and the output at one pad on the same plate. The bottom row holds rinb and rina, one bar each in its own ring, with the summing node at the inner head and the input at the outer head. The resistors sit right above the OTA's input pins and the switches 8 um higher. The summing nodes and outputs leave at the bottom edge towards the OTA. The clocks leave at the top, since the switches' gates face up, and a reset driver placed above the network can reach them there. The inputs leave by the sides, inn on the left and inp on the right, on Metal2 at the height of the resistors, so they share no channel with the clocks.
+The network is a mirrored cell about x = 0. Its b half (rinb, cfb, swnb and swpb, on sumn and outp) is on the left, the side where the OTA has outp, and its a half is the mirror image on the right. The top row holds the six plates of cfb as one block of three rows of two, the transmission gate swnb and swpb (NMOS outside, PMOS inside), its mirror swpa and swna, and the block of cfa. In a block the top plates are bridged on TopMetal1 and the bottom plates joined by one Metal5 sheet, so each summing node reaches its plates at one pad on the block's inner corner, and the output at one pad on the same plate. The bottom row holds rinb and rina, one bar each in its own ring, with the summing node at the inner head and the input at the outer head. The resistors sit right above the OTA's input pins and the switches 8 um higher. The summing nodes and outputs leave at the bottom edge towards the OTA. The clocks leave at the top, since the switches' gates face up, and a reset driver placed above the network can reach them there. The inputs leave by the sides, inn on the left and inp on the right, on Metal2 at the height of the resistors, so they share no channel with the clocks.
 
 The halves' plates are no longer interleaved. Each half's block lies on its own side, and the two are mirror images with a common centroid in height. Interleaving across the axis would take each summing node to the other side, which is what the first network did (Rin crossed, the summing tracks 63 um side by side). Cf of the two halves now matches by symmetry instead of by a common centroid across the cell.
 

@@ -4,11 +4,11 @@ The OZE check in `nicktrim verify` compares the sigma of the A_VT offset model, 
 
     tclsh doc/studies/oze.tcl
 
-run from the project root after `make tables` and `tclsh bin/nicktrim predict`. It takes about 19 s wall on four cores and leaves its runs under build/studies/oze.
+run from the project root after `make tables` and `tclsh bin/nicktrim predict`. It takes about 31 s wall on four cores and leaves its runs under build/studies/oze. The figures below are from a run on a clean clone of main at 09cfe38 (six plates a half), after its CI run had built the tables and the prediction.
 
 | run | simulated sigma | modelled sigma | ratio | correlation | fit m1, m3, m4 | residual |
 | --- | --- | --- | --- | --- | --- | --- |
-| every device mismatched | 18.91 mV | 17.09 mV | 0.904 | 0.930 | 9.33, -3.35, -1.50 | 6.91 mV |
-| m1, m3 and m4 alone | 15.68 mV | 13.92 mV | 0.888 | 0.873 | 9.40, -3.13, -1.26 | 7.64 mV |
+| every device mismatched | 13.55 mV | 13.13 mV | 0.969 | 0.873 | 8.40, -2.82, -1.03 | 6.61 mV |
+| m1, m3 and m4 alone | 15.40 mV | 13.60 mV | 0.883 | 0.873 | 9.23, -3.07, -1.23 | 7.50 mV |
 
-The model's coefficients are 9.43, -3.20 and -1.32, the OZE factor times the weights -1, 0.339 and 0.140. The fitted ones agree within the scatter of 40 draws, so the model's weights and signs hold. The residual is no smaller when only the model's devices are mismatched, so it comes from those devices. The A_VT model takes only their delvto, while the kit also draws their L and W by a fixed 3 nm and their current factor. A 3 nm change is 0.5 % of the pair's 0.6 um length, which moves a pair unit's current by about as much as 0.45 mV of gate voltage at a gm/ID of 11.
+The model's coefficients are 9.21, -3.12 and -1.29, the OZE factor times the weights -1, 0.339 and 0.140. The fitted ones lie within one standard error of a 40-draw fit of the model's, so the model's weights and signs hold. By hand that error is the residual over sqrt(40) times each group's sigma of shift difference (1.02 mV for the pair, 1.16 / 0.339 mV for m3 and 0.46 / 0.140 mV for m4, from `nicktrim size`), about 1.0, 0.3 and 0.3. The residual is no smaller when only the model's devices are mismatched, so it comes from those devices. The A_VT model takes only their delvto, while the kit also draws their L and W by a fixed 3 nm and their current factor. A 3 nm change is 0.5 % of the pair's 0.6 um length, which moves a pair unit's current by about as much as 0.45 mV of gate voltage at a gm/ID of 11.
